@@ -1,0 +1,325 @@
+# ============================================================================
+# bench.py          Command testbenches: trim, rectifier, chain, iq
+# ============================================================================
+
+import argparse
+import sys
+import time
+
+import numpy as np
+
+from . import circuit, measure, trim
+from .circuit import PERIOD, Conditions
+from .spice import SimulationError, read_table, run_deck
+
+TRIM_TEMP = 27.0
+TRIM_VDD = 1.8
+STORE_LOAD_OHMS = 12e3
+MAX_AMPLITUDE_RUNS = 4
+SETTLE_CYCLES = 8
+MEASURE_CYCLES = 10
+TRAN_STEP = "1n"
+
+
+class Bench:
+    """One command-bench run: decks share the circuit, only sources and analyses change."""
+
+    def __init__(self, conditions, instance):
+        self.conditions = conditions
+        self.instance = instance
+        self.count = 0
+
+    def transient(self, title, sources, stop, vectors, temp=None, ic=(), options=()):
+        self.count += 1
+        name = f"{self.count:02d}_{title}"
+        lines = circuit.preamble(title, self.conditions, temp)
+        lines += self.instance + sources + list(ic) + list(options)
+        lines += circuit.control(f"tran 0.2n {stop:.6g} 0 {TRAN_STEP}", vectors, f"{name}.txt")
+        run_deck("\n".join(lines) + "\n", name, self.conditions.workdir)
+        return read_table(self.conditions.workdir / f"{name}.txt", vectors)
+
+
+# ----------------------------------------------------------------------------
+# Comparator tests on the tester
+# ----------------------------------------------------------------------------
+
+def tester_sources(bench, channel, codes, points, vdd, vref):
+    other = 2 if channel == 1 else 1
+    sources = circuit.tester_supply(vdd) + circuit.vref_fixed(vref)
+    sources += circuit.trim_sources(codes)
+    sources += circuit.tester_ac(channel, points)
+    sources += circuit.tester_ac(other, [(0, 0)])
+    return sources
+
+
+def ramp_points(vdd, high_mv, low_mv, rate_mv_per_us, hold_us=1.0):
+    """AC from ground up past VRECT, held, then down slowly through the trip point."""
+    start = 1e-6
+    points = [(0, 0), (start, 0), (start + 0.5e-6, vdd + high_mv * 1e-3)]
+    hold_end = start + 0.5e-6 + hold_us * 1e-6
+    ramp_end = hold_end + (high_mv - low_mv) / rate_mv_per_us * 1e-6
+    points += [(hold_end, vdd + high_mv * 1e-3), (ramp_end, vdd + low_mv * 1e-3)]
+    return points, hold_end, ramp_end
+
+
+def supply_of(bench):
+    return "vsw" if "horvel_blocks" in bench.instance[-1] else "vrect"
+
+
+def decision(bench, channel, codes, vdd, vref, temp):
+    """True when the switch is off with AC held at the tester offset above VRECT."""
+    offset = trim.TEST_OFFSET_MV
+    points, hold_end, ramp_end = ramp_points(vdd, 150.0, offset, 150.0)
+    end = ramp_end + 1.5e-6
+    points.append((end, vdd + offset * 1e-3))
+    node = supply_of(bench)
+    table = bench.transient(f"decide{channel}", tester_sources(bench, channel, codes, points, vdd, vref),
+                            end, [f"v(g{channel})", f"v({node})"], temp=temp)
+    t, gate, supply = table["time"], table[f"v(g{channel})"], table[f"v({node})"]
+    on = np.interp(hold_end, t, gate) < 0.5 * np.interp(hold_end, t, supply)
+    if not on:
+        raise SimulationError(f"comparator {channel} did not turn its switch on at +150 mV")
+    return bool(gate[-1] > 0.5 * supply[-1])
+
+
+def production_trim(bench, vref):
+    """Trim both comparators at 27 C and 1.8 V, one after the other."""
+    codes = [0, 0]
+    for channel in (1, 2):
+        def test(code, channel=channel):
+            trial = list(codes)
+            trial[channel - 1] = code
+            return decision(bench, channel, trial, TRIM_VDD, vref, TRIM_TEMP)
+        codes[channel - 1], _ = trim.search(test)
+    return codes
+
+
+def trip_mv(bench, channel, codes, vdd, vref, temp, high_mv, low_mv, rate_mv_per_us):
+    points, hold_end, ramp_end = ramp_points(vdd, high_mv, low_mv, rate_mv_per_us)
+    node = supply_of(bench)
+    table = bench.transient(f"trip{channel}", tester_sources(bench, channel, codes, points, vdd, vref),
+                            ramp_end, [f"v(g{channel})", f"v(ac{channel})", f"v({node})"], temp=temp)
+    t = table["time"]
+    sense = table[f"v(ac{channel})"] - table[f"v({node})"]
+    level = 0.5 * vdd
+    return 1e3 * measure.trip_point(t, sense, table[f"v(g{channel})"], level, hold_end - 0.8e-6)
+
+
+# ----------------------------------------------------------------------------
+# Rectifier in operation
+# ----------------------------------------------------------------------------
+
+def secant(function, x0, x1, runs):
+    """Secant search for a zero, at most 'runs' evaluations; returns every (x, f, result)."""
+    history = []
+    for x in (x0, x1):
+        value, result = function(x)
+        history.append((x, value, result))
+    while len(history) < runs:
+        (xa, fa, _), (xb, fb, _) = history[-2], history[-1]
+        if fb == fa:
+            break
+        x = xb - fb * (xb - xa) / (fb - fa)
+        x = min(max(x, 0.5 * xb), 1.5 * xb)
+        value, result = function(x)
+        history.append((x, value, result))
+    return history
+
+
+def first_amplitude(vdd, loaded):
+    # Paper operating point: 2.40 V peak at 1.6 V and 2.74 V at 1.9 V, 100 uA.
+    if loaded:
+        return 2.40 + (vdd - 1.6) * (0.34 / 0.3)
+    return vdd + 0.15
+
+
+def operating_run(bench, amplitude, codes, vdd, vref, load):
+    cycles = SETTLE_CYCLES + MEASURE_CYCLES
+    stop = cycles * PERIOD
+    sources = circuit.piezo_source(amplitude) + circuit.vref_fixed(vref) + circuit.trim_sources(codes)
+    if load:
+        sources.append(f"Rload vout 0 {STORE_LOAD_OHMS:g}")
+    ic = [f".ic v(vrect)={vdd:g} v(vout)=1.2"]
+    vectors = ["v(ac1)", "v(ac2)", "v(vrect)", "i(vm_in)", "i(vm_sw)", "i(vm_cmp)", "i(vm_bias)", "i(vm_ldo)"]
+    table = bench.transient("operate", sources, stop, vectors, ic=ic)
+    start, end = measure.window(table["time"], stop, PERIOD, MEASURE_CYCLES)
+    t = table["time"]
+    into_store = table["i(vm_sw)"] - table["i(vm_cmp)"] - table["i(vm_bias)"] - table["i(vm_ldo)"]
+    net = measure.mean(t, into_store, start, end)
+    return net, (table, start, end)
+
+
+def amplitude_search(bench, codes, vdd, vref, load):
+    first = first_amplitude(vdd, load)
+
+    def net_current(amplitude):
+        return operating_run(bench, amplitude, codes, vdd, vref, load)
+
+    history = secant(net_current, first, first + 0.05, MAX_AMPLITUDE_RUNS)
+    amplitude, net, (table, start, end) = min(history, key=lambda entry: abs(entry[1]))
+    vrect = measure.mean(table["time"], table["v(vrect)"], start, end)
+    for x, value, _ in history:
+        print(f"amplitude {x:.4f} V: net storage current {value * 1e6:+.2f} uA")
+    if abs(vrect - vdd) > 0.02 * vdd:
+        raise SimulationError(f"amplitude search ended at VRECT {vrect:.3f} V, target {vdd:.3f} V")
+    return amplitude, vrect, table, start, end
+
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+def bench_trim(conditions):
+    bench = Bench(conditions, circuit.blocks_instance())
+    codes = production_trim(bench, conditions.vref)
+    for channel in (1, 2):
+        residual = trip_mv(bench, channel, codes, TRIM_VDD, conditions.vref, TRIM_TEMP, 25, -25, 5)
+        trips = []
+        for code in (-1, 0):
+            trial = list(codes)
+            trial[channel - 1] = code
+            trips.append(trip_mv(bench, channel, trial, TRIM_VDD, conditions.vref, TRIM_TEMP, 90, -90, 15))
+        untrimmed = 0.5 * sum(trips)
+        print(f"comparator {channel}: code {codes[channel - 1]}, trip at codes -1 and 0 "
+              f"{trips[0]:.3f} and {trips[1]:.3f} mV")
+        print(f"residual_mv = {residual:.4f}")
+        print(f"untrimmed_mv = {untrimmed:.4f}")
+
+
+def bench_trim_sweep(conditions):
+    bench = Bench(conditions, circuit.blocks_instance())
+    steps, reaches = [], []
+    for channel in (1, 2):
+        trips = {}
+        for code in trim.CODES:
+            codes = [0, 0]
+            codes[channel - 1] = code
+            centre = (code + 0.5) * trim.NOMINAL_STEP_MV
+            trips[code] = trip_mv(bench, channel, codes, conditions.vdd, conditions.vref, conditions.temp,
+                                  centre + 55, centre - 55, 20)
+        step, reach, monotonic = measure.step_and_range(trips)
+        print(f"comparator {channel}: largest step {step:.3f} mV, reach {reach:.2f} mV, "
+              f"monotonic {'yes' if monotonic else 'no'}")
+        print("comparator %d trip points (mV, codes -16 to 15): %s"
+              % (channel, " ".join(f"{trips[code]:.2f}" for code in trim.CODES)))
+        steps.append(step)
+        reaches.append(reach)
+    print(f"step_mv = {max(steps):.4f}")
+    print(f"range_mv = {min(reaches):.4f}")
+
+
+def bench_rectifier(conditions):
+    bench = Bench(conditions, circuit.blocks_instance())
+    codes = production_trim(bench, conditions.vref)
+    print(f"stored codes: {codes[0]} and {codes[1]}")
+
+    amplitude, vrect, table, start, end = amplitude_search(bench, codes, conditions.vdd, conditions.vref, True)
+    t = table["time"]
+    delivered = table["i(vm_sw)"] - table["i(vm_cmp)"]
+    efficiency = measure.efficiency_pct(t, table["v(ac1)"] - table["v(ac2)"], table["i(vm_in)"],
+                                        table["v(vrect)"], delivered, start, end)
+    reverse = measure.reverse_charge_pct(t, table["i(vm_sw)"], start, end)
+    print(f"source amplitude {amplitude:.4f} V, VRECT {vrect:.4f} V over {MEASURE_CYCLES} cycles")
+
+    for channel in (1, 2):
+        trip = trip_mv(bench, channel, codes, conditions.vdd, conditions.vref, conditions.temp, 25, -25, 5)
+        print(f"comparator {channel}: trip point at stored code {codes[channel - 1]}: {trip:.3f} mV "
+              f"at {conditions.temp:g} C and {conditions.vdd:g} V")
+    print(f"eff_pct = {efficiency:.4f}")
+    print(f"qrev_pct = {reverse:.4f}")
+
+
+def bench_iq(conditions):
+    bench = Bench(conditions, circuit.blocks_instance())
+    codes = [0, 0]
+    amplitude, vrect, table, start, end = amplitude_search(bench, codes, conditions.vdd, conditions.vref, False)
+    t = table["time"]
+    parts = {name: measure.mean(t, table[f"i(vm_{name})"], start, end) for name in ("cmp", "bias", "ldo")}
+    total = sum(parts.values())
+    print(f"source amplitude {amplitude:.4f} V, VRECT {vrect:.4f} V, no load, trim code 0")
+    print("current from VRECT (uA): comparators %.3f, reference %.3f, LDO %.3f"
+          % (parts["cmp"] * 1e6, parts["bias"] * 1e6, parts["ldo"] * 1e6))
+    print(f"iq_ua = {total * 1e6:.4f}")
+
+
+def bench_chain(conditions):
+    bench = Bench(conditions, circuit.top_instance())
+    codes = production_trim(bench, conditions.vref)
+    print(f"stored codes: {codes[0]} and {codes[1]}")
+    vdd = conditions.vdd
+
+    def drift(amplitude):
+        cycles = SETTLE_CYCLES + MEASURE_CYCLES
+        stop = cycles * PERIOD
+        sources = circuit.piezo_source(amplitude) + circuit.vref_fixed(conditions.vref)
+        sources += circuit.trim_pins_from_vout(codes) + [f"Rload vout 0 {STORE_LOAD_OHMS:g}"]
+        table = bench.transient("amplitude", sources, stop, ["v(vrect)"], ic=[f".ic v(vrect)={vdd:g} v(vout)=1.2"])
+        start, end = measure.window(table["time"], stop, PERIOD, MEASURE_CYCLES)
+        t, v = table["time"], table["v(vrect)"]
+        inside = (t >= start) & (t <= end)
+        slope = np.polyfit(t[inside], v[inside], 1)[0]
+        return slope, None
+
+    history = secant(drift, first_amplitude(vdd, True), first_amplitude(vdd, True) + 0.05, MAX_AMPLITUDE_RUNS - 1)
+    amplitude = min(history, key=lambda entry: abs(entry[1]))[0]
+    for x, slope, _ in history:
+        print(f"amplitude {x:.4f} V: VRECT slope {slope * 1e-3:+.3f} mV/us")
+
+    stop = 250e-6
+    sources = circuit.piezo_source(amplitude) + circuit.vref_following(conditions.vref)
+    sources += circuit.trim_pins_from_vout(codes) + [f"Rload vout 0 {STORE_LOAD_OHMS:g}"]
+    table = bench.transient("startup", sources, stop, ["v(vrect)", "v(vout)", "v(g1)", "v(g2)"],
+                            options=[".options uic"])
+    t = table["time"]
+    start, end = measure.window(t, stop, PERIOD, MEASURE_CYCLES)
+    vout = measure.mean(t, table["v(vout)"], start, end)
+    vrect = measure.mean(t, table["v(vrect)"], start, end)
+    print(f"source amplitude {amplitude:.4f} V, VRECT at the end {vrect:.4f} V")
+    counts = {channel: measure.turn_on_counts(t, table[f"v(g{channel})"], 0.5 * vdd, start, PERIOD,
+                                               MEASURE_CYCLES) for channel in (1, 2)}
+    for channel in (1, 2):
+        print(f"comparator {channel}: turn-on edges per cycle over the last {MEASURE_CYCLES} cycles: "
+              + " ".join(str(count) for count in counts[channel]))
+    tstart = measure.settling_time(t, table["v(vout)"], 1.2, 0.03)
+
+    failures = []
+    if abs(vrect - vdd) > 0.02 * vdd:
+        failures.append(f"VRECT ends at {vrect:.4f} V, more than 2% off {vdd:g} V")
+    for channel in (1, 2):
+        if any(count != 1 for count in counts[channel]):
+            failures.append(f"comparator {channel} does not switch once per half-cycle")
+    print(f"vout_v = {vout:.5f}")
+    print(f"tstart_us = {tstart * 1e6:.3f}")
+    if failures:
+        raise SimulationError("; ".join(failures))
+
+
+BENCHES = {
+    "trim": bench_trim,
+    "trim_sweep": bench_trim_sweep,
+    "rectifier": bench_rectifier,
+    "iq": bench_iq,
+    "chain": bench_chain,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m horvel.bench")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    args = parser.parse_args(argv)
+    started = time.monotonic()
+    try:
+        conditions = Conditions.from_environment()
+        print(f"bench {args.bench} at {conditions.corner}, VRECT {conditions.vdd:g} V, "
+              f"{conditions.temp:g} C, seed {conditions.seed or 'none'}")
+        BENCHES[args.bench](conditions)
+    except (SimulationError, measure.MeasurementError) as error:
+        print(f"bench {args.bench} failed: {error}", file=sys.stderr)
+        print(f"run time: {time.monotonic() - started:.1f} s")
+        return 1
+    print(f"run time: {time.monotonic() - started:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

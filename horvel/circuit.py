@@ -1,0 +1,154 @@
+# ============================================================================
+# circuit.py        Testbench decks around the Horvel macro
+# ============================================================================
+
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import trim
+from .spice import SimulationError, project_root
+
+# Levels above the sign-off cells; the decks include them from the project.
+PROJECT_LEVELS = ("rect_core", "ldo", "horvel")
+
+FREQUENCY = 1e6
+PERIOD = 1 / FREQUENCY
+SOURCE_OHMS = 2300
+VREF_OHMS = 10e3
+TESTER_OHMS = 1.0
+LOGIC_HIGH = 1.2
+
+
+@dataclass
+class Conditions:
+    header: Path
+    netlist: Path
+    workdir: Path
+    vdd: float
+    temp: float
+    vref: float
+    corner: str
+    seed: str = ""
+
+    @classmethod
+    def from_environment(cls):
+        names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
+                 "SIGNOFF_TEMP", "SIGNOFF_VREF", "SIGNOFF_CORNER")
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise SimulationError(f"environment lacks {', '.join(missing)}")
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        for path in (header, netlist):
+            if not path.is_file():
+                raise SimulationError(f"{path} missing")
+        try:
+            vdd = float(os.environ["SIGNOFF_VDD"])
+            temp = float(os.environ["SIGNOFF_TEMP"])
+            vref = float(os.environ["SIGNOFF_VREF"])
+        except ValueError as error:
+            raise SimulationError(f"corner value unreadable: {error}") from None
+        return cls(header, netlist, Path(os.environ["SIGNOFF_DIR"]), vdd, temp, vref,
+                   os.environ["SIGNOFF_CORNER"], os.environ.get("SIGNOFF_SEED", ""))
+
+
+def preamble(title, conditions, temp=None):
+    root = project_root()
+    lines = [
+        f"horvel {title}",
+        f".include {conditions.header}",
+        f".include {conditions.netlist}",
+    ]
+    lines += [f".include {root / 'spice' / (level + '.spice')}" for level in PROJECT_LEVELS]
+    if temp is not None:
+        lines.append(f".temp {temp}")
+    return lines
+
+
+def control(analysis, vectors, data_file, extra=()):
+    return [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        *extra,
+        analysis,
+        f"wrdata {data_file} {' '.join(vectors)}",
+        ".endc",
+        ".end",
+    ]
+
+
+def trim_sources(codes):
+    """Trim pins from the host, one level per pin, as ideal logic sources."""
+    lines = []
+    for channel, code in zip((1, 2), codes):
+        for bit, level in enumerate(trim.pins(code)):
+            lines.append(f"Vtrim{channel}_{bit} trim{channel}_{bit} 0 {LOGIC_HIGH * level:g}")
+    return lines
+
+
+def trim_pins_from_vout(codes):
+    """Trim pins tied to VOUT or VSS through the host's 1 kOhm drivers."""
+    lines = []
+    for channel, code in zip((1, 2), codes):
+        for bit, level in enumerate(trim.pins(code)):
+            rail = "vout" if level else "0"
+            lines.append(f"Rtrim{channel}_{bit} trim{channel}_{bit} {rail} 1k")
+    return lines
+
+
+def trim_nets():
+    return [f"trim{channel}_{bit}" for channel in (1, 2) for bit in range(trim.BITS)]
+
+
+# ----------------------------------------------------------------------------
+# Macro instances
+# ----------------------------------------------------------------------------
+
+def blocks_instance():
+    """The macro with each block's supply metered, so currents can be split."""
+    return [
+        "Vm_sw   vsw   vrect 0",
+        "Vm_cmp  vrect vcmp  0",
+        "Vm_bias vrect vbias 0",
+        "Vm_ldo  vrect vldo  0",
+        "Xmacro ac1 ac2 vsw vcmp vbias vldo vout vref " + " ".join(trim_nets())
+        + " g1 g2 0 horvel_blocks",
+    ]
+
+
+def top_instance():
+    return ["Xmacro ac1 ac2 vrect vout vref " + " ".join(trim_nets()) + " g1 g2 0 horvel"]
+
+
+def piezo_source(amplitude, delay=0.0):
+    """1 MHz receiver behind 2.3 kOhm between AC1 and AC2, metered at AC1."""
+    return [
+        f"Vpiezo sp ac2 SIN(0 {amplitude:.6g} {FREQUENCY:g} {delay:g} 0 0)",
+        f"Rpiezo sp sm {SOURCE_OHMS}",
+        "Vm_in sm ac1 0",
+    ]
+
+
+def vref_fixed(vref):
+    return [f"Vvref vrefs 0 {vref:g}", f"Rvref vrefs vref {VREF_OHMS:g}"]
+
+
+def vref_following(vref, supply="vrect"):
+    """Host reference powered from VRECT, up once VRECT is twice VREF."""
+    return [f"Bvref vrefs 0 V = min({vref:g}, 0.5 * max(v({supply}), 0))",
+            f"Rvref vrefs vref {VREF_OHMS:g}"]
+
+
+def tester_supply(vdd):
+    return [f"Vsupply vsup 0 {vdd:g}", f"Rsupply vsup vrect {TESTER_OHMS:g}"]
+
+
+def tester_ac(channel, points):
+    """Low-impedance tester source on one AC pin, as PWL (time, volts) pairs."""
+    pwl = " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points)
+    return [f"Vtest{channel} ts{channel} 0 PWL({pwl})",
+            f"Rtest{channel} ts{channel} ac{channel} {TESTER_OHMS:g}"]

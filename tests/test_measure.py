@@ -1,0 +1,274 @@
+# ============================================================================
+# test_measure.py     Waveform measurements against known answers
+# ============================================================================
+
+import csv
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from horvel import measure
+from horvel.measure import MeasurementError
+from horvel.spice import SimulationError, printed_values, read_table
+
+CASES = Path(__file__).parent / "cases"
+PERIOD = 1e-6
+
+
+def sine_record(cycles=10, points=2000):
+    t = np.linspace(0, cycles * PERIOD, cycles * points + 1)
+    return t, np.sin(2 * np.pi * t / PERIOD)
+
+
+# ----------------------------------------------------------------------------
+# Efficiency and reverse charge
+# ----------------------------------------------------------------------------
+
+def test_efficiency_of_known_powers():
+    t, s = sine_record()
+    v_in, i_in = 2.0 * s, 1e-3 * s                 # 1 mW average
+    v_out, i_out = np.full_like(t, 1.8), np.full_like(t, 4e-4)   # 0.72 mW
+    eff = measure.efficiency_pct(t, v_in, i_in, v_out, i_out, 0, t[-1])
+    assert eff == pytest.approx(72.0, rel=1e-4)
+
+
+def test_efficiency_swapped_ports_differs():
+    t, s = sine_record()
+    v_in, i_in = 2.0 * s, 1e-3 * s
+    v_out, i_out = np.full_like(t, 1.8), np.full_like(t, 4e-4)
+    swapped = measure.efficiency_pct(t, v_out, i_out, v_in, i_in, 0, t[-1])
+    assert swapped == pytest.approx(100 / 0.72, rel=1e-4)
+
+
+def test_efficiency_needs_input_energy():
+    t, s = sine_record()
+    with pytest.raises(MeasurementError):
+        measure.efficiency_pct(t, s, -s, s, s, 0, t[-1])
+
+
+def test_reverse_charge_of_offset_sine():
+    # i = sin - 0.5: forward over 30 to 150 degrees, reverse the rest
+    t, s = sine_record()
+    forward = np.sqrt(3) - np.pi / 3
+    reverse = forward + np.pi
+    pct = measure.reverse_charge_pct(t, s - 0.5, 0, t[-1])
+    assert pct == pytest.approx(100 * reverse / forward, rel=1e-4)
+
+
+def test_reverse_charge_sign_matters():
+    t, s = sine_record()
+    forward = np.sqrt(3) - np.pi / 3
+    reverse = forward + np.pi
+    pct = measure.reverse_charge_pct(t, 0.5 - s, 0, t[-1])
+    assert pct == pytest.approx(100 * forward / reverse, rel=1e-4)
+
+
+def test_reverse_charge_small_tail():
+    # forward half sine of 1 mA, then a 30 ns tail of -0.2 mA: 6 pC against 318.3 pC
+    t = np.linspace(0, PERIOD, 20001)
+    i = np.where(t < 0.5 * PERIOD, 1e-3 * np.sin(2 * np.pi * t / PERIOD), 0.0)
+    i[(t > 0.5 * PERIOD) & (t < 0.5 * PERIOD + 30e-9)] = -0.2e-3
+    forward = 1e-3 * PERIOD / np.pi
+    pct = measure.reverse_charge_pct(t, i, 0, PERIOD)
+    assert pct == pytest.approx(100 * 6e-12 / forward, rel=2e-3)
+
+
+def test_window_must_fit():
+    t, _ = sine_record(cycles=5)
+    with pytest.raises(MeasurementError):
+        measure.window(t, t[-1], PERIOD, 10)
+    assert measure.window(t, t[-1], PERIOD, 5) == pytest.approx((0.0, t[-1]))
+
+
+# ----------------------------------------------------------------------------
+# Start-up time
+# ----------------------------------------------------------------------------
+
+def test_settling_of_exponential():
+    t = np.linspace(0, 200e-6, 200001)
+    v = 1.2 * (1 - np.exp(-t / 20e-6))
+    assert measure.settling_time(t, v, 1.2, 0.03) == pytest.approx(20e-6 * np.log(1 / 0.03), rel=1e-4)
+
+
+def test_settling_takes_last_entry():
+    t = np.linspace(0, 100e-6, 100001)
+    v = np.full_like(t, 1.2)
+    v[t < 10e-6] = 0.0
+    v[(t > 40e-6) & (t < 50e-6)] = 1.0      # drop-out after the first entry
+    assert measure.settling_time(t, v, 1.2, 0.03) == pytest.approx(50e-6, abs=2e-9)
+
+
+def test_settling_from_above():
+    t = np.linspace(0, 100e-6, 100001)
+    v = 1.2 + 0.3 * np.exp(-t / 10e-6)
+    expected = 10e-6 * np.log(0.3 / 0.036)
+    assert measure.settling_time(t, v, 1.2, 0.03) == pytest.approx(expected, rel=1e-3)
+
+
+def test_settling_must_end_inside():
+    t = np.linspace(0, 100e-6, 1001)
+    with pytest.raises(MeasurementError):
+        measure.settling_time(t, np.full_like(t, 1.1), 1.2, 0.03)
+
+
+# ----------------------------------------------------------------------------
+# Trip point, step and range
+# ----------------------------------------------------------------------------
+
+def ramp_case(trip_mv, turn_on_mv=5.0):
+    t = np.linspace(0, 20e-6, 20001)
+    sense = np.interp(t, [0, 1e-6, 2e-6, 20e-6], [-0.5, 0.02, 0.02, -0.016])
+    gate = np.where(sense > turn_on_mv * 1e-3, 0.0, 1.8)
+    gate[t > 2e-6] = np.where(sense[t > 2e-6] > trip_mv * 1e-3, 0.0, 1.8)
+    return t, sense, gate
+
+
+@pytest.mark.parametrize("trip", [2.0, -3.5])
+def test_trip_point_of_ramp(trip):
+    t, sense, gate = ramp_case(trip)
+    assert 1e3 * measure.trip_point(t, sense, gate, 0.9, 0.0) == pytest.approx(trip, abs=0.01)
+
+
+def test_trip_point_ignores_turn_on_edge():
+    t, sense, gate = ramp_case(2.0)
+    # the falling edge of turn-on must not be read as the trip
+    assert 1e3 * measure.trip_point(t, sense, gate, 0.9, 0.0) > 1.0
+
+
+def test_trip_point_needs_turn_on():
+    t = np.linspace(0, 10e-6, 1001)
+    with pytest.raises(MeasurementError):
+        measure.trip_point(t, np.zeros_like(t), np.full_like(t, 1.8), 0.9, 0.0)
+
+
+def test_trip_point_needs_turn_off():
+    t = np.linspace(0, 10e-6, 1001)
+    with pytest.raises(MeasurementError):
+        measure.trip_point(t, np.zeros_like(t), np.zeros_like(t), 0.9, 0.0)
+
+
+def trip_table(step=2.8, zero=1.0, wide_code=None, wide=3.4):
+    trips, value = {}, zero - 16.5 * step
+    for code in range(-16, 16):
+        trips[code] = value
+        value += wide if code == wide_code else step
+    return trips
+
+
+def test_step_and_range_uniform():
+    step, reach, monotonic = measure.step_and_range(trip_table())
+    assert step == pytest.approx(2.8)
+    assert reach == pytest.approx(15.5 * 2.8)
+    assert monotonic
+
+
+@pytest.mark.parametrize("wide_code", [-10, 9])
+def test_step_finds_wide_step_either_half(wide_code):
+    step, _, _ = measure.step_and_range(trip_table(wide_code=wide_code))
+    assert step == pytest.approx(3.4)
+
+
+@pytest.mark.parametrize("wide_code, short_side", [(-10, "down"), (9, "up")])
+def test_range_takes_shorter_side(wide_code, short_side):
+    trips = trip_table(wide_code=wide_code, wide=2.0)
+    zero = 0.5 * (trips[-1] + trips[0])
+    up, down = trips[15] - zero, zero - trips[-16]
+    _, reach, _ = measure.step_and_range(trips)
+    assert reach == pytest.approx(15.5 * 2.8 - 0.8)
+    assert (up < down) == (short_side == "up")
+
+
+def test_reversed_table_is_not_monotonic():
+    trips = trip_table()
+    reversed_trips = {code: -value for code, value in trips.items()}
+    _, _, monotonic = measure.step_and_range(reversed_trips)
+    assert not monotonic
+
+
+def test_step_and_range_needs_every_code():
+    trips = trip_table()
+    del trips[7]
+    with pytest.raises(MeasurementError):
+        measure.step_and_range(trips)
+
+
+# ----------------------------------------------------------------------------
+# Switching count
+# ----------------------------------------------------------------------------
+
+def test_turn_on_counts():
+    t = np.linspace(0, 4 * PERIOD, 40001)
+    phase = (t / PERIOD) % 1
+    gate = np.where((phase > 0.2) & (phase < 0.45), 0.0, 1.8)
+    # a second pulse in the third cycle
+    gate[(t > 2.6 * PERIOD) & (t < 2.7 * PERIOD)] = 0.0
+    counts = measure.turn_on_counts(t, gate, 0.9, 0.0, PERIOD, 4)
+    assert counts == [1, 1, 2, 1]
+
+
+# ----------------------------------------------------------------------------
+# Phase margin
+# ----------------------------------------------------------------------------
+
+def loop_rows():
+    with open(CASES / "ldo_loop.csv") as handle:
+        return list(csv.DictReader(line for line in handle if not line.startswith("#")))
+
+
+@pytest.mark.parametrize("row", loop_rows(), ids=lambda row: row["pole2_hz"])
+def test_phase_margin_two_poles(row):
+    f = np.logspace(0, 8, 801)
+    s = 1j * f
+    loop = float(row["dc_gain"]) / ((1 + s / float(row["pole1_hz"])) * (1 + s / float(row["pole2_hz"])))
+    assert measure.phase_margin(f, loop) == pytest.approx(float(row["expected_pm_deg"]), abs=0.3)
+
+
+def test_phase_margin_inverted_loop_is_not_stable():
+    f = np.logspace(0, 8, 801)
+    s = 1j * f
+    loop = 1000 / ((1 + s / 100) * (1 + s / 200e3))
+    # a sign error in the loop gain must not read as a healthy margin
+    assert measure.phase_margin(f, -loop) < 0 or measure.phase_margin(f, -loop) > 180
+
+
+def test_phase_margin_needs_crossing():
+    f = np.logspace(0, 3, 31)
+    with pytest.raises(MeasurementError):
+        measure.phase_margin(f, np.full(f.shape, 10 + 0j))
+    with pytest.raises(MeasurementError):
+        measure.phase_margin(f, np.full(f.shape, 0.5 + 0j))
+
+
+# ----------------------------------------------------------------------------
+# Simulator output
+# ----------------------------------------------------------------------------
+
+def test_read_table_missing_file(tmp_path):
+    with pytest.raises(SimulationError):
+        read_table(tmp_path / "absent.txt", ["v(vrect)"])
+
+
+def test_read_table_garbled():
+    with pytest.raises(SimulationError):
+        read_table(CASES / "garbled_wrdata.txt", ["v(vrect)"])
+
+
+def test_read_table_width_mismatch():
+    with pytest.raises(SimulationError):
+        read_table(CASES / "short_wrdata.txt", ["v(vrect)"])
+
+
+def test_read_table_missing_column(tmp_path):
+    path = tmp_path / "data.txt"
+    path.write_text("time v(vrect)\n0 1.8\n1e-9 1.8\n2e-9 1.8\n")
+    assert read_table(path, ["v(vrect)"])["v(vrect)"][1] == pytest.approx(1.8)
+    with pytest.raises(SimulationError):
+        read_table(path, ["v(vout)"])
+
+
+def test_printed_values():
+    log = "Circuit: x\nvout_v = 1.2015\nother: 3\n"
+    assert printed_values(log, ["vout_v"]) == {"vout_v": pytest.approx(1.2015)}
+    with pytest.raises(SimulationError):
+        printed_values(log, ["pm_deg"])
