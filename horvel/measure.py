@@ -180,7 +180,7 @@ def step_and_range(trips):
 # ----------------------------------------------------------------------------
 
 def phase_margin(frequency, loop_gain):
-    """Phase margin in degrees at the first unity crossing of a complex loop gain.
+    """Smallest phase margin in degrees over the falling unity crossings of a complex loop gain.
 
     The loop gain is T = -(returned / injected), positive at low frequency for
     a stable negative-feedback loop.
@@ -192,13 +192,15 @@ def phase_margin(frequency, loop_gain):
     magnitude = np.abs(loop_gain)
     if magnitude[0] <= 1:
         raise MeasurementError("loop gain below unity at the lowest frequency")
-    below = np.nonzero(magnitude < 1)[0]
-    if below.size == 0:
+    falling = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    if falling.size == 0:
         raise MeasurementError("loop gain never falls below unity")
-    k = below[0]
     phase = np.unwrap(np.angle(loop_gain))
     phase -= 2 * np.pi * np.round(phase[0] / (2 * np.pi))
-    x0, x1 = np.log(magnitude[k - 1]), np.log(magnitude[k])
-    fraction = x0 / (x0 - x1)
-    phase_at = phase[k - 1] + fraction * (phase[k] - phase[k - 1])
-    return float(180.0 + np.degrees(phase_at))
+    margins = []
+    for k in falling:
+        x0, x1 = np.log(magnitude[k]), np.log(magnitude[k + 1])
+        fraction = x0 / (x0 - x1)
+        phase_at = phase[k] + fraction * (phase[k + 1] - phase[k])
+        margins.append(180.0 + np.degrees(phase_at))
+    return float(min(margins))

@@ -232,6 +232,16 @@ def test_phase_margin_inverted_loop_is_not_stable():
     assert measure.phase_margin(f, -loop) < 0 or measure.phase_margin(f, -loop) > 180
 
 
+def test_phase_margin_takes_worst_crossing():
+    f = np.logspace(0, 8, 1601)
+    s = 1j * f
+    # a resonant bump above the first crossing brings the gain back over unity
+    bump = 1 + 6 * (s / 2e6) / (1 + (s / 2e6) ** 2 + 0.05 * s / 2e6)
+    loop = 1000 / ((1 + s / 100) * (1 + s / 1e6)) * bump
+    first = 1000 / ((1 + s / 100) * (1 + s / 1e6))
+    assert measure.phase_margin(f, loop) < measure.phase_margin(f, first)
+
+
 def test_phase_margin_needs_crossing():
     f = np.logspace(0, 3, 31)
     with pytest.raises(MeasurementError):
