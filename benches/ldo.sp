@@ -7,33 +7,49 @@ Horvel LDO testbench
 * ----------------------------------------------------------------------------
 * Four LDO copies, one per load (0, 1, 10 and 100 uA)
 * ----------------------------------------------------------------------------
-* Each copy has its own supply, reference and bias so that the loads and the
+* Each copy has its own supply, reference and bias_ref so that the loads and the
 * loop injections cannot couple between copies.
 VRECT0  rect0  0      {vdd}
 VREF0   ref0   0      {vref}
 RREF0   ref0   vref0  10k
-IBO0    ibo0   0      0.5u
-XLDO0   rect0  out0   vref0  ibo0  rect0  0  ldo
+XREF0   rect0  vref0 ib1_0 ib2_0 itr1_0 itr2_0 ibo0 pg0 0 bias_ref
+XLB0a   ib1_0  ib1_0  0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLB0b   ib2_0  ib2_0  0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLT0a   itr1_0 itr1_0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLT0b   itr2_0 itr2_0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLDO0   rect0  out0   vref0  ibo0  pg0   0  ldo
 
 VRECT1  rect1  0      {vdd}
 VREF1   ref1   0      {vref}
 RREF1   ref1   vref1  10k
-IBO1    ibo1   0      0.5u
-XLDO1   rect1  out1   vref1  ibo1  rect1  0  ldo
+XREF1   rect1  vref1 ib1_1 ib2_1 itr1_1 itr2_1 ibo1 pg1 0 bias_ref
+XLB1a   ib1_1  ib1_1  0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLB1b   ib2_1  ib2_1  0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLT1a   itr1_1 itr1_1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLT1b   itr2_1 itr2_1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLDO1   rect1  out1   vref1  ibo1  pg1   0  ldo
 RLOAD1  out1   0      1.2meg
 
 VRECT2  rect2  0      {vdd}
 VREF2   ref2   0      {vref}
 RREF2   ref2   vref2  10k
-IBO2    ibo2   0      0.5u
-XLDO2   rect2  out2   vref2  ibo2  rect2  0  ldo
+XREF2   rect2  vref2 ib1_2 ib2_2 itr1_2 itr2_2 ibo2 pg2 0 bias_ref
+XLB2a   ib1_2  ib1_2  0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLB2b   ib2_2  ib2_2  0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLT2a   itr1_2 itr1_2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLT2b   itr2_2 itr2_2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLDO2   rect2  out2   vref2  ibo2  pg2   0  ldo
 RLOAD2  out2   0      120k
 
 VRECT3  rect3  0      {vdd}
 VREF3   ref3   0      {vref}
 RREF3   ref3   vref3  10k
-IBO3    ibo3   0      0.5u
-XLDO3   rect3  out3   vref3  ibo3  rect3  0  ldo
+XREF3   rect3  vref3 ib1_3 ib2_3 itr1_3 itr2_3 ibo3 pg3 0 bias_ref
+XLB3a   ib1_3  ib1_3  0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLB3b   ib2_3  ib2_3  0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLT3a   itr1_3 itr1_3 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLT3b   itr2_3 itr2_3 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLDO3   rect3  out3   vref3  ibo3  pg3   0  ldo
 RLOAD3  out3   0      12k
 
 * ----------------------------------------------------------------------------

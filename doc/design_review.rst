@@ -1,0 +1,153 @@
+===========================
+Horvel design review record
+===========================
+
+1. Scope
+========
+
+The plan was reviewed before design work by reviewers who had only the
+specification, the plan and the locked limits. They worked concrete cases
+through it by hand, with no simulation. A second reading of the plan added
+three cases (R11 to R13), which were then run on the first-cut circuits where
+a short run could show them. The table below holds each finding, its
+severity, the fix taken into the plan or the design, and the test or run that
+covers it. "Not run yet" marks a check whose part or run comes later, with
+the reason.
+
+2. Findings
+===========
+
+Each finding is listed with its failing case, fix and coverage in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R1
+     - high
+     - Production trim with AC held exactly at VRECT. Five decisions end on
+       the last code whose trip lies on one side, so the residual spreads
+       over a whole step (2.6 to 3.0 mV) and a quarter of the parts exceed
+       2 mV. Trimming through the 2.3 kOhm source adds input-current shift.
+     - The tester drives AC from a 1 Ohm source half a design step
+       (1.4 mV) above VRECT, so the search lands on the nearest code.
+     - tests/test_trim.py on made-up trip tables (steps 2.6 and 3.0 mV,
+       0.1 and 0.9 step past a code edge, both signs of offset). The trim
+       bench over 40 seeds gives the offset_residual row.
+   * - R2
+     - high
+     - Start-up at ss_0C and 1.6 V with a 12 kOhm load. The OTA turns the
+       pass device on as soon as bias appears, the load takes its current
+       from the start and VRECT stalls near 1.0 V on the passive path.
+     - Power-good in bias_ref holds the pass gate at VRECT until VRECT
+       passes about 1.45 V, with about 100 mV of hysteresis. Comparators
+       work from 0.9 V.
+     - chain bench at ss_0C from empty storage. Not run yet: the run with
+       the comparators held passive, which must still reach the power-good
+       release, needs a bench variant that is not written.
+   * - R3
+     - high
+     - All trim pins low at every power-up gave a +40 mV trip under the
+       old code. The switch opens as soon as it closes, the AC node jumps
+       by a diode drop and the comparator re-triggers through the whole
+       conduction window.
+     - Two's-complement code with a half-step offset, so all pins low is
+       half a step early. A latch in comp lets each switch close at most
+       once per half-cycle.
+     - chain bench, which fails a run when either comparator does not turn
+       on exactly once per cycle over the last 10 cycles. Not run yet: the
+       chain with all trim pins low at ss_0C and ff_70C.
+   * - R4
+     - medium
+     - ff_70C at the 1.9 V amplitude with the load stepping from 100 uA to
+       zero. The surplus charges 2 nF at 50 mV/us and VRECT settles near
+       2.5 V.
+     - The amplitude is load-dependent and 1.95 V is the absolute maximum.
+       A VREF-referenced shunt clamp is added (see R11).
+     - See R11.
+   * - R5
+     - medium
+     - A chain bench that stopped at 150 us and read VOUT only passed a
+       macro with one comparator unbiased, because VOUT stays at 1.2 V in
+       dropout.
+     - chain runs 250 us, takes tstart as the last entry into the 3% band,
+       and fails when VRECT ends more than 2% off target or a comparator
+       does not switch once per half-cycle.
+     - tests/test_chain_fault.py (marked slow) applies
+       tests/faults/unbiased_comparator.patch to a copy and expects the
+       chain bench to fail. Result in the runs record.
+   * - R6
+     - medium
+     - Reverse charge at ss_0C and 1.9 V, where the limit is 26.1 ns and
+       the sensed ramp only 0.40 mV/ns. A 2.5 uA comparator left about
+       23.6 ns and 2.9%.
+     - Turn-off delay at most 20 ns under a 0.40 mV/ns ramp at ss_0C,
+       1.5 mV residual budget, 3.5 uA per comparator from a branch that
+       holds its current cold.
+     - rectifier bench at ss_0C and 1.9 V (reverse_charge row). Not run
+       yet: the model bench's delay figure, which comes with the model.
+   * - R7
+     - medium
+     - Trim step under mismatch. The binary mid-code carry multiplies unit
+       mismatch by sqrt(31), and trim_sweep runs without mismatch.
+     - Window split into 3% systematic and 4.5% random, DAC built from
+       large units.
+     - trim_step row at the three corners. Not run yet: the make target
+       that sweeps all 32 codes over the 40 trim seeds.
+   * - R8
+     - medium
+     - A rectifier bench that re-trimmed at every corner hid the drift of
+       the trip point from 27 C to 0 or 70 C.
+     - Trim once at 27 C and 1.8 V with the corner's process and mismatch,
+       then measure at the corner's temperature and supply.
+     - rectifier bench in that form. It prints the trip point at the stored
+       code under the run's conditions.
+   * - R9
+     - medium
+     - A host reference powered from VOUT never starts, because the LDO
+       regulates to twice VREF.
+     - VREF comes from a host reference powered from VRECT, and the chain
+       bench's VREF follows VRECT (min(0.6 V, VRECT/2)).
+     - chain bench. Not run yet: the run with VREF 50 us late.
+   * - R10
+     - medium
+     - CI time. Layout, extraction and fault reruns were not counted and
+       the total came to 33 to 35 minutes.
+     - Faults aim at short benches, and .ci/run logs its wall time.
+     - .ci/run prints its wall time, and each command bench prints its run
+       time in its log.
+   * - R11
+     - high
+     - Source at 2.74 V, VRECT 1.9 V and 100 uA. The load drops to zero,
+       which the load range allows, and VRECT passes 1.95 V in about 1 us
+       and settles near 2.5 V before any transmitter can react. The same
+       happens at power-up when the host draws little in reset. No bench
+       covered it, because the chain and rectifier benches always carry
+       100 uA.
+     - A VREF-referenced shunt clamp on VRECT, designed into this
+       release.
+     - See the clamp entries of the runs record and the pending list.
+   * - R12
+     - medium
+     - A quiescent bench with the source off sees the comparators with
+       their AC-side branch unpowered, so a gain stage that draws only
+       while its AC node is high is missed.
+     - The iq bench runs with the source on, no load, at the amplitude that
+       gives the corner's VRECT, and averages the VRECT current of the
+       reference, the comparators and the LDO over 10 whole cycles. The
+       switch current is metered apart and left out.
+     - iq bench (quiescent row).
+   * - R13
+     - medium
+     - Reverse charge at ss_0C and 1.9 V for a part trimmed near the end of
+       its range. The DAC may move the input-stage bias by 20%, which
+       lengthens the delay, and the corner runs only see codes near zero.
+     - The 20 ns delay applies at every code.
+     - Not run yet: the rectifier run at ss_0C and 1.9 V with about 40 mV
+       of offset of each sign injected and trimmed out.
