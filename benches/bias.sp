@@ -16,7 +16,7 @@ Rhost  vhost  vref   10k
 * ----------------------------------------------------------------------------
 * Cell under test
 * ----------------------------------------------------------------------------
-Xdut   vrect vref ib1 ib2 itr1 itr2 ibo pg 0 bias_ref
+Xdut   vrect vref ib1 ib2 itr1 itr2 ibo ibc pg 0 bias_ref
 
 * ----------------------------------------------------------------------------
 * Next-stage loads
@@ -31,6 +31,7 @@ Xlib2  nib2   nib2   0     0     sky130_fd_pr__nfet_01v8     w=2 l=2 nf=1 ad=0.5
 Xlitr1 nitr1  nitr1  0     0     sky130_fd_pr__nfet_01v8     w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xlitr2 nitr2  nitr2  0     0     sky130_fd_pr__nfet_01v8     w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xlibo  nibo   nibo   vrect vrect sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xlibc  ibc    ibc    vrect vrect sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ----------------------------------------------------------------------------
 * Simulator options

@@ -12,43 +12,47 @@ Horvel LDO testbench
 VRECT0  rect0  0      {vdd}
 VREF0   ref0   0      {vref}
 RREF0   ref0   vref0  10k
-XREF0   rect0  vref0 ib1_0 ib2_0 itr1_0 itr2_0 ibo0 pg0 0 bias_ref
+XREF0   rect0  vref0 ib1_0 ib2_0 itr1_0 itr2_0 ibo0 ibc0 pg0 0 bias_ref
 XLB0a   ib1_0  ib1_0  0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLB0b   ib2_0  ib2_0  0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLT0a   itr1_0 itr1_0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLT0b   itr2_0 itr2_0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLC0    ibc0   ibc0   rect0 rect0 sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLDO0   rect0  out0   vref0  ibo0  pg0   0  ldo
 
 VRECT1  rect1  0      {vdd}
 VREF1   ref1   0      {vref}
 RREF1   ref1   vref1  10k
-XREF1   rect1  vref1 ib1_1 ib2_1 itr1_1 itr2_1 ibo1 pg1 0 bias_ref
+XREF1   rect1  vref1 ib1_1 ib2_1 itr1_1 itr2_1 ibo1 ibc1 pg1 0 bias_ref
 XLB1a   ib1_1  ib1_1  0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLB1b   ib2_1  ib2_1  0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLT1a   itr1_1 itr1_1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLT1b   itr2_1 itr2_1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLC1    ibc1   ibc1   rect1 rect1 sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLDO1   rect1  out1   vref1  ibo1  pg1   0  ldo
 RLOAD1  out1   0      1.2meg
 
 VRECT2  rect2  0      {vdd}
 VREF2   ref2   0      {vref}
 RREF2   ref2   vref2  10k
-XREF2   rect2  vref2 ib1_2 ib2_2 itr1_2 itr2_2 ibo2 pg2 0 bias_ref
+XREF2   rect2  vref2 ib1_2 ib2_2 itr1_2 itr2_2 ibo2 ibc2 pg2 0 bias_ref
 XLB2a   ib1_2  ib1_2  0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLB2b   ib2_2  ib2_2  0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLT2a   itr1_2 itr1_2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLT2b   itr2_2 itr2_2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLC2    ibc2   ibc2   rect2 rect2 sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLDO2   rect2  out2   vref2  ibo2  pg2   0  ldo
 RLOAD2  out2   0      120k
 
 VRECT3  rect3  0      {vdd}
 VREF3   ref3   0      {vref}
 RREF3   ref3   vref3  10k
-XREF3   rect3  vref3 ib1_3 ib2_3 itr1_3 itr2_3 ibo3 pg3 0 bias_ref
+XREF3   rect3  vref3 ib1_3 ib2_3 itr1_3 itr2_3 ibo3 ibc3 pg3 0 bias_ref
 XLB3a   ib1_3  ib1_3  0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLB3b   ib2_3  ib2_3  0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLT3a   itr1_3 itr1_3 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLT3b   itr2_3 itr2_3 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLC3    ibc3   ibc3   rect3 rect3 sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLDO3   rect3  out3   vref3  ibo3  pg3   0  ldo
 RLOAD3  out3   0      12k
 

@@ -2,7 +2,7 @@
 * bias_ref.spice      Self-biased reference, bias currents and power-good
 * ============================================================================
 
-.subckt bias_ref VRECT VREF IB1 IB2 ITR1 ITR2 IBO PG VSS
+.subckt bias_ref VRECT VREF IB1 IB2 ITR1 ITR2 IBO IBC PG VSS
 
 * ----------------------------------------------------------------------------
 * Beta multiplier
@@ -78,6 +78,10 @@ XIO2   IBO   NBO   VSS   VSS   sky130_fd_pr__nfet_01v8     w=1     l=8    nf=1 a
 XIO3   IBO   NBO   VSS   VSS   sky130_fd_pr__nfet_01v8     w=1     l=8    nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ unit
 XIO4   IBO   NBO   VSS   VSS   sky130_fd_pr__nfet_01v8     w=1     l=8    nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ unit
 XIO5   IBO   NBO   VSS   VSS   sky130_fd_pr__nfet_01v8     w=1     l=8    nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ unit
+XIC1   IBC   NBO   VSS   VSS   sky130_fd_pr__nfet_01v8     w=1     l=8    nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ clamp bias, two units and a half, 0.25 uA
+XIC2   IBC   NBO   VSS   VSS   sky130_fd_pr__nfet_01v8     w=1     l=8    nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ unit
+XIC3   IBC   NBO   NIC   VSS   sky130_fd_pr__nfet_01v8     w=1     l=8    nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ stacked pair, half a unit
+XIC4   NIC   NBO   VSS   VSS   sky130_fd_pr__nfet_01v8     w=1     l=8    nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ stacked pair, half a unit
 
 * ----------------------------------------------------------------------------
 * Power-good divider

@@ -1,0 +1,74 @@
+# Horvel
+
+Horvel is a trimmed power-recovery hard macro for a millimetre-scale implant powered by ultrasound, built on SKY130 with the 1.8 V MOS devices. A piezoelectric receiver (a 1 MHz sine behind 2.3 kOhm) drives AC1 and AC2. An active full-wave rectifier charges a 2 nF storage capacitor to VRECT (1.6 to 1.9 V, set by the source amplitude), and a PMOS-pass LDO regulates VOUT to 1.2 V for loads from 0 to 100 uA.
+
+The rectifier is a cross-coupled NMOS pair to ground and two PMOS switches to VRECT. Each switch is driven by its own common-gate comparator, which compares its AC node with VRECT and holds the switch on only while current flows forward. The comparator's offset is trimmed at production test by a 5-bit DAC whose step is VREF times a poly resistor ratio, so the step holds over temperature. A latch lets each switch close at most once per half-cycle. A self-biased reference biases the comparators and the LDO and holds the LDO off until VRECT passes about 1.45 V.
+
+## 1. Block diagram
+
+```
+              +------------- rect_core -----------------------+
+   2.3 kOhm   |                                               |
+ ~ --/\/-- AC1 ---+---[P1]---+                                |
+ 1 MHz        |   |   G1 = comp A, TRIM1[4:0]                 |
+              | [MN1]        |                                |
+              |   X          +---------------------------- VRECT --+-- 2 nF MIM
+              | [MN2]        |                                |     |
+              |   |   G2 = comp B, TRIM2[4:0]                 |   [ldo] -- VOUT 1.2 V, 100 pF
+ ~ -------- AC2 ---+---[P2]---+                               |     |
+              |                                               |   VREF 0.6 V
+              +----------------------^------------------------+
+                                     | bias, trim unit current, power-good
+               [bias_ref] beta multiplier, start-up, VREF to current
+```
+
+## 2. Results
+
+RESULTS_TABLE
+
+## 3. Use
+
+Two commands set up a fresh machine and run the work. Each installs the Python packages it needs into `.venv`.
+
+| Command | What it does |
+|---|---|
+| `make sim` | the whole macro at typical: production trim, amplitude search and a 250 us start-up from empty storage (chain testbench) |
+| `make test` | pytest on the trim search and the measurements, then `signoff run` on every configuration in signoff/ |
+
+`bash .ci/run` does the same from a fresh clone and prints the open items of signoff/pending and its own wall time.
+
+## 4. Tools
+
+The flow needs the tools below on PATH.
+
+| Tool | Use |
+|---|---|
+| ngspice 45 | every simulation, in batch mode, one thread a run |
+| signoff | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means items of signoff/pending are still open |
+| SKY130 PDK (sky130A under `$PDK_ROOT`) | device models |
+| Python 3 with venv | the horvel package (trim procedure, command testbenches, measurements), numpy and pytest |
+
+## 5. Ports
+
+The macro ports are listed in the following table. Logic inputs are 1.2 V CMOS levels driven by the host from VOUT. VREF must come from a reference powered from VRECT.
+
+| Port | Direction | Range | Function |
+|---|---|---|---|
+| AC1, AC2 | analog in | source peak about 2.4 V (1.6 V point) to 2.75 V (1.9 V point) at 100 uA | piezoelectric receiver terminals |
+| VRECT | supply out | 1.6 to 1.9 V, 1.95 V absolute maximum | rectified supply, storage capacitor inside the macro |
+| VOUT | supply out | 1.2 V, 0 to 100 uA | regulated output, 100 pF inside the macro |
+| VREF | analog in | 0.6 V | LDO and trim reference |
+| TRIM1[4:0], TRIM2[4:0] | logic in | 0 or VOUT | static trim codes, two's complement with a half-step offset |
+| G1, G2 | analog out | 0 to VRECT | switch gates, for trim and test |
+| VSS | ground | | substrate and ground |
+
+## 6. Repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | one subcircuit a block: trim_dac, comp, rect_core, bias_ref, ota, ldo, clamp, horvel |
+| benches/ | plain ngspice testbench decks (ldo, bias) |
+| horvel/ | Python package: production trim, command testbenches, measurements |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest, with own inputs in tests/cases and planted test bugs in tests/faults |
+| doc/ | design review record, design notes and the runs record |
