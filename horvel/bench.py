@@ -18,7 +18,8 @@ STORE_LOAD_OHMS = 12e3
 MAX_AMPLITUDE_RUNS = 4
 SETTLE_CYCLES = 8
 MEASURE_CYCLES = 10
-TRAN_STEP = "1n"
+TESTER_STEP = "5n"
+OPERATE_STEP = "2n"
 
 
 class Bench:
@@ -29,12 +30,14 @@ class Bench:
         self.instance = instance
         self.count = 0
 
-    def transient(self, title, sources, stop, vectors, temp=None, ic=(), options=()):
+    def transient(self, title, sources, stop, vectors, temp=None, ic=(), options=(), max_step=TESTER_STEP,
+                  from_zero=False):
         self.count += 1
         name = f"{self.count:02d}_{title}"
         lines = circuit.preamble(title, self.conditions, temp)
         lines += self.instance + sources + list(ic) + list(options)
-        lines += circuit.control(f"tran 0.2n {stop:.6g} 0 {TRAN_STEP}", vectors, f"{name}.txt")
+        lines += circuit.control(f"tran 0.2n {stop:.6g} 0 {max_step}{' uic' if from_zero else ''}", vectors,
+                                 f"{name}.txt")
         run_deck("\n".join(lines) + "\n", name, self.conditions.workdir)
         return read_table(self.conditions.workdir / f"{name}.txt", vectors)
 
@@ -141,7 +144,7 @@ def operating_run(bench, amplitude, codes, vdd, vref, load):
         sources.append(f"Rload vout 0 {STORE_LOAD_OHMS:g}")
     ic = [f".ic v(vrect)={vdd:g} v(vout)=1.2"]
     vectors = ["v(ac1)", "v(ac2)", "v(vrect)", "i(vm_in)", "i(vm_sw)", "i(vm_cmp)", "i(vm_bias)", "i(vm_ldo)"]
-    table = bench.transient("operate", sources, stop, vectors, ic=ic)
+    table = bench.transient("operate", sources, stop, vectors, ic=ic, max_step=OPERATE_STEP)
     start, end = measure.window(table["time"], stop, PERIOD, MEASURE_CYCLES)
     t = table["time"]
     into_store = table["i(vm_sw)"] - table["i(vm_cmp)"] - table["i(vm_bias)"] - table["i(vm_ldo)"]
@@ -253,7 +256,8 @@ def bench_chain(conditions):
         stop = cycles * PERIOD
         sources = circuit.piezo_source(amplitude) + circuit.vref_fixed(conditions.vref)
         sources += circuit.trim_pins_from_vout(codes) + [f"Rload vout 0 {STORE_LOAD_OHMS:g}"]
-        table = bench.transient("amplitude", sources, stop, ["v(vrect)"], ic=[f".ic v(vrect)={vdd:g} v(vout)=1.2"])
+        table = bench.transient("amplitude", sources, stop, ["v(vrect)"], ic=[f".ic v(vrect)={vdd:g} v(vout)=1.2"],
+                                max_step=OPERATE_STEP)
         start, end = measure.window(table["time"], stop, PERIOD, MEASURE_CYCLES)
         t, v = table["time"], table["v(vrect)"]
         inside = (t >= start) & (t <= end)
@@ -269,7 +273,7 @@ def bench_chain(conditions):
     sources = circuit.piezo_source(amplitude) + circuit.vref_following(conditions.vref)
     sources += circuit.trim_pins_from_vout(codes) + [f"Rload vout 0 {STORE_LOAD_OHMS:g}"]
     table = bench.transient("startup", sources, stop, ["v(vrect)", "v(vout)", "v(g1)", "v(g2)"],
-                            options=[".options uic"])
+                            max_step=OPERATE_STEP, from_zero=True)
     t = table["time"]
     start, end = measure.window(t, stop, PERIOD, MEASURE_CYCLES)
     vout = measure.mean(t, table["v(vout)"], start, end)

@@ -1,0 +1,103 @@
+* ============================================================================
+* clamp.spice         Regulating NMOS shunt clamp for VRECT
+* ============================================================================
+
+.subckt clamp VRECT VREF IB VSS
+
+* ----------------------------------------------------------------------------
+* Divider
+* ----------------------------------------------------------------------------
+* 16 equal units of about 400 kOhm with the tap at 5/16. The tap meets VREF
+* at VRECT = 1.92 V, and the ratio holds over corners and temperature.
+* XCF raises the tap gain for fast edges above 5/16. Its size is limited
+* because a 10 mV/us start-up ramp through it must not trip the clamp
+* below 1.90 V.
+XRT1  VRECT T1    VSS   sky130_fd_pr__res_high_po w=0.35 l=400   $ 6.4 MOhm total, 0.3 uA at 1.9 V
+XRT2  T1    T2    VSS   sky130_fd_pr__res_high_po w=0.35 l=400   $ equal unit for the ratio
+XRT3  T2    T3    VSS   sky130_fd_pr__res_high_po w=0.35 l=400   $ equal unit for the ratio
+XRT4  T3    T4    VSS   sky130_fd_pr__res_high_po w=0.35 l=400   $ equal unit for the ratio
+XRT5  T4    T5    VSS   sky130_fd_pr__res_high_po w=0.35 l=400   $ equal unit for the ratio
+XRT6  T5    T6    VSS   sky130_fd_pr__res_high_po w=0.35 l=400   $ equal unit for the ratio
+XRT7  T6    T7    VSS   sky130_fd_pr__res_high_po w=0.35 l=400   $ equal unit for the ratio
+XRT8  T7    T8    VSS   sky130_fd_pr__res_high_po w=0.35 l=400   $ equal unit for the ratio
+XRT9  T8    T9    VSS   sky130_fd_pr__res_high_po w=0.35 l=400   $ equal unit for the ratio
+XRT10 T9    T10   VSS   sky130_fd_pr__res_high_po w=0.35 l=400   $ equal unit for the ratio
+XRT11 T10   TAP   VSS   sky130_fd_pr__res_high_po w=0.35 l=400   $ equal unit for the ratio
+XRB1  TAP   B1    VSS   sky130_fd_pr__res_high_po w=0.35 l=400   $ equal unit for the ratio
+XRB2  B1    B2    VSS   sky130_fd_pr__res_high_po w=0.35 l=400   $ equal unit for the ratio
+XRB3  B2    B3    VSS   sky130_fd_pr__res_high_po w=0.35 l=400   $ equal unit for the ratio
+XRB4  B3    B4    VSS   sky130_fd_pr__res_high_po w=0.35 l=400   $ equal unit for the ratio
+XRB5  B4    VSS   VSS   sky130_fd_pr__res_high_po w=0.35 l=400   $ equal unit for the ratio
+XCF   VRECT TAP         sky130_fd_pr__cap_mim_m3_1  w=20   l=20                                               $ 0.8 pF; 1.6 pF conducts on the start-up ramp at ss 0C
+
+* ----------------------------------------------------------------------------
+* Bias and tail
+* ----------------------------------------------------------------------------
+XBIAS  IB     IB     VRECT  VRECT  sky130_fd_pr__pfet_01v8_lvt w=2    l=4   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ diode for the 0.25 uA IB, long L for the copies
+XTAIL  TAIL   IB     VRECT  VRECT  sky130_fd_pr__pfet_01v8_lvt w=8    l=4   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58  $ 4x copy, 1.0 uA tail for the pair gm
+
+* ----------------------------------------------------------------------------
+* Input pair
+* ----------------------------------------------------------------------------
+* Bulks go to TAIL for the lower slope factor. X stays below about 0.7 V,
+* so the lower tail voltage costs no headroom.
+XINT   MIRROR TAP    TAIL   TAIL   sky130_fd_pr__pfet_01v8_lvt w=8    l=2   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58  $ 16 um2 for low offset, weak inversion at 0.5 uA
+XINR   X      VREF   TAIL   TAIL   sky130_fd_pr__pfet_01v8_lvt w=8    l=2   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58  $ matches XINT
+
+* ----------------------------------------------------------------------------
+* NMOS mirror load
+* ----------------------------------------------------------------------------
+XMD    MIRROR MIRROR VSS    VSS    sky130_fd_pr__nfet_01v8     w=2    l=4   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ long L for output resistance and gain
+XMO    X      MIRROR VSS    VSS    sky130_fd_pr__nfet_01v8     w=2    l=4   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ matches XMD
+
+* ----------------------------------------------------------------------------
+* Loop compensation
+* ----------------------------------------------------------------------------
+* X integrates into XCC. For fast edges X moves by the pair current times
+* XRZ, which sets the speed from idle. Half the poly capacitance of XRZ
+* sits on X, and a larger XRZ rings at ss 0C.
+XRZ    X      COMP   VSS           sky130_fd_pr__res_high_po   w=0.35 l=6000                                             $ 6 MOhm, best compromise of ff 70C speed and ss 0C damping
+XCC    COMP   VSS                  sky130_fd_pr__cap_mim_m3_1  w=70   l=70                                               $ 10 pF, zero well below the 1 uA crossover
+
+* ----------------------------------------------------------------------------
+* Idle floor for X
+* ----------------------------------------------------------------------------
+* Below the trip point the pair pulls X down. XCL holds X at the stack
+* voltage of XDA and XDB less its own gate-source voltage, so XM2 idles
+* just below conduction and the shunt carries about 60 nA. X then needs
+* only about 0.3 V to reach 100 uA. The floor is set by size ratios and
+* tracks the corners.
+XPA    BF     IB     VRECT  VRECT  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=20  nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58   $ 1/20 copy of the IB diode, 12 nA for the stack
+XDB    BF     BF     AF     VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ 4x W/L of XCL, lowers the floor by one ratio
+XDA    AF     AF     VSS    VSS    sky130_fd_pr__nfet_01v8     w=10   l=1   nf=1 ad=2.9   as=2.9   pd=20.58 ps=20.58  $ 5x XM2, sets the idle shunt current
+XCL    VRECT  BF     X      VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=4   nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ follower, off once X rises past the floor
+
+* ----------------------------------------------------------------------------
+* Shunt driver
+* ----------------------------------------------------------------------------
+* X drives only the small XM2, and the current gain of 190 through XD2,
+* XM3 and XDY drives the shunt gate. The pull-up on the shunt gate thus
+* grows exponentially with X instead of being capped by the tail.
+* XD2 and XM3 are standard-Vt because lvt leakage at ff 70C, times 48 in
+* the shunt, gave 1.8 uA at idle.
+XM2    D2     X      VSS    VSS    sky130_fd_pr__nfet_01v8     w=2    l=1   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ wide for weak inversion up to 0.8 uA
+XD2    D2     D2     VRECT  VRECT  sky130_fd_pr__pfet_01v8     w=1    l=0.5 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ diode, 0.7 V headroom left at ss 0C
+XM3    Y      D2     VRECT  VRECT  sky130_fd_pr__pfet_01v8     w=4    l=0.5 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 4x XD2
+XDY    Y      Y      VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ diode, shunt is 48x
+
+* ----------------------------------------------------------------------------
+* Bias-present enable
+* ----------------------------------------------------------------------------
+* XUP, a weak copy of the IB diode, holds ENABLE at VRECT. With no current
+* in IB only the leakage of XLEAK is left, which pulls ENABLE low and opens
+* XEN, so the shunt cannot conduct before the reference runs.
+XUP    ENABLE IB     VRECT  VRECT  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=20  nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58   $ W/L 1/20 of the diode, about 12 nA pull-up
+XLEAK  ENABLE VSS    VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=4   nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ off device, pA pull-down
+
+* ----------------------------------------------------------------------------
+* Shunt
+* ----------------------------------------------------------------------------
+XSHUNT VRECT  Y      FOOT   VSS    sky130_fd_pr__nfet_01v8     w=20   l=0.5 nf=1 ad=5.8   as=5.8   pd=40.58 ps=40.58  $ same L as XDY for the mirror ratio; standard Vt for low leakage
+XEN    FOOT   ENABLE VSS    VSS    sky130_fd_pr__nfet_01v8     w=20   l=0.5 nf=1 ad=5.8   as=5.8   pd=40.58 ps=40.58  $ full VRECT gate drive, under 20 mV drop at 200 uA
+
+.ends clamp
