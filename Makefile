@@ -7,7 +7,7 @@ PYTHON  := $(VENV)/bin/python
 CONFIG  := signoff/horvel.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all sim test pytest signoff slow clean
+.PHONY: all sim test pytest signoff slow runs clean
 
 all: test
 
@@ -31,6 +31,34 @@ test: pytest signoff
 # long checks, results recorded in doc/runs.rst
 slow: $(VENV)/ready
 	$(PYTHON) -m pytest -q -m slow tests
+
+# runs outside CI, each logged under build/runs; results go into doc/runs.rst
+RUNS := build/runs
+SIM  := signoff sim $(CONFIG)
+
+runs: run-trim-low run-vref-late run-load-drop run-offset run-trim-seeds
+
+run-trim-low: $(VENV)/ready
+	mkdir -p $(RUNS)
+	HORVEL_VARIANT=trim_low $(SIM) chain --corner ss_0C 2>&1 | tee $(RUNS)/trim_low_ss_0C.log
+	HORVEL_VARIANT=trim_low $(SIM) chain --corner ff_70C 2>&1 | tee $(RUNS)/trim_low_ff_70C.log
+
+run-vref-late: $(VENV)/ready
+	mkdir -p $(RUNS)
+	HORVEL_VARIANT=vref_late $(SIM) chain --corner tt 2>&1 | tee $(RUNS)/vref_late_tt.log
+
+run-load-drop: $(VENV)/ready
+	mkdir -p $(RUNS)
+	HORVEL_VARIANT=load_drop $(SIM) chain --corner ff_70C 2>&1 | tee $(RUNS)/load_drop_ff_70C.log
+
+run-offset: $(VENV)/ready
+	mkdir -p $(RUNS)
+	HORVEL_VARIANT=offset_plus40 $(SIM) rectifier --corner ss_0C --at vdd=1.9 2>&1 | tee $(RUNS)/offset_plus40.log
+	HORVEL_VARIANT=offset_minus40 $(SIM) rectifier --corner ss_0C --at vdd=1.9 2>&1 | tee $(RUNS)/offset_minus40.log
+
+run-trim-seeds: $(VENV)/ready
+	mkdir -p $(RUNS)
+	$(SIM) trim_sweep --corner tt --samples 40 2>&1 | tee $(RUNS)/trim_sweep_seeds.log
 
 clean:
 	rm -rf build

@@ -6,10 +6,76 @@ Each note below records a version of a block that did not work, its cause
 and the fix. The runs were made on the schematic with block testbenches at
 the corner named in the note.
 
-1. LDO and OTA
+1. Rectifier core and comparator
+================================
+
+1.1 Latch cleared before the pulse
+----------------------------------
+
+The one-pulse latch was first cleared directly from D, the NOR output. D
+rises slowly while C crosses mid-rail, so the clear won the race against
+the NOR latch and blocked the first pulse. The clear now comes from F, two
+inverters later, and C is squared up by two inverters before the NOR.
+
+1.2 Trim units outside the model range
+--------------------------------------
+
+The first trim DAC used a half-unit device of L = 32 um, beyond the
+nfet_01v8 model range (20 um at most). The half unit is now two unit
+devices in series, and every unit is its own W = 1 um, L = 16 um instance
+so that no bit crosses a model bin.
+
+1.3 Reference-side bit weaker than the input side
+-------------------------------------------------
+
+The reference-side trim bit (T4) moved the trip point 10% less per unit
+than the input-side bits, so code -1 tripped later than code 0. Moving the
+reference-side source also moved the drain of the input device. A cascode
+on the shared gate, a narrower second-stage device and a wider T4 switch
+cut the gap to about 1.4% at tt. The carry step is still short (2.1 mV at
+tt) and negative at ff_70C, so this failure is still open.
+
+1.4 Second-stage size against delay
+-----------------------------------
+
+With the second-stage PMOS at W = 1 um, L = 0.35 um the first-stage swing
+was small and the turn-off delay 25 ns, but the cascode left saturation and
+the carry step went negative. W = 0.42 um, L = 0.5 um is the compromise in
+this cut, at 36 to 45 ns of delay at ss_0C. The delay is still open.
+
+1.5 Bias detector at ff_70C
+---------------------------
+
+The bias-detect pull-up (lvt, W = 1 um, L = 0.35 um) leaked 190 nA at
+ff 70 C against its 25 nA sink, so both switches stayed off and the
+rectifier ran passive. It is now W = 0.42 um, L = 0.5 um, which leaks about
+1 nA at ff 70 C.
+
+1.6 Time step and the latch
+---------------------------
+
+With ngspice's default truncation tolerance the latch flipped inside one
+long time step and gate pulses went missing (8 or 9 of 10). Every deck that
+holds the comparator sets trtol = 1 and a 1 ns maximum step. At a 2 ns or
+5 ns maximum step the production-trim decks still lost the turn-on pulse,
+while 1 ns, 0.5 ns and 0.25 ns gave the same result. The race is therefore
+narrow in the circuit as well, and the latch timing needs margin in the
+next revision.
+
+1.7 Tester arming
+-----------------
+
+The first production-trim decks held the other AC pin at ground, so the
+latch, which re-arms when the opposite AC node is high, never armed and the
+switch never closed. The tester now pulses the opposite pin to 1.2 V before
+each decision, as the opposite half-cycle does in operation. The tester
+also closes the switch at 150 mV above VRECT before ramping down, because
+the comparator turns on with hysteresis.
+
+2. LDO and OTA
 ==============
 
-1.1 Low crossover frequency
+2.1 Low crossover frequency
 ---------------------------
 
 The first OTA input pair (W = 12 um, L = 3 um) ran in moderate inversion at
@@ -18,7 +84,7 @@ at 22 to 26 kHz instead of about 50 kHz. The pair was changed to
 W = 24 um, L = 1.5 um with the same area, and the Miller capacitor was
 reduced from 20 pF to 11 pF.
 
-1.2 No-load phase margin
+2.2 No-load phase margin
 ------------------------
 
 With Cc = 11 pF and a 50 kOhm nulling resistor the no-load margin fell to
@@ -27,7 +93,7 @@ to the new crossover. The nulling resistor was raised to 100 kOhm, which
 moves the zero onto that pole and gives at least 63 degrees at every
 corner.
 
-1.3 Testbench read-out
+2.3 Testbench read-out
 ----------------------
 
 The first loop-gain bench lost its transient vectors when the AC plot
@@ -36,10 +102,10 @@ which the sign-off reads as figures. The bench now keeps the transient plot
 by name, writes the loop gain to a file, and the phase margin is computed
 in horvel.post.
 
-2. Reference
+3. Reference
 ============
 
-2.1 Start-up pull-up too strong
+3.1 Start-up pull-up too strong
 -------------------------------
 
 A single pfet_01v8 (W = 0.42 um, L = 20 um) as start-up pull-up passed
@@ -48,7 +114,7 @@ partly on. A stack of four devices passes 14 to 43 nA. At ss the
 W = 0.42 um, L = 20 um bin of pfet_01v8 fails the model's parameter check
 (Pclm below zero) and aborts the run, so the stack uses L = 15 um.
 
-2.2 Output mirror ratios set by width
+3.2 Output mirror ratios set by width
 -------------------------------------
 
 The first output mirrors set their ratios by device width (1, 2 and 5 um).
@@ -56,14 +122,14 @@ The lvt PMOS current per micron changes with width, so IB1 came out at
 0.87 uA and ITR1 at 0.225 uA. Identical unit devices (W = 1 um,
 L = 4 um) give 0.993 and 0.199 uA.
 
-2.3 IBO mirror error
+3.3 IBO mirror error
 --------------------
 
 The IBO mirror with L = 4 um regular NMOS read 5% high from DIBL, because
 the diode sits at 0.59 V and the output near 1.3 V. With L = 8 um the error
 is 2.6%.
 
-2.4 Power-good during the supply ramp
+3.4 Power-good during the supply ramp
 -------------------------------------
 
 On both supply ramps PG followed about half of VRECT while VRECT was below
@@ -71,17 +137,17 @@ On both supply ramps PG followed about half of VRECT while VRECT was below
 Regular-Vt pull-ups and 50 fF of MIM on PG keep it under 10 mV at every
 corner.
 
-2.5 False supply current from trapezoidal ringing
+3.5 False supply current from trapezoidal ringing
 -------------------------------------------------
 
 A supply step in the reference bench showed 1.74 uA of own current where
 the operating point gave 1.46 uA. The cause was trapezoidal ringing on the
 lightly loaded PG node. The reference benches use Gear integration.
 
-3. Shunt clamp
+4. Shunt clamp
 ==============
 
-3.1 Compensation
+4.1 Compensation
 ----------------
 
 The first compensation (1.2 MOhm with 4 pF from the shunt gate) moved
@@ -89,7 +155,7 @@ VRECT by 75 to 80 mV on a 150 uA to 50 uA step, overshot by 9 mV and
 peaked at 2.01 V. A sweep of both values gave 4.8 MOhm with 2 pF, the
 largest resistor with no overshoot at 150 uA and 10 uA.
 
-3.2 Gate drive at ff_70C
+4.2 Gate drive at ff_70C
 ------------------------
 
 With the input-pair bulks on the tail node the tail sat at 0.86 V at
@@ -97,9 +163,36 @@ ff_70C, the shunt gate could rise only to 0.76 V, and the shunt gave
 155 uA at 1.95 V. With the bulks on VRECT the body effect lifts the gate
 ceiling to 0.93 V and the shunt gives 438 uA at 1.95 V.
 
-3.3 Slow response from idle
+4.3 Slow response from idle
 ---------------------------
 
 From idle at VRECT = 1.90 V, a 100 uA surplus peaked at 2.07 V at tt,
 because the 0.25 uA tail slews the loop slowly while the pair sees only a
-few mV.
+few mV. The pair output now drives a small NMOS whose current is mirrored
+up 190 times into the shunt gate, a follower holds the pair output at a
+floor just below the shunt threshold, the tail is 1.0 uA and the
+compensation is 6 MOhm with 10 pF. The peak is now 1.939 V at tt and
+1.945 V at ff_70C.
+
+4.4 Leakage through the lvt mirror
+----------------------------------
+
+With lvt devices in the new PMOS mirror the idle shunt current was 0.14 uA
+at tt and 1.8 uA at ff_70C, also with IB open, because the mirror's off
+leakage was multiplied by 48 in the shunt. Standard-Vt PMOS cut it to
+20 nA.
+
+4.5 Divider bypass against the start-up ramp
+--------------------------------------------
+
+A 1.6 pF capacitor across the upper divider gave 0.83 uA of shunt current
+on a 10 mV/us start-up ramp at ss_0C, because the ramp current through it
+lifts the tap. It was reduced to 0.8 pF (4.9 nA at ss_0C).
+
+4.6 Compensation resistor against corner
+----------------------------------------
+
+With 8 MOhm the 150 uA step from idle rang by 10 mV at ss_0C. With 5 MOhm
+there was no ringing, but the 100 uA step from idle peaked at 1.949 V at
+ff_70C. 6 MOhm is the compromise, and no value meets both corners with
+margin.

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import argparse
+import os
 import sys
 import time
 
@@ -18,8 +19,28 @@ STORE_LOAD_OHMS = 12e3
 MAX_AMPLITUDE_RUNS = 4
 SETTLE_CYCLES = 8
 MEASURE_CYCLES = 10
-TESTER_STEP = "5n"
-OPERATE_STEP = "2n"
+TESTER_STEP = "1n"
+OPERATE_STEP = "1n"
+
+
+# Stimulus variants for runs outside CI, chosen by HORVEL_VARIANT; the circuit
+# is the same in every variant.
+VARIANTS = {
+    "": "as specified",
+    "trim_low": "chain with every trim pin low and no production trim",
+    "vref_late": "chain with VREF held at 0 for the first 50 us",
+    "load_drop": "chain whose 100 uA load opens at 200 us, VRECT must stay at or below 1.95 V",
+    "offset_plus40": "rectifier with +40 mV injected at the comparators' VRECT sense",
+    "offset_minus40": "rectifier with -40 mV injected at the comparators' VRECT sense",
+}
+ABSOLUTE_MAXIMUM = 1.95
+
+
+def variant():
+    name = os.environ.get("HORVEL_VARIANT", "")
+    if name not in VARIANTS:
+        raise SimulationError(f"unknown HORVEL_VARIANT {name!r}")
+    return name
 
 
 class Bench:
@@ -51,18 +72,34 @@ def tester_sources(bench, channel, codes, points, vdd, vref):
     sources = circuit.tester_supply(vdd) + circuit.vref_fixed(vref)
     sources += circuit.trim_sources(codes)
     sources += circuit.tester_ac(channel, points)
-    sources += circuit.tester_ac(other, [(0, 0)])
+    sources += circuit.tester_ac(other, ARM_PULSE)
     return sources
 
 
-def ramp_points(vdd, high_mv, low_mv, rate_mv_per_us, hold_us=1.0):
-    """AC from ground up past VRECT, held, then down slowly through the trip point."""
-    start = 1e-6
-    points = [(0, 0), (start, 0), (start + 0.5e-6, vdd + high_mv * 1e-3)]
-    hold_end = start + 0.5e-6 + hold_us * 1e-6
-    ramp_end = hold_end + (high_mv - low_mv) / rate_mv_per_us * 1e-6
-    points += [(hold_end, vdd + high_mv * 1e-3), (ramp_end, vdd + low_mv * 1e-3)]
-    return points, hold_end, ramp_end
+# The other AC pin rises to 1.2 V and falls before the tested pin moves, as
+# in the opposite half-cycle, so that the one-pulse latch is armed.
+ARM_PULSE = [(0, 0), (0.03e-6, 0), (0.08e-6, 1.2), (0.16e-6, 1.2), (0.2e-6, 0)]
+TURN_ON_MV = 150.0
+FAST_MV_PER_US = 300.0
+
+
+def ramp_points(vdd, high_mv, low_mv, rate_mv_per_us, hold_us=0.3):
+    """AC from ground to 150 mV above VRECT, held, then down to high_mv fast and slowly on to low_mv.
+
+    The comparator turns on with hysteresis, so the switch is closed well above
+    the trip point before the slow ramp starts.
+    """
+    start = 0.25e-6
+    top = max(TURN_ON_MV, high_mv)
+    points = [(0, 0), (start, 0), (start + 0.2e-6, vdd + top * 1e-3)]
+    hold_end = start + 0.2e-6 + hold_us * 1e-6
+    points.append((hold_end, vdd + top * 1e-3))
+    slow_start = hold_end + (top - high_mv) / FAST_MV_PER_US * 1e-6
+    if slow_start > hold_end:
+        points.append((slow_start, vdd + high_mv * 1e-3))
+    ramp_end = slow_start + (high_mv - low_mv) / rate_mv_per_us * 1e-6
+    points.append((ramp_end, vdd + low_mv * 1e-3))
+    return points, hold_end, slow_start, ramp_end
 
 
 def supply_of(bench):
@@ -70,10 +107,14 @@ def supply_of(bench):
 
 
 def decision(bench, channel, codes, vdd, vref, temp):
-    """True when the switch is off with AC held at the tester offset above VRECT."""
+    """True when the switch is off with AC held at the tester offset above VRECT.
+
+    AC falls fast to 5 mV above the offset, then slowly onto it, so the
+    comparator's dynamics do not decide.
+    """
     offset = trim.TEST_OFFSET_MV
-    points, hold_end, ramp_end = ramp_points(vdd, 150.0, offset, 150.0)
-    end = ramp_end + 1.5e-6
+    points, hold_end, _, ramp_end = ramp_points(vdd, offset + 5, offset, 10.0)
+    end = ramp_end + 0.5e-6
     points.append((end, vdd + offset * 1e-3))
     node = supply_of(bench)
     table = bench.transient(f"decide{channel}", tester_sources(bench, channel, codes, points, vdd, vref),
@@ -98,14 +139,40 @@ def production_trim(bench, vref):
 
 
 def trip_mv(bench, channel, codes, vdd, vref, temp, high_mv, low_mv, rate_mv_per_us):
-    points, hold_end, ramp_end = ramp_points(vdd, high_mv, low_mv, rate_mv_per_us)
+    """Trip point with AC ramping slowly from high_mv to low_mv; None when it lies outside."""
+    points, hold_end, slow_start, ramp_end = ramp_points(vdd, high_mv, low_mv, rate_mv_per_us)
     node = supply_of(bench)
     table = bench.transient(f"trip{channel}", tester_sources(bench, channel, codes, points, vdd, vref),
                             ramp_end, [f"v(g{channel})", f"v(ac{channel})", f"v({node})"], temp=temp)
     t = table["time"]
     sense = table[f"v(ac{channel})"] - table[f"v({node})"]
+    gate = table[f"v(g{channel})"]
     level = 0.5 * vdd
-    return 1e3 * measure.trip_point(t, sense, table[f"v(g{channel})"], level, hold_end - 0.8e-6)
+    after = hold_end - 0.1e-6
+    try:
+        trip = 1e3 * measure.trip_point(t, sense, gate, level, after)
+    except measure.MeasurementError as error:
+        if "never turned off" in str(error):
+            return None
+        raise
+    closed = t[(t >= after) & (gate < level)][0]
+    opened = measure.crossings(t, gate, level, +1)
+    if opened[opened > closed][0] < slow_start:
+        return None
+    return trip
+
+
+def trip_near(bench, channel, codes, vdd, vref, temp, centre_mv, half_mv=6.0, rate_mv_per_us=6.0):
+    """Trip point in a window around an expected value, widened once if it lies outside."""
+    trip = trip_mv(bench, channel, codes, vdd, vref, temp, centre_mv + half_mv, centre_mv - half_mv,
+                   rate_mv_per_us)
+    if trip is None:
+        trip = trip_mv(bench, channel, codes, vdd, vref, temp, min(centre_mv + 90, TURN_ON_MV - 10),
+                       centre_mv - 90, 40.0)
+    if trip is None:
+        raise SimulationError(f"comparator {channel} trip point at codes {codes} lies outside "
+                              f"{centre_mv - 90:.0f} to {centre_mv + 90:.0f} mV")
+    return trip
 
 
 # ----------------------------------------------------------------------------
@@ -176,12 +243,15 @@ def bench_trim(conditions):
     bench = Bench(conditions, circuit.blocks_instance())
     codes = production_trim(bench, conditions.vref)
     for channel in (1, 2):
-        residual = trip_mv(bench, channel, codes, TRIM_VDD, conditions.vref, TRIM_TEMP, 25, -25, 5)
+        residual = trip_near(bench, channel, codes, TRIM_VDD, conditions.vref, TRIM_TEMP, 0.0,
+                             half_mv=6.0, rate_mv_per_us=4.0)
         trips = []
         for code in (-1, 0):
             trial = list(codes)
             trial[channel - 1] = code
-            trips.append(trip_mv(bench, channel, trial, TRIM_VDD, conditions.vref, TRIM_TEMP, 90, -90, 15))
+            expected = residual + (code - codes[channel - 1]) * trim.NOMINAL_STEP_MV
+            trips.append(trip_near(bench, channel, trial, TRIM_VDD, conditions.vref, TRIM_TEMP, expected,
+                                   half_mv=8.0, rate_mv_per_us=8.0))
         untrimmed = 0.5 * sum(trips)
         print(f"comparator {channel}: code {codes[channel - 1]}, trip at codes -1 and 0 "
               f"{trips[0]:.3f} and {trips[1]:.3f} mV")
@@ -194,12 +264,19 @@ def bench_trim_sweep(conditions):
     steps, reaches = [], []
     for channel in (1, 2):
         trips = {}
+        expected = None
         for code in trim.CODES:
             codes = [0, 0]
             codes[channel - 1] = code
-            centre = (code + 0.5) * trim.NOMINAL_STEP_MV
-            trips[code] = trip_mv(bench, channel, codes, conditions.vdd, conditions.vref, conditions.temp,
-                                  centre + 55, centre - 55, 20)
+            if expected is None:
+                # first code: the untrimmed offset is not known yet
+                centre = (code + 0.5) * trim.NOMINAL_STEP_MV
+                trips[code] = trip_near(bench, channel, codes, conditions.vdd, conditions.vref,
+                                        conditions.temp, centre, half_mv=50.0, rate_mv_per_us=40.0)
+            else:
+                trips[code] = trip_near(bench, channel, codes, conditions.vdd, conditions.vref,
+                                        conditions.temp, expected)
+            expected = trips[code] + trim.NOMINAL_STEP_MV
         step, reach, monotonic = measure.step_and_range(trips)
         print(f"comparator {channel}: largest step {step:.3f} mV, reach {reach:.2f} mV, "
               f"monotonic {'yes' if monotonic else 'no'}")
@@ -212,7 +289,8 @@ def bench_trim_sweep(conditions):
 
 
 def bench_rectifier(conditions):
-    bench = Bench(conditions, circuit.blocks_instance())
+    injected = {"offset_plus40": 40.0, "offset_minus40": -40.0}.get(variant(), 0.0)
+    bench = Bench(conditions, circuit.blocks_instance(injected))
     codes = production_trim(bench, conditions.vref)
     print(f"stored codes: {codes[0]} and {codes[1]}")
 
@@ -225,7 +303,8 @@ def bench_rectifier(conditions):
     print(f"source amplitude {amplitude:.4f} V, VRECT {vrect:.4f} V over {MEASURE_CYCLES} cycles")
 
     for channel in (1, 2):
-        trip = trip_mv(bench, channel, codes, conditions.vdd, conditions.vref, conditions.temp, 25, -25, 5)
+        trip = trip_near(bench, channel, codes, conditions.vdd, conditions.vref, conditions.temp, 0.0,
+                         half_mv=10.0, rate_mv_per_us=5.0)
         print(f"comparator {channel}: trip point at stored code {codes[channel - 1]}: {trip:.3f} mV "
               f"at {conditions.temp:g} C and {conditions.vdd:g} V")
     print(f"eff_pct = {efficiency:.4f}")
@@ -246,8 +325,9 @@ def bench_iq(conditions):
 
 
 def bench_chain(conditions):
+    name = variant()
     bench = Bench(conditions, circuit.top_instance())
-    codes = production_trim(bench, conditions.vref)
+    codes = [0, 0] if name == "trim_low" else production_trim(bench, conditions.vref)
     print(f"stored codes: {codes[0]} and {codes[1]}")
     vdd = conditions.vdd
 
@@ -255,7 +335,7 @@ def bench_chain(conditions):
         cycles = SETTLE_CYCLES + MEASURE_CYCLES
         stop = cycles * PERIOD
         sources = circuit.piezo_source(amplitude) + circuit.vref_fixed(conditions.vref)
-        sources += circuit.trim_pins_from_vout(codes) + [f"Rload vout 0 {STORE_LOAD_OHMS:g}"]
+        sources += circuit.trim_pins_from_vout(codes) + circuit.load_resistor(STORE_LOAD_OHMS)
         table = bench.transient("amplitude", sources, stop, ["v(vrect)"], ic=[f".ic v(vrect)={vdd:g} v(vout)=1.2"],
                                 max_step=OPERATE_STEP)
         start, end = measure.window(table["time"], stop, PERIOD, MEASURE_CYCLES)
@@ -270,11 +350,21 @@ def bench_chain(conditions):
         print(f"amplitude {x:.4f} V: VRECT slope {slope * 1e-3:+.3f} mV/us")
 
     stop = 250e-6
-    sources = circuit.piezo_source(amplitude) + circuit.vref_following(conditions.vref)
-    sources += circuit.trim_pins_from_vout(codes) + [f"Rload vout 0 {STORE_LOAD_OHMS:g}"]
+    drop_at = 200e-6 if name == "load_drop" else None
+    sources = circuit.piezo_source(amplitude)
+    sources += circuit.vref_following(conditions.vref, delay=50e-6 if name == "vref_late" else 0.0)
+    sources += circuit.trim_pins_from_vout(codes) + circuit.load_resistor(STORE_LOAD_OHMS, drop_at)
     table = bench.transient("startup", sources, stop, ["v(vrect)", "v(vout)", "v(g1)", "v(g2)"],
                             max_step=OPERATE_STEP, from_zero=True)
     t = table["time"]
+    if drop_at is not None:
+        after = t >= drop_at
+        peak = float(np.max(table["v(vrect)"][after]))
+        print(f"VRECT peak after the load opens: {peak:.4f} V (absolute maximum {ABSOLUTE_MAXIMUM} V)")
+        if peak > ABSOLUTE_MAXIMUM:
+            raise SimulationError(f"VRECT reaches {peak:.4f} V after the load opens")
+        return
+
     start, end = measure.window(t, stop, PERIOD, MEASURE_CYCLES)
     vout = measure.mean(t, table["v(vout)"], start, end)
     vrect = measure.mean(t, table["v(vrect)"], start, end)
@@ -315,7 +405,7 @@ def main(argv=None):
     try:
         conditions = Conditions.from_environment()
         print(f"bench {args.bench} at {conditions.corner}, VRECT {conditions.vdd:g} V, "
-              f"{conditions.temp:g} C, seed {conditions.seed or 'none'}")
+              f"{conditions.temp:g} C, seed {conditions.seed or 'none'}, variant: {VARIANTS[variant()]}")
         BENCHES[args.bench](conditions)
     except (SimulationError, measure.MeasurementError) as error:
         print(f"bench {args.bench} failed: {error}", file=sys.stderr)

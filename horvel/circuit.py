@@ -63,6 +63,9 @@ def preamble(title, conditions, temp=None):
     lines += [f".include {root / 'spice' / (level + '.spice')}" for level in PROJECT_LEVELS]
     if temp is not None:
         lines.append(f".temp {temp}")
+    # Tight truncation-error control. With the default, the one-pulse latch
+    # can flip inside one long time step and a gate pulse goes missing.
+    lines.append(".option trtol=1")
     return lines
 
 
@@ -108,11 +111,15 @@ def trim_nets():
 # Macro instances
 # ----------------------------------------------------------------------------
 
-def blocks_instance():
-    """The macro with each block's supply metered, so currents can be split."""
+def blocks_instance(injected_mv=0.0):
+    """The macro with each block's supply metered, so currents can be split.
+
+    injected_mv lifts the comparators' VRECT sense and supply above VRECT,
+    which acts as an input offset of the same size on both comparators.
+    """
     return [
         "Vm_sw   vsw   vrect 0",
-        "Vm_cmp  vrect vcmp  0",
+        f"Vm_cmp  vrect vcmp  {injected_mv * 1e-3:g}",
         "Vm_bias vrect vbias 0",
         "Vm_ldo  vrect vldo  0",
         "Xmacro ac1 ac2 vsw vcmp vbias vldo vout vref " + " ".join(trim_nets())
@@ -137,10 +144,19 @@ def vref_fixed(vref):
     return [f"Vvref vrefs 0 {vref:g}", f"Rvref vrefs vref {VREF_OHMS:g}"]
 
 
-def vref_following(vref, supply="vrect"):
-    """Host reference powered from VRECT, up once VRECT is twice VREF."""
-    return [f"Bvref vrefs 0 V = min({vref:g}, 0.5 * max(v({supply}), 0))",
-            f"Rvref vrefs vref {VREF_OHMS:g}"]
+def vref_following(vref, supply="vrect", delay=0.0):
+    """Host reference powered from VRECT, up once VRECT is twice VREF, enabled after delay."""
+    follow = f"min({vref:g}, 0.5 * max(v({supply}), 0))"
+    if delay > 0:
+        follow = f"(time > {delay:g}) ? {follow} : 0"
+    return [f"Bvref vrefs 0 V = {follow}", f"Rvref vrefs vref {VREF_OHMS:g}"]
+
+
+def load_resistor(ohms, drop_at=None):
+    """LDO load; with drop_at, a resistive load that opens at that time."""
+    if drop_at is None:
+        return [f"Rload vout 0 {ohms:g}"]
+    return [f"Bload vout 0 I = (time < {drop_at:g}) ? v(vout) / {ohms:g} : 0"]
 
 
 def tester_supply(vdd):

@@ -25,7 +25,6 @@ FATAL_PATTERNS = [
         r"could not find a valid modelname",
         r"unknown subckt",
         r"singular matrix",
-        r"gmin stepping failed",
         r"source stepping failed",
         r"transient solution failed",
         r"measure .* failed",

@@ -1,0 +1,103 @@
+* ============================================================================
+* comp.spice          Common-gate comparator with trim and one-pulse latch
+* ============================================================================
+
+.subckt comp AC ACB VRECT G IB ITR T0 T1 T2 T3 T4 VSS
+
+* ----------------------------------------------------------------------------
+* Bias mirror
+* ----------------------------------------------------------------------------
+XBIAS   IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                     $ same as the IB load of bias_ref, 1 uA
+XSINKR  A  IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                     $ 0.5 uA, reference branch
+XSINKI  B  IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                     $ 0.5 uA, matches XSINKR
+
+* ----------------------------------------------------------------------------
+* Input stage
+* ----------------------------------------------------------------------------
+* Both branches see the same resistor so the bias drop cancels. Only the trim
+* currents make a difference, which sets a step of VREF times a resistor ratio.
+* Each input device carries a cascode on the same gate. It pins the drain of
+* the lower device to A, so a shift of SR by the trim cannot reach the trip
+* point through the drain voltage of XINPUT.
+XRREF   VRECT SR VSS sky130_fd_pr__res_high_po w=0.35 l=44                                                     $ 44 kOhm, unit current times this is the step
+XRIN    AC    SI VSS sky130_fd_pr__res_high_po w=0.35 l=44                                                     $ matches XRREF
+XINREF  XR A SR SR sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                    $ long for matching, shares its well with XCASR
+XCASR   A  A XR SR sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ cascode, six times the W/L of XINREF
+XINPUT  XI A SI SI sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                    $ matches XINREF
+XCASI   B  A XI SI sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ matches XCASR
+XTRIM   ITR T0 T1 T2 T3 T4 SI SR VSS trim_dac
+
+* ----------------------------------------------------------------------------
+* Second stage
+* ----------------------------------------------------------------------------
+XAMP    C B VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ narrow lvt, trips with B about 1 V below VRECT
+XLOAD   C IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                      $ 0.5 uA
+
+* The feedback sink pulls B further down once C starts to rise, which speeds
+* up turn-off and adds turn-on hysteresis only.
+XFBK    B C FB VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ minimum, switch only
+XFBKS   FB IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58                 $ 0.25 uA limit on the feedback
+
+* ----------------------------------------------------------------------------
+* Bias detect
+* ----------------------------------------------------------------------------
+* K is pulled up only by the leakage of XLEAK and pulled down by a 25 nA copy
+* of IB, so K goes high and holds the switch off while IB is missing.
+XLEAK   K VRECT VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ leaks about 1 pA cold, well under 25 nA at ff 70 C
+XKSINK  K IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58                 $ 25 nA, far above the leakage
+* K is held by only 25 nA, so it is buffered before it meets the NOR. Gate
+* coupling from a rising D lifts an unbuffered K by more than 0.1 V.
+XKB1P   KB K  VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum
+XKB1N   KB K  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42              $ regular Vt and long, a slow K draws no crowbar
+XKB2P   KK KB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum
+XKB2N   KK KB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ minimum
+
+* ----------------------------------------------------------------------------
+* Gate and one-pulse latch
+* ----------------------------------------------------------------------------
+* C moves slowly on turn-on, so it is squared up before it reaches the latch
+* loop. A slow D would otherwise race the clear of Q and block the pulse.
+XSQ1P   CB C  VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum
+XSQ1N   CB C  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ minimum
+XSQ2P   CC CB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ drives the NOR input
+XSQ2N   CC CB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ minimum
+
+* D = NOR(CC, EB, KK)
+XND1P   D1 CC VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ three in series, turn-on edge only
+XND2P   D2 EB D1 VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ series stack
+XND3P   D  KK D2 VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ series stack
+XND1N   D  CC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ turn-off edge, light load
+XND2N   D  EB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ minimum
+XND3N   D  KK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ minimum
+
+* EB = NOR(Q, D)
+XNE1P   E1 Q  VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum
+XNE2P   EB D  E1 VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ minimum
+XNE1N   EB Q  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ minimum
+XNE2N   EB D  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ minimum
+
+* Armed latch: Q is set by ACB high and cleared once the switch has closed.
+* The clear comes from F rather than D, so a slow rise of D cannot disarm the
+* latch before D is firmly high.
+XQP     Q  QB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, overdriven by XCLEAR
+XQN     Q  QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ minimum
+XQBP    QB Q  VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, overdriven by XARM
+XQBN    QB Q  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ minimum
+XARM    QB ACB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ beats XQBP once ACB passes about 0.7 V
+XCLEAR  Q  F  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ beats XQP
+
+* Estimated wire load on the latch nodes
+CWIREQ  Q  VSS 3f
+CWIREQB QB VSS 3f
+
+* ----------------------------------------------------------------------------
+* Gate driver
+* ----------------------------------------------------------------------------
+XDR1P   E  D  VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ taper about 3
+XDR1N   E  D  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58          $ taper about 3
+XDR2P   F  E  VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58          $ taper about 3
+XDR2N   F  E  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58          $ fast F fall for turn-off
+XDR3P   G  F  VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58         $ 0.3 pF switch gate in about 2 ns
+XDR3N   G  F  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ turn-on edge, less critical
+
+.ends comp
