@@ -17,7 +17,7 @@ TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
 STORE_LOAD_OHMS = 12e3
 MAX_AMPLITUDE_RUNS = 4
-SETTLE_CYCLES = 8
+SETTLE_CYCLES = 5
 MEASURE_CYCLES = 10
 TESTER_STEP = "1n"
 OPERATE_STEP = "1n"
@@ -102,10 +102,6 @@ def ramp_points(vdd, high_mv, low_mv, rate_mv_per_us, hold_us=0.3):
     return points, hold_end, slow_start, ramp_end
 
 
-def supply_of(bench):
-    return "vsw" if "horvel_blocks" in bench.instance[-1] else "vrect"
-
-
 def decision(bench, channel, codes, vdd, vref, temp):
     """True when the switch is off with AC held at the tester offset above VRECT.
 
@@ -116,7 +112,7 @@ def decision(bench, channel, codes, vdd, vref, temp):
     points, hold_end, _, ramp_end = ramp_points(vdd, offset + 5, offset, 10.0)
     end = ramp_end + 0.5e-6
     points.append((end, vdd + offset * 1e-3))
-    node = supply_of(bench)
+    node = "vrect"
     table = bench.transient(f"decide{channel}", tester_sources(bench, channel, codes, points, vdd, vref),
                             end, [f"v(g{channel})", f"v({node})"], temp=temp)
     t, gate, supply = table["time"], table[f"v(g{channel})"], table[f"v({node})"]
@@ -141,7 +137,7 @@ def production_trim(bench, vref):
 def trip_mv(bench, channel, codes, vdd, vref, temp, high_mv, low_mv, rate_mv_per_us):
     """Trip point with AC ramping slowly from high_mv to low_mv; None when it lies outside."""
     points, hold_end, slow_start, ramp_end = ramp_points(vdd, high_mv, low_mv, rate_mv_per_us)
-    node = supply_of(bench)
+    node = "vrect"
     table = bench.transient(f"trip{channel}", tester_sources(bench, channel, codes, points, vdd, vref),
                             ramp_end, [f"v(g{channel})", f"v(ac{channel})", f"v({node})"], temp=temp)
     t = table["time"]

@@ -122,7 +122,7 @@ def blocks_instance(injected_mv=0.0):
         f"Vm_cmp  vrect vcmp  {injected_mv * 1e-3:g}",
         "Vm_bias vrect vbias 0",
         "Vm_ldo  vrect vldo  0",
-        "Xmacro ac1 ac2 vsw vcmp vbias vldo vout vref " + " ".join(trim_nets())
+        "Xmacro ac1 ac2 vrect vsw vcmp vbias vldo vout vref " + " ".join(trim_nets())
         + " g1 g2 0 horvel_blocks",
     ]
 
