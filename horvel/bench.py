@@ -135,7 +135,13 @@ def production_trim(bench, vref):
 
 
 def trip_mv(bench, channel, codes, vdd, vref, temp, high_mv, low_mv, rate_mv_per_us):
-    """Trip point with AC ramping slowly from high_mv to low_mv; None when it lies outside."""
+    """Trip point with AC ramping slowly from high_mv to low_mv.
+
+    Returns (trip, where): where is "in" for a trip inside the slow ramp,
+    "above" when the switch opened before 1 mV of slow ramp had passed (the
+    comparator still settling from the fast fall), or "below" when it stayed
+    closed to the end.
+    """
     points, hold_end, slow_start, ramp_end = ramp_points(vdd, high_mv, low_mv, rate_mv_per_us)
     node = "vrect"
     table = bench.transient(f"trip{channel}", tester_sources(bench, channel, codes, points, vdd, vref),
@@ -149,26 +155,27 @@ def trip_mv(bench, channel, codes, vdd, vref, temp, high_mv, low_mv, rate_mv_per
         trip = 1e3 * measure.trip_point(t, sense, gate, level, after)
     except measure.MeasurementError as error:
         if "never turned off" in str(error):
-            return None
+            return None, "below"
         raise
     closed = t[(t >= after) & (gate < level)][0]
     opened = measure.crossings(t, gate, level, +1)
-    if opened[opened > closed][0] < slow_start:
-        return None
-    return trip
+    if opened[opened > closed][0] < slow_start or trip > high_mv - 1.0:
+        return None, "above"
+    return trip, "in"
 
 
 def trip_near(bench, channel, codes, vdd, vref, temp, centre_mv, half_mv=6.0, rate_mv_per_us=6.0):
-    """Trip point in a window around an expected value, widened once if it lies outside."""
-    trip = trip_mv(bench, channel, codes, vdd, vref, temp, centre_mv + half_mv, centre_mv - half_mv,
-                   rate_mv_per_us)
-    if trip is None:
-        trip = trip_mv(bench, channel, codes, vdd, vref, temp, min(centre_mv + 90, TURN_ON_MV - 10),
-                       centre_mv - 90, 40.0)
-    if trip is None:
-        raise SimulationError(f"comparator {channel} trip point at codes {codes} lies outside "
-                              f"{centre_mv - 90:.0f} to {centre_mv + 90:.0f} mV")
-    return trip
+    """Trip point in a window around an expected value, moved up to three times to find it."""
+    for _ in range(4):
+        trip, where = trip_mv(bench, channel, codes, vdd, vref, temp, centre_mv + half_mv, centre_mv - half_mv,
+                              rate_mv_per_us)
+        if where == "in":
+            return trip
+        centre_mv += 1.5 * half_mv if where == "above" else -1.5 * half_mv
+        if centre_mv + half_mv > TURN_ON_MV - 10:
+            break
+    raise SimulationError(f"comparator {channel} trip point at codes {codes} not found near "
+                          f"{centre_mv:.1f} mV")
 
 
 # ----------------------------------------------------------------------------
@@ -292,7 +299,9 @@ def bench_rectifier(conditions):
 
     amplitude, vrect, table, start, end = amplitude_search(bench, codes, conditions.vdd, conditions.vref, True)
     t = table["time"]
-    delivered = table["i(vm_sw)"] - table["i(vm_cmp)"]
+    # The comparators' bias comes through the reference, which cannot be split
+    # from it, so the whole reference and clamp current counts as rectifier loss.
+    delivered = table["i(vm_sw)"] - table["i(vm_cmp)"] - table["i(vm_bias)"]
     efficiency = measure.efficiency_pct(t, table["v(ac1)"] - table["v(ac2)"], table["i(vm_in)"],
                                         table["v(vrect)"], delivered, start, end)
     reverse = measure.reverse_charge_pct(t, table["i(vm_sw)"], start, end)

@@ -1,0 +1,50 @@
+==================
+Horvel runs record
+==================
+
+1. Scope
+========
+
+This record holds the runs made outside CI: testbench variants, long sweeps
+and the slow pytest. Each entry names the command, the corner, the date of
+the run and its result, including failures. Figures are from the schematic
+with estimated wire loads unless an entry says otherwise. Runs listed as not
+run have no result yet.
+
+2. Runs
+=======
+
+The runs are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 12 40
+
+   * - Run
+     - Command
+     - Date
+     - Result
+   * - Chain with an unbiased comparator (R5)
+     - ``make slow`` (tests/test_chain_fault.py)
+     - not run
+     - not run yet
+   * - Chain with every trim pin low (R3)
+     - ``make run-trim-low`` (ss_0C and ff_70C)
+     - not run
+     - not run yet
+   * - Chain with VREF 50 us late (R9)
+     - ``make run-vref-late`` (tt)
+     - not run
+     - not run yet
+   * - Chain with the load opening at 200 us (R4, R11)
+     - ``make run-load-drop`` (ff_70C)
+     - not run
+     - not run yet
+   * - Rectifier with 40 mV of injected offset (R13)
+     - ``make run-offset`` (ss_0C, 1.9 V)
+     - not run
+     - not run yet
+   * - Largest trim step over 40 seeds (R7)
+     - ``make run-trim-seeds`` (tt)
+     - not run
+     - not run yet
