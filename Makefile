@@ -7,7 +7,7 @@ PYTHON  := $(VENV)/bin/python
 CONFIG  := signoff/horvel.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all sim test pytest signoff slow runs clean
+.PHONY: all sim test pytest signoff slow runs plots clean
 
 all: test
 
@@ -31,6 +31,11 @@ test: pytest signoff
 # long checks, results recorded in doc/runs.rst
 slow: $(VENV)/ready
 	$(PYTHON) -m pytest -q -m slow tests
+
+# datasheet plots from the newest run folders
+plots: $(VENV)/ready
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plots.py
 
 # runs outside CI, each logged under build/runs; results go into doc/runs.rst
 RUNS := build/runs

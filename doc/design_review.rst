@@ -5,8 +5,9 @@ Horvel design review record
 1. Scope
 ========
 
-The plan was reviewed before design work by reviewers who had only the
-specification, the plan and the locked limits. They worked concrete cases
+The plan (Horvel architecture) was reviewed before design work by
+reviewers who had only the Horvel specification, the plan and the locked
+limits. They worked concrete cases
 through it by hand, with no simulation. A second reading of the plan added
 three cases (R11 to R13), which were then run on the first-cut circuits where
 a short run could show them. The table below holds each finding, its

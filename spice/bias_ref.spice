@@ -135,4 +135,14 @@ XCPG   PG    VSS               sky130_fd_pr__cap_mim_m3_1  w=5     l=5          
 XIP2   PGB   PG    VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42  l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum logic
 XIN2   PGB   PG    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum logic
 
+* ----------------------------------------------------------------------------
+* Wire loads, estimated
+* ----------------------------------------------------------------------------
+Cw_nbn      NBN    VSS 15f
+Cw_nbp      NBP    VSS 10f
+Cw_pbr      PBR    VSS 25f
+Cw_nbo      NBO    VSS 15f
+Cw_vx       VX     VSS 5f
+Cw_su       SU     VSS 5f
+
 .ends bias_ref

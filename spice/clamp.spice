@@ -100,4 +100,13 @@ XLEAK  ENABLE VSS    VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=4   nf=1
 XSHUNT VRECT  Y      FOOT   VSS    sky130_fd_pr__nfet_01v8     w=20   l=0.5 nf=1 ad=5.8   as=5.8   pd=40.58 ps=40.58  $ same L as XDY for the mirror ratio; standard Vt for low leakage
 XEN    FOOT   ENABLE VSS    VSS    sky130_fd_pr__nfet_01v8     w=20   l=0.5 nf=1 ad=5.8   as=5.8   pd=40.58 ps=40.58  $ full VRECT gate drive, under 20 mV drop at 200 uA
 
+* ----------------------------------------------------------------------------
+* Wire loads, estimated
+* ----------------------------------------------------------------------------
+Cw_x        X      VSS 5f
+Cw_y        Y      VSS 5f
+Cw_tap      TAP    VSS 5f
+Cw_mirror   MIRROR VSS 5f
+Cw_tail     TAIL   VSS 5f
+
 .ends clamp

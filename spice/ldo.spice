@@ -32,4 +32,11 @@ XCC    ZERO  VOUT  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6     $ 11 pF for 50 k
 * ----------------------------------------------------------------------------
 XCOUT  VOUT  VSS   sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55    $ 100 pF
 
+* ----------------------------------------------------------------------------
+* Wire loads, estimated
+* ----------------------------------------------------------------------------
+Cw_gate     GATE   VSS 20f
+Cw_fb       FB     VSS 10f
+Cw_zero     ZERO   VSS 5f
+
 .ends ldo

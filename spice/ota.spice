@@ -31,4 +31,13 @@ XFOLD  UP    DN    VSS   VSS   sky130_fd_pr__nfet_01v8     w=2  l=6 nf=1 ad=0.58
 XUP    UP    UP    VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=4  l=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ W/L 1 keeps Vdsat low near VRECT
 XSRC   OUT   UP    VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=4  l=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ matches XUP
 
+* ----------------------------------------------------------------------------
+* Wire loads, estimated
+* ----------------------------------------------------------------------------
+Cw_tail     TAIL   VSS 5f
+Cw_dp       DP     VSS 5f
+Cw_dn       DN     VSS 5f
+Cw_up       UP     VSS 5f
+Cw_out      OUT    VSS 10f
+
 .ends ota

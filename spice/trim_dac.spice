@@ -72,4 +72,11 @@ XSW2    S2 T2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 XSW3    S3 T3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ eight units
 XSW4    S4 T4 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ sixteen units, its drop matches XSW0
 
+* ----------------------------------------------------------------------------
+* Wire loads, estimated
+* ----------------------------------------------------------------------------
+Cw_itr      ITR    VSS 30f
+Cw_sin      SIN    VSS 15f
+Cw_sref     SREF   VSS 15f
+
 .ends trim_dac
