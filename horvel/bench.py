@@ -182,20 +182,28 @@ def trip_near(bench, channel, codes, vdd, vref, temp, centre_mv, half_mv=6.0, ra
 # Rectifier in operation
 # ----------------------------------------------------------------------------
 
-def secant(function, x0, x1, runs):
-    """Secant search for a zero, at most 'runs' evaluations; returns every (x, f, result)."""
+def secant(function, x0, slope_guess, runs, tolerance):
+    """Secant search for a zero, at most 'runs' evaluations; returns every (x, f, result).
+
+    The second point comes from a guessed slope, and the search stops once
+    |f| is within tolerance.
+    """
     history = []
-    for x in (x0, x1):
+    value, result = function(x0)
+    history.append((x0, value, result))
+    if abs(value) <= tolerance:
+        return history
+    x = x0 - value / slope_guess
+    while len(history) < runs:
         value, result = function(x)
         history.append((x, value, result))
-    while len(history) < runs:
+        if abs(value) <= tolerance:
+            break
         (xa, fa, _), (xb, fb, _) = history[-2], history[-1]
         if fb == fa:
             break
         x = xb - fb * (xb - xa) / (fb - fa)
-        x = min(max(x, 0.5 * xb), 1.5 * xb)
-        value, result = function(x)
-        history.append((x, value, result))
+        x = min(max(x, 0.8 * xb), 1.2 * xb)
     return history
 
 
@@ -228,7 +236,8 @@ def amplitude_search(bench, codes, vdd, vref, load):
     def net_current(amplitude):
         return operating_run(bench, amplitude, codes, vdd, vref, load)
 
-    history = secant(net_current, first, first + 0.05, MAX_AMPLITUDE_RUNS)
+    # about 60 uA of storage current for each volt of source amplitude
+    history = secant(net_current, first, 60e-6, MAX_AMPLITUDE_RUNS, 0.5e-6)
     amplitude, net, (table, start, end) = min(history, key=lambda entry: abs(entry[1]))
     vrect = measure.mean(table["time"], table["v(vrect)"], start, end)
     for x, value, _ in history:
@@ -349,7 +358,8 @@ def bench_chain(conditions):
         slope = np.polyfit(t[inside], v[inside], 1)[0]
         return slope, None
 
-    history = secant(drift, first_amplitude(vdd, True), first_amplitude(vdd, True) + 0.05, MAX_AMPLITUDE_RUNS - 1)
+    # about 30 mV/us of VRECT slope for each volt of source amplitude
+    history = secant(drift, first_amplitude(vdd, True), 30e3, MAX_AMPLITUDE_RUNS - 1, 0.2e3)
     amplitude = min(history, key=lambda entry: abs(entry[1]))[0]
     for x, slope, _ in history:
         print(f"amplitude {x:.4f} V: VRECT slope {slope * 1e-3:+.3f} mV/us")
