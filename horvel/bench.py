@@ -110,7 +110,7 @@ def decision(bench, channel, codes, vdd, vref, temp):
     """
     offset = trim.TEST_OFFSET_MV
     points, hold_end, _, ramp_end = ramp_points(vdd, offset + 5, offset, 10.0, hold_us=0.2)
-    end = ramp_end + 0.3e-6
+    end = ramp_end + 0.5e-6
     points.append((end, vdd + offset * 1e-3))
     node = "vrect"
     table = bench.transient(f"decide{channel}", tester_sources(bench, channel, codes, points, vdd, vref),

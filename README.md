@@ -2,7 +2,7 @@
 
 Horvel is a trimmed power-recovery hard macro for a millimetre-scale implant powered by ultrasound, built on SKY130 with the 1.8 V MOS devices. A piezoelectric receiver (a 1 MHz sine behind 2.3 kOhm) drives AC1 and AC2. An active full-wave rectifier charges a 2 nF storage capacitor to VRECT (1.6 to 1.9 V, set by the source amplitude), and a PMOS-pass LDO regulates VOUT to 1.2 V for loads from 0 to 100 uA.
 
-The rectifier is a cross-coupled NMOS pair to ground and two PMOS switches to VRECT. Each switch is driven by its own common-gate comparator, which compares its AC node with VRECT and holds the switch on only while current flows forward. The comparator's offset is trimmed at production test by a 5-bit DAC whose step is VREF times a poly resistor ratio, so the step holds over temperature. A latch lets each switch close at most once per half-cycle. A self-biased reference biases the comparators and the LDO and holds the LDO off until VRECT passes about 1.45 V.
+The rectifier is a cross-coupled NMOS pair to ground and two PMOS switches to VRECT. Each switch is driven by its own common-gate comparator, which compares its AC node with VRECT and holds the switch on only while current flows forward. The comparator's offset is trimmed at production test by a 5-bit DAC whose step is VREF times a poly resistor ratio, so the step holds over temperature. A latch lets each switch close at most once per half-cycle. A self-biased reference biases the comparators and the LDO and holds the LDO off until VRECT passes about 1.45 V. A shunt clamp, referred to VREF, holds VRECT below its 1.95 V absolute maximum when the load drops faster than the source amplitude can follow.
 
 ## 1. Block diagram
 
@@ -14,11 +14,12 @@ The rectifier is a cross-coupled NMOS pair to ground and two PMOS switches to VR
               | [MN1]        |                                |
               |   X          +---------------------------- VRECT --+-- 2 nF MIM
               | [MN2]        |                                |     |
-              |   |   G2 = comp B, TRIM2[4:0]                 |   [ldo] -- VOUT 1.2 V, 100 pF
+              |   |   G2 = comp B, TRIM2[4:0]                 |     +-- [clamp] shunt to VSS above 1.92 V
  ~ -------- AC2 ---+---[P2]---+                               |     |
-              |                                               |   VREF 0.6 V
-              +----------------------^------------------------+
-                                     | bias, trim unit current, power-good
+              |                                               |   [ldo] -- VOUT 1.2 V, 100 pF
+              +----------------------^------------------------+     |
+                                     | bias, trim unit current,   VREF 0.6 V
+                                     | power-good
                [bias_ref] beta multiplier, start-up, VREF to current
 ```
 
@@ -67,8 +68,8 @@ The macro ports are listed in the following table. Logic inputs are 1.2 V CMOS l
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block: trim_dac, comp, rect_core, bias_ref, ota, ldo, clamp, horvel |
-| benches/ | plain ngspice testbench decks (ldo, bias) |
+| benches/ | plain ngspice testbench decks (ldo, bias, clamp) |
 | horvel/ | Python package: production trim, command testbenches, measurements |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest, with own inputs in tests/cases and planted test bugs in tests/faults |
-| doc/ | design review record, design notes and the runs record |
+| doc/ | design review record, design notes, the runs record and the datasheet plots (made by doc/plots.py with `make plots`) |
