@@ -17,6 +17,11 @@ TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
 STORE_LOAD_OHMS = 12e3
 MAX_AMPLITUDE_RUNS = 4
+# The amplitude search aims at the mean VRECT over the measured cycles plus
+# its slope times 10 us. The first cycles after the initial condition are not
+# first-order, so a longer projection overshoots.
+SETTLING_TIME = 10e-6
+AMPLITUDE_TOLERANCE = 0.003
 SETTLE_CYCLES = 5
 MEASURE_CYCLES = 10
 TESTER_STEP = "1n"
@@ -225,23 +230,21 @@ def operating_run(bench, amplitude, codes, vdd, vref, load):
     table = bench.transient("operate", sources, stop, vectors, ic=ic, max_step=OPERATE_STEP)
     start, end = measure.window(table["time"], stop, PERIOD, MEASURE_CYCLES)
     t = table["time"]
-    into_store = table["i(vm_sw)"] - table["i(vm_cmp)"] - table["i(vm_bias)"] - table["i(vm_ldo)"]
-    net = measure.mean(t, into_store, start, end)
-    return net, (table, start, end)
+    projected = measure.projected_level(t, table["v(vrect)"], start, end, SETTLING_TIME)
+    return projected - vdd, (table, start, end)
 
 
 def amplitude_search(bench, codes, vdd, vref, load):
     first = first_amplitude(vdd, load)
 
-    def net_current(amplitude):
+    def vrect_error(amplitude):
         return operating_run(bench, amplitude, codes, vdd, vref, load)
 
-    # about 60 uA of storage current for each volt of source amplitude
-    history = secant(net_current, first, 60e-6, MAX_AMPLITUDE_RUNS, 0.5e-6)
-    amplitude, net, (table, start, end) = min(history, key=lambda entry: abs(entry[1]))
+    history = secant(vrect_error, first, 1.0, MAX_AMPLITUDE_RUNS, AMPLITUDE_TOLERANCE * vdd)
+    amplitude, error, (table, start, end) = min(history, key=lambda entry: abs(entry[1]))
     vrect = measure.mean(table["time"], table["v(vrect)"], start, end)
     for x, value, _ in history:
-        print(f"amplitude {x:.4f} V: net storage current {value * 1e6:+.2f} uA")
+        print(f"amplitude {x:.4f} V: VRECT heading for {vdd + value:.4f} V")
     if abs(vrect - vdd) > 0.02 * vdd:
         raise SimulationError(f"amplitude search ended at VRECT {vrect:.3f} V, target {vdd:.3f} V")
     return amplitude, vrect, table, start, end
@@ -345,7 +348,7 @@ def bench_chain(conditions):
     print(f"stored codes: {codes[0]} and {codes[1]}")
     vdd = conditions.vdd
 
-    def drift(amplitude):
+    def vrect_error(amplitude):
         cycles = SETTLE_CYCLES + MEASURE_CYCLES
         stop = cycles * PERIOD
         sources = circuit.piezo_source(amplitude) + circuit.vref_fixed(conditions.vref)
@@ -353,16 +356,13 @@ def bench_chain(conditions):
         table = bench.transient("amplitude", sources, stop, ["v(vrect)"], ic=[f".ic v(vrect)={vdd:g} v(vout)=1.2"],
                                 max_step=OPERATE_STEP)
         start, end = measure.window(table["time"], stop, PERIOD, MEASURE_CYCLES)
-        t, v = table["time"], table["v(vrect)"]
-        inside = (t >= start) & (t <= end)
-        slope = np.polyfit(t[inside], v[inside], 1)[0]
-        return slope, None
+        projected = measure.projected_level(table["time"], table["v(vrect)"], start, end, SETTLING_TIME)
+        return projected - vdd, None
 
-    # about 30 mV/us of VRECT slope for each volt of source amplitude
-    history = secant(drift, first_amplitude(vdd, True), 30e3, MAX_AMPLITUDE_RUNS - 1, 0.2e3)
+    history = secant(vrect_error, first_amplitude(vdd, True), 1.0, MAX_AMPLITUDE_RUNS - 1, AMPLITUDE_TOLERANCE * vdd)
     amplitude = min(history, key=lambda entry: abs(entry[1]))[0]
-    for x, slope, _ in history:
-        print(f"amplitude {x:.4f} V: VRECT slope {slope * 1e-3:+.3f} mV/us")
+    for x, error, _ in history:
+        print(f"amplitude {x:.4f} V: VRECT heading for {vdd + error:.4f} V")
 
     stop = 250e-6
     drop_at = 200e-6 if name == "load_drop" else None

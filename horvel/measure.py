@@ -51,6 +51,19 @@ def mean(t, y, start, stop):
     return integrate(t, y, start, stop) / (stop - start)
 
 
+def projected_level(t, y, start, stop, time_constant):
+    """Mean of y over the window plus its fitted slope times a settling time constant.
+
+    For a first-order settling, this estimates the level y is heading for.
+    """
+    t, (y,) = _check(t, y)
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise MeasurementError("too few points in the window")
+    slope = np.polyfit(t[inside] - start, y[inside], 1)[0]
+    return mean(t, y, start, stop) + slope * time_constant
+
+
 # ----------------------------------------------------------------------------
 # Rectifier
 # ----------------------------------------------------------------------------

@@ -282,3 +282,27 @@ def test_printed_values():
     assert printed_values(log, ["vout_v"]) == {"vout_v": pytest.approx(1.2015)}
     with pytest.raises(SimulationError):
         printed_values(log, ["pm_deg"])
+
+
+# ----------------------------------------------------------------------------
+# Settling projection
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("slope", [2e3, -2e3])
+def test_projected_level_of_ramp(slope):
+    t = np.linspace(0, 10e-6, 1001)
+    y = 1.6 + slope * t
+    # mean over the window is the midpoint, 1.6 + slope * 5 us
+    expected = 1.6 + slope * 5e-6 + slope * 10e-6
+    assert measure.projected_level(t, y, 0, 10e-6, 10e-6) == pytest.approx(expected, abs=1e-9)
+
+
+def test_projected_level_flat_signal():
+    t = np.linspace(0, 10e-6, 101)
+    assert measure.projected_level(t, np.full_like(t, 1.8), 0, 10e-6, 33e-6) == pytest.approx(1.8)
+
+
+def test_projected_level_needs_points():
+    t = np.linspace(0, 10e-6, 11)
+    with pytest.raises(MeasurementError):
+        measure.projected_level(t, t, 2.1e-6, 2.9e-6, 10e-6)
