@@ -86,22 +86,32 @@ def tester_sources(bench, channel, codes, points, vdd, vref):
 ARM_PULSE = [(0, 0), (0.03e-6, 0), (0.08e-6, 1.2), (0.16e-6, 1.2), (0.2e-6, 0)]
 TURN_ON_MV = 150.0
 FAST_MV_PER_US = 300.0
+APPROACH_MV = 10.0
+APPROACH_MV_PER_US = 30.0
 
 
 def ramp_points(vdd, high_mv, low_mv, rate_mv_per_us, hold_us=0.3):
-    """AC from ground to 150 mV above VRECT, held, then down to high_mv fast and slowly on to low_mv.
+    """AC from ground to 150 mV above VRECT, held, then down to high_mv and slowly on to low_mv.
 
     The comparator turns on with hysteresis, so the switch is closed well above
-    the trip point before the slow ramp starts.
+    the trip point before the slow ramp starts. The fall from 150 mV slows down
+    over its last 10 mV, because a fast fall that stops a few mV above the trip
+    point makes the comparator open early.
     """
     start = 0.25e-6
     top = max(TURN_ON_MV, high_mv)
     points = [(0, 0), (start, 0), (start + 0.2e-6, vdd + top * 1e-3)]
     hold_end = start + 0.2e-6 + hold_us * 1e-6
     points.append((hold_end, vdd + top * 1e-3))
-    slow_start = hold_end + (top - high_mv) / FAST_MV_PER_US * 1e-6
-    if slow_start > hold_end:
-        points.append((slow_start, vdd + high_mv * 1e-3))
+    time = hold_end
+    knee = min(top, high_mv + APPROACH_MV)
+    if knee < top:
+        time += (top - knee) / FAST_MV_PER_US * 1e-6
+        points.append((time, vdd + knee * 1e-3))
+    if high_mv < knee:
+        time += (knee - high_mv) / APPROACH_MV_PER_US * 1e-6
+        points.append((time, vdd + high_mv * 1e-3))
+    slow_start = time
     ramp_end = slow_start + (high_mv - low_mv) / rate_mv_per_us * 1e-6
     points.append((ramp_end, vdd + low_mv * 1e-3))
     return points, hold_end, slow_start, ramp_end
