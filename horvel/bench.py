@@ -88,6 +88,7 @@ TURN_ON_MV = 150.0
 FAST_MV_PER_US = 300.0
 APPROACH_MV = 10.0
 APPROACH_MV_PER_US = 30.0
+RESIDUAL_MV_PER_US = 4.0
 
 
 def ramp_points(vdd, high_mv, low_mv, rate_mv_per_us, hold_us=0.3):
@@ -118,18 +119,16 @@ def ramp_points(vdd, high_mv, low_mv, rate_mv_per_us, hold_us=0.3):
 
 
 def decision(bench, channel, codes, vdd, vref, temp):
-    """True when the switch is off with AC held at the tester offset above VRECT.
+    """True when the switch has opened by the time AC has fallen to the tester offset.
 
-    AC falls fast to 5 mV above the offset, then slowly onto it, so the
-    comparator's dynamics do not decide.
+    AC ramps onto the offset at the same rate as the residual measurement, so
+    a decision agrees with the trip point that the trim bench then reads.
     """
     offset = trim.TEST_OFFSET_MV
-    points, hold_end, _, ramp_end = ramp_points(vdd, offset + 5, offset, 10.0, hold_us=0.2)
-    end = ramp_end + 0.5e-6
-    points.append((end, vdd + offset * 1e-3))
+    points, hold_end, _, ramp_end = ramp_points(vdd, offset + 5, offset, RESIDUAL_MV_PER_US, hold_us=0.2)
     node = "vrect"
     table = bench.transient(f"decide{channel}", tester_sources(bench, channel, codes, points, vdd, vref),
-                            end, [f"v(g{channel})", f"v({node})"], temp=temp)
+                            ramp_end, [f"v(g{channel})", f"v({node})"], temp=temp)
     t, gate, supply = table["time"], table[f"v(g{channel})"], table[f"v({node})"]
     on = np.interp(hold_end, t, gate) < 0.5 * np.interp(hold_end, t, supply)
     if not on:
@@ -269,7 +268,7 @@ def bench_trim(conditions):
     codes = production_trim(bench, conditions.vref)
     for channel in (1, 2):
         residual = trip_near(bench, channel, codes, TRIM_VDD, conditions.vref, TRIM_TEMP, 0.0,
-                             half_mv=6.0, rate_mv_per_us=4.0)
+                             half_mv=6.0, rate_mv_per_us=RESIDUAL_MV_PER_US)
         trips = []
         for code in (-1, 0):
             trial = list(codes)
