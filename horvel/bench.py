@@ -157,11 +157,12 @@ def trip_mv(bench, channel, codes, vdd, vref, temp, high_mv, low_mv, rate_mv_per
     closed to the end.
     """
     points, hold_end, slow_start, ramp_end = ramp_points(vdd, high_mv, low_mv, rate_mv_per_us)
-    node = "vrect"
     table = bench.transient(f"trip{channel}", tester_sources(bench, channel, codes, points, vdd, vref),
-                            ramp_end, [f"v(g{channel})", f"v(ac{channel})", f"v({node})"], temp=temp)
+                            ramp_end, [f"v(g{channel})"], temp=temp)
     t = table["time"]
-    sense = table[f"v(ac{channel})"] - table[f"v({node})"]
+    # The tester's setting, not the AC node: the gate edge kicks the AC node
+    # through the switch by about 0.6 mV just as the switch opens.
+    sense = np.interp(t, [point[0] for point in points], [point[1] for point in points]) - vdd
     gate = table[f"v(g{channel})"]
     level = 0.5 * vdd
     after = hold_end - 0.1e-6
@@ -275,7 +276,7 @@ def bench_trim(conditions):
             trial[channel - 1] = code
             expected = residual + (code - codes[channel - 1]) * trim.NOMINAL_STEP_MV
             trips.append(trip_near(bench, channel, trial, TRIM_VDD, conditions.vref, TRIM_TEMP, expected,
-                                   half_mv=8.0, rate_mv_per_us=8.0))
+                                   half_mv=6.0, rate_mv_per_us=RESIDUAL_MV_PER_US))
         untrimmed = 0.5 * sum(trips)
         print(f"comparator {channel}: code {codes[channel - 1]}, trip at codes -1 and 0 "
               f"{trips[0]:.3f} and {trips[1]:.3f} mV")
