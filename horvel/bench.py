@@ -295,9 +295,13 @@ def bench_trim_sweep(conditions):
             codes[channel - 1] = code
             if expected is None:
                 # first code: the untrimmed offset is not known yet
+                # first code: a coarse ramp finds the trip, a fine one reads it at the
+                # same rate as every other code
                 centre = (code + 0.5) * trim.NOMINAL_STEP_MV
+                coarse = trip_near(bench, channel, codes, conditions.vdd, conditions.vref,
+                                   conditions.temp, centre, half_mv=50.0, rate_mv_per_us=40.0)
                 trips[code] = trip_near(bench, channel, codes, conditions.vdd, conditions.vref,
-                                        conditions.temp, centre, half_mv=50.0, rate_mv_per_us=40.0)
+                                        conditions.temp, coarse)
             else:
                 trips[code] = trip_near(bench, channel, codes, conditions.vdd, conditions.vref,
                                         conditions.temp, expected)
