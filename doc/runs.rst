@@ -25,9 +25,13 @@ The runs are listed in the following table.
      - Date
      - Result
    * - Chain with an unbiased comparator (R5)
-     - ``make slow`` (tests/test_chain_fault.py)
-     - not run
-     - not run yet
+     - ``make slow`` (tests/test_chain_fault.py), tt
+     - 2026-12-20
+     - With the production trim, the chain fails at once: the tester finds
+       that comparator 1 never closes its switch (test passed). Without the
+       trim (trim pins low) the run was stopped by the testbench time-out,
+       then 30 minutes, before the chain's own checks ran, so that test
+       failed and has to be run again with the 60-minute time-out.
    * - Chain with every trim pin low (R3)
      - ``make run-trim-low`` (ss_0C and ff_70C)
      - not run
@@ -38,8 +42,11 @@ The runs are listed in the following table.
      - not run yet
    * - Chain with the load opening at 200 us (R4, R11)
      - ``make run-load-drop`` (ff_70C)
-     - not run
-     - not run yet
+     - 2026-12-20
+     - Stopped by the 30-minute testbench time-out during the start-up run,
+       with no result. The amplitude for 1.9 V at 100 uA came out at
+       2.85 V. The clamp alone holds a 100 uA surplus step to 1.945 V at
+       ff_70C (clamp row).
    * - Rectifier with 40 mV of injected offset (R13)
      - ``make run-offset`` (ss_0C, 1.9 V)
      - not run

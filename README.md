@@ -25,7 +25,33 @@ The rectifier is a cross-coupled NMOS pair to ground and two PMOS switches to VR
 
 ## 2. Results
 
-RESULTS_TABLE
+The table below gives each row of the specification with its worst figure over the corners. Every figure comes from the schematic with estimated wire loads (no layout is extracted yet), from the sign-off runs of 2026-12-20 (`signoff run` in CI, or `signoff sim` of one testbench where the table says so). Rows that are not met stand in signoff/pending with their reasons.
+
+| Row | Limit | Worst figure | Where | Source | Status |
+|---|---|---|---|---|---|
+| function_typical (chain.vout_v) | 1.164 to 1.236 V | 1.1984 V | tt | schematic, `signoff sim` chain | met |
+| function (chain.vout_v) | 1.164 to 1.236 V | see CI | all corners | schematic, CI | see CI |
+| startup (chain.tstart_us) | at most 200 us | 33.3 us at tt | tt | schematic, `signoff sim` chain | met at tt |
+| efficiency (rectifier.eff_pct) | at least 70% | 77.0% | ff_70C, 1.9 V | schematic, CI | met |
+| efficiency_stretch | at least 80% at tt | 87.1% | tt, 1.6 V | schematic, CI | met (stretch) |
+| reverse_charge (rectifier.qrev_pct) | at most 3% | 9.5% | ss_0C, 1.9 V | schematic, CI | not met |
+| offset_residual (trim.residual_mv) | within 2 mV, 40 seeds | -1.94 and +1.93 mV | tt | schematic, CI | met |
+| offset_untrimmed (reported) | within 40 mV | -17.0 to +32.0 mV | tt | schematic, CI | met (stretch) |
+| trim_step (trim_sweep.step_mv) | at most 3 mV | 3.38 mV | ss_0C, ff_70C | schematic, `signoff sim` trim_sweep | not met |
+| trim_range (trim_sweep.range_mv) | at least 40 mV | 40.3 mV | ff_70C | schematic, `signoff sim` trim_sweep | met |
+| ldo_vout_low and high | 1.164 to 1.236 V | 1.1937 and 1.2016 V | ff_70C and tt | schematic, CI | met |
+| ldo_vout with mismatch, 20 seeds | 1.164 to 1.236 V | 1.1827 and 1.2167 V | tt | schematic, CI | met |
+| ldo_phase_margin | at least 45 deg | 62.7 deg | tt, 1.9 V | schematic, CI | met |
+| bias_startup | at most 30 us | 1.0 us | ss_0C | schematic, CI | met |
+| quiescent (iq.iq_ua) | at most 20 uA | 13.6 uA | tt, 1.9 V | schematic, CI | met |
+| model_agreement | within 3 points | none | | model not written yet | open |
+| clamp_surplus_peak (own row) | at most 1.95 V | 1.945 V | ff_70C | schematic, CI | met |
+
+The quiescent figure is taken with the source on and no load, at the amplitude that gives the corner's VRECT, and counts the comparators, the reference with the clamp, and the LDO over 10 whole cycles. Efficiency counts the whole reference current as rectifier loss, because the comparators' bias comes through it.
+
+The start-up of the whole macro at tt is plotted below (doc/startup_tt.png, made by doc/plots.py from the chain testbench).
+
+![Start-up at tt](doc/startup_tt.png)
 
 ## 3. Use
 
