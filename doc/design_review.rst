@@ -82,7 +82,9 @@ following table.
        does not switch once per half-cycle.
      - tests/test_chain_fault.py (marked slow) applies
        tests/faults/unbiased_comparator.patch to a copy and expects the
-       chain bench to fail. Result in the runs record.
+       chain bench to fail, once with the production trim and once with the
+       trim pins low. The first passed. The second was stopped by the
+       testbench time-out and has to be run again (runs record).
    * - R6
      - medium
      - Reverse charge at ss_0C and 1.9 V, where the limit is 26.1 ns and
@@ -132,8 +134,13 @@ following table.
        covered it, because the chain and rectifier benches always carry
        100 uA.
      - A VREF-referenced shunt clamp on VRECT, designed into this
-       release.
-     - See the clamp entries of the runs record and the pending list.
+       release. It idles below 0.1 uA at 1.9 V and sinks 150 uA by
+       1.92 V.
+     - Own rows clamp_surplus_peak and clamp_surplus_peak_large on the
+       clamp testbench (a 100 uA and a 150 uA surplus step from idle at
+       1.9 V, at or below 1.95 V at every corner). The chain run with the
+       load opening at 200 us was stopped by the testbench time-out and has
+       to be run again (runs record).
    * - R12
      - medium
      - A quiescent bench with the source off sees the comparators with
@@ -150,5 +157,7 @@ following table.
        its range. The DAC may move the input-stage bias by 20%, which
        lengthens the delay, and the corner runs only see codes near zero.
      - The 20 ns delay applies at every code.
-     - Not run yet: the rectifier run at ss_0C and 1.9 V with about 40 mV
-       of offset of each sign injected and trimmed out.
+     - Not run yet: the rectifier run at ss_0C and 1.9 V with 40 mV of
+       offset of each sign injected at the comparators' VRECT sense and
+       trimmed out (make run-offset). The comparator delay already misses
+       20 ns at mid codes, so the reverse_charge row is open.
