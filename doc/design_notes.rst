@@ -196,3 +196,52 @@ With 8 MOhm the 150 uA step from idle rang by 10 mV at ss_0C. With 5 MOhm
 there was no ringing, but the 100 uA step from idle peaked at 1.949 V at
 ff_70C. 6 MOhm is the compromise, and no value meets both corners with
 margin.
+
+5. Testbenches
+==============
+
+5.1 Amplitude search on storage current
+---------------------------------------
+
+The first amplitude search looked for zero net current into the storage
+capacitor. Once VRECT has settled, that current is zero at any amplitude, so
+the search stopped with VRECT 2.3 to 2.6% off its target in 7 of 16
+rectifier runs. The search now aims at the mean VRECT over the measured
+cycles plus its slope times 10 us.
+
+5.2 Switch current metered with the storage capacitor
+-----------------------------------------------------
+
+The first split top level put the storage capacitor on the switches' side
+of the meter, so the metered storage current was zero by construction. The
+switches now have their own pin (VSW), joined to VRECT at the top level.
+
+5.3 Trip point read on the AC node
+----------------------------------
+
+As the switch opens, the gate edge kicks the AC node through the switch by
+about 0.6 mV, and a trip point read on the node at the gate crossing came
+out 0.6 mV high. The trip point is now the tester's setting at the gate
+crossing.
+
+5.4 Early opening after a fast fall
+-----------------------------------
+
+A 300 mV/us fall that stopped a few mV above the trip point made the
+comparator open at once, so the trim sweep could not find the trip point at
+codes 12 and 13. The tester now slows to 30 mV/us over the last 10 mV before
+each slow ramp.
+
+5.5 Decisions against the residual ramp
+---------------------------------------
+
+With the decision read after a static hold and the residual read on a
+4 mV/us ramp, the two disagreed by up to 0.5 mV near the tester offset and
+the residual reached 1.94 mV. The decision now reads the switch as the
+4 mV/us ramp reaches the offset, so it agrees with the residual reading.
+
+5.6 Testbench time-outs
+-----------------------
+
+The chain runs were stopped by the 30-minute default time-out on a loaded
+machine. The chain now has 60 minutes, the trim sweep 45.

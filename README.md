@@ -53,6 +53,10 @@ The start-up of the whole macro at tt is plotted below (doc/startup_tt.png, made
 
 ![Start-up at tt](doc/startup_tt.png)
 
+The trip point of both comparators over the 32 trim codes at tt, from the trim_sweep testbench, is plotted below (doc/trim_sweep_tt.png).
+
+![Trim sweep at tt](doc/trim_sweep_tt.png)
+
 ## 3. Use
 
 Two commands set up a fresh machine and run the work. Each installs the Python packages it needs into `.venv`.
