@@ -29,12 +29,14 @@ The table below gives each row of the specification with its worst figure over t
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| function_typical (chain.vout_v) | 1.164 to 1.236 V | 1.1984 V | tt | schematic, `signoff sim` chain | met |
-| function (chain.vout_v) | 1.164 to 1.236 V | see CI | all corners | schematic, CI | see CI |
-| startup (chain.tstart_us) | at most 200 us | 33.3 us at tt | tt | schematic, `signoff sim` chain | met at tt |
-| efficiency (rectifier.eff_pct) | at least 70% | 77.0% | ff_70C, 1.9 V | schematic, CI | met |
-| efficiency_stretch | at least 80% at tt | 87.1% | tt, 1.6 V | schematic, CI | met (stretch) |
-| reverse_charge (rectifier.qrev_pct) | at most 3% | 9.5% | ss_0C, 1.9 V | schematic, CI | not met |
+| function_typical (chain.vout_v) | 1.164 to 1.236 V | 1.1984 V | tt | schematic, CI | met |
+| function (chain.vout_v) | 1.164 to 1.236 V | 1.1940 V | ff_70C | schematic, CI | met |
+| startup (chain.tstart_us) | at most 200 us | 49.8 us | ss_0C | schematic, CI | met |
+| efficiency (rectifier.eff_pct) | at least 70% | 77.7% | ff_70C, 1.9 V | schematic, CI | met |
+| efficiency_mismatch, 5 seeds | at least 70% | 87.2% | tt, 1.9 V | schematic, CI | met |
+| efficiency_stretch | at least 80% at tt | 87.1% | tt, 1.9 V | schematic, CI | met (stretch) |
+| reverse_charge (rectifier.qrev_pct) | at most 3% | 10.4% | ss_0C, 1.9 V | schematic, CI | not met |
+| reverse_charge_mismatch, 5 seeds | at most 3% | 7.0% | tt, 1.9 V | schematic, CI | not met |
 | offset_residual (trim.residual_mv) | within 2 mV, 40 seeds | -1.94 and +1.93 mV | tt | schematic, CI | met |
 | offset_untrimmed (reported) | within 40 mV | -17.0 to +32.0 mV | tt | schematic, CI | met (stretch) |
 | trim_step (trim_sweep.step_mv) | at most 3 mV | 3.38 mV | ss_0C, ff_70C | schematic, `signoff sim` trim_sweep | not met |
@@ -66,7 +68,7 @@ Two commands set up a fresh machine and run the work. Each installs the Python p
 | `make sim` | the whole macro at typical: production trim, amplitude search and a 250 us start-up from empty storage (chain testbench) |
 | `make test` | pytest on the trim search and the measurements, then `signoff run` on every configuration in signoff/ |
 
-`bash .ci/run` does the same from a fresh clone and prints the open items of signoff/pending and its own wall time.
+`bash .ci/run` does the same from a fresh clone and prints the open items of signoff/pending and its own wall time. A whole run takes about 65 minutes on 8 cores, because the comparator's one-pulse latch needs a 1 ns maximum time step, and the 250 us chain start-up alone runs 40 to 45 minutes. Runs outside CI are make targets (`make runs`, `make slow`), and their results go into doc/runs.rst.
 
 ## 4. Tools
 
