@@ -40,7 +40,8 @@ following table.
        (1.4 mV) above VRECT, so the search lands on the nearest code.
      - tests/test_trim.py on made-up trip tables (steps 2.6 and 3.0 mV,
        0.1 and 0.9 step past a code edge, both signs of offset). The trim
-       bench over 40 seeds gives the offset_residual row.
+       bench over 40 seeds gives the offset_residual row, which misses at
+       one seed (-2.50 mV) where the mid-code carry step is 4.2 mV (R7).
    * - R2
      - high
      - Start-up at ss_0C and 1.6 V with a 12 kOhm load. The OTA turns the

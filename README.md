@@ -37,7 +37,7 @@ The table below gives each row of the specification with its worst figure over t
 | efficiency_stretch | at least 80% at tt | 87.1% | tt, 1.9 V | schematic, CI | met (stretch) |
 | reverse_charge (rectifier.qrev_pct) | at most 3% | 10.4% | ss_0C, 1.9 V | schematic, CI | not met |
 | reverse_charge_mismatch, 5 seeds | at most 3% | 7.0% | tt, 1.9 V | schematic, CI | not met |
-| offset_residual (trim.residual_mv) | within 2 mV, 40 seeds | -1.94 and +1.93 mV | tt | schematic, CI | met |
+| offset_residual (trim.residual_mv) | within 2 mV, 40 seeds | -2.50 mV (seed 25), others -1.88 to +1.40 mV | tt | schematic, CI | not met |
 | offset_untrimmed (reported) | within 40 mV | -17.0 to +32.0 mV | tt | schematic, CI | met (stretch) |
 | trim_step (trim_sweep.step_mv) | at most 3 mV | 3.38 mV | ss_0C, ff_70C | schematic, `signoff sim` trim_sweep | not met |
 | trim_range (trim_sweep.range_mv) | at least 40 mV | 40.3 mV | ff_70C | schematic, `signoff sim` trim_sweep | met |
