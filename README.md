@@ -38,7 +38,7 @@ The table below gives each row of the specification with its worst figure over t
 | reverse_charge (rectifier.qrev_pct) | at most 3% | 10.4% | ss_0C, 1.9 V | schematic, CI | not met |
 | reverse_charge_mismatch, 5 seeds | at most 3% | 7.0% | tt, 1.9 V | schematic, CI | not met |
 | offset_residual (trim.residual_mv) | within 2 mV, 40 seeds | -2.50 mV (seed 25), others -1.88 to +1.40 mV | tt | schematic, CI | not met |
-| offset_untrimmed (reported) | within 40 mV | -17.0 to +32.0 mV | tt | schematic, CI | met (stretch) |
+| offset_untrimmed (reported) | within 40 mV | -17.8 to +31.9 mV | tt | schematic, CI | met (stretch) |
 | trim_step (trim_sweep.step_mv) | at most 3 mV | 3.38 mV | ss_0C, ff_70C | schematic, `signoff sim` trim_sweep | not met |
 | trim_range (trim_sweep.range_mv) | at least 40 mV | 40.3 mV | ff_70C | schematic, `signoff sim` trim_sweep | met |
 | ldo_vout_low and high | 1.164 to 1.236 V | 1.1937 and 1.2016 V | ff_70C and tt | schematic, CI | met |
