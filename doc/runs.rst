@@ -54,4 +54,7 @@ The runs are listed in the following table.
    * - Largest trim step over 40 seeds (R7)
      - ``make run-trim-seeds`` (tt)
      - not run
-     - not run yet
+     - Not run yet. The trim testbench in CI reads the trip points at
+       codes -1 and 0 of every seed, and at seed 25 comparator 1 has a
+       carry step of 4.2 mV (-2.53 to +1.69 mV), which makes that seed miss
+       the offset_residual row.
