@@ -45,7 +45,7 @@ The table below gives each row of the specification with its worst figure over t
 | ldo_vout with mismatch, 20 seeds | 1.164 to 1.236 V | 1.1827 and 1.2167 V | tt | schematic, CI | met |
 | ldo_phase_margin | at least 45 deg | 62.7 deg | tt, 1.9 V | schematic, CI | met |
 | bias_startup | at most 30 us | 1.0 us | ss_0C | schematic, CI | met |
-| quiescent (iq.iq_ua) | at most 20 uA | 13.6 uA | tt, 1.9 V | schematic, CI | met |
+| quiescent (iq.iq_ua) | at most 20 uA | 13.7 uA | tt, 1.9 V | schematic, CI | met |
 | model_agreement | within 3 points | none | | model not written yet | open |
 | clamp_surplus_peak (own row) | at most 1.95 V | 1.945 V | ff_70C | schematic, CI | met |
 
