@@ -68,7 +68,7 @@ Two commands set up a fresh machine and run the work. Each installs the Python p
 | `make sim` | the whole macro at typical: production trim, amplitude search and a 250 us start-up from empty storage (chain testbench) |
 | `make test` | pytest on the trim search and the measurements, then `signoff run` on every configuration in signoff/ |
 
-`bash .ci/run` does the same from a fresh clone and prints the open items of signoff/pending and its own wall time. A whole run takes about 65 minutes on 8 cores, because the comparator's one-pulse latch needs a 1 ns maximum time step, and the 250 us chain start-up alone runs 40 to 45 minutes. Runs outside CI are make targets (`make runs`, `make slow`), and their results go into doc/runs.rst.
+`bash .ci/run` does the same from a fresh clone and prints the open items of signoff/pending and its own wall time. The last whole run took 77 minutes on 8 cores, because the comparator's one-pulse latch needs a 1 ns maximum time step, and the 250 us chain start-up alone runs 40 to 45 minutes. Runs outside CI are make targets (`make runs`, `make slow`), and their results go into doc/runs.rst.
 
 ## 4. Tools
 
