@@ -25,7 +25,7 @@ The rectifier is a cross-coupled NMOS pair to ground and two PMOS switches to VR
 
 ## 2. Results
 
-The table below gives each row of the specification with its worst figure over the corners. Every figure comes from the schematic with estimated wire loads (no layout is extracted yet), from the sign-off runs of 2026-12-20 (`signoff run` in CI, or `signoff sim` of one testbench where the table says so). Rows that are not met stand in signoff/pending with their reasons.
+The table below gives each row of the specification with its worst figure over the corners. Every figure comes from the schematic with estimated wire loads (no layout is extracted yet), from the whole `signoff run` of the CI run of 2026-12-20 (77 minutes, on the configuration before offset_residual was added to the pending list). Rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -39,12 +39,12 @@ The table below gives each row of the specification with its worst figure over t
 | reverse_charge_mismatch, 5 seeds | at most 3% | 7.0% | tt, 1.9 V | schematic, CI | not met |
 | offset_residual (trim.residual_mv) | within 2 mV, 40 seeds | -2.50 mV (seed 25), others -1.88 to +1.40 mV | tt | schematic, CI | not met |
 | offset_untrimmed (reported) | within 40 mV | -17.8 to +31.9 mV | tt | schematic, CI | met (stretch) |
-| trim_step (trim_sweep.step_mv) | at most 3 mV | 3.38 mV | ss_0C, ff_70C | schematic, `signoff sim` trim_sweep | not met |
-| trim_range (trim_sweep.range_mv) | at least 40 mV | 40.3 mV | ff_70C | schematic, `signoff sim` trim_sweep | met |
+| trim_step (trim_sweep.step_mv) | at most 3 mV | 3.38 mV | ff_70C | schematic, CI | not met |
+| trim_range (trim_sweep.range_mv) | at least 40 mV | 40.3 mV | ff_70C | schematic, CI | met |
 | ldo_vout_low and high | 1.164 to 1.236 V | 1.1937 and 1.2016 V | ff_70C and tt | schematic, CI | met |
 | ldo_vout with mismatch, 20 seeds | 1.164 to 1.236 V | 1.1827 and 1.2167 V | tt | schematic, CI | met |
-| ldo_phase_margin | at least 45 deg | 62.7 deg | tt, 1.9 V | schematic, CI | met |
-| bias_startup | at most 30 us | 1.0 us | ss_0C | schematic, CI | met |
+| ldo_phase_margin | at least 45 deg | 62.6 deg | tt, 1.9 V | schematic, CI | met |
+| bias_startup | at most 30 us | 1.04 us | tt | schematic, CI | met |
 | quiescent (iq.iq_ua) | at most 20 uA | 13.7 uA | tt, 1.9 V | schematic, CI | met |
 | model_agreement | within 3 points | none | | model not written yet | open |
 | clamp_surplus_peak (own row) | at most 1.95 V | 1.945 V | ff_70C | schematic, CI | met |
