@@ -14,18 +14,15 @@ XSINKI  B  IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.
 * ----------------------------------------------------------------------------
 * Input stage
 * ----------------------------------------------------------------------------
-* Both branches see the same resistor so the bias drop cancels. Only the trim
-* currents make a difference, which sets a step of VREF times a resistor ratio.
-* Each input device carries a cascode on the same gate. It pins the drain of
+* The input resistors sit in trim_dac with the code units they set a step
+* for. Each input device carries a cascode on the same gate. It pins the drain of
 * the lower device to A, so a shift of SR by the trim cannot reach the trip
 * point through the drain voltage of XINPUT.
-XRREF   VRECT SR VSS sky130_fd_pr__res_high_po w=0.35 l=44                                                     $ 44 kOhm, unit current times this is the step
-XRIN    AC    SI VSS sky130_fd_pr__res_high_po w=0.35 l=44                                                     $ matches XRREF
 XINREF  XR A SR SR sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                    $ long for matching, shares its well with XCASR
 XCASR   A  A XR SR sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ cascode, six times the W/L of XINREF
 XINPUT  XI A SI SI sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                    $ matches XINREF
 XCASI   B  A XI SI sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ matches XCASR
-XTRIM   ITR T0 T1 T2 T3 T4 SI SR VSS trim_dac
+XTRIM   ITR T0 T1 T2 T3 T4 AC VRECT SI SR VSS trim_dac
 
 * ----------------------------------------------------------------------------
 * Second stage

@@ -2,7 +2,16 @@
 * trim_dac.spice      Five-bit offset trim current DAC
 * ============================================================================
 
-.subckt trim_dac ITR T0 T1 T2 T3 T4 SIN SREF VSS
+.subckt trim_dac ITR T0 T1 T2 T3 T4 AC VRECT SIN SREF VSS
+
+* ----------------------------------------------------------------------------
+* Input-stage resistors
+* ----------------------------------------------------------------------------
+* Both comparator branches see the same resistor so the bias drop cancels.
+* Only the trim currents make a difference, which sets a step of VREF times
+* a resistor ratio.
+XRREF   VRECT SREF VSS sky130_fd_pr__res_high_po w=0.35 l=44                                     $ about 41 kOhm, unit current times this is the step
+XRIN    AC    SIN  VSS sky130_fd_pr__res_high_po w=0.35 l=44                                     $ matches XRREF
 
 * ----------------------------------------------------------------------------
 * Reference diode
