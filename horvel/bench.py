@@ -236,7 +236,7 @@ def operating_run(bench, amplitude, codes, vdd, vref, load):
     if load:
         sources.append(f"Rload vout 0 {STORE_LOAD_OHMS:g}")
     ic = [f".ic v(vrect)={vdd:g} v(vout)=1.2"]
-    vectors = ["v(ac1)", "v(ac2)", "v(vrect)", "i(vm_in)", "i(vm_sw)", "i(vm_cmp)", "i(vm_bias)", "i(vm_ldo)"]
+    vectors = ["v(ac1)", "v(ac2)", "v(vrect)", "i(vm_in)", "i(vm_sw1)", "i(vm_sw2)", "i(vm_cmp)", "i(vm_bias)", "i(vm_ldo)"]
     table = bench.transient("operate", sources, stop, vectors, ic=ic, max_step=OPERATE_STEP)
     start, end = measure.window(table["time"], stop, PERIOD, MEASURE_CYCLES)
     t = table["time"]
@@ -327,10 +327,11 @@ def bench_rectifier(conditions):
     t = table["time"]
     # The comparators' bias comes through the reference, which cannot be split
     # from it, so the whole reference and clamp current counts as rectifier loss.
-    delivered = table["i(vm_sw)"] - table["i(vm_cmp)"] - table["i(vm_bias)"]
+    switches = table["i(vm_sw1)"] + table["i(vm_sw2)"]
+    delivered = switches - table["i(vm_cmp)"] - table["i(vm_bias)"]
     efficiency = measure.efficiency_pct(t, table["v(ac1)"] - table["v(ac2)"], table["i(vm_in)"],
                                         table["v(vrect)"], delivered, start, end)
-    reverse = measure.reverse_charge_pct(t, table["i(vm_sw)"], start, end)
+    reverse = measure.reverse_charge_pct(t, switches, start, end)
     print(f"source amplitude {amplitude:.4f} V, VRECT {vrect:.4f} V over {MEASURE_CYCLES} cycles")
 
     for channel in (1, 2):

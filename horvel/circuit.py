@@ -118,11 +118,12 @@ def blocks_instance(injected_mv=0.0):
     which acts as an input offset of the same size on both comparators.
     """
     return [
-        "Vm_sw   vsw   vrect 0",
+        "Vm_sw1  vsw1  vrect 0",
+        "Vm_sw2  vsw2  vrect 0",
         f"Vm_cmp  vrect vcmp  {injected_mv * 1e-3:g}",
         "Vm_bias vrect vbias 0",
         "Vm_ldo  vrect vldo  0",
-        "Xmacro ac1 ac2 vrect vsw vcmp vbias vldo vout vref " + " ".join(trim_nets())
+        "Xmacro ac1 ac2 vrect vsw1 vsw2 vcmp vbias vldo vout vref " + " ".join(trim_nets())
         + " g1 g2 0 horvel_blocks",
     ]
 

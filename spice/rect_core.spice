@@ -2,7 +2,7 @@
 * rect_core.spice     Active full-wave rectifier core
 * ============================================================================
 
-.subckt rect_core AC1 AC2 VRECT VCMP G1 G2 IB1 IB2 ITR1 ITR2
+.subckt rect_core AC1 AC2 VSW1 VSW2 VCMP G1 G2 IB1 IB2 ITR1 ITR2
 + T1_0 T1_1 T1_2 T1_3 T1_4 T2_0 T2_1 T2_2 T2_3 T2_4 VSS
 
 * ----------------------------------------------------------------------------
@@ -14,22 +14,23 @@ XMN2    AC2 AC1 VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=1 ad=4.06 as=4.06
 * ----------------------------------------------------------------------------
 * PMOS switches
 * ----------------------------------------------------------------------------
-XP1     AC1 G1 VRECT W1 sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ 80 Ohm at 1.9 V, about 0.3 pF gate
-XP2     AC2 G2 VRECT W2 sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ matches XP1
+XP1     AC1 G1 VSW1 W1 sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ 80 Ohm at 1.9 V, about 0.3 pF gate
+XP2     AC2 G2 VSW2 W2 sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ matches XP1
 
 * ----------------------------------------------------------------------------
 * Dynamic body bias
 * ----------------------------------------------------------------------------
-XW1A    W1 VRECT AC1 W1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ well to AC1, only charges the well
-XW1B    W1 AC1 VRECT W1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ well to VRECT
-XW2A    W2 VRECT AC2 W2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ well to AC2
-XW2B    W2 AC2 VRECT W2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ well to VRECT
+XW1A    W1 VSW1 AC1 W1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ well to AC1, only charges the well
+XW1B    W1 AC1 VSW1 W1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ well to the switch output
+XW2A    W2 VSW2 AC2 W2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ well to AC2
+XW2B    W2 AC2 VSW2 W2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ well to the switch output
 
 * ----------------------------------------------------------------------------
 * Comparators
 * ----------------------------------------------------------------------------
 * VCMP is both supply and reference input. It is joined to VRECT at the top
-* level as a Kelvin connection, never inside this cell.
+* level as a Kelvin connection, never inside this cell. VSW1 and VSW2 are the
+* switch outputs, kept apart so that each switch can be metered on its own.
 XCMPA   AC1 AC2 VCMP G1 IB1 ITR1 T1_0 T1_1 T1_2 T1_3 T1_4 VSS comp
 XCMPB   AC2 AC1 VCMP G2 IB2 ITR2 T2_0 T2_1 T2_2 T2_3 T2_4 VSS comp
 
