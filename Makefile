@@ -7,7 +7,7 @@ PYTHON  := $(VENV)/bin/python
 CONFIG  := signoff/horvel.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all sim test pytest signoff slow runs plots clean
+.PHONY: all sim test pytest signoff slow runs crossings plots clean
 
 all: test
 
@@ -41,7 +41,7 @@ plots: $(VENV)/ready
 RUNS := build/runs
 SIM  := signoff sim $(CONFIG)
 
-runs: run-trim-low run-vref-late run-load-drop run-offset run-trim-seeds
+runs: run-trim-low run-vref-late run-load-drop run-offset run-trim-seeds crossings
 
 run-trim-low: $(VENV)/ready
 	mkdir -p $(RUNS)
@@ -64,6 +64,15 @@ run-offset: $(VENV)/ready
 run-trim-seeds: $(VENV)/ready
 	mkdir -p $(RUNS)
 	$(SIM) trim_sweep --corner tt --samples 40 2>&1 | tee $(RUNS)/trim_sweep_seeds.log
+
+# each block's shortest testbench at the crossings of the specification's ranges
+CROSS   := runs/crossings.toml
+CORNERS := ss_70C,ff_0C,ff_70C_1v6,ss_lowrc,ff_highrc
+
+crossings: $(VENV)/ready
+	mkdir -p $(RUNS)
+	signoff sim $(CROSS) comp_delay bias ldo clamp --corner $(CORNERS) --samples 0 --out build/signoff/crossings 2>&1 \
+		| tee $(RUNS)/crossings.log
 
 clean:
 	rm -rf build

@@ -162,3 +162,96 @@ following table.
        offset of each sign injected at the comparators' VRECT sense and
        trimmed out (make run-offset). The comparator delay already misses
        20 ns at mid codes, so the reverse_charge row is open.
+   * - R14
+     - high
+     - Reverse charge counted trapezoidal ringing. At ss_0C and 1.9 V the
+       switch meter alternated between +61 and -61 uA on consecutive 1 ns
+       samples while both switches were off, and a split into positive and
+       negative parts counted it both ways (10.4% read, 6.9% with pairs of
+       samples averaged).
+     - Gear integration in every deck that holds the rectifier, one meter
+       for each switch with the charge split per switch, and a measurement
+       that refuses a record whose sign alternates from sample to sample.
+     - @R14@
+   * - R15
+     - high
+     - The comparator opened its switch about 37 ns after AC crossed the
+       trip point at ss_0C and 1.9 V, against the 20 ns budget. The input
+       branches ran at 0.44 uA, so 1/gm (about 200 kOhm) dwarfed the input
+       resistor, and node B had to slew 0.43 V on a few tens of nA.
+     - @R15@
+     - @R15T@
+   * - R16
+     - high
+     - The one-pulse latch raced. Its clear from F fought a ratioed latch
+       on 3 fF nodes, so the time step changed the trim decisions and every
+       deck ran at a 1 ns cap with trtol = 1.
+     - @R16@
+     - @R16T@
+   * - R17
+     - high
+     - The trim step was 3.29 to 3.38 mV against 3 mV. A w = 1, l = 16 unit
+       ran at 0.30 to 0.34 of ITR against a w = 1, l = 4 diode, because a
+       length ratio is no current ratio, and the resistors differed from
+       their comments.
+     - @R17@
+     - @R17T@
+   * - R18
+     - medium
+     - The mid-code carry multiplied the RIN to RREF mismatch by 15.5
+       (about 0.65 mV sigma) on top of 31 unit errors, and one seed of 40
+       missed the residual row at -2.50 mV through a 4.2 mV carry.
+     - @R18@
+     - @R18T@
+   * - R19
+     - medium
+     - The phase margin accepted a loop of the wrong sign. A loop with
+       38.8 degrees read 218.8 degrees, because the phase was referred to
+       its own DC value.
+     - The phase margin raises unless the loop gain at the lowest
+       frequency is positive and real.
+     - @R19T@
+   * - R20
+     - medium
+     - bias_startup on the 1 us ramp could not fail. A reference that
+       never started read 29.2 us, because the run stopped at 30 us and
+       negative values were clipped.
+     - @R20@
+     - @R20T@
+   * - R21
+     - medium
+     - The clamp rows came from a deck of ideal stand-ins for the bias
+       currents, the storage capacitor and VREF, and no bench showed the
+       stability of the clamp loop or of the VREF-to-current converter.
+     - @R21@
+     - @R21T@
+   * - R22
+     - high
+     - VRECT passed its 1.95 V absolute maximum during a start-up with no
+       load. At tt, with the amplitude that gives 1.9 V at 100 uA, it
+       peaked at about 1.96 V.
+     - @R22@
+     - @R22T@
+   * - R23
+     - low
+     - The pending list lacked the unwritten R2 bench variant, several
+       runs outside CI and clamp stability, and README figures named a
+       date but no commit.
+     - Both lists are brought up to date, and every README figure names
+       the commit and date of its run.
+     - README results table and signoff/pending.
+   * - R24
+     - low
+     - The turn-on count test gave the same answer when rising edges were
+       counted.
+     - Tests with a pulse that straddles a window edge, and with a gate
+       stuck low and stuck high.
+     - tests/test_measure.py.
+   * - R25
+     - medium
+     - At ff_70C and 1.9 V with 100 uA of load the comparators drew
+       11.9 uA and the reference with the clamp 6.4 uA, and the efficiency
+       read 77.7%. The trip point at the stored code was +8.6 mV at 70 C
+       against its 27 C trim.
+     - @R25@
+     - @R25T@
