@@ -24,8 +24,6 @@ SETTLING_TIME = 10e-6
 AMPLITUDE_TOLERANCE = 0.003
 SETTLE_CYCLES = 5
 MEASURE_CYCLES = 10
-TESTER_STEP = "1n"
-OPERATE_STEP = "1n"
 
 
 # Stimulus variants for runs outside CI, chosen by HORVEL_VARIANT; the circuit
@@ -39,6 +37,7 @@ VARIANTS = {
     "offset_minus40": "rectifier with -40 mV injected at the comparators' VRECT sense",
 }
 ABSOLUTE_MAXIMUM = 1.95
+PAIR_AVERAGE_POINTS = 0.3
 
 
 def variant():
@@ -56,7 +55,7 @@ class Bench:
         self.instance = instance
         self.count = 0
 
-    def transient(self, title, sources, stop, vectors, temp=None, ic=(), options=(), max_step=TESTER_STEP,
+    def transient(self, title, sources, stop, vectors, temp=None, ic=(), options=(), max_step=circuit.LATCH_MAX_STEP,
                   from_zero=False):
         self.count += 1
         name = f"{self.count:02d}_{title}"
@@ -237,7 +236,7 @@ def operating_run(bench, amplitude, codes, vdd, vref, load):
         sources.append(f"Rload vout 0 {STORE_LOAD_OHMS:g}")
     ic = [f".ic v(vrect)={vdd:g} v(vout)=1.2"]
     vectors = ["v(ac1)", "v(ac2)", "v(vrect)", "i(vm_in)", "i(vm_sw1)", "i(vm_sw2)", "i(vm_cmp)", "i(vm_bias)", "i(vm_ldo)"]
-    table = bench.transient("operate", sources, stop, vectors, ic=ic, max_step=OPERATE_STEP)
+    table = bench.transient("operate", sources, stop, vectors, ic=ic, max_step=circuit.LATCH_MAX_STEP)
     start, end = measure.window(table["time"], stop, PERIOD, MEASURE_CYCLES)
     t = table["time"]
     projected = measure.projected_level(t, table["v(vrect)"], start, end, SETTLING_TIME)
@@ -331,8 +330,11 @@ def bench_rectifier(conditions):
     delivered = switches - table["i(vm_cmp)"] - table["i(vm_bias)"]
     efficiency = measure.efficiency_pct(t, table["v(ac1)"] - table["v(ac2)"], table["i(vm_in)"],
                                         table["v(vrect)"], delivered, start, end)
-    reverse = measure.reverse_charge_pct(t, switches, start, end)
+    reverse, reverse_averaged = measure.reverse_charge_cross_checked(
+        t, [table["i(vm_sw1)"], table["i(vm_sw2)"]], start, end, PAIR_AVERAGE_POINTS)
     print(f"source amplitude {amplitude:.4f} V, VRECT {vrect:.4f} V over {MEASURE_CYCLES} cycles")
+    print(f"reverse charge {reverse:.3f}%, on pair-averaged samples {reverse_averaged:.3f}%")
+    print(f"VRECT peak over the operating run: {np.max(table['v(vrect)']):.4f} V")
 
     for channel in (1, 2):
         trip = trip_near(bench, channel, codes, conditions.vdd, conditions.vref, conditions.temp, 0.0,
@@ -356,11 +358,8 @@ def bench_iq(conditions):
     print(f"iq_ua = {total * 1e6:.4f}")
 
 
-def bench_chain(conditions):
-    name = variant()
-    bench = Bench(conditions, circuit.top_instance())
-    codes = [0, 0] if name == "trim_low" else production_trim(bench, conditions.vref)
-    print(f"stored codes: {codes[0]} and {codes[1]}")
+def loaded_amplitude(bench, conditions, codes):
+    """Source amplitude that holds VRECT at the corner's level with the 100 uA load."""
     vdd = conditions.vdd
 
     def vrect_error(amplitude):
@@ -369,7 +368,7 @@ def bench_chain(conditions):
         sources = circuit.piezo_source(amplitude) + circuit.vref_fixed(conditions.vref)
         sources += circuit.trim_pins_from_vout(codes) + circuit.load_resistor(STORE_LOAD_OHMS)
         table = bench.transient("amplitude", sources, stop, ["v(vrect)"], ic=[f".ic v(vrect)={vdd:g} v(vout)=1.2"],
-                                max_step=OPERATE_STEP)
+                                max_step=circuit.LATCH_MAX_STEP)
         start, end = measure.window(table["time"], stop, PERIOD, MEASURE_CYCLES)
         projected = measure.projected_level(table["time"], table["v(vrect)"], start, end, SETTLING_TIME)
         return projected - vdd, None
@@ -378,6 +377,16 @@ def bench_chain(conditions):
     amplitude = min(history, key=lambda entry: abs(entry[1]))[0]
     for x, error, _ in history:
         print(f"amplitude {x:.4f} V: VRECT heading for {vdd + error:.4f} V")
+    return amplitude
+
+
+def bench_chain(conditions):
+    name = variant()
+    bench = Bench(conditions, circuit.top_instance())
+    codes = [0, 0] if name == "trim_low" else production_trim(bench, conditions.vref)
+    print(f"stored codes: {codes[0]} and {codes[1]}")
+    vdd = conditions.vdd
+    amplitude = loaded_amplitude(bench, conditions, codes)
 
     stop = 250e-6
     drop_at = 200e-6 if name == "load_drop" else None
@@ -385,7 +394,7 @@ def bench_chain(conditions):
     sources += circuit.vref_following(conditions.vref, delay=50e-6 if name == "vref_late" else 0.0)
     sources += circuit.trim_pins_from_vout(codes) + circuit.load_resistor(STORE_LOAD_OHMS, drop_at)
     table = bench.transient("startup", sources, stop, ["v(vrect)", "v(vout)", "v(g1)", "v(g2)"],
-                            max_step=OPERATE_STEP, from_zero=True)
+                            max_step=circuit.LATCH_MAX_STEP, from_zero=True)
     t = table["time"]
     if drop_at is not None:
         after = t >= drop_at
@@ -405,6 +414,8 @@ def bench_chain(conditions):
         print(f"comparator {channel}: turn-on edges per cycle over the last {MEASURE_CYCLES} cycles: "
               + " ".join(str(count) for count in counts[channel]))
     tstart = measure.settling_time(t, table["v(vout)"], 1.2, 0.03)
+    peak = float(np.max(table["v(vrect)"]))
+    print(f"VRECT peak over the start-up: {peak:.4f} V at {t[np.argmax(table['v(vrect)'])] * 1e6:.2f} us")
 
     failures = []
     if abs(vrect - vdd) > 0.02 * vdd:
@@ -414,8 +425,42 @@ def bench_chain(conditions):
             failures.append(f"comparator {channel} does not switch once per half-cycle")
     print(f"vout_v = {vout:.5f}")
     print(f"tstart_us = {tstart * 1e6:.3f}")
+    print(f"vrect_peak_v = {peak:.4f}")
     if failures:
         raise SimulationError("; ".join(failures))
+
+
+UNLOADED_STOP = 60e-6
+SETTLED_MV = 5.0
+
+
+def bench_unloaded(conditions):
+    """Start-up from empty storage with no load, at the amplitude found for 100 uA."""
+    bench = Bench(conditions, circuit.top_instance())
+    codes = production_trim(bench, conditions.vref)
+    print(f"stored codes: {codes[0]} and {codes[1]}")
+    amplitude = loaded_amplitude(bench, conditions, codes)
+
+    sources = circuit.piezo_source(amplitude) + circuit.vref_following(conditions.vref)
+    sources += circuit.trim_pins_from_vout(codes)
+    table = bench.transient("unloaded", sources, UNLOADED_STOP, ["v(vrect)", "v(vout)"],
+                            max_step=circuit.LATCH_MAX_STEP, from_zero=True)
+    t, vrect = table["time"], table["v(vrect)"]
+    peak = float(np.max(vrect))
+    peak_time = float(t[np.argmax(vrect)])
+    start, end = measure.window(t, UNLOADED_STOP, PERIOD, MEASURE_CYCLES)
+    half = start + 0.5 * (end - start)
+    drift = measure.mean(t, vrect, half, end) - measure.mean(t, vrect, start, half)
+    print(f"source amplitude {amplitude:.4f} V, no load")
+    print(f"VRECT peak {peak:.4f} V at {peak_time * 1e6:.2f} us, mean over the last {MEASURE_CYCLES} cycles "
+          f"{measure.mean(t, vrect, start, end):.4f} V, drift between their halves {drift * 1e3:.2f} mV")
+
+    # The peak must lie before the settled stretch, or the run stopped too early.
+    if peak_time >= start:
+        raise SimulationError(f"VRECT still rising at {peak_time * 1e6:.2f} us, the peak is not passed")
+    if abs(drift) * 1e3 > SETTLED_MV:
+        raise SimulationError(f"VRECT drifts by {drift * 1e3:.2f} mV over the last cycles, not settled")
+    print(f"vrect_peak_v = {peak:.4f}")
 
 
 BENCHES = {
@@ -424,6 +469,7 @@ BENCHES = {
     "rectifier": bench_rectifier,
     "iq": bench_iq,
     "chain": bench_chain,
+    "unloaded": bench_unloaded,
 }
 
 

@@ -19,6 +19,12 @@ VREF_OHMS = 10e3
 TESTER_OHMS = 1.0
 LOGIC_HIGH = 1.2
 
+# Time-step control for every deck that holds the comparators. The one-pulse
+# latch can flip inside one long time step and lose a gate pulse, so the
+# step is capped and truncation error held tight until the latch is race-free.
+LATCH_MAX_STEP = "1n"
+LATCH_TRTOL = 1
+
 
 @dataclass
 class Conditions:
@@ -63,19 +69,20 @@ def preamble(title, conditions, temp=None):
     lines += [f".include {root / 'spice' / (level + '.spice')}" for level in PROJECT_LEVELS]
     if temp is not None:
         lines.append(f".temp {temp}")
-    # Tight truncation-error control. With the default, the one-pulse latch
-    # can flip inside one long time step and a gate pulse goes missing.
-    lines.append(".option trtol=1")
+    lines.append(f".option trtol={LATCH_TRTOL:g}")
     return lines
 
 
 def control(analysis, vectors, data_file, extra=()):
+    # ngspice keeps every node unless told otherwise, so only the written
+    # vectors are saved.
     return [
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",
+        f"save {' '.join(vectors)}",
         *extra,
         analysis,
         f"wrdata {data_file} {' '.join(vectors)}",

@@ -78,13 +78,81 @@ def efficiency_pct(t, v_in, i_in, v_out, i_out, start, stop):
     return 100.0 * energy_out / energy_in
 
 
-def reverse_charge_pct(t, i_forward, start, stop):
-    """Charge flowing against the forward direction over the forward charge, in percent."""
-    t, (i_forward,) = _check(t, i_forward)
-    forward, reverse = _split_charge(t, i_forward, start, stop)
+def reverse_charge_pct(t, switch_currents, start, stop):
+    """Reverse charge over forward charge of one or more switches, in percent.
+
+    Each switch is split on its own, so one switch's reverse current is never
+    netted against the other's forward current where the two overlap.
+    """
+    if isinstance(switch_currents, np.ndarray) and switch_currents.ndim == 1:
+        switch_currents = [switch_currents]
+    if len(switch_currents) == 0:
+        raise MeasurementError("no switch current given")
+    forward = reverse = 0.0
+    for current in switch_currents:
+        t, (current,) = _check(t, current)
+        check_not_ringing(t, current, start, stop)
+        part_forward, part_reverse = _split_charge(t, current, start, stop)
+        forward += part_forward
+        reverse += part_reverse
     if forward <= 0:
         raise MeasurementError("no forward charge")
     return 100.0 * reverse / forward
+
+
+def reverse_charge_cross_checked(t, switch_currents, start, stop, points):
+    """Reverse charge in percent, and the same on pair-averaged samples.
+
+    Fails when the two differ by more than the given percentage points, which
+    means the record does not resolve the switch currents.
+    """
+    if isinstance(switch_currents, np.ndarray) and switch_currents.ndim == 1:
+        switch_currents = [switch_currents]
+    direct = reverse_charge_pct(t, switch_currents, start, stop)
+    averaged = [pair_averaged(t, current) for current in switch_currents]
+    middle = averaged[0][0]
+    smoothed = reverse_charge_pct(middle, [current for _, current in averaged],
+                                  max(start, middle[0]), min(stop, middle[-1]))
+    if abs(direct - smoothed) > points:
+        raise MeasurementError(f"reverse charge moves from {direct:.3f}% to {smoothed:.3f}% on "
+                               f"pair-averaged samples, the record does not resolve the currents")
+    return direct, smoothed
+
+
+def pair_averaged(t, y):
+    """Means of neighbouring samples at the midpoints, which cancel a sample-to-sample ringing."""
+    t, (y,) = _check(t, y)
+    return 0.5 * (t[1:] + t[:-1]), 0.5 * (y[1:] + y[:-1])
+
+
+# Numerical ringing flips the sign on nearly every sample. A real current
+# changes sign twice a cycle, far fewer than the stretch allows.
+RINGING_STRETCH = 16
+RINGING_FLOOR = 0.01
+
+
+def check_not_ringing(t, current, start, stop, stretch=RINGING_STRETCH, floor=RINGING_FLOOR):
+    """Refuse a current that changes sign on most consecutive samples over a stretch.
+
+    Samples within floor times the peak magnitude of zero are ignored, so
+    leakage noise around zero is not taken for ringing.
+    """
+    t, (current,) = _check(t, current)
+    inside = (t >= start) & (t <= stop)
+    values = current[inside]
+    if values.size < stretch + 1:
+        raise MeasurementError("too few samples to check the current for ringing")
+    peak = np.max(np.abs(values))
+    if peak == 0:
+        return
+    level = floor * peak
+    flips = (values[:-1] * values[1:] < 0) & (np.abs(values[:-1]) > level) & (np.abs(values[1:]) > level)
+    counts = np.convolve(flips.astype(int), np.ones(stretch, dtype=int), mode="valid")
+    worst = int(np.max(counts))
+    if 2 * worst > stretch:
+        where = float(t[inside][int(np.argmax(counts))])
+        raise MeasurementError(f"current changes sign on {worst} of {stretch} consecutive samples "
+                               f"from {where:.4g} s, a ringing record")
 
 
 def _split_charge(t, current, start, stop):
@@ -192,11 +260,17 @@ def step_and_range(trips):
 # Loop gain
 # ----------------------------------------------------------------------------
 
+# Largest phase of the loop gain at the lowest frequency still taken as real.
+DC_PHASE_DEG = 10.0
+
+
 def phase_margin(frequency, loop_gain):
     """Smallest phase margin in degrees over the falling unity crossings of a complex loop gain.
 
     The loop gain is T = -(returned / injected), positive at low frequency for
-    a stable negative-feedback loop.
+    a stable negative-feedback loop. The phase is taken from that positive real
+    value, never from its own value at the lowest frequency, so a loop of the
+    wrong sign is refused rather than read 180 degrees off.
     """
     frequency, _ = _check(frequency)
     loop_gain = np.asarray(loop_gain, dtype=complex)
@@ -205,11 +279,14 @@ def phase_margin(frequency, loop_gain):
     magnitude = np.abs(loop_gain)
     if magnitude[0] <= 1:
         raise MeasurementError("loop gain below unity at the lowest frequency")
+    start_angle = np.degrees(np.angle(loop_gain[0]))
+    if abs(start_angle) > DC_PHASE_DEG:
+        raise MeasurementError(f"loop gain at the lowest frequency is not positive and real "
+                               f"(phase {start_angle:.1f} deg)")
     falling = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
     if falling.size == 0:
         raise MeasurementError("loop gain never falls below unity")
     phase = np.unwrap(np.angle(loop_gain))
-    phase -= 2 * np.pi * np.round(phase[0] / (2 * np.pi))
     margins = []
     for k in falling:
         x0, x1 = np.log(magnitude[k]), np.log(magnitude[k + 1])

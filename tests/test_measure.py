@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from horvel import measure
+from horvel import measure, post
 from horvel.measure import MeasurementError
 from horvel.spice import SimulationError, printed_values, read_table
 
@@ -72,6 +72,99 @@ def test_reverse_charge_small_tail():
     forward = 1e-3 * PERIOD / np.pi
     pct = measure.reverse_charge_pct(t, i, 0, PERIOD)
     assert pct == pytest.approx(100 * 6e-12 / forward, rel=2e-3)
+
+
+def switch_pair(tail=30e-9, tail_amps=0.1e-3, points=20001):
+    """Two switches, each a forward half sine of 1 mA with a reverse tail as the other starts."""
+    t = np.linspace(0, PERIOD, points)
+    phase = t / PERIOD
+    first = np.where(phase < 0.5, 1e-3 * np.sin(2 * np.pi * phase), 0.0)
+    second = np.where(phase >= 0.5, -1e-3 * np.sin(2 * np.pi * phase), 0.0)
+    first[(t > 0.5 * PERIOD) & (t < 0.5 * PERIOD + tail)] = -tail_amps
+    return t, first, second
+
+
+def test_reverse_charge_per_switch_keeps_overlap():
+    # The tail of the first switch overlaps the start of the second. Netted
+    # over one meter most of it vanishes; split per switch it is 3 pC.
+    t, first, second = switch_pair()
+    forward = 2 * 1e-3 * PERIOD / np.pi
+    pct = measure.reverse_charge_pct(t, [first, second], 0, PERIOD)
+    assert pct == pytest.approx(100 * 3e-12 / forward, rel=3e-3)
+    assert measure.reverse_charge_pct(t, first + second, 0, PERIOD) < 0.4 * pct
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_reverse_charge_counts_either_switch(order):
+    t, first, second = switch_pair()
+    currents = [first, second] if order == 0 else [second, first]
+    forward = 2 * 1e-3 * PERIOD / np.pi
+    assert measure.reverse_charge_pct(t, currents, 0, PERIOD) == pytest.approx(100 * 3e-12 / forward, rel=3e-3)
+
+
+def ringing_record():
+    # 1 ns samples, a 1 mA forward half sine, then +-61 uA on alternate samples
+    t = np.arange(0, 2001) * 1e-9
+    current = np.where(t < 0.5 * PERIOD, 1e-3 * np.sin(2 * np.pi * t / PERIOD), 0.0)
+    off = t >= 0.5 * PERIOD
+    current[off] = 61e-6 * np.where(np.arange(np.count_nonzero(off)) % 2 == 0, 1.0, -1.0)
+    return t, current
+
+
+def test_reverse_charge_refuses_ringing():
+    t, current = ringing_record()
+    with pytest.raises(MeasurementError, match="ringing"):
+        measure.reverse_charge_pct(t, [current, current], 0, t[-1])
+
+
+def test_ringing_check_passes_a_clean_record():
+    t, first, second = switch_pair()
+    for current in (first, second):
+        measure.check_not_ringing(t, current, 0, PERIOD)
+
+
+def test_ringing_check_ignores_noise_near_zero():
+    t, current = ringing_record()
+    current[t >= 0.5 * PERIOD] *= 1e-4
+    measure.check_not_ringing(t, current, 0, t[-1])
+
+
+def test_ringing_check_needs_samples():
+    t, current = ringing_record()
+    with pytest.raises(MeasurementError):
+        measure.check_not_ringing(t, current, 0, 5e-9)
+
+
+def test_pair_average_cancels_alternation():
+    t, current = ringing_record()
+    mid_t, mid = measure.pair_averaged(t, current)
+    assert mid_t[0] == pytest.approx(0.5e-9)
+    assert np.max(np.abs(mid[mid_t > 0.5 * PERIOD + 1e-9])) == pytest.approx(0.0, abs=1e-12)
+    assert mid[100] == pytest.approx(0.5e-3 * (np.sin(2 * np.pi * 0.1) + np.sin(2 * np.pi * 0.101)))
+
+
+def test_pair_average_split_of_ringing_record():
+    # ringing removed, so the split sees the forward half sine alone
+    t, current = ringing_record()
+    mid_t, mid = measure.pair_averaged(t, current)
+    assert measure.reverse_charge_pct(mid_t, [mid], mid_t[0], mid_t[-1]) == pytest.approx(0.0, abs=0.05)
+
+
+def test_cross_check_agrees_on_clean_record():
+    t, first, second = switch_pair()
+    direct, smoothed = measure.reverse_charge_cross_checked(t, [first, second], 0, PERIOD, 0.3)
+    assert direct == pytest.approx(smoothed, abs=0.05)
+
+
+def test_cross_check_catches_sparse_ringing():
+    # Bursts of six alternating samples every 18 samples stay under the
+    # ringing check, but pair averaging moves the split by several points.
+    t, current = ringing_record()
+    quiet = (np.arange(t.size) % 18) >= 6
+    current[(t >= 0.5 * PERIOD) & quiet] = 0.0
+    measure.check_not_ringing(t, current, 0, t[-1])
+    with pytest.raises(MeasurementError, match="pair-averaged"):
+        measure.reverse_charge_cross_checked(t, [current], 0, t[-1], 0.3)
 
 
 def test_window_must_fit():
@@ -207,6 +300,22 @@ def test_turn_on_counts():
     assert counts == [1, 1, 2, 1]
 
 
+def test_turn_on_counts_pulse_across_window_edge():
+    # The pulse of the second cycle starts at 0.9 and ends at 1.15 of a period,
+    # so falling edges give [2, 0, 1] and rising edges would give [1, 1, 1].
+    t = np.linspace(0, 3 * PERIOD, 30001)
+    gate = np.full_like(t, 1.8)
+    for low, high in ((0.2, 0.45), (0.9, 1.15), (2.2, 2.45)):
+        gate[(t > low * PERIOD) & (t < high * PERIOD)] = 0.0
+    assert measure.turn_on_counts(t, gate, 0.9, 0.0, PERIOD, 3) == [2, 0, 1]
+
+
+@pytest.mark.parametrize("level", [0.0, 1.8])
+def test_turn_on_counts_stuck_gate(level):
+    t = np.linspace(0, 3 * PERIOD, 3001)
+    assert measure.turn_on_counts(t, np.full_like(t, level), 0.9, 0.0, PERIOD, 3) == [0, 0, 0]
+
+
 # ----------------------------------------------------------------------------
 # Phase margin
 # ----------------------------------------------------------------------------
@@ -224,12 +333,22 @@ def test_phase_margin_two_poles(row):
     assert measure.phase_margin(f, loop) == pytest.approx(float(row["expected_pm_deg"]), abs=0.3)
 
 
-def test_phase_margin_inverted_loop_is_not_stable():
+def test_phase_margin_inverted_loop_is_refused():
+    # 38.8 degrees with the sign flipped once read 218.8 degrees
     f = np.logspace(0, 8, 801)
     s = 1j * f
-    loop = 1000 / ((1 + s / 100) * (1 + s / 200e3))
-    # a sign error in the loop gain must not read as a healthy margin
-    assert measure.phase_margin(f, -loop) < 0 or measure.phase_margin(f, -loop) > 180
+    loop = 1000 / ((1 + s / 100) * (1 + s / 50e3))
+    assert measure.phase_margin(f, loop) == pytest.approx(38.76, abs=0.3)
+    with pytest.raises(MeasurementError, match="positive and real"):
+        measure.phase_margin(f, -loop)
+
+
+def test_phase_margin_refuses_quadrature_start():
+    f = np.logspace(0, 8, 801)
+    s = 1j * f
+    loop = 1000j / ((1 + s / 100) * (1 + s / 50e3))
+    with pytest.raises(MeasurementError):
+        measure.phase_margin(f, loop)
 
 
 def test_phase_margin_takes_worst_crossing():
@@ -248,6 +367,51 @@ def test_phase_margin_needs_crossing():
         measure.phase_margin(f, np.full(f.shape, 10 + 0j))
     with pytest.raises(MeasurementError):
         measure.phase_margin(f, np.full(f.shape, 0.5 + 0j))
+
+
+def write_loops(path, loops, f):
+    lines = ["frequency " + " ".join(f"gain{k}_re gain{k}_im" for k in range(len(loops)))]
+    for row in range(f.size):
+        values = [f"{f[row]:.9e}"]
+        for loop in loops:
+            values += [f"{loop[row].real:.9e}", f"{loop[row].imag:.9e}"]
+        lines.append(" ".join(values))
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("worst_at", ["first", "last"])
+def test_post_takes_worst_load(tmp_path, worst_at):
+    f = np.logspace(0, 8, 801)
+    s = 1j * f
+    healthy = [1000 / ((1 + s / 100) * (1 + s / pole)) for pole in (200e3, 400e3, 800e3)]
+    worst = 1000 / ((1 + s / 100) * (1 + s / 50e3))
+    loops = [worst] + healthy if worst_at == "first" else healthy + [worst]
+    write_loops(tmp_path / "ldo_loop.txt", loops, f)
+    margin = post.worst_phase_margin(tmp_path / "ldo_loop.txt", ["a", "b", "c", "d"])
+    assert margin == pytest.approx(38.76, abs=0.3)
+
+
+def test_post_needs_every_load(tmp_path):
+    f = np.logspace(0, 8, 801)
+    s = 1j * f
+    write_loops(tmp_path / "ldo_loop.txt", [1000 / ((1 + s / 100) * (1 + s / 200e3))] * 3, f)
+    with pytest.raises(SimulationError):
+        post.worst_phase_margin(tmp_path / "ldo_loop.txt", ["a", "b", "c", "d"])
+
+
+def test_post_fails_without_file(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["ldo"]) == 1
+    assert "pm_deg" not in capsys.readouterr().out
+
+
+def test_post_prints_figure(tmp_path, monkeypatch, capsys):
+    f = np.logspace(0, 8, 801)
+    s = 1j * f
+    write_loops(tmp_path / "clamp_loop.txt", [1000 / ((1 + s / 100) * (1 + s / 200e3))] * 4, f)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["clamp"]) == 0
+    assert "pm_clamp_deg = 65.5" in capsys.readouterr().out
 
 
 # ----------------------------------------------------------------------------
