@@ -446,20 +446,11 @@ def bench_unloaded(conditions):
     table = bench.transient("unloaded", sources, UNLOADED_STOP, ["v(vrect)", "v(vout)"],
                             max_step=circuit.LATCH_MAX_STEP, from_zero=True)
     t, vrect = table["time"], table["v(vrect)"]
-    peak = float(np.max(vrect))
-    peak_time = float(t[np.argmax(vrect)])
     start, end = measure.window(t, UNLOADED_STOP, PERIOD, MEASURE_CYCLES)
-    half = start + 0.5 * (end - start)
-    drift = measure.mean(t, vrect, half, end) - measure.mean(t, vrect, start, half)
     print(f"source amplitude {amplitude:.4f} V, no load")
-    print(f"VRECT peak {peak:.4f} V at {peak_time * 1e6:.2f} us, mean over the last {MEASURE_CYCLES} cycles "
-          f"{measure.mean(t, vrect, start, end):.4f} V, drift between their halves {drift * 1e3:.2f} mV")
-
-    # The peak must lie before the settled stretch, or the run stopped too early.
-    if peak_time >= start:
-        raise SimulationError(f"VRECT still rising at {peak_time * 1e6:.2f} us, the peak is not passed")
-    if abs(drift) * 1e3 > SETTLED_MV:
-        raise SimulationError(f"VRECT drifts by {drift * 1e3:.2f} mV over the last cycles, not settled")
+    print(f"VRECT highest {np.max(vrect):.4f} V at {t[np.argmax(vrect)] * 1e6:.2f} us, mean over the last "
+          f"{MEASURE_CYCLES} cycles {measure.mean(t, vrect, start, end):.4f} V")
+    peak, _ = measure.settled_peak(t, vrect, start, end, SETTLED_MV * 1e-3)
     print(f"vrect_peak_v = {peak:.4f}")
 
 

@@ -217,6 +217,24 @@ def settling_time(t, y, target, tolerance):
     return float(t[k] + (edge - y[k]) * (t[k + 1] - t[k]) / dy)
 
 
+def settled_peak(t, y, start, stop, tolerance):
+    """Peak of y over the record, once it has passed and y has settled.
+
+    The peak must lie before the window [start, stop], and the means of the
+    window's two halves must agree within tolerance. Returns the peak and
+    its time.
+    """
+    t, (y,) = _check(t, y)
+    index = int(np.argmax(y))
+    if t[index] >= start:
+        raise MeasurementError(f"peak at {t[index]:.4g} s lies in the settling window, the record stops too early")
+    middle = start + 0.5 * (stop - start)
+    drift = mean(t, y, middle, stop) - mean(t, y, start, middle)
+    if abs(drift) > tolerance:
+        raise MeasurementError(f"drift of {drift:.4g} between the window halves, not settled")
+    return float(y[index]), float(t[index])
+
+
 # ----------------------------------------------------------------------------
 # Comparator trip point and trim
 # ----------------------------------------------------------------------------

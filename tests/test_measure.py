@@ -205,6 +205,41 @@ def test_settling_must_end_inside():
         measure.settling_time(t, np.full_like(t, 1.1), 1.2, 0.03)
 
 
+def overshoot_record(stop=60e-6):
+    # rises to a 1.99 V peak at 20 us, then settles at 1.94 V
+    t = np.linspace(0, stop, int(round(stop / 1e-9)) + 1)
+    v = np.where(t < 20e-6, 1.99 * t / 20e-6, 1.94 + 0.05 * np.exp(-(t - 20e-6) / 3e-6))
+    return t, v
+
+
+def test_settled_peak_of_overshoot():
+    t, v = overshoot_record()
+    peak, when = measure.settled_peak(t, v, 50e-6, 60e-6, 5e-3)
+    assert peak == pytest.approx(1.99, abs=1e-6)
+    assert when == pytest.approx(20e-6, abs=2e-9)
+
+
+def test_settled_peak_refuses_a_rising_record():
+    t, v = overshoot_record(stop=15e-6)
+    with pytest.raises(MeasurementError, match="too early"):
+        measure.settled_peak(t, v, 5e-6, 15e-6, 5e-3)
+
+
+def test_settled_peak_refuses_drift():
+    t = np.linspace(0, 60e-6, 6001)
+    v = 1.98 - 1e3 * t
+    v[t < 1e-6] = 0
+    with pytest.raises(MeasurementError, match="not settled"):
+        measure.settled_peak(t, v, 50e-6, 60e-6, 5e-3)
+
+
+def test_settled_peak_refuses_garbled_record():
+    t, v = overshoot_record()
+    v[100] = np.nan
+    with pytest.raises(MeasurementError):
+        measure.settled_peak(t, v, 50e-6, 60e-6, 5e-3)
+
+
 # ----------------------------------------------------------------------------
 # Trip point, step and range
 # ----------------------------------------------------------------------------
