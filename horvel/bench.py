@@ -443,7 +443,7 @@ def bench_unloaded(conditions):
 
     sources = circuit.piezo_source(amplitude) + circuit.vref_following(conditions.vref)
     sources += circuit.trim_pins_from_vout(codes)
-    table = bench.transient("unloaded", sources, UNLOADED_STOP, ["v(vrect)", "v(vout)"],
+    table = bench.transient("unloaded", sources, UNLOADED_STOP, ["v(vrect)"],
                             max_step=circuit.LATCH_MAX_STEP, from_zero=True)
     t, vrect = table["time"], table["v(vrect)"]
     start, end = measure.window(t, UNLOADED_STOP, PERIOD, MEASURE_CYCLES)
