@@ -256,7 +256,9 @@ meas tran op10_tmax  max_at v(vop10) from=1.5m to=4m
 meas tran op150_tmax max_at v(vop150) from=1.5m to=4m
 
 * Ringing shows as a swing past the final value after the first extreme.
-* Each figure is that swing in mV, zero for a monotonic return.
+* Each figure is that swing in mV, zero for a monotonic return. The 0.5 us
+* maximum step cannot resolve ringing near the 1 MHz loop crossover, so
+* stability is judged on the loop gain below, not on these figures.
 let ring = vector(7)
 let after = (time gt s100_tmax) * (time le 1.5m)
 let ring[0] = (s100_end - vecmin(v(vs100)*after + 10*(1 - after)))*1e3
