@@ -42,7 +42,7 @@ XAN    ADN   VX    ATL   VSS   sky130_fd_pr__nfet_01v8_lvt w=4     l=2    nf=1 a
 XAL1   ADN   ADN   VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1     l=2    nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ mirror load
 XAL2   PBR   ADN   VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1     l=2    nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ mirror load
 XCC    PBR   VX                sky130_fd_pr__cap_mim_m3_1  w=11    l=11                                              $ Miller cap, 0.25 pF, about 50 degrees margin
-XPP1   VX    PBR   VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2     l=8    nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ 0.2 uA unit of every output mirror
+XPP1   VX    PBR   VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2     l=8    nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ 0.2 uA unit of every output mirror, large for matching
 XPP2   VX    PBR   VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2     l=8    nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ second unit, 0.4 uA in R_REF
 XRR1   VX    NR1   VSS         sky130_fd_pr__res_high_po   w=0.69  l=167                                             $ R_REF, 1.5 MOhm
 XRR2   NR1   NR2   VSS         sky130_fd_pr__res_high_po   w=0.69  l=167                                             $ unit
@@ -77,11 +77,14 @@ XB22   IB2   PBR   VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2     l=8    nf=1 a
 XB23   IB2   PBR   VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2     l=8    nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ unit
 XB24   IB2   PBR   VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2     l=8    nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ unit
 XB25   IB2   PBR   VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2     l=8    nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ unit
-XT1A   PT1   PBR   VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2     l=8    nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ one unit, 0.2 uA, as XPP1
+* Each ITR output is two parallel pairs in series, the unit's W/L at four
+* times its area, because its mismatch to XPP1 and XPP2 sets the trim step
+* of one comparator. The stack gives about 6 % less than a single unit.
+XT1A   PT1   PBR   VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2     l=8    nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ one unit as four devices, 0.19 uA
 XT1B   PT1   PBR   VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2     l=8    nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ upper pair
 XT1C   ITR1  PBR   PT1   VRECT sky130_fd_pr__pfet_01v8_lvt w=2     l=8    nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ lower pair
 XT1D   ITR1  PBR   PT1   VRECT sky130_fd_pr__pfet_01v8_lvt w=2     l=8    nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ lower pair
-XT2A   PT2   PBR   VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2     l=8    nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ one unit, 0.2 uA, as XPP1
+XT2A   PT2   PBR   VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2     l=8    nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ one unit as four devices, 0.19 uA
 XT2B   PT2   PBR   VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2     l=8    nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ upper pair
 XT2C   ITR2  PBR   PT2   VRECT sky130_fd_pr__pfet_01v8_lvt w=2     l=8    nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ lower pair
 XT2D   ITR2  PBR   PT2   VRECT sky130_fd_pr__pfet_01v8_lvt w=2     l=8    nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ lower pair
