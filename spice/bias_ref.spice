@@ -33,8 +33,8 @@ XSI    NBP   SU    VSS   VSS   sky130_fd_pr__nfet_01v8     w=1     l=1    nf=1 a
 * ----------------------------------------------------------------------------
 * VREF-to-current converter
 * ----------------------------------------------------------------------------
-* R_REF is nineteen series units of the resistor that makes the comparator
-* input resistors (res_high_po, w = 0.69 um, l = 167 um, about 79 kOhm), so
+* R_REF is seventeen series units of the resistor that makes the comparator
+* input resistors (res_high_po, w = 0.69 um, l = 187 um, about 88 kOhm), so
 * the trim step is VREF times a count ratio and holds over corners.
 XAT    ATL   NBN   VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=1     l=2    nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ reference copy, tail
 XAP    PBR   VREF  ATL   VSS   sky130_fd_pr__nfet_01v8_lvt w=4     l=2    nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ low Vt works down to VREF = 0.45 V
@@ -44,25 +44,23 @@ XAL2   PBR   ADN   VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1     l=2    nf=1 a
 XCC    PBR   VX                sky130_fd_pr__cap_mim_m3_1  w=11    l=11                                              $ Miller cap, 0.25 pF, about 50 degrees margin
 XPP1   VX    PBR   VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2     l=8    nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ 0.2 uA unit of every output mirror, large for matching
 XPP2   VX    PBR   VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2     l=8    nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ second unit, 0.4 uA in R_REF
-XRR1   VX    NR1   VSS         sky130_fd_pr__res_high_po   w=0.69  l=167                                             $ R_REF, 1.5 MOhm
-XRR2   NR1   NR2   VSS         sky130_fd_pr__res_high_po   w=0.69  l=167                                             $ unit
-XRR3   NR2   NR3   VSS         sky130_fd_pr__res_high_po   w=0.69  l=167                                             $ unit
-XRR4   NR3   NR4   VSS         sky130_fd_pr__res_high_po   w=0.69  l=167                                             $ unit
-XRR5   NR4   NR5   VSS         sky130_fd_pr__res_high_po   w=0.69  l=167                                             $ unit
-XRR6   NR5   NR6   VSS         sky130_fd_pr__res_high_po   w=0.69  l=167                                             $ unit
-XRR7   NR6   NR7   VSS         sky130_fd_pr__res_high_po   w=0.69  l=167                                             $ unit
-XRR8   NR7   NR8   VSS         sky130_fd_pr__res_high_po   w=0.69  l=167                                             $ unit
-XRR9   NR8   NR9   VSS         sky130_fd_pr__res_high_po   w=0.69  l=167                                             $ unit
-XRR10  NR9   NR10  VSS         sky130_fd_pr__res_high_po   w=0.69  l=167                                             $ unit
-XRR11  NR10  NR11  VSS         sky130_fd_pr__res_high_po   w=0.69  l=167                                             $ unit
-XRR12  NR11  NR12  VSS         sky130_fd_pr__res_high_po   w=0.69  l=167                                             $ unit
-XRR13  NR12  NR13  VSS         sky130_fd_pr__res_high_po   w=0.69  l=167                                             $ unit
-XRR14  NR13  NR14  VSS         sky130_fd_pr__res_high_po   w=0.69  l=167                                             $ unit
-XRR15  NR14  NR15  VSS         sky130_fd_pr__res_high_po   w=0.69  l=167                                             $ unit
-XRR16  NR15  NR16  VSS         sky130_fd_pr__res_high_po   w=0.69  l=167                                             $ unit
-XRR17  NR16  NR17  VSS         sky130_fd_pr__res_high_po   w=0.69  l=167                                             $ unit
-XRR18  NR17  NR18  VSS         sky130_fd_pr__res_high_po   w=0.69  l=167                                             $ unit
-XRR19  NR18  VSS   VSS         sky130_fd_pr__res_high_po   w=0.69  l=167                                             $ unit
+XRR1   VX    NR1   VSS         sky130_fd_pr__res_high_po   w=0.69  l=187                                             $ R_REF, 1.5 MOhm
+XRR2   NR1   NR2   VSS         sky130_fd_pr__res_high_po   w=0.69  l=187                                             $ unit
+XRR3   NR2   NR3   VSS         sky130_fd_pr__res_high_po   w=0.69  l=187                                             $ unit
+XRR4   NR3   NR4   VSS         sky130_fd_pr__res_high_po   w=0.69  l=187                                             $ unit
+XRR5   NR4   NR5   VSS         sky130_fd_pr__res_high_po   w=0.69  l=187                                             $ unit
+XRR6   NR5   NR6   VSS         sky130_fd_pr__res_high_po   w=0.69  l=187                                             $ unit
+XRR7   NR6   NR7   VSS         sky130_fd_pr__res_high_po   w=0.69  l=187                                             $ unit
+XRR8   NR7   NR8   VSS         sky130_fd_pr__res_high_po   w=0.69  l=187                                             $ unit
+XRR9   NR8   NR9   VSS         sky130_fd_pr__res_high_po   w=0.69  l=187                                             $ unit
+XRR10  NR9   NR10  VSS         sky130_fd_pr__res_high_po   w=0.69  l=187                                             $ unit
+XRR11  NR10  NR11  VSS         sky130_fd_pr__res_high_po   w=0.69  l=187                                             $ unit
+XRR12  NR11  NR12  VSS         sky130_fd_pr__res_high_po   w=0.69  l=187                                             $ unit
+XRR13  NR12  NR13  VSS         sky130_fd_pr__res_high_po   w=0.69  l=187                                             $ unit
+XRR14  NR13  NR14  VSS         sky130_fd_pr__res_high_po   w=0.69  l=187                                             $ unit
+XRR15  NR14  NR15  VSS         sky130_fd_pr__res_high_po   w=0.69  l=187                                             $ unit
+XRR16  NR15  NR16  VSS         sky130_fd_pr__res_high_po   w=0.69  l=187                                             $ unit
+XRR17  NR16  VSS   VSS         sky130_fd_pr__res_high_po   w=0.69  l=187                                             $ unit
 
 * ----------------------------------------------------------------------------
 * Output mirrors
