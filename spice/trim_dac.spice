@@ -82,12 +82,13 @@ XU4_16   D4     ITR  VSS    VSS  sky130_fd_pr__nfet_01v8 w=2   l=20    nf=1 ad=0
 * Segment switches
 * ----------------------------------------------------------------------------
 * Each SIN segment hangs from SIN through a diode-connected device and its
-* switch, and the closed switch is the cascode of the units. SIN follows AC
-* down to ground in every cycle. The diode then blocks, and a weak keeper
-* from VRECT holds the unit drains a few hundred mV up, so no unit leaves
-* saturation. A unit in triode or an open unit with its drain on SIN moved
-* ITR by several mV through its channel charge, and ITR settles only over
-* microseconds. Widths follow the units carried.
+* switch, and a closed switch is also the cascode of its units. SIN follows
+* AC to ground in every cycle. The diode then blocks and a keeper from VRECT
+* holds the unit drains up, so no unit leaves saturation. Units in triode,
+* or open units with their drains on SIN, moved ITR by several mV through
+* their channel charge, and ITR settles only over microseconds. In normal
+* operation every keeper, T4's included, takes about 2.5 % of its units,
+* which is a common gain. Widths follow the units carried.
 XBH      SIN    SIN   XH    VSS  sky130_fd_pr__nfet_01v8 w=1   l=0.15  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ blocks while SIN is low
 XHC      XH     VRECT HD    VSS  sky130_fd_pr__nfet_01v8 w=2   l=1     nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ cascode of the half unit, always on
 XKH      VRECT  VRECT HD    VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=20    nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58       $ keeper, width by units
@@ -111,7 +112,7 @@ XSC3     DCM    T3    DC    VSS  sky130_fd_pr__nfet_01v8 w=16  l=1     nf=1 ad=4
 XKC2     VRECT  T2    KC    VSS  sky130_fd_pr__nfet_01v8 w=4   l=20    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ keeper, AND pair, width by units
 XKC3     KC     T3    DC    VSS  sky130_fd_pr__nfet_01v8 w=4   l=20    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ keeper, AND pair
 XS4      SREF   T4    D4    VSS  sky130_fd_pr__nfet_01v8 w=32  l=1     nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58       $ sixteen units
-XK4      VRECT  T4    D4    VSS  sky130_fd_pr__nfet_01v8 w=8   l=20    nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58       $ keeper, matches the SIN keepers, width by units
+XK4      VRECT  T4    D4    VSS  sky130_fd_pr__nfet_01v8 w=8   l=20    nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58       $ keeper, matches the SIN keepers
 
 * ----------------------------------------------------------------------------
 * Wire loads, estimated
