@@ -7,85 +7,133 @@
 * ----------------------------------------------------------------------------
 * Input-stage resistors
 * ----------------------------------------------------------------------------
-* Both comparator branches see the same resistor so the bias drop cancels.
-* Only the trim currents make a difference, which sets a step of VREF times
-* a resistor ratio.
-XRREF   VRECT SREF VSS sky130_fd_pr__res_high_po w=0.35 l=44                                     $ about 41 kOhm, unit current times this is the step
-XRIN    AC    SIN  VSS sky130_fd_pr__res_high_po w=0.35 l=44                                     $ matches XRREF
+* RIN and RREF carry the same comparator bias, so only the code currents
+* shift the trip point. Each is two units of the resistor that also makes
+* R_REF in bias_ref (seventeen units), so the step is set by counts.
+XRIN1    AC     SIN         VSS  sky130_fd_pr__res_high_po w=0.69 l=187                                      $ 88 kOhm unit, two in parallel, 44 kOhm
+XRIN2    AC     SIN         VSS  sky130_fd_pr__res_high_po w=0.69 l=187                                      $ unit
+XRREF1   VRECT  SREF        VSS  sky130_fd_pr__res_high_po w=0.69 l=187                                      $ unit, matches RIN
+XRREF2   VRECT  SREF        VSS  sky130_fd_pr__res_high_po w=0.69 l=187                                      $ unit
 
 * ----------------------------------------------------------------------------
 * Reference diode
 * ----------------------------------------------------------------------------
-XDIODE  ITR ITR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ same as the ITR load of bias_ref, 0.2 uA
+* Three code units in parallel, so one unit carries ITR / 3.
+XD1      ITR    ITR  VSS    VSS  sky130_fd_pr__nfet_01v8 w=2   l=20    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ unit, three in parallel, ITR / 3 a unit
+XD2      ITR    ITR  VSS    VSS  sky130_fd_pr__nfet_01v8 w=2   l=20    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ unit
+XD3      ITR    ITR  VSS    VSS  sky130_fd_pr__nfet_01v8 w=2   l=20    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ unit
 
 * ----------------------------------------------------------------------------
-* Unit sinks
+* Code units
 * ----------------------------------------------------------------------------
-* Every unit is the same w = 1, l = 16 device (about 63 nA, nominally ITR / 4),
-* placed as its own instance so each draws its own mismatch. Scaled widths would cross model
-* bins and put a ratio error on the larger bits.
+* Every bit is a count of one w = 2, l = 20 unit, each its own instance.
 
-* Bit 0
-XU0_0   SIN ITR S0 VSS sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ 1 unit, long l for matching
+* Half unit, always on: two units in series
+XH1      HD     ITR  H      VSS  sky130_fd_pr__nfet_01v8 w=2   l=20    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ two units in series give half a unit
+XH2      H      ITR  VSS    VSS  sky130_fd_pr__nfet_01v8 w=2   l=20    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ lower unit of the half
 
-* Bit 1
-XU1_0   SIN ITR S1 VSS sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ 2 units
-XU1_1   SIN ITR S1 VSS sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ unit
+* T0
+XU0_1    D0     ITR  VSS    VSS  sky130_fd_pr__nfet_01v8 w=2   l=20    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ one unit
 
-* Bit 2
-XU2_0   SIN ITR S2 VSS sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ 4 units
-XU2_1   SIN ITR S2 VSS sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ unit
-XU2_2   SIN ITR S2 VSS sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ unit
-XU2_3   SIN ITR S2 VSS sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ unit
+* T1
+XU1_1    D1     ITR  VSS    VSS  sky130_fd_pr__nfet_01v8 w=2   l=20    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ two units
+XU1_2    D1     ITR  VSS    VSS  sky130_fd_pr__nfet_01v8 w=2   l=20    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ unit
 
-* Bit 3
-XU3_0   SIN ITR S3 VSS sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ 8 units
-XU3_1   SIN ITR S3 VSS sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ unit
-XU3_2   SIN ITR S3 VSS sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ unit
-XU3_3   SIN ITR S3 VSS sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ unit
-XU3_4   SIN ITR S3 VSS sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ unit
-XU3_5   SIN ITR S3 VSS sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ unit
-XU3_6   SIN ITR S3 VSS sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ unit
-XU3_7   SIN ITR S3 VSS sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ unit
+* T2 and T3 drive three segments of four units (T2 or T3, T3, T2 and T3),
+* so no more than seven units change place at any carry below mid-code.
 
-* Bit 4
-XU4_0   SREF ITR S4 VSS sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ 16 units, sinks from SREF
-XU4_1   SREF ITR S4 VSS sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ unit
-XU4_2   SREF ITR S4 VSS sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ unit
-XU4_3   SREF ITR S4 VSS sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ unit
-XU4_4   SREF ITR S4 VSS sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ unit
-XU4_5   SREF ITR S4 VSS sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ unit
-XU4_6   SREF ITR S4 VSS sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ unit
-XU4_7   SREF ITR S4 VSS sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ unit
-XU4_8   SREF ITR S4 VSS sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ unit
-XU4_9   SREF ITR S4 VSS sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ unit
-XU4_10  SREF ITR S4 VSS sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ unit
-XU4_11  SREF ITR S4 VSS sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ unit
-XU4_12  SREF ITR S4 VSS sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ unit
-XU4_13  SREF ITR S4 VSS sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ unit
-XU4_14  SREF ITR S4 VSS sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ unit
-XU4_15  SREF ITR S4 VSS sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ unit
+* Segment A, on with T2 or T3
+XUA_1    DA     ITR  VSS    VSS  sky130_fd_pr__nfet_01v8 w=2   l=20    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ four units
+XUA_2    DA     ITR  VSS    VSS  sky130_fd_pr__nfet_01v8 w=2   l=20    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ unit
+XUA_3    DA     ITR  VSS    VSS  sky130_fd_pr__nfet_01v8 w=2   l=20    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ unit
+XUA_4    DA     ITR  VSS    VSS  sky130_fd_pr__nfet_01v8 w=2   l=20    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ unit
 
-* Half unit, always on
-XHALFA  SIN ITR H VSS sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ two units in series give half a unit
-XHALFB  H ITR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ lower half of the stack
+* Segment B, on with T3
+XUB_1    DB     ITR  VSS    VSS  sky130_fd_pr__nfet_01v8 w=2   l=20    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ four units
+XUB_2    DB     ITR  VSS    VSS  sky130_fd_pr__nfet_01v8 w=2   l=20    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ unit
+XUB_3    DB     ITR  VSS    VSS  sky130_fd_pr__nfet_01v8 w=2   l=20    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ unit
+XUB_4    DB     ITR  VSS    VSS  sky130_fd_pr__nfet_01v8 w=2   l=20    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ unit
+
+* Segment C, on with T2 and T3
+XUC_1    DC     ITR  VSS    VSS  sky130_fd_pr__nfet_01v8 w=2   l=20    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ four units
+XUC_2    DC     ITR  VSS    VSS  sky130_fd_pr__nfet_01v8 w=2   l=20    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ unit
+XUC_3    DC     ITR  VSS    VSS  sky130_fd_pr__nfet_01v8 w=2   l=20    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ unit
+XUC_4    DC     ITR  VSS    VSS  sky130_fd_pr__nfet_01v8 w=2   l=20    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ unit
+
+* T4
+XU4_1    D4     ITR  VSS    VSS  sky130_fd_pr__nfet_01v8 w=2   l=20    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ sixteen units
+XU4_2    D4     ITR  VSS    VSS  sky130_fd_pr__nfet_01v8 w=2   l=20    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ unit
+XU4_3    D4     ITR  VSS    VSS  sky130_fd_pr__nfet_01v8 w=2   l=20    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ unit
+XU4_4    D4     ITR  VSS    VSS  sky130_fd_pr__nfet_01v8 w=2   l=20    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ unit
+XU4_5    D4     ITR  VSS    VSS  sky130_fd_pr__nfet_01v8 w=2   l=20    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ unit
+XU4_6    D4     ITR  VSS    VSS  sky130_fd_pr__nfet_01v8 w=2   l=20    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ unit
+XU4_7    D4     ITR  VSS    VSS  sky130_fd_pr__nfet_01v8 w=2   l=20    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ unit
+XU4_8    D4     ITR  VSS    VSS  sky130_fd_pr__nfet_01v8 w=2   l=20    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ unit
+XU4_9    D4     ITR  VSS    VSS  sky130_fd_pr__nfet_01v8 w=2   l=20    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ unit
+XU4_10   D4     ITR  VSS    VSS  sky130_fd_pr__nfet_01v8 w=2   l=20    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ unit
+XU4_11   D4     ITR  VSS    VSS  sky130_fd_pr__nfet_01v8 w=2   l=20    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ unit
+XU4_12   D4     ITR  VSS    VSS  sky130_fd_pr__nfet_01v8 w=2   l=20    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ unit
+XU4_13   D4     ITR  VSS    VSS  sky130_fd_pr__nfet_01v8 w=2   l=20    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ unit
+XU4_14   D4     ITR  VSS    VSS  sky130_fd_pr__nfet_01v8 w=2   l=20    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ unit
+XU4_15   D4     ITR  VSS    VSS  sky130_fd_pr__nfet_01v8 w=2   l=20    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ unit
+XU4_16   D4     ITR  VSS    VSS  sky130_fd_pr__nfet_01v8 w=2   l=20    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ unit
 
 * ----------------------------------------------------------------------------
-* Bit switches
+* Segment switches
 * ----------------------------------------------------------------------------
-* Switches sit at the source of each bit, so a 1.2 V gate is enough at any
-* VRECT. Widths follow the bit weight so every bit sees the same source drop.
-XSW0    S0 T0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ one unit
-XSW1    S1 T1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ two units
-XSW2    S2 T2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ four units
-XSW3    S3 T3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ eight units
-XSW4    S4 T4 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ sixteen units, its drop matches XSW0
+* Each SIN segment hangs from SIN through a diode-connected device and its
+* switch, and a closed switch is also the cascode of its units. SIN follows
+* AC to ground in every cycle. The diode then blocks and a keeper from VRECT
+* holds the unit drains up, so no unit leaves saturation. Units in triode,
+* or open units with their drains on SIN, moved ITR by several mV through
+* their channel charge, and ITR settles only over microseconds. In normal
+* operation every keeper, T4's included, takes about 2.5 % of its units,
+* which is a common gain. Widths follow the units carried.
+XBH      SIN    SIN   XH    VSS  sky130_fd_pr__nfet_01v8 w=1   l=0.15  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ blocks while SIN is low
+XHC      XH     VRECT HD    VSS  sky130_fd_pr__nfet_01v8 w=2   l=1     nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ cascode of the half unit, always on
+XKH      VRECT  VRECT HD    VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=20    nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58       $ keeper, width by units
+XB0      SIN    SIN   X0    VSS  sky130_fd_pr__nfet_01v8 w=1   l=0.15  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ blocks while SIN is low
+XS0      X0     T0    D0    VSS  sky130_fd_pr__nfet_01v8 w=2   l=1     nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ one unit
+XK0      VRECT  T0    D0    VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=20    nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58       $ keeper, width by units
+XB1      SIN    SIN   X1    VSS  sky130_fd_pr__nfet_01v8 w=2   l=0.15  nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ blocks while SIN is low
+XS1      X1     T1    D1    VSS  sky130_fd_pr__nfet_01v8 w=4   l=1     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ two units
+XK1      VRECT  T1    D1    VSS  sky130_fd_pr__nfet_01v8 w=1   l=20    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ keeper, width by units
+XBA      SIN    SIN   XA    VSS  sky130_fd_pr__nfet_01v8 w=4   l=0.15  nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ blocks while SIN is low
+XSA2     XA     T2    DA    VSS  sky130_fd_pr__nfet_01v8 w=8   l=1     nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58       $ four units, OR pair
+XSA3     XA     T3    DA    VSS  sky130_fd_pr__nfet_01v8 w=8   l=1     nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58       $ four units, OR pair
+XKA2     VRECT  T2    DA    VSS  sky130_fd_pr__nfet_01v8 w=2   l=20    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ keeper, OR pair, width by units
+XKA3     VRECT  T3    DA    VSS  sky130_fd_pr__nfet_01v8 w=2   l=20    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ keeper, OR pair, width by units
+XBB      SIN    SIN   XB    VSS  sky130_fd_pr__nfet_01v8 w=4   l=0.15  nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ blocks while SIN is low
+XSB      XB     T3    DB    VSS  sky130_fd_pr__nfet_01v8 w=8   l=1     nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58       $ four units
+XKB      VRECT  T3    DB    VSS  sky130_fd_pr__nfet_01v8 w=2   l=20    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ keeper, width by units
+XBC      SIN    SIN   XC    VSS  sky130_fd_pr__nfet_01v8 w=4   l=0.15  nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ blocks while SIN is low
+XSC2     XC     T2    DCM   VSS  sky130_fd_pr__nfet_01v8 w=16  l=1     nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58       $ four units, AND pair at twice the width
+XSC3     DCM    T3    DC    VSS  sky130_fd_pr__nfet_01v8 w=16  l=1     nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58       $ four units, AND pair at twice the width
+XKC2     VRECT  T2    KC    VSS  sky130_fd_pr__nfet_01v8 w=4   l=20    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ keeper, AND pair, width by units
+XKC3     KC     T3    DC    VSS  sky130_fd_pr__nfet_01v8 w=4   l=20    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ keeper, AND pair
+XS4      SREF   T4    D4    VSS  sky130_fd_pr__nfet_01v8 w=32  l=1     nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58       $ sixteen units
+XK4      VRECT  T4    D4    VSS  sky130_fd_pr__nfet_01v8 w=8   l=20    nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58       $ keeper, matches the SIN keepers
 
 * ----------------------------------------------------------------------------
 * Wire loads, estimated
 * ----------------------------------------------------------------------------
-Cw_itr      ITR    VSS 30f
-Cw_sin      SIN    VSS 15f
-Cw_sref     SREF   VSS 15f
+Cw_itr     ITR    VSS 40f
+Cw_sin     SIN    VSS 15f
+Cw_sref    SREF   VSS 15f
+Cw_d0      D0     VSS 2f
+Cw_d1      D1     VSS 2f
+Cw_da      DA     VSS 3f
+Cw_db      DB     VSS 3f
+Cw_dc      DC     VSS 3f
+Cw_dcm     DCM    VSS 2f
+Cw_d4      D4     VSS 5f
+Cw_hd      HD     VSS 2f
+Cw_h       H      VSS 2f
+Cw_xh      XH     VSS 2f
+Cw_x0      X0     VSS 2f
+Cw_x1      X1     VSS 2f
+Cw_xa      XA     VSS 3f
+Cw_xb      XB     VSS 3f
+Cw_xc      XC     VSS 3f
 
 .ends trim_dac
