@@ -41,7 +41,17 @@ plots: $(VENV)/ready
 RUNS := build/runs
 SIM  := signoff sim $(CONFIG)
 
-runs: run-trim-low run-vref-late run-load-drop run-offset run-trim-seeds crossings
+runs: run-passive run-trim-low run-vref-late run-load-drop run-offset run-trim-seeds crossings
+
+# a copy of the project whose comparators have no bias, run from empty storage
+PASSIVE := build/passive
+run-passive: $(VENV)/ready
+	mkdir -p $(RUNS)
+	rm -rf $(PASSIVE) && mkdir -p $(PASSIVE)
+	git ls-files | tar cf - -T - | tar xf - -C $(PASSIVE)
+	cd $(PASSIVE) && patch -p1 -i tests/cases/comparators_passive.patch
+	cd $(PASSIVE) && HORVEL_VARIANT=passive $(SIM) chain --corner ss_0C --samples 0 2>&1 \
+		| tee $(CURDIR)/$(RUNS)/passive_ss_0C.log
 
 run-trim-low: $(VENV)/ready
 	mkdir -p $(RUNS)

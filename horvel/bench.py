@@ -35,7 +35,10 @@ VARIANTS = {
     "load_drop": "chain whose 100 uA load opens at 200 us, VRECT must stay at or below 1.95 V",
     "offset_plus40": "rectifier with +40 mV injected at the comparators' VRECT sense",
     "offset_minus40": "rectifier with -40 mV injected at the comparators' VRECT sense",
+    "passive": "chain start-up at the paper amplitude with no trim search, for a copy whose comparators are held passive",
 }
+POWER_GOOD_RISE = 17 / 7 * 0.6
+PASSIVE_STOP = 150e-6
 ABSOLUTE_MAXIMUM = 1.95
 PAIR_AVERAGE_POINTS = 0.3
 
@@ -380,9 +383,32 @@ def loaded_amplitude(bench, conditions, codes):
     return amplitude
 
 
+def passive_startup(bench, conditions):
+    """Start-up with the comparators held passive: VRECT must still reach the power-good release.
+
+    The amplitude is the paper value for 100 uA, because a search would raise
+    it to make up for the passive drop.
+    """
+    amplitude = first_amplitude(conditions.vdd, True)
+    sources = circuit.piezo_source(amplitude) + circuit.vref_following(conditions.vref)
+    sources += circuit.trim_pins_from_vout([0, 0]) + circuit.load_resistor(STORE_LOAD_OHMS)
+    table = bench.transient("passive", sources, PASSIVE_STOP, ["v(vrect)", "v(vout)", "v(xmacro.xblocks.pg)"],
+                            max_step=circuit.LATCH_MAX_STEP, from_zero=True)
+    t, vrect, pg = table["time"], table["v(vrect)"], table["v(xmacro.xblocks.pg)"]
+    print(f"source amplitude {amplitude:.4f} V, VRECT highest {np.max(vrect):.4f} V, "
+          f"power-good release expected at {POWER_GOOD_RISE:.3f} V")
+    rises = measure.crossings(t, pg - 0.5 * vrect, 0.0, +1)
+    if rises.size == 0:
+        raise SimulationError("power-good never asserted with the comparators passive")
+    print(f"power-good asserted at {rises[0] * 1e6:.2f} us with VRECT {np.interp(rises[0], t, vrect):.4f} V")
+
+
 def bench_chain(conditions):
     name = variant()
     bench = Bench(conditions, circuit.top_instance())
+    if name == "passive":
+        passive_startup(bench, conditions)
+        return
     codes = [0, 0] if name == "trim_low" else production_trim(bench, conditions.vref)
     print(f"stored codes: {codes[0]} and {codes[1]}")
     vdd = conditions.vdd
