@@ -98,12 +98,14 @@ XNE2P   EB  F   E1  VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12
 XNE1N   EB  Q   VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ minimum
 XNE2N   EB  F   VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ minimum
 
-* M = NAND(F, G) is low from the rise of F until G has fallen. It masks the
-* turn-off input of D for that time, which sets the shortest closed pulse.
+* M = NAND(F, Q) is low from the rise of F until Q is cleared. It masks the
+* turn-off input of D for that time, so every closed pulse lasts until the
+* latch has taken it, and a comparator that flips back early cannot close
+* the switch a second time.
 XM1P    M   F   VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum
-XM2P    M   G   VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum
+XM2P    M   Q   VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum
 XM1N    M   F   M1  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ minimum
-XM2N    M1  G   VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ minimum
+XM2N    M1  Q   VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ minimum
 
 * D = NOT(CC.M + EB + KK), high closes the switch
 XD1P    D1  CC  VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 nf=1 ad=0.29  as=0.29   pd=2.58   ps=2.58    $ turn-on edge only
@@ -115,11 +117,12 @@ XD2N    D3  M   VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436
 XD3N    D   EB  VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ minimum
 XD4N    D   KK  VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ minimum
 
-* The state nodes carry 32 fF each. A few fF hold too little charge for the
-* simulator's truncation check (chgtol 10 fC), which then accepts a long time
-* step in which the latch jumps to its other state.
-XCQ     Q   VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                                                   $ 32 fF, 60 fC swing
-XCQB    QB  VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                                                   $ matches XCQ
+* The state nodes carry 130 fF each, so Q takes about 10 ns to clear. With
+* a few fF the charge swing hides under the simulator's truncation check
+* (trtol times chgtol, 70 fC at the default), and a long time step can then
+* land the latch in its cleared state without the switch ever closing.
+XCQ     Q   VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8                                                                   $ 130 fF, 230 fC swing
+XCQB    QB  VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8                                                                   $ matches XCQ
 
 * Estimated wire load on the latch nodes
 CWIREQ  Q   VSS 3f
