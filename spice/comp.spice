@@ -11,14 +11,6 @@ XBIAS   IB  IB  VSS VSS sky130_fd_pr__nfet_01v8     w=2    l=2    nf=1 ad=0.58  
 XSINKR  A   IB  VSS VSS sky130_fd_pr__nfet_01v8     w=1    l=2    nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58    $ 0.5 uA, reference branch
 XSINKI  B   IB  VSS VSS sky130_fd_pr__nfet_01v8     w=1    l=2    nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58    $ 0.5 uA, matches XSINKR
 
-* Boost while the switch is closed. Turn-off speed counts only then, so both
-* branches get three times the base current for that time alone. The two
-* boost devices are equal, so the trip point keeps its DC value. One wide
-* device a side loads B less than three units would.
-XBSTR   A   IB  BS  VSS sky130_fd_pr__nfet_01v8     w=3    l=2    nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58    $ 1.5 uA, reference branch
-XBSTI   B   IB  BS  VSS sky130_fd_pr__nfet_01v8     w=3    l=2    nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58    $ 1.5 uA, matches XBSTR
-XBSW    BS  GB  VSS VSS sky130_fd_pr__nfet_01v8     w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58    $ source switch, a few mV at 3 uA
-
 * ----------------------------------------------------------------------------
 * Input stage
 * ----------------------------------------------------------------------------
@@ -142,10 +134,5 @@ XDR2P   F   E   VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=3    l=0.35 nf=1 ad=0.
 XDR2N   F   E   VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5  l=0.15 nf=1 ad=0.435  as=0.435  pd=3.58   ps=3.58    $ fast F fall for turn-off
 XDR3P   G   F   VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=10   l=0.35 nf=1 ad=2.9   as=2.9    pd=20.58  ps=20.58   $ 0.3 pF switch gate in about 2 ns
 XDR3N   G   F   VSS VSS sky130_fd_pr__nfet_01v8     w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58    $ regular Vt, off while open
-
-* GB enables the boost once the switch is closed
-XGBP    GB  G   VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum
-XGBN    GB  G   VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ minimum
-CWIREGB GB  VSS 3f
 
 .ends comp
