@@ -27,7 +27,7 @@ XTRIM   ITR T0  T1  T2  T3  T4  AC  VRECT SI SR VSS trim_dac
 * ----------------------------------------------------------------------------
 * Second stage
 * ----------------------------------------------------------------------------
-XAMP    C   B   VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ narrow lvt, trips with B about 0.6 V below VRECT
+XAMP    C   B   VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ narrow lvt, trips with B about 0.7 V below VRECT
 XLOAD   C   IB  VSS VSS sky130_fd_pr__nfet_01v8     w=1    l=2    nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58    $ 0.5 uA
 
 * The feedback sink pulls B further down once C starts to rise, which speeds
@@ -109,10 +109,10 @@ XD2N    D3  M   VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436
 XD3N    D   EB  VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ minimum
 XD4N    D   KK  VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ minimum
 
-* The state nodes carry 130 fF each, so Q takes about 10 ns to clear. With
-* a few fF the charge swing hides under the simulator's truncation check
-* (trtol times chgtol, 70 fC at the default), and a long time step can then
-* land the latch in its cleared state without the switch ever closing.
+* The state nodes carry 130 fF each, so Q takes about 10 ns to clear. A
+* simulation step much longer than that can still land the latch in its
+* cleared state without the switch ever closing, so decks that hold the
+* comparator keep a 1 ns step cap and trtol = 1.
 XCQ     Q   VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8                                                                   $ 130 fF, 230 fC swing
 XCQB    QB  VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8                                                                   $ matches XCQ
 
