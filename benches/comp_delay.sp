@@ -118,7 +118,6 @@ foreach channel 1
     if held gt 0.5 or open_time gt 1
       echo "diag: comparator $channel code $trial: switch not closed at the ramp start or never opened"
       set failures = 1
-      let fast_level = 0
     end
     let fast_level = vecmax(sense * after * high - 10 * (1 - after * high))
     let window_high = fast_level + 0.04
