@@ -72,6 +72,82 @@ each decision, as the opposite half-cycle does in operation. The tester
 also closes the switch at 150 mV above VRECT before ramping down, because
 the comparator turns on with hysteresis.
 
+1.8 Boosted first stage and the hot offset
+-----------------------------------------
+
+Tripling the input-branch current while the switch is closed cut the
+turn-off delay from about 32 to 38 ns to 21 to 24 ns. At ff_70C it also
+moved the trip point to +68 mV (1.6 V) and +75 mV (1.9 V), and code +15
+tripped above the 150 mV tester level. The likely cause is the cascode
+XCASI leaving saturation as the larger bias drop lifts its source, which
+was not isolated. The boost was removed, and the delay is still open.
+
+1.9 Latch state lost inside a long time step
+--------------------------------------------
+
+A NAND one-pulse latch with 3 fF state nodes cleared inside one 1 ns step
+just as CC fell, without the switch closing, because the charge swing was
+below ngspice's charge tolerance and the step was accepted. 130 fF MIM on
+each state node and a mask that holds turn-off until the latch has cleared
+give one closing per half-cycle at a 1 ns cap. With ngspice's own step
+control the latch still lands in the cleared state in about half the
+cycles, so the 1 ns cap and trtol = 1 stay.
+
+1.10 Trim current settling after the first AC edge
+--------------------------------------------------
+
+ITR took 3 to 5 us to settle after the AC node first rose, because the
+gates of all code units hang on one 0.2 uA diode. Slow and fast ramps that
+both started at 0.75 us read different trip points, and delays from -3 to
++57 ns came out. The delay testbench now holds the AC node for 7 us before
+its first ramp.
+
+1.11 Wider second-stage device
+------------------------------
+
+XAMP at W = 1 um or W = 0.42 um with L = 0.35 um saved 2 to 4 ns of
+delay, but moved the offset at tt and 1.6 V to +48 to +57 mV as the
+cascode left saturation. The narrow L = 0.5 um device stays.
+
+1.12 Trim units in stacks of three
+----------------------------------
+
+Code units made of three W = 1 um, L = 20 um devices in series matched to
+0.45%, but a trip transient took 43 s instead of 25 s, which would have
+pushed the trim sweep past its time-out. Single W = 2 um, L = 20 um units
+(1.2%) keep the device count of the first cut.
+
+1.13 Trim switches at the unit sources
+--------------------------------------
+
+With the switches at the unit sources, the comparator read steps of 2.9 to
+4.1 mV where the DAC alone gave 2.65 mV, and the trip at code 4 was lost.
+The units took the 0 to 1.95 V swing of the AC node on their drains, and
+their channel charge moved ITR (about 12 pF of gates, settling over
+microseconds). The switches now sit at the unit drains, where each closed
+switch is also the cascode of its units, with a blocking device on each
+input-side segment and a keeper from VRECT on every segment.
+
+1.14 Keeper size
+----------------
+
+Keepers of one fixed size took up to 4% of a one-unit segment and
+lengthened the DC carry by 0.2 to 0.6 mV. Stacks of three were too weak
+with SIN low, and their slow internal nodes moved code 15 by 0.7 mV.
+Single keepers sized by the units of their segment leave under 0.15 mV.
+nfet_01v8 at W = 0.42 um, L = 20 um fails the ss model's parameter check
+as the PMOS of note 3.1 does, so keepers are at least 0.5 um wide.
+
+1.15 Mid-code carry in the comparator at ff_70C
+-----------------------------------------------
+
+The DAC alone gives 2.79 to 2.85 mV at the mid-code carry at every
+corner, but in the comparator a shift of SR moves the trip point by only
+0.985 (tt), 0.99 (ss_0C) and 0.87 (ff_70C) of the same shift of SI. At
+ff_70C the trip at code 0 therefore lies 3.16 mV below code -1. The same
+mechanism as the hot offset (the trip level of XAMP against the reference
+branch) is suspected. This failure is still open.
+
 2. LDO and OTA
 ==============
 
@@ -144,6 +220,32 @@ A supply step in the reference bench showed 1.74 uA of own current where
 the operating point gave 1.46 uA. The cause was trapezoidal ringing on the
 lightly loaded PG node. The reference benches use Gear integration.
 
+3.6 Composite mirror devices
+----------------------------
+
+R_REF's mirror devices built as two pairs in series gave 6.6% less current
+than a single unit, because a series stack gains less from its drain
+voltage, so every output current would have moved. The converter keeps
+single devices, every PBR unit is now W = 2 um, L = 8 um, and only the
+ITR outputs are composite.
+
+3.7 Step gain set by the shared mirror
+--------------------------------------
+
+With W = 1 um, L = 4 um PBR units the trim step gain varied by 4.1 to 4.7%
+(one sigma) from seed to seed, mostly through XPP1 and XPP2, which both
+comparators share. The larger units and four-device ITR outputs bring it
+to 2.4%.
+
+3.8 Start-up injector hidden by the ramps
+-----------------------------------------
+
+With the start-up injector XSI removed, the reference still started on the
+1 us and 100 us supply ramps at every corner, because leakage and ramp
+coupling kick the beta multiplier out of its zero state. The start-up
+testbench therefore also releases a copy held in the zero-current state,
+which stays off without XSI and starts in 1.6 to 3.2 us with it.
+
 4. Shunt clamp
 ==============
 
@@ -197,6 +299,32 @@ there was no ringing, but the 100 uA step from idle peaked at 1.949 V at
 ff_70C. 6 MOhm is the compromise, and no value meets both corners with
 margin.
 
+4.7 Loop phase margin at high surplus
+-------------------------------------
+
+With the real reference, storage capacitor and VREF source, the clamp loop
+has 15 to 23 degrees of phase margin at 100 to 150 uA of surplus. It
+crosses near 1 MHz, where the storage integrator and the pole at X bring
+the phase to about -160 degrees, and its gain grows with the shunt
+current. Removing XCF made it unstable, and XRZ = 3 MOhm gave 30.5 degrees
+but raised the surplus peaks to 1.953 and 1.956 V at tt.
+
+4.8 Ringing hidden by the time step
+-----------------------------------
+
+The clamp testbench's 0.5 us maximum step could not resolve ringing near
+the 1 MHz crossover, and Gear damps it, so its step responses never showed
+the low margin. A 15 uA step at 150 uA run with a 5 ns step rings with a
+period of about 0.8 us. Stability is now judged on the loop gain.
+
+4.9 Overshoot in a start-up with no load
+----------------------------------------
+
+With no load, at the amplitude that gives the corner's VRECT at 100 uA,
+VRECT rises at about 50 mV/us and peaks at 1.962 V (tt), 1.968 V (ff_70C)
+and 1.953 V (ss_0C) before the clamp takes the surplus. The clamp is too
+slow from idle for that slope.
+
 5. Testbenches
 ==============
 
@@ -245,3 +373,9 @@ the residual reached 1.94 mV. The decision now reads the switch as the
 
 The chain runs were stopped by the 30-minute default time-out on a loaded
 machine. The chain now has 60 minutes, the trim sweep 45.
+
+5.7 Comparison operators in ngspice control blocks
+--------------------------------------------------
+
+In a control block, ``let x = a > b`` redirected output to a file named
+b. The decks use ``gt`` and ``lt``.

@@ -397,7 +397,10 @@ def passive_startup(bench, conditions):
     t, vrect, pg = table["time"], table["v(vrect)"], table["v(xmacro.xblocks.pg)"]
     print(f"source amplitude {amplitude:.4f} V, VRECT highest {np.max(vrect):.4f} V, "
           f"power-good release expected at {POWER_GOOD_RISE:.3f} V")
-    rises = measure.crossings(t, pg - 0.5 * vrect, 0.0, +1)
+    # PG sits within a few mV of VSS until the reference runs, so it counts as
+    # asserted only above half of VRECT and above the 0.6 V logic threshold.
+    asserted = np.minimum(pg - 0.5 * vrect, pg - 0.6)
+    rises = measure.crossings(t, asserted, 0.0, +1)
     if rises.size == 0:
         raise SimulationError("power-good never asserted with the comparators passive")
     print(f"power-good asserted at {rises[0] * 1e6:.2f} us with VRECT {np.interp(rises[0], t, vrect):.4f} V")
