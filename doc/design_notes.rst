@@ -246,6 +246,16 @@ coupling kick the beta multiplier out of its zero state. The start-up
 testbench therefore also releases a copy held in the zero-current state,
 which stays off without XSI and starts in 1.6 to 3.2 us with it.
 
+3.9 Converter margin after the larger mirror units
+--------------------------------------------------
+
+With the W = 2 um, L = 8 um PBR units the gate capacitance on PBR grew
+about four times, and the converter loop fell to 44.9 degrees at tt and
+1.9 V. Doubling the Miller capacitor gave only 47.7 degrees. A 500 kOhm
+resistor in series with the 0.25 pF Miller capacitor puts its zero in the
+left half-plane near the crossover and gives 53.2 to 55.0 degrees at the
+three corners (bias testbench).
+
 4. Shunt clamp
 ==============
 

@@ -41,7 +41,8 @@ XAP    PBR   VREF  ATL   VSS   sky130_fd_pr__nfet_01v8_lvt w=4     l=2    nf=1 a
 XAN    ADN   VX    ATL   VSS   sky130_fd_pr__nfet_01v8_lvt w=4     l=2    nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ matches XAP
 XAL1   ADN   ADN   VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1     l=2    nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ mirror load
 XAL2   PBR   ADN   VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1     l=2    nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ mirror load
-XCC    PBR   VX                sky130_fd_pr__cap_mim_m3_1  w=11    l=11                                              $ Miller cap, 0.25 pF, about 50 degrees margin
+XCC    PBR   NCZ               sky130_fd_pr__cap_mim_m3_1  w=11    l=11                                              $ Miller cap, 0.25 pF
+XRZ    NCZ   VX    VSS         sky130_fd_pr__res_high_po   w=0.69  l=1060                                            $ about 500 kOhm, zero in the left half-plane near the crossover
 XPP1   VX    PBR   VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2     l=8    nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ 0.2 uA unit of every output mirror, large for matching
 XPP2   VX    PBR   VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2     l=8    nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ second unit, 0.4 uA in R_REF
 XRR1   VX    NR1   VSS         sky130_fd_pr__res_high_po   w=0.69  l=187                                             $ R_REF, 1.5 MOhm
@@ -159,6 +160,7 @@ Cw_nbp      NBP    VSS 10f
 Cw_pbr      PBR    VSS 25f
 Cw_nbo      NBO    VSS 15f
 Cw_vx       VX     VSS 5f
+Cw_ncz      NCZ    VSS 2f
 Cw_pt1      PT1    VSS 2f
 Cw_pt2      PT2    VSS 2f
 Cw_su       SU     VSS 5f
