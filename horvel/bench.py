@@ -231,13 +231,22 @@ def first_amplitude(vdd, loaded):
     return vdd + 0.15
 
 
+def operating_ic(vdd):
+    """Initial state of a run in operation: storage and output charged, both switches open.
+
+    The operating point holds the comparator latches in either state, and a
+    switch that starts closed dumps the storage into the AC node at once.
+    """
+    return [f".ic v(vrect)={vdd:g} v(vout)=1.2 v(g1)={vdd:g} v(g2)={vdd:g}"]
+
+
 def operating_run(bench, amplitude, codes, vdd, vref, load):
     cycles = SETTLE_CYCLES + MEASURE_CYCLES
     stop = cycles * PERIOD
     sources = circuit.piezo_source(amplitude) + circuit.vref_fixed(vref) + circuit.trim_sources(codes)
     if load:
         sources.append(f"Rload vout 0 {STORE_LOAD_OHMS:g}")
-    ic = [f".ic v(vrect)={vdd:g} v(vout)=1.2"]
+    ic = operating_ic(vdd)
     vectors = ["v(ac1)", "v(ac2)", "v(vrect)", "i(vm_in)", "i(vm_sw1)", "i(vm_sw2)", "i(vm_cmp)", "i(vm_bias)", "i(vm_ldo)"]
     table = bench.transient("operate", sources, stop, vectors, ic=ic, max_step=circuit.LATCH_MAX_STEP)
     start, end = measure.window(table["time"], stop, PERIOD, MEASURE_CYCLES)
@@ -370,7 +379,7 @@ def loaded_amplitude(bench, conditions, codes):
         stop = cycles * PERIOD
         sources = circuit.piezo_source(amplitude) + circuit.vref_fixed(conditions.vref)
         sources += circuit.trim_pins_from_vout(codes) + circuit.load_resistor(STORE_LOAD_OHMS)
-        table = bench.transient("amplitude", sources, stop, ["v(vrect)"], ic=[f".ic v(vrect)={vdd:g} v(vout)=1.2"],
+        table = bench.transient("amplitude", sources, stop, ["v(vrect)"], ic=operating_ic(vdd),
                                 max_step=circuit.LATCH_MAX_STEP)
         start, end = measure.window(table["time"], stop, PERIOD, MEASURE_CYCLES)
         projected = measure.projected_level(table["time"], table["v(vrect)"], start, end, SETTLING_TIME)
