@@ -148,6 +148,34 @@ ff_70C the trip at code 0 therefore lies 3.16 mV below code -1. The same
 mechanism as the hot offset (the trip level of XAMP against the reference
 branch) is suspected. This failure is still open.
 
+1.16 Start-up stall with the NAND latch
+---------------------------------------
+
+The comparator with the NAND one-pulse latch of note 1.9 stalled the
+start-up from empty storage at ss_0C: VRECT stayed near 0.75 V from 10 to
+20 us (the first-cut comparator passes 1.5 V by then), the chain testbench
+ended at VRECT = 0.71 V with no turn-on in its last 10 cycles, and a copy
+with both comparators unbiased no longer reached the power-good release.
+The cause was not isolated in this revision, so the first-cut comparator
+is kept and the NAND latch, the clamp on B and the second stage referred
+to A (note 1.17) stay out of the product until they pass the start-up.
+
+1.17 Clamp on B and a second stage referred to A
+------------------------------------------------
+
+A clamp that holds node B near the reference-branch node A while the
+switch conducts, and a second stage that compares B with A through a
+matched device, cut the turn-off delay to 22.8 to 30.2 ns (from 31.8 to
+39.5 ns) and the hot drift of the zero-shift trip to 5 to 6.4 mV above
+tt, and made the mid-code carry positive at every corner (1.6 to 2.6 mV).
+A weaker clamp (L = 1.4 um) let B sit 230 mV above A and gave 49 to 53 ns.
+A stronger one (L = 0.35 um) lowered the gain at B, so the second stage's
+own offset reached the input and the ff_70C trip moved to 28 to 43 mV.
+L = 0.35 um second-stage devices gave 17.7 ns at tt but 31 mV at ff_70C
+through their drain-voltage mismatch. The comparators then drew 3.9 to
+4.5 uA each at tt against the 3.5 uA budget. The delay still misses 20 ns,
+and the start-up was not run with it.
+
 2. LDO and OTA
 ==============
 
