@@ -10,8 +10,8 @@
 * 16 equal units of about 400 kOhm with the tap at 5/16. The tap meets VREF
 * at VRECT = 1.92 V, and the ratio holds over corners and temperature.
 * XCF raises the tap gain for fast edges above 5/16. Its size is limited
-* because a 10 mV/us start-up ramp through it must not trip the clamp
-* below 1.90 V.
+* twice. A 10 mV/us start-up ramp through it must not trip the clamp below
+* 1.90 V, and it adds to the loop gain near the 1 MHz crossover at 150 uA.
 XRT1  VRECT T1    VSS   sky130_fd_pr__res_high_po w=0.35 l=400   $ 6.4 MOhm total, 0.3 uA at 1.9 V
 XRT2  T1    T2    VSS   sky130_fd_pr__res_high_po w=0.35 l=400   $ equal unit for the ratio
 XRT3  T2    T3    VSS   sky130_fd_pr__res_high_po w=0.35 l=400   $ equal unit for the ratio
@@ -28,13 +28,13 @@ XRB2  B1    B2    VSS   sky130_fd_pr__res_high_po w=0.35 l=400   $ equal unit fo
 XRB3  B2    B3    VSS   sky130_fd_pr__res_high_po w=0.35 l=400   $ equal unit for the ratio
 XRB4  B3    B4    VSS   sky130_fd_pr__res_high_po w=0.35 l=400   $ equal unit for the ratio
 XRB5  B4    VSS   VSS   sky130_fd_pr__res_high_po w=0.35 l=400   $ equal unit for the ratio
-XCF   VRECT TAP         sky130_fd_pr__cap_mim_m3_1  w=20   l=20                                               $ 0.8 pF; 1.6 pF conducts on the start-up ramp at ss 0C
+XCF   VRECT TAP         sky130_fd_pr__cap_mim_m3_1  w=10   l=10                                               $ 0.2 pF, 0.4 pF leaves 44 deg at 150 uA
 
 * ----------------------------------------------------------------------------
 * Bias and tail
 * ----------------------------------------------------------------------------
 XBIAS  IB     IB     VRECT  VRECT  sky130_fd_pr__pfet_01v8_lvt w=2    l=4   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ diode for the 0.25 uA IB, long L for the copies
-XTAIL  TAIL   IB     VRECT  VRECT  sky130_fd_pr__pfet_01v8_lvt w=8    l=4   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58  $ 4x copy, 1.0 uA tail for the pair gm
+XTAIL  TAIL   IB     VRECT  VRECT  sky130_fd_pr__pfet_01v8_lvt w=12   l=4   nf=1 ad=3.48  as=3.48  pd=24.58 ps=24.58  $ 6x copy, 1.5 uA tail for the pair gm
 
 * ----------------------------------------------------------------------------
 * Input pair
@@ -54,23 +54,37 @@ XMO    X      MIRROR VSS    VSS    sky130_fd_pr__nfet_01v8     w=2    l=4   nf=1
 * Loop compensation
 * ----------------------------------------------------------------------------
 * X integrates into XCC. For fast edges X moves by the pair current times
-* XRZ, which sets the speed from idle. Half the poly capacitance of XRZ
-* sits on X, and a larger XRZ rings at ss 0C.
-XRZ    X      COMP   VSS           sky130_fd_pr__res_high_po   w=0.35 l=6000                                             $ 6 MOhm, best compromise of ff 70C speed and ss 0C damping
+* XRZ, which sets the speed from idle. XRZ is 12 series segments, as it is
+* drawn, so its poly capacitance is spread along the line. A single 6000 um
+* device puts half of it on X and costs about 20 degrees at 150 uA.
+XRZ1   X      Z1     VSS           sky130_fd_pr__res_high_po   w=0.35 l=500                                              $ 6 MOhm in 12 segments, proportional gain from idle
+XRZ2   Z1     Z2     VSS           sky130_fd_pr__res_high_po   w=0.35 l=500                                              $ segment
+XRZ3   Z2     Z3     VSS           sky130_fd_pr__res_high_po   w=0.35 l=500                                              $ segment
+XRZ4   Z3     Z4     VSS           sky130_fd_pr__res_high_po   w=0.35 l=500                                              $ segment
+XRZ5   Z4     Z5     VSS           sky130_fd_pr__res_high_po   w=0.35 l=500                                              $ segment
+XRZ6   Z5     Z6     VSS           sky130_fd_pr__res_high_po   w=0.35 l=500                                              $ segment
+XRZ7   Z6     Z7     VSS           sky130_fd_pr__res_high_po   w=0.35 l=500                                              $ segment
+XRZ8   Z7     Z8     VSS           sky130_fd_pr__res_high_po   w=0.35 l=500                                              $ segment
+XRZ9   Z8     Z9     VSS           sky130_fd_pr__res_high_po   w=0.35 l=500                                              $ segment
+XRZ10  Z9     Z10    VSS           sky130_fd_pr__res_high_po   w=0.35 l=500                                              $ segment
+XRZ11  Z10    Z11    VSS           sky130_fd_pr__res_high_po   w=0.35 l=500                                              $ segment
+XRZ12  Z11    COMP   VSS           sky130_fd_pr__res_high_po   w=0.35 l=500                                              $ segment
 XCC    COMP   VSS                  sky130_fd_pr__cap_mim_m3_1  w=70   l=70                                               $ 10 pF, zero well below the 1 uA crossover
 
 * ----------------------------------------------------------------------------
-* Idle floor for X
+* Idle floor for COMP
 * ----------------------------------------------------------------------------
-* Below the trip point the pair pulls X down. XCL holds X at the stack
-* voltage of XDA and XDB less its own gate-source voltage, so XM2 idles
-* just below conduction and the shunt carries about 60 nA. X then needs
-* only about 0.3 V to reach 100 uA. The floor is set by size ratios and
-* tracks the corners.
+* XCL holds COMP, not X, at the stack voltage of XDA and XDB less its own
+* gate-source voltage, which is about the X level of 1 uA in the shunt.
+* Below the trip point the pair sinks current through XRZ and holds X
+* under COMP, so the shunt idles at tens of nA. Past the trip point X
+* rises from COMP through XRZ at once, and the integrator starts near the
+* shunt threshold, after idle and after start-up alike. The floor is set
+* by size ratios and tracks the corners.
 XPA    BF     IB     VRECT  VRECT  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=20  nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58   $ 1/20 copy of the IB diode, 12 nA for the stack
 XDB    BF     BF     AF     VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ 4x W/L of XCL, lowers the floor by one ratio
-XDA    AF     AF     VSS    VSS    sky130_fd_pr__nfet_01v8     w=10   l=1   nf=1 ad=2.9   as=2.9   pd=20.58 ps=20.58  $ 5x XM2, sets the idle shunt current
-XCL    VRECT  BF     X      VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=4   nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ follower, off once X rises past the floor
+XDA    AF     AF     VSS    VSS    sky130_fd_pr__nfet_01v8     w=2    l=1   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ XM2 size, sets the floor
+XCL    VRECT  BF     COMP   VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=4   nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ follower, off once COMP rises past the floor
 
 * ----------------------------------------------------------------------------
 * Shunt driver
@@ -104,6 +118,7 @@ XEN    FOOT   ENABLE VSS    VSS    sky130_fd_pr__nfet_01v8     w=20   l=0.5 nf=1
 * Wire loads, estimated
 * ----------------------------------------------------------------------------
 Cw_x        X      VSS 5f
+Cw_comp     COMP   VSS 5f
 Cw_y        Y      VSS 5f
 Cw_tap      TAP    VSS 5f
 Cw_mirror   MIRROR VSS 5f
