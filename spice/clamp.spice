@@ -47,8 +47,8 @@ XINR   X      VREF   TAIL   TAIL   sky130_fd_pr__pfet_01v8_lvt w=8    l=2   nf=1
 * ----------------------------------------------------------------------------
 * NMOS mirror load
 * ----------------------------------------------------------------------------
-XMD    MIRROR MIRROR VSS    VSS    sky130_fd_pr__nfet_01v8     w=2    l=4   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ long L for output resistance and gain
-XMO    X      MIRROR VSS    VSS    sky130_fd_pr__nfet_01v8     w=2    l=4   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ matches XMD
+XMD    MIRROR MIRROR VSS    VSS    sky130_fd_pr__nfet_01v8     w=4    l=4   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ long L for gain, W brings MIRROR down toward X
+XMO    X      MIRROR VSS    VSS    sky130_fd_pr__nfet_01v8     w=4    l=4   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ matches XMD
 
 * ----------------------------------------------------------------------------
 * Loop compensation
@@ -75,7 +75,7 @@ XCC    COMP   VSS                  sky130_fd_pr__cap_mim_m3_1  w=70   l=70      
 * Idle floor for COMP
 * ----------------------------------------------------------------------------
 * XCL holds COMP, not X, at the stack voltage of XDA and XDB less its own
-* gate-source voltage, which is about the X level of 1 uA in the shunt.
+* gate-source voltage, just below the X level for 1 uA in the shunt.
 * Below the trip point the pair sinks current through XRZ and holds X
 * under COMP, so the shunt idles at tens of nA. Past the trip point X
 * rises from COMP through XRZ at once, and the integrator starts near the
@@ -83,7 +83,7 @@ XCC    COMP   VSS                  sky130_fd_pr__cap_mim_m3_1  w=70   l=70      
 * by size ratios and tracks the corners.
 XPA    BF     IB     VRECT  VRECT  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=20  nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58   $ 1/20 copy of the IB diode, 12 nA for the stack
 XDB    BF     BF     AF     VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=1   nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ 4x W/L of XCL, lowers the floor by one ratio
-XDA    AF     AF     VSS    VSS    sky130_fd_pr__nfet_01v8     w=2    l=1   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ XM2 size, sets the floor
+XDA    AF     AF     VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=2   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ XM2 size, sets the floor
 XCL    VRECT  BF     COMP   VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=4   nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ follower, off once COMP rises past the floor
 
 * ----------------------------------------------------------------------------
@@ -94,7 +94,7 @@ XCL    VRECT  BF     COMP   VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=4   nf=1
 * grows exponentially with X instead of being capped by the tail.
 * XD2 and XM3 are standard-Vt because lvt leakage at ff 70C, times 48 in
 * the shunt, gave 1.8 uA at idle.
-XM2    D2     X      VSS    VSS    sky130_fd_pr__nfet_01v8     w=2    l=1   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ wide for weak inversion up to 0.8 uA
+XM2    D2     X      VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=2   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ narrow, X near MIRROR at 1 uA for a low pair offset
 XD2    D2     D2     VRECT  VRECT  sky130_fd_pr__pfet_01v8     w=1    l=0.5 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ diode, 0.7 V headroom left at ss 0C
 XM3    Y      D2     VRECT  VRECT  sky130_fd_pr__pfet_01v8     w=4    l=0.5 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 4x XD2
 XDY    Y      Y      VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ diode, shunt is 48x
