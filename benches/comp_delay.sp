@@ -82,7 +82,9 @@ Xmacro  ac1 ac2 vrect vsw1 vsw2 vcmp vbias vldo vout vref
 +       trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4
 +       g1 g2 0 horvel_blocks
 
-.option method=gear
+* The one-pulse latch needs a 1 ns maximum step and trtol = 1, as in the
+* command testbenches.
+.option method=gear trtol=1
 
 .control
 set num_threads=1
@@ -106,7 +108,7 @@ foreach channel 1
     alterparam rate = 0.4e6
     reset
     save v(g1) v(g2) v(vrect) v(ts1) v(ts2)
-    tran 2n 7.65u 0 2n
+    tran 1n 7.65u 0 1n
 
     let gate = v(g$channel)
     let half = 0.5 * v(vrect)
@@ -137,7 +139,7 @@ foreach channel 1
     alterparam rate = 8e3
     reset
     save v(g1) v(g2) v(vrect) v(ts1) v(ts2)
-    tran 2n $stop 0 2n
+    tran 1n $stop 0 1n
 
     let gate = v(g$channel)
     let half = 0.5 * v(vrect)
