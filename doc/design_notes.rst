@@ -345,7 +345,8 @@ has 15 to 23 degrees of phase margin at 100 to 150 uA of surplus. It
 crosses near 1 MHz, where the storage integrator and the pole at X bring
 the phase to about -160 degrees, and its gain grows with the shunt
 current. Removing XCF made it unstable, and XRZ = 3 MOhm gave 30.5 degrees
-but raised the surplus peaks to 1.953 and 1.956 V at tt.
+but raised the surplus peaks to 1.953 and 1.956 V at tt. Note 4.10 gives
+the fix.
 
 4.8 Ringing hidden by the time step
 -----------------------------------
@@ -361,7 +362,41 @@ period of about 0.8 us. Stability is now judged on the loop gain.
 With no load, at the amplitude that gives the corner's VRECT at 100 uA,
 VRECT rises at about 50 mV/us and peaks at 1.962 V (tt), 1.968 V (ff_70C)
 and 1.953 V (ss_0C) before the clamp takes the surplus. The clamp is too
-slow from idle for that slope.
+slow from idle for that slope. The floor held X, so after idle COMP sat
+far below the level needed for 100 uA and charged through 6 MOhm into
+10 pF while VRECT stayed 15 to 20 mV above the trip. Note 4.10 gives the
+fix.
+
+4.10 Segmented compensation resistor and the floor on COMP
+----------------------------------------------------------
+
+One 6 MOhm device put half of its poly capacitance (about 110 fF) lumped
+on X, a pole near 200 kHz below the 1 MHz crossover, and the 0.8 pF XCF
+added loop gain at high frequency. XRZ is now twelve series segments (the
+same 6 MOhm, with its capacitance spread along the line as it will be
+drawn), XCF is 0.2 pF and the tail 1.5 uA. The floor follower now holds
+COMP instead of X, so the integrator starts near the shunt threshold. The
+margin is 53.8 degrees at tt and 57.7 at ff_70C at 150 uA (clamp
+testbench), the surplus peaks 1.937 to 1.945 V, and the no-load start-up
+peak 1.945 V at tt (unloaded testbench). The segmentation carries most of
+the gain, so the extracted resistor must confirm it.
+
+4.11 Pair balance below the sweep start
+---------------------------------------
+
+With the floor on COMP the pair balanced low and put 1 uA of shunt
+current at 1.910 V, below the 1.91 V start of the testbench's sweep, so
+its measure found nothing. The offset came from X sitting far below
+MIRROR. A wider mirror load and a narrower XM2 and XDA lift 1 uA to 1.912
+to 1.914 V.
+
+4.12 Rejected compensation changes
+----------------------------------
+
+A source resistor on XM2 raised the margin, but the larger swing of X ran
+into the tail voltage and the surplus peaks rose to 1.957 to 1.99 V. A
+lower XRZ, alone or with a larger tail, fixed the margin with peaks of
+1.95 to 1.99 V.
 
 5. Testbenches
 ==============

@@ -10,7 +10,8 @@ reviewers who had only the Horvel specification, the plan and the locked
 limits. They worked concrete cases
 through it by hand, with no simulation. A second reading of the plan added
 three cases (R11 to R13), which were then run on the first-cut circuits where
-a short run could show them. The table below holds each finding, its
+a short run could show them. A review of the first-cut netlists, testbenches
+and runs added R14 to R25. The table below holds each finding, its
 severity, the fix taken into the plan or the design, and the test or run that
 covers it. "Not run yet" marks a check whose part or run comes later, with
 the reason.
@@ -172,37 +173,37 @@ following table.
      - Gear integration in every deck that holds the rectifier, one meter
        for each switch with the charge split per switch, and a measurement
        that refuses a record whose sign alternates from sample to sample.
-     - @R14@
+     - tests/test_measure.py: a record that alternates sign must raise, the split is per switch in both orders, and the pair-averaged cross-check catches sparse ringing. The rectifier testbench fails when the gear figure and the pair-averaged figure differ by more than 0.3 points. At ss_0C and 1.9 V the first cut reads 6.96% with gear, 6.96% pair-averaged and 6.94% on one meter over both switches.
    * - R15
      - high
      - The comparator opened its switch about 37 ns after AC crossed the
        trip point at ss_0C and 1.9 V, against the 20 ns budget. The input
        branches ran at 0.44 uA, so 1/gm (about 200 kOhm) dwarfed the input
        resistor, and node B had to slew 0.43 V on a few tens of nA.
-     - @R15@
-     - @R15T@
+     - Three revisions of the first stage were tried (design notes 1.8 and 1.17): a bias boosted while the switch is closed (21 to 24 ns, but +68 to +75 mV of trip at ff_70C), and a clamp on node B with a second stage referred to the reference branch (22.8 to 30.2 ns). Neither meets 20 ns, and neither is in this release, because the latch revision they were built on stalled the start-up (note 1.16).
+     - Own row comparator_delay (benches/comp_delay.sp, AC falling at 0.4 mV/ns through the trip point, codes -16, -1, 0 and +15, at 1.6 and 1.9 V) and the reverse_charge rows. Both are missed and stand in signoff/pending.
    * - R16
      - high
      - The one-pulse latch raced. Its clear from F fought a ratioed latch
        on 3 fF nodes, so the time step changed the trim decisions and every
        deck ran at a 1 ns cap with trtol = 1.
-     - @R16@
-     - @R16T@
+     - A NAND latch with 130 fF state nodes and a turn-off mask held one closing per half-cycle at a 1 ns step, but still lost closings under ngspice's own step control (design note 1.9), and it stalled the start-up (note 1.16). The first-cut latch stays, with the 1 ns step and trtol = 1 set in one place (horvel/circuit.py).
+     - benches/comp_race.sp compares 10 cycles of operation at a 1 ns step with ngspice's own step control. Not fixed: comparator_latch_race and ci_time stand in signoff/pending.
    * - R17
      - high
      - The trim step was 3.29 to 3.38 mV against 3 mV. A w = 1, l = 16 unit
        ran at 0.30 to 0.34 of ITR against a w = 1, l = 4 diode, because a
        length ratio is no current ratio, and the resistors differed from
        their comments.
-     - @R17@
-     - @R17T@
+     - The reference diode is three identical code units, the half unit two units in series, and RIN, RREF and R_REF are counts of one res_high_po unit (w = 0.69 um, l = 187 um), so the step is VREF times a count ratio.
+     - trim_step and trim_range rows. The step is 2.79 to 2.87 mV at every corner, but the mid-code carry is reversed at ff_70C by the comparator (design note 1.15), so trim_step stands in signoff/pending.
    * - R18
      - medium
      - The mid-code carry multiplied the RIN to RREF mismatch by 15.5
        (about 0.65 mV sigma) on top of 31 unit errors, and one seed of 40
        missed the residual row at -2.50 mV through a 4.2 mV carry.
-     - @R18@
-     - @R18T@
+     - Wider resistor units (w = 0.69 um), T2 and T3 decoded into three segments of four units with NMOS switches only (so at most seven units change place below mid-code), and the switches moved to the unit drains with blocking devices and keepers (design note 1.13).
+     - offset_residual over 40 seeds in CI. A DC testbench of the DAC over 40 seeds gives a carry sigma of 0.21 mV and a largest step of 3.42 mV. make run-trim-seeds was not run.
    * - R19
      - medium
      - The phase margin accepted a loop of the wrong sign. A loop with
@@ -210,28 +211,28 @@ following table.
        its own DC value.
      - The phase margin raises unless the loop gain at the lowest
        frequency is positive and real.
-     - @R19T@
+     - tests/test_measure.py: the wrong-sign loop and a quadrature start raise, and the minimum over loads is tested with the worst load first and last.
    * - R20
      - medium
      - bias_startup on the 1 us ramp could not fail. A reference that
        never started read 29.2 us, because the run stopped at 30 us and
        negative values were clipped.
-     - @R20@
-     - @R20T@
+     - The start-up runs last 100 and 200 us, a third copy is released from a held zero-current state, and no figure is printed when PG is low or a current is below half its nominal value at the end (design note 3.8).
+     - [[fault]] bias_no_startup (tests/faults/bias_no_startup.patch removes the injector) must fail bias_startup.
    * - R21
      - medium
      - The clamp rows came from a deck of ideal stand-ins for the bias
        currents, the storage capacitor and VREF, and no bench showed the
        stability of the clamp loop or of the VREF-to-current converter.
-     - @R21@
-     - @R21T@
+     - The clamp testbench holds the real bias_ref, the storage subcircuit and VREF behind 10 kOhm. The clamp loop was recompensated (segmented XRZ, the floor on the integrator node, 0.2 pF XCF, 1.5 uA tail; design notes 4.7 to 4.10), and the converter loop got a nulling resistor (note 3.9).
+     - Own rows clamp_phase_margin (loop broken at TAP at 1 to 150 uA of surplus) and converter_phase_margin, at least 45 degrees at every corner.
    * - R22
      - high
      - VRECT passed its 1.95 V absolute maximum during a start-up with no
        load. At tt, with the amplitude that gives 1.9 V at 100 uA, it
        peaked at about 1.96 V.
-     - @R22@
-     - @R22T@
+     - The chain and rectifier testbenches print VRECT's peak, and a no-load start-up testbench (unloaded) runs at the 100 uA amplitude. The clamp revision of R21 lowers the no-load peak to 1.945 V at tt.
+     - Own rows vrect_peak_loaded (chain) and vrect_peak_unloaded (unloaded), at most 1.95 V.
    * - R23
      - low
      - The pending list lacked the unwritten R2 bench variant, several
@@ -253,5 +254,5 @@ following table.
        11.9 uA and the reference with the clamp 6.4 uA, and the efficiency
        read 77.7%. The trip point at the stored code was +8.6 mV at 70 C
        against its 27 C trim.
-     - @R25@
-     - @R25T@
+     - Regular-Vt devices where the driver is off while the switch is open cut the ff_70C comparator current from 5.9 to 4.35 uA each, but that revision is not in this release (design note 1.16). The hot drift and the remaining standing leakage are not fixed.
+     - The rectifier testbench prints the trip point at the stored code at the run's temperature. comparator_current_hot and comparator_trip_drift stand in signoff/pending.

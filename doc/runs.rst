@@ -24,6 +24,51 @@ The runs are listed in the following table.
      - Command
      - Date
      - Result
+   * - Start-up with both comparators passive (R2)
+     - ``make run-passive`` (ss_0C), commit 1865d8b (first-cut
+       comparator, new trim DAC)
+     - 2026-12-21
+     - Power-good asserted at 31.4 us with VRECT at 1.474 V, and VRECT
+       peaked at 1.552 V, so the passive path reaches the release. The run
+       itself printed 0.00 us, because its criterion took the start of the
+       record as a rising edge. The criterion was corrected and the figures
+       above were read from the same record with it. A rerun on the NAND
+       latch revision of the comparator (commit 8ee52b4) stalled at
+       0.763 V with no power-good, which is why that revision is not in
+       this release (design note 1.16). Not rerun on the final commit.
+   * - Chain at ss_0C on the NAND latch revision
+     - ``signoff sim signoff/horvel.toml chain --corner ss_0C``,
+       commit 8ee52b4
+     - 2026-12-21
+     - Failed. The amplitude search stopped at 1.914 V, the start-up ended
+       at VRECT = 0.71 V and neither comparator turned on in the last 10
+       cycles. Run time 50.7 minutes on a loaded machine.
+   * - Range crossings (section 3 of the runs)
+     - ``make crossings``, commit dcf73c4 (before the converter's nulling
+       resistor and the clamp revision)
+     - 2026-12-21
+     - LDO at ss_70C, ff_0C, ff_70C_1v6, ss_lowrc and ff_highrc, 1.6 and
+       1.9 V: VOUT 1.1921 to 1.2017 V, phase margin 61.8 to 64.3 degrees
+       (met). Reference start-up 1.91 to 6.97 us (met). Converter loop
+       44.7 to 47.4 degrees (ss_70C and ss_lowrc missed 45), and clamp loop
+       14.7 to 18.0 degrees (missed), both fixed afterwards at the sign-off
+       corners but not rerun at the crossings. comp_delay at the crossings
+       was stopped before it finished.
+   * - Latch against the time step (R16)
+     - ``benches/comp_race.sp`` at tt, NAND latch revision
+     - 2026-12-21
+     - With a 1 ns step and trtol = 1, one closing a half-cycle for both
+       switches and 0.78% reverse charge (49.8 s). With ngspice's own step
+       control, closings were lost in about half the cycles (0.10%, 21.7 s).
+       Not fixed.
+   * - Trim sweep and residual with the new DAC (R17, R18)
+     - ``signoff sim signoff/horvel.toml trim_sweep`` and ``trim
+       --samples 6`` (two seed sets), first-cut comparator, commit 1352b13
+     - 2026-12-21
+     - tt: largest step 2.823 mV, mid-code carry 1.98 mV, reach 42.9 mV.
+       ss_0C (comparator 1 only): 2.81 mV, carry 2.22 mV. ff_70C
+       (comparator 1 only): 2.87 mV, carry -3.16 mV, reach 40.4 mV.
+       Residual over 24 comparators: -1.42 to +1.40 mV.
    * - Chain with an unbiased comparator (R5)
      - ``make slow`` (tests/test_chain_fault.py), tt
      - 2026-12-20
@@ -54,7 +99,7 @@ The runs are listed in the following table.
    * - Largest trim step over 40 seeds (R7)
      - ``make run-trim-seeds`` (tt)
      - not run
-     - Not run yet. The trim testbench in CI reads the trip points at
-       codes -1 and 0 of every seed, and at seed 25 comparator 1 has a
-       carry step of 4.2 mV (-2.53 to +1.69 mV), which makes that seed miss
-       the offset_residual row.
+     - Not run yet. With the first-cut DAC, seed 25 had a carry step of
+       4.2 mV (-2.53 to +1.69 mV). With the new DAC, a DC testbench of the
+       DAC alone over 40 seeds gives a largest step of 3.42 mV and a carry
+       sigma of 0.21 mV (comparator not included).
