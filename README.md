@@ -25,29 +25,35 @@ The rectifier is a cross-coupled NMOS pair to ground and two PMOS switches to VR
 
 ## 2. Results
 
-The table below gives each row of the specification with its worst figure over the corners. Every figure comes from the schematic with estimated wire loads (no layout is extracted yet), from the whole `signoff run` of the CI run of 2026-12-20 (77 minutes, on the configuration before offset_residual was added to the pending list). Rows that are not met stand in signoff/pending with their reasons.
+The table below gives every row of the sign-off with its worst figure over the corners, supplies and seeds that the row names. Every figure comes from the schematic with estimated wire loads (no layout is extracted yet), and the Run column names the run that made it. Rows that are not met stand in signoff/pending with their reasons, and the model row waits for the loss model.
 
-| Row | Limit | Worst figure | Where | Source | Status |
+| Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| function_typical (chain.vout_v) | 1.164 to 1.236 V | 1.1984 V | tt | schematic, CI | met |
-| function (chain.vout_v) | 1.164 to 1.236 V | 1.1940 V | ff_70C | schematic, CI | met |
-| startup (chain.tstart_us) | at most 200 us | 49.8 us | ss_0C | schematic, CI | met |
-| efficiency (rectifier.eff_pct) | at least 70% | 77.7% | ff_70C, 1.9 V | schematic, CI | met |
-| efficiency_mismatch, 5 seeds | at least 70% | 87.2% | tt, 1.9 V | schematic, CI | met |
-| efficiency_stretch | at least 80% at tt | 87.1% | tt, 1.9 V | schematic, CI | met (stretch) |
-| reverse_charge (rectifier.qrev_pct) | at most 3% | 10.4% | ss_0C, 1.9 V | schematic, CI | not met |
-| reverse_charge_mismatch, 5 seeds | at most 3% | 7.0% | tt, 1.9 V | schematic, CI | not met |
-| offset_residual (trim.residual_mv) | within 2 mV, 40 seeds | -2.50 mV (seed 25), others -1.88 to +1.40 mV | tt | schematic, CI | not met |
-| offset_untrimmed (reported) | within 40 mV | -17.8 to +31.9 mV | tt | schematic, CI | met (stretch) |
-| trim_step (trim_sweep.step_mv) | at most 3 mV | 3.38 mV | ff_70C | schematic, CI | not met |
-| trim_range (trim_sweep.range_mv) | at least 40 mV | 40.3 mV | ff_70C | schematic, CI | met |
-| ldo_vout_low and high | 1.164 to 1.236 V | 1.1937 and 1.2016 V | ff_70C and tt | schematic, CI | met |
-| ldo_vout with mismatch, 20 seeds | 1.164 to 1.236 V | 1.1827 and 1.2167 V | tt | schematic, CI | met |
-| ldo_phase_margin | at least 45 deg | 62.6 deg | tt, 1.9 V | schematic, CI | met |
-| bias_startup | at most 30 us | 1.04 us | tt | schematic, CI | met |
-| quiescent (iq.iq_ua) | at most 20 uA | 13.7 uA | tt, 1.9 V | schematic, CI | met |
+| function_typical (chain.vout_v) | 1.164 to 1.236 V | 1.1984 V | tt | CI 31f3eb5 | met |
+| function (chain.vout_v) | 1.164 to 1.236 V | 1.1941 V | ff_70C | CI 31f3eb5 | met |
+| startup (chain.tstart_us) | at most 200 us | 53.3 us | ss_0C | CI 31f3eb5 | met |
+| vrect_peak_loaded (chain.vrect_peak_v, own row) | at most 1.95 V | 1.934 V | ff_70C | CI 31f3eb5 | met |
+| efficiency (rectifier.eff_pct) | at least 70% | 76.7% | ff_70C, 1.9 V | CI 31f3eb5 | met |
+| efficiency_mismatch, 5 seeds | at least 70% | 84.8% | tt | CI 31f3eb5 | met |
+| efficiency_stretch | at least 80% at tt | 86.0% | tt, 1.9 V | CI 31f3eb5 | met (stretch) |
+| reverse_charge (rectifier.qrev_pct) | at most 3% | 6.64% (3.72% at tt) | ss_0C, 1.9 V | CI 31f3eb5 | not met |
+| reverse_charge_mismatch, 5 seeds | at most 3% | 6.11% | tt | CI 31f3eb5 | not met |
+| offset_residual (trim.residual_mv), 40 seeds | within 2 mV | -1.36 to +1.38 mV (80 comparators) | tt | CI 31f3eb5 | met |
+| offset_untrimmed (reported) | within 40 mV | -26.7 to +28.7 mV | tt | CI 31f3eb5 | met (stretch) |
+| trim_step (trim_sweep.step_mv) | at most 3 mV | 3.16 mV (reversed mid-code carry; 2.82 mV at tt) | ff_70C | signoff sim, 1352b13 | not met |
+| trim_range (trim_sweep.range_mv) | at least 40 mV | 40.4 mV | ff_70C | signoff sim, 1352b13 | met |
+| comparator_delay (comp_delay.delay_ns, own row) | at most 20 ns | 36.9 ns | tt, 1.6 V | signoff sim, 8db07f1 | not met |
+| ldo_vout_low and high, with the 20-seed rows | 1.164 to 1.236 V | 1.1852 and 1.2174 V | tt seeds | CI 31f3eb5 | met |
+| ldo_phase_margin | at least 45 deg | 61.9 deg | over the corners and seeds | CI 31f3eb5 | met |
+| bias_startup | at most 30 us | 6.97 us | tt | CI 31f3eb5 | met |
+| converter_phase_margin (own row) | at least 45 deg | 53.2 deg | ff_70C | CI 31f3eb5 | met |
+| quiescent (iq.iq_ua) | at most 20 uA | 13.7 uA (before the clamp's 1.5 uA tail) | tt, 1.9 V | signoff sim, 6710253 | met |
+| clamp_surplus_peak and _large (own rows) | at most 1.95 V | 1.941 and 1.945 V | ff_70C | signoff sim, 0c2f7b6 | met |
+| clamp_phase_margin (own row) | at least 45 deg | 53.8 deg (50.9 at ss_0C on 334535c) | tt | signoff sim, 0c2f7b6 | met |
+| vrect_peak_unloaded (unloaded.vrect_peak_v, own row) | at most 1.95 V | 1.945 V at tt; ss_0C and ff_70C not yet read | tt | signoff sim, 0c2f7b6 | listed as open |
 | model_agreement | within 3 points | none | | model not written yet | open |
-| clamp_surplus_peak (own row) | at most 1.95 V | 1.945 V | ff_70C | schematic, CI | met |
+
+"CI 31f3eb5" is the `.ci/run` of commit 31f3eb5 on 2026-12-21. "signoff sim" figures come from single testbench runs of 2026-12-21 at the commit named, on the schematic, because the CI run had not reached those testbenches when this table was written; the CI log holds their figures for that commit.
 
 The quiescent figure is taken with the source on and no load, at the amplitude that gives the corner's VRECT, and counts the comparators, the reference with the clamp, and the LDO over 10 whole cycles. Efficiency counts the whole reference current as rectifier loss, because the comparators' bias comes through it.
 
@@ -68,7 +74,20 @@ Two commands set up a fresh machine and run the work. Each installs the Python p
 | `make sim` | the whole macro at typical: production trim, amplitude search and a 250 us start-up from empty storage (chain testbench) |
 | `make test` | pytest on the trim search and the measurements, then `signoff run` on every configuration in signoff/ |
 
-`bash .ci/run` does the same from a fresh clone and prints the open items of signoff/pending and its own wall time. The last whole run took 77 minutes on 8 cores, because the comparator's one-pulse latch needs a 1 ns maximum time step, and the 250 us chain start-up alone runs 40 to 45 minutes. Runs outside CI are make targets (`make runs`, `make slow`), and their results go into doc/runs.rst.
+`bash .ci/run` does the same from a fresh clone, then prints each testbench's run minutes, the open items of signoff/pending and its own wall time. The CI run of commit 31f3eb5 on 8 cores was still running after 90 minutes, far over the 30-minute aim: the chain start-up runs 36 to 50 minutes at the 1 ns step that the racing latch needs, and the trim sweep about 30 minutes a corner.
+
+Runs outside CI are make targets, and their results go into doc/runs.rst. They are listed in the following table.
+
+| Target | Run |
+|---|---|
+| `make run-passive` | start-up at ss_0C of a copy whose comparators have no bias, which must still reach the power-good release |
+| `make run-trim-low` | chain with every trim pin low at ss_0C and ff_70C |
+| `make run-vref-late` | chain with VREF 50 us late |
+| `make run-load-drop` | chain whose load opens at 200 us, VRECT held at or below 1.95 V |
+| `make run-offset` | rectifier at ss_0C and 1.9 V with 40 mV of injected offset of each sign |
+| `make run-trim-seeds` | trim sweep over 40 mismatch seeds |
+| `make crossings` | the short testbenches at the crossings of the specification's ranges (runs/crossings.toml) |
+| `make slow` | the chain against a copy with one comparator unbiased |
 
 ## 4. Tools
 
@@ -100,8 +119,9 @@ The macro ports are listed in the following table. Logic inputs are 1.2 V CMOS l
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block: trim_dac, comp, rect_core, bias_ref, ota, ldo, clamp, horvel |
-| benches/ | plain ngspice testbench decks (ldo, bias, clamp) |
-| horvel/ | Python package: production trim, command testbenches, measurements |
+| benches/ | plain ngspice testbench decks: ldo, bias (with the converter loop), clamp_dc (with the clamp loop), comp_delay, and comp_race (the latch against the time step, outside CI) |
+| runs/ | the crossing corners for runs outside CI |
+| horvel/ | Python package: production trim, command testbenches (chain, unloaded, rectifier, trim, trim_sweep, iq), measurements |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest, with own inputs in tests/cases and planted test bugs in tests/faults |
+| tests/ | pytest, with own inputs in tests/cases (among them the passive start-up patch) and planted test bugs in tests/faults |
 | doc/ | design review record, design notes, the runs record and the datasheet plots (made by doc/plots.py with `make plots`) |
