@@ -50,7 +50,7 @@ The table below gives every row of the sign-off with its worst figure over the c
 | quiescent (iq.iq_ua) | at most 20 uA | 13.7 uA (before the clamp's 1.5 uA tail) | tt, 1.9 V | signoff sim, 6710253 | met |
 | clamp_surplus_peak and _large (own rows) | at most 1.95 V | 1.941 and 1.945 V | ff_70C | signoff sim, 0c2f7b6 | met |
 | clamp_phase_margin (own row) | at least 45 deg | 53.8 deg (50.9 at ss_0C on 334535c) | tt | signoff sim, 0c2f7b6 | met |
-| vrect_peak_unloaded (unloaded.vrect_peak_v, own row) | at most 1.95 V | 1.954 V (1.945 V at tt, 1.936 V at ss_0C) | ff_70C | signoff sim, 0c2f7b6 (tt) and 8db07f1 (ss_0C, ff_70C) | not met |
+| vrect_peak_unloaded (unloaded.vrect_peak_v, own row) | at most 1.95 V | 1.954 V (1.945 V at tt, 1.936 V at ss_0C) | ff_70C | signoff sim, 0c2f7b6 (tt) and 31f3eb5 (ss_0C, ff_70C) | not met |
 | model_agreement | within 3 points | none | | model not written yet | open |
 
 "CI 31f3eb5" is the `.ci/run` of commit 31f3eb5 on 2026-12-21. "signoff sim" figures come from single testbench runs of 2026-12-21 at the commit named, on the schematic, because the CI run had not reached those testbenches when this table was written; the CI log holds their figures for that commit.
