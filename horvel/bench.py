@@ -58,11 +58,12 @@ class Bench:
         self.instance = instance
         self.count = 0
 
-    def transient(self, title, sources, stop, vectors, temp=None, ic=(), options=(), max_step=circuit.LATCH_MAX_STEP,
-                  from_zero=False):
+    def transient(self, title, sources, stop, vectors, temp=None, ic=(), options=(), fine=False, from_zero=False):
+        """One transient run; fine=True for runs whose switch currents are integrated."""
         self.count += 1
         name = f"{self.count:02d}_{title}"
-        lines = circuit.preamble(title, self.conditions, temp)
+        max_step = circuit.MEASURE_STEP if fine else circuit.STEP
+        lines = circuit.preamble(title, self.conditions, temp, circuit.MEASURE_TRTOL if fine else None)
         lines += self.instance + sources + list(ic) + list(options)
         lines += circuit.control(f"tran 0.2n {stop:.6g} 0 {max_step}{' uic' if from_zero else ''}", vectors,
                                  f"{name}.txt")
@@ -240,7 +241,7 @@ def operating_ic(vdd):
     return [f".ic v(vrect)={vdd:g} v(vout)=1.2 v(g1)={vdd:g} v(g2)={vdd:g}"]
 
 
-def operating_run(bench, amplitude, codes, vdd, vref, load):
+def operating_run(bench, amplitude, codes, vdd, vref, load, fine=False):
     cycles = SETTLE_CYCLES + MEASURE_CYCLES
     stop = cycles * PERIOD
     sources = circuit.piezo_source(amplitude) + circuit.vref_fixed(vref) + circuit.trim_sources(codes)
@@ -248,7 +249,7 @@ def operating_run(bench, amplitude, codes, vdd, vref, load):
         sources.append(f"Rload vout 0 {STORE_LOAD_OHMS:g}")
     ic = operating_ic(vdd)
     vectors = ["v(ac1)", "v(ac2)", "v(vrect)", "i(vm_in)", "i(vm_sw1)", "i(vm_sw2)", "i(vm_cmp)", "i(vm_bias)", "i(vm_ldo)"]
-    table = bench.transient("operate", sources, stop, vectors, ic=ic, max_step=circuit.LATCH_MAX_STEP)
+    table = bench.transient("measure" if fine else "operate", sources, stop, vectors, ic=ic, fine=fine)
     start, end = measure.window(table["time"], stop, PERIOD, MEASURE_CYCLES)
     t = table["time"]
     projected = measure.projected_level(t, table["v(vrect)"], start, end, SETTLING_TIME)
@@ -256,16 +257,18 @@ def operating_run(bench, amplitude, codes, vdd, vref, load):
 
 
 def amplitude_search(bench, codes, vdd, vref, load):
+    """Source amplitude for the corner's VRECT, then one fine run there for the measurement."""
     first = first_amplitude(vdd, load)
 
     def vrect_error(amplitude):
         return operating_run(bench, amplitude, codes, vdd, vref, load)
 
     history = secant(vrect_error, first, 1.0, MAX_AMPLITUDE_RUNS, AMPLITUDE_TOLERANCE * vdd)
-    amplitude, error, (table, start, end) = min(history, key=lambda entry: abs(entry[1]))
-    vrect = measure.mean(table["time"], table["v(vrect)"], start, end)
+    amplitude = min(history, key=lambda entry: abs(entry[1]))[0]
     for x, value, _ in history:
         print(f"amplitude {x:.4f} V: VRECT heading for {vdd + value:.4f} V")
+    _, (table, start, end) = operating_run(bench, amplitude, codes, vdd, vref, load, fine=True)
+    vrect = measure.mean(table["time"], table["v(vrect)"], start, end)
     if abs(vrect - vdd) > 0.02 * vdd:
         raise SimulationError(f"amplitude search ended at VRECT {vrect:.3f} V, target {vdd:.3f} V")
     return amplitude, vrect, table, start, end
@@ -379,8 +382,7 @@ def loaded_amplitude(bench, conditions, codes):
         stop = cycles * PERIOD
         sources = circuit.piezo_source(amplitude) + circuit.vref_fixed(conditions.vref)
         sources += circuit.trim_pins_from_vout(codes) + circuit.load_resistor(STORE_LOAD_OHMS)
-        table = bench.transient("amplitude", sources, stop, ["v(vrect)"], ic=operating_ic(vdd),
-                                max_step=circuit.LATCH_MAX_STEP)
+        table = bench.transient("amplitude", sources, stop, ["v(vrect)"], ic=operating_ic(vdd))
         start, end = measure.window(table["time"], stop, PERIOD, MEASURE_CYCLES)
         projected = measure.projected_level(table["time"], table["v(vrect)"], start, end, SETTLING_TIME)
         return projected - vdd, None
@@ -402,7 +404,7 @@ def passive_startup(bench, conditions):
     sources = circuit.piezo_source(amplitude) + circuit.vref_following(conditions.vref)
     sources += circuit.trim_pins_from_vout([0, 0]) + circuit.load_resistor(STORE_LOAD_OHMS)
     table = bench.transient("passive", sources, PASSIVE_STOP, ["v(vrect)", "v(vout)", "v(xmacro.xblocks.pg)"],
-                            max_step=circuit.LATCH_MAX_STEP, from_zero=True)
+                            from_zero=True)
     t, vrect, pg = table["time"], table["v(vrect)"], table["v(xmacro.xblocks.pg)"]
     print(f"source amplitude {amplitude:.4f} V, VRECT highest {np.max(vrect):.4f} V, "
           f"power-good release expected at {POWER_GOOD_RISE:.3f} V")
@@ -413,6 +415,13 @@ def passive_startup(bench, conditions):
     if rises.size == 0:
         raise SimulationError("power-good never asserted with the comparators passive")
     print(f"power-good asserted at {rises[0] * 1e6:.2f} us with VRECT {np.interp(rises[0], t, vrect):.4f} V")
+
+
+# VRECT and VOUT are within 0.1 mV of their 250 us values by 150 us at every
+# corner, and the last 10 cycles are measured.
+CHAIN_STOP = 150e-6
+LOAD_DROP_AT = 200e-6
+LOAD_DROP_STOP = 250e-6
 
 
 def bench_chain(conditions):
@@ -426,13 +435,13 @@ def bench_chain(conditions):
     vdd = conditions.vdd
     amplitude = loaded_amplitude(bench, conditions, codes)
 
-    stop = 250e-6
-    drop_at = 200e-6 if name == "load_drop" else None
+    stop = LOAD_DROP_STOP if name == "load_drop" else CHAIN_STOP
+    drop_at = LOAD_DROP_AT if name == "load_drop" else None
     sources = circuit.piezo_source(amplitude)
     sources += circuit.vref_following(conditions.vref, delay=50e-6 if name == "vref_late" else 0.0)
     sources += circuit.trim_pins_from_vout(codes) + circuit.load_resistor(STORE_LOAD_OHMS, drop_at)
     table = bench.transient("startup", sources, stop, ["v(vrect)", "v(vout)", "v(g1)", "v(g2)"],
-                            max_step=circuit.LATCH_MAX_STEP, from_zero=True)
+                            from_zero=True)
     t = table["time"]
     if drop_at is not None:
         after = t >= drop_at
@@ -482,7 +491,7 @@ def bench_unloaded(conditions):
     sources = circuit.piezo_source(amplitude) + circuit.vref_following(conditions.vref)
     sources += circuit.trim_pins_from_vout(codes)
     table = bench.transient("unloaded", sources, UNLOADED_STOP, ["v(vrect)"],
-                            max_step=circuit.LATCH_MAX_STEP, from_zero=True)
+                            from_zero=True)
     t, vrect = table["time"], table["v(vrect)"]
     start, end = measure.window(t, UNLOADED_STOP, PERIOD, MEASURE_CYCLES)
     print(f"source amplitude {amplitude:.4f} V, no load")

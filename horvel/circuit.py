@@ -19,11 +19,15 @@ VREF_OHMS = 10e3
 TESTER_OHMS = 1.0
 LOGIC_HIGH = 1.2
 
-# Time-step control for every deck that holds the comparators. The one-pulse
-# latch can flip inside one long time step and lose a gate pulse, so the
-# step is capped and truncation error held tight until the latch is race-free.
-LATCH_MAX_STEP = "1n"
-LATCH_TRTOL = 1
+# Time steps. Every deck caps the step at 5 ns under ngspice's own truncation
+# control, which resolves the 1 MHz source and the comparator edges. Runs that
+# integrate the switch currents into efficiency, reverse charge or supply
+# current take 1 ns and trtol = 1, because the reverse-current ramp at each
+# turn-off lasts only tens of ns: at ss_0C a 5 ns cap read about a fifth less
+# reverse charge than 1 ns.
+STEP = "5n"
+MEASURE_STEP = "1n"
+MEASURE_TRTOL = 1
 
 
 @dataclass
@@ -59,7 +63,7 @@ class Conditions:
                    os.environ["SIGNOFF_CORNER"], os.environ.get("SIGNOFF_SEED", ""))
 
 
-def preamble(title, conditions, temp=None):
+def preamble(title, conditions, temp=None, trtol=None):
     root = project_root()
     lines = [
         f"horvel {title}",
@@ -69,7 +73,8 @@ def preamble(title, conditions, temp=None):
     lines += [f".include {root / 'spice' / (level + '.spice')}" for level in PROJECT_LEVELS]
     if temp is not None:
         lines.append(f".temp {temp}")
-    lines.append(f".option trtol={LATCH_TRTOL:g}")
+    if trtol is not None:
+        lines.append(f".option trtol={trtol:g}")
     return lines
 
 

@@ -52,40 +52,43 @@ XKB2N   KK KB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 a
 * ----------------------------------------------------------------------------
 * Gate and one-pulse latch
 * ----------------------------------------------------------------------------
-* C moves slowly on turn-on, so it is squared up before it reaches the latch
-* loop. A slow D would otherwise race the clear of Q and block the pulse.
+* C moves slowly on turn-on, so it is squared up before it reaches D and the
+* latch, which then see one clean edge each way.
 XSQ1P   CB C  VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum
 XSQ1N   CB C  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ minimum
 XSQ2P   CC CB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ drives the NOR input
 XSQ2N   CC CB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ minimum
 
-* D = NOR(CC, EB, KK)
+* D = NOR(CC, BLK, KK)
 XND1P   D1 CC VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ three in series, turn-on edge only
-XND2P   D2 EB D1 VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ series stack
+XND2P   D2 BLK D1 VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ series stack
 XND3P   D  KK D2 VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ series stack
 XND1N   D  CC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ turn-off edge, light load
-XND2N   D  EB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ minimum
+XND2N   D  BLK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ minimum
 XND3N   D  KK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ minimum
 
-* EB = NOR(Q, D)
-XNE1P   E1 Q  VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum
-XNE2P   EB D  E1 VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ minimum
-XNE1N   EB Q  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ minimum
-XNE2N   EB D  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ minimum
+* One closing a half-cycle. W records that the switch has closed, and BLK
+* blocks a second closing once the comparator has turned off after it. Both
+* are dynamic nodes with no regeneration: set from the driver, cleared by
+* ACB, which is high only in the opposite half-cycle, so set and clear never
+* overlap. A cross-coupled latch in their place flipped inside one long time
+* step under ngspice's own step control, because the discretized equations
+* of a bistable node have two solutions. Leakage moves W and BLK by a few
+* tens of mV over a half-cycle, hot.
+XWSET   W   E   VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ regular Vt, an lvt device leaks W high within 0.2 us at ff 70 C
+XWCLR   W   ACB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ regular Vt, low leakage while off
+XWIP    WB  W   VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum
+XWIN    WB  W   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42              $ regular Vt and long, W may sit mid-rail at power-up
 
-* Armed latch: Q is set by ACB high and cleared once the switch has closed.
-* The clear comes from F rather than D, so a slow rise of D cannot disarm the
-* latch before D is firmly high.
-XQP     Q  QB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, overdriven by XCLEAR
-XQN     Q  QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ minimum
-XQBP    QB Q  VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, overdriven by XARM
-XQBN    QB Q  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ minimum
-XARM    QB ACB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ beats XQBP once ACB passes about 0.7 V
-XCLEAR  Q  F  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ beats XQP
+* BLK sets once the switch has closed and the comparator is off again.
+XBSET1  BS  WB  VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ regular Vt, low leakage while off
+XBSET2  BLK CB  BS  VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ regular Vt, low leakage while off
+XBCLR   BLK ACB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ regular Vt, low leakage while off
 
 * Estimated wire load on the latch nodes
-CWIREQ  Q  VSS 3f
-CWIREQB QB VSS 3f
+CWIREW   W    VSS 5f
+CWIREWB  WB   VSS 2f
+CWIREBK  BLK  VSS 5f
 
 * ----------------------------------------------------------------------------
 * Gate driver
