@@ -176,6 +176,41 @@ through their drain-voltage mismatch. The comparators then drew 3.9 to
 4.5 uA each at tt against the 3.5 uA budget. The delay still misses 20 ns,
 and the start-up was not run with it.
 
+1.18 Cross-coupled latch flipped by the solver
+---------------------------------------------
+
+A race-free one-pulse latch of two NOR latches (W set by F, BLK set by W
+and CC, both cleared by ACB) held one closing per half-cycle at a 1 ns
+step, but under ngspice's own step control both latches flipped high in
+one 37 ns step at tt while node B rose, with every input idle, and the
+switch never closed again. A bistable node has two solutions of the
+discretized circuit equations, and with 2 or 30 fF on the node the
+truncation check did not reject the jump. W and BLK are now dynamic
+nodes with no regeneration, set from the driver and cleared by ACB, so
+each has one solution. benches/comp_race.sp then gives one closing per
+half-cycle at tt, ss_0C and ff_70C at a 1 ns, 2 ns and 5 ns cap and with
+no cap (runs record).
+
+1.19 Dynamic latch nodes charged by lvt leakage
+-----------------------------------------------
+
+At ff_70C the minimum lvt PMOS that sets W leaked enough to lift W from
+VSS to VRECT within 0.2 us after ACB fell, so BLK set and no switch
+closed at ff_70C even at a 1 ns step. The set devices of W and BLK are
+regular-Vt PMOS, which leak far less while off.
+
+1.20 Standing current of lvt logic when hot
+-------------------------------------------
+
+One comparator drew 5.86 uA at ff_70C and 1.9 V with its switch open
+(operating point, AC low, ACB high, IB 1 uA and ITR 0.2 uA included),
+against 4.34 uA at tt. Listing the device currents showed the off lvt
+PMOS devices of the gate and the squaring inverters leaking 0.2 to 0.7 uA
+each when hot (XDR2P 0.67 uA). Those four devices are regular Vt now,
+which gives 4.44 uA at ff_70C. Turn-on comes 1 ns (tt) to 2.5 ns (ss_0C)
+later and turn-off is unchanged; the 40 us start-up from empty storage at
+ss_0C reaches 1.566 V at 20 us against 1.544 V before.
+
 2. LDO and OTA
 ==============
 

@@ -46,7 +46,7 @@ XKSINK  K IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 p
 * coupling from a rising D lifts an unbuffered K by more than 0.1 V.
 XKB1P   KB K  VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum
 XKB1N   KB K  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42              $ regular Vt and long, a slow K draws no crowbar
-XKB2P   KK KB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum
+XKB2P   KK KB VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ minimum, regular Vt as it is off while biased
 XKB2N   KK KB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ minimum
 
 * ----------------------------------------------------------------------------
@@ -54,13 +54,13 @@ XKB2N   KK KB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 a
 * ----------------------------------------------------------------------------
 * C moves slowly on turn-on, so it is squared up before it reaches D and the
 * latch, which then see one clean edge each way.
-XSQ1P   CB C  VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum
+XSQ1P   CB C  VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ minimum, regular Vt as it is off while the switch is open
 XSQ1N   CB C  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ minimum
 XSQ2P   CC CB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ drives the NOR input
 XSQ2N   CC CB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ minimum
 
 * D = NOR(CC, BLK, KK)
-XND1P   D1 CC VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ three in series, turn-on edge only
+XND1P   D1 CC VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ three in series, turn-on edge only, regular Vt as it is off while the switch is open
 XND2P   D2 BLK D1 VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ series stack
 XND3P   D  KK D2 VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ series stack
 XND1N   D  CC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ turn-off edge, light load
@@ -93,9 +93,11 @@ CWIREBK  BLK  VSS 5f
 * ----------------------------------------------------------------------------
 * Gate driver
 * ----------------------------------------------------------------------------
+* PMOS devices that are off while the switch is open are regular Vt. An lvt
+* device of the same size leaks 0.2 to 0.7 uA at ff 70 C.
 XDR1P   E  D  VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ taper about 3
 XDR1N   E  D  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58          $ taper about 3
-XDR2P   F  E  VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58          $ taper about 3
+XDR2P   F  E  VRECT VRECT sky130_fd_pr__pfet_01v8 w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58              $ taper about 3, regular Vt as it is off while the switch is open
 XDR2N   F  E  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58          $ fast F fall for turn-off
 XDR3P   G  F  VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58         $ 0.3 pF switch gate in about 2 ns
 XDR3N   G  F  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ turn-on edge, less critical
