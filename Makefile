@@ -37,7 +37,8 @@ plots: $(VENV)/ready
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) doc/plots.py
 
-# runs outside CI, each logged under build/runs; results go into doc/runs.rst
+# runs outside CI, each logged and kept in its own folder under build/runs, so
+# they can run side by side; results go into doc/runs.rst
 RUNS := build/runs
 SIM  := signoff sim $(CONFIG)
 
@@ -50,30 +51,30 @@ run-passive: $(VENV)/ready
 	rm -rf $(PASSIVE) && mkdir -p $(PASSIVE)
 	git ls-files | tar cf - -T - | tar xf - -C $(PASSIVE)
 	cd $(PASSIVE) && patch -p1 -i tests/cases/comparators_passive.patch
-	cd $(PASSIVE) && HORVEL_VARIANT=passive $(SIM) chain --corner ss_0C --samples 0 2>&1 \
+	cd $(PASSIVE) && HORVEL_VARIANT=passive $(SIM) chain --corner ss_0C --samples 0 --out $(CURDIR)/$(RUNS)/passive_ss_0C 2>&1 \
 		| tee $(CURDIR)/$(RUNS)/passive_ss_0C.log
 
 run-trim-low: $(VENV)/ready
 	mkdir -p $(RUNS)
-	HORVEL_VARIANT=trim_low $(SIM) chain --corner ss_0C 2>&1 | tee $(RUNS)/trim_low_ss_0C.log
-	HORVEL_VARIANT=trim_low $(SIM) chain --corner ff_70C 2>&1 | tee $(RUNS)/trim_low_ff_70C.log
+	HORVEL_VARIANT=trim_low $(SIM) chain --corner ss_0C --out $(RUNS)/trim_low_ss_0C 2>&1 | tee $(RUNS)/trim_low_ss_0C.log
+	HORVEL_VARIANT=trim_low $(SIM) chain --corner ff_70C --out $(RUNS)/trim_low_ff_70C 2>&1 | tee $(RUNS)/trim_low_ff_70C.log
 
 run-vref-late: $(VENV)/ready
 	mkdir -p $(RUNS)
-	HORVEL_VARIANT=vref_late $(SIM) chain --corner tt 2>&1 | tee $(RUNS)/vref_late_tt.log
+	HORVEL_VARIANT=vref_late $(SIM) chain --corner tt --out $(RUNS)/vref_late_tt 2>&1 | tee $(RUNS)/vref_late_tt.log
 
 run-load-drop: $(VENV)/ready
 	mkdir -p $(RUNS)
-	HORVEL_VARIANT=load_drop $(SIM) chain --corner ff_70C 2>&1 | tee $(RUNS)/load_drop_ff_70C.log
+	HORVEL_VARIANT=load_drop $(SIM) chain --corner ff_70C --out $(RUNS)/load_drop_ff_70C 2>&1 | tee $(RUNS)/load_drop_ff_70C.log
 
 run-offset: $(VENV)/ready
 	mkdir -p $(RUNS)
-	HORVEL_VARIANT=offset_plus40 $(SIM) rectifier --corner ss_0C --at vdd=1.9 2>&1 | tee $(RUNS)/offset_plus40.log
-	HORVEL_VARIANT=offset_minus40 $(SIM) rectifier --corner ss_0C --at vdd=1.9 2>&1 | tee $(RUNS)/offset_minus40.log
+	HORVEL_VARIANT=offset_plus40 $(SIM) rectifier --corner ss_0C --at vdd=1.9 --out $(RUNS)/offset_plus40 2>&1 | tee $(RUNS)/offset_plus40.log
+	HORVEL_VARIANT=offset_minus40 $(SIM) rectifier --corner ss_0C --at vdd=1.9 --out $(RUNS)/offset_minus40 2>&1 | tee $(RUNS)/offset_minus40.log
 
 run-trim-seeds: $(VENV)/ready
 	mkdir -p $(RUNS)
-	$(SIM) trim_sweep --corner tt --samples 40 2>&1 | tee $(RUNS)/trim_sweep_seeds.log
+	$(SIM) trim_sweep --corner tt --samples 40 --out $(RUNS)/trim_sweep_seeds 2>&1 | tee $(RUNS)/trim_sweep_seeds.log
 
 # each block's shortest testbench at the crossings of the specification's ranges
 CROSS   := runs/crossings.toml
