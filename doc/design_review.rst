@@ -187,8 +187,8 @@ following table.
      - The one-pulse latch raced. Its clear from F fought a ratioed latch
        on 3 fF nodes, so the time step changed the trim decisions and every
        deck ran at a 1 ns cap with trtol = 1.
-     - A NAND latch with 130 fF state nodes and a turn-off mask held one closing per half-cycle at a 1 ns step, but still lost closings under ngspice's own step control (design note 1.9), and it stalled the start-up (note 1.16). The first-cut latch stays, with the 1 ns step and trtol = 1 set in one place (horvel/circuit.py).
-     - benches/comp_race.sp compares 10 cycles of operation at a 1 ns step with ngspice's own step control. Not fixed: comparator_latch_race and ci_time stand in signoff/pending.
+     - The one-pulse latch is two dynamic nodes with no regeneration (design notes 1.18 and 1.19). W records the closing and BLK blocks a second one once the comparator is off again. Both are set from the driver and cleared by ACB, which is high only in the opposite half-cycle, so set and clear never fight. A cross-coupled NOR version with the same logic still flipped under ngspice's own step control. Every command testbench now runs at a 5 ns cap with the default trtol, and only runs that integrate switch currents keep 1 ns and trtol = 1, for accuracy (horvel/circuit.py).
+     - benches/comp_race.sp gives one closing per half-cycle at tt, ss_0C and ff_70C with a 1, 2 and 5 ns cap and with no cap (runs record). The production trim at tt gives the same codes for seeds 1 to 3 at 1 ns and 5 ns (trip points within 0.03 mV). The chain at ss_0C gives VOUT 1.19815 V at 5 ns against the 1 ns run listed in the runs record.
    * - R17
      - high
      - The trim step was 3.29 to 3.38 mV against 3 mV. A w = 1, l = 16 unit

@@ -78,13 +78,16 @@ The runs are listed in the following table.
        then 30 minutes, before the chain's own checks ran, so that test
        failed and has to be run again with the 60-minute time-out.
    * - Chain with every trim pin low (R3)
-     - ``make run-trim-low`` (ss_0C and ff_70C)
-     - not run
-     - not run yet
+     - ``make run-trim-low`` (ss_0C and ff_70C), commit 2bf7c54
+     - 2026-12-21
+     - ss_0C: VOUT 1.19836 V, start-up 53.76 us, VRECT peak 1.8126 V, one
+       turn-on per half-cycle on both comparators over the last 10 cycles
+       (met). ff_70C: see the entry below once made.
    * - Chain with VREF 50 us late (R9)
-     - ``make run-vref-late`` (tt)
-     - not run
-     - not run yet
+     - ``make run-vref-late`` (tt), commit 2bf7c54
+     - 2026-12-21
+     - VOUT 1.19836 V, start-up 65.76 us from the first cycle (limit
+       200 us), VRECT peak 1.8115 V, one turn-on per half-cycle (met).
    * - Chain with the load opening at 200 us (R4, R11)
      - ``make run-load-drop`` (ff_70C)
      - 2026-12-20
@@ -93,9 +96,39 @@ The runs are listed in the following table.
        2.85 V. The clamp alone holds a 100 uA surplus step to 1.945 V at
        ff_70C (clamp row).
    * - Rectifier with 40 mV of injected offset (R13)
-     - ``make run-offset`` (ss_0C, 1.9 V)
-     - not run
-     - not run yet
+     - ``make run-offset`` (ss_0C, 1.9 V, the nominal run and seeds 1 to
+       5), commit 2bf7c54
+     - 2026-12-21
+     - Missed. +40 mV: stored codes 7 to 15, reverse charge 6.65% (nominal)
+       and 6.93 to 9.17% (seeds 2 to 5), efficiency 89.0 to 90.3%. -40 mV:
+       the codes reach the end of the range (-16) on most comparators, and
+       the trip at the stored code then stays at up to +12.2 mV; reverse
+       charge 7.65% (nominal) and 2.33 to 6.60% (seeds 2 to 5). Seed 1
+       failed both signs in the amplitude search, with VRECT still rising
+       at 1.846 V over the measured cycles. The 3% limit is missed for the
+       same comparator delay as the reverse_charge row.
+   * - Latch against the time step (R16), dynamic-node latch
+     - ``benches/comp_race.sp`` at tt, ss_0C and ff_70C, commit 2bf7c54
+     - 2026-12-21
+     - One closing per half-cycle for both switches over cycles 2 to 10 at
+       every corner, at a 1 ns cap with trtol = 1 and with ngspice's own
+       step control (878, 768 and 997 time points against about 12300).
+       Reverse charge over forward charge at 1 ns: 3.35%, 5.49% and
+       6.71%; with the free step 0.83 to 6.42%, so runs that integrate the
+       switch currents keep a 1 ns cap. An earlier run of the same deck
+       with 2 ns and 5 ns caps and with trtol = 1 and no cap (commit
+       a29c520) also gave one closing per half-cycle; at ss_0C the 5 ns
+       cap read 2.55 uA of reverse current against 3.16 uA at 1 ns.
+   * - Command testbenches at a 5 ns step against 1 ns (R16)
+     - ``signoff sim signoff/horvel.toml trim --corner tt --samples 3``
+       and ``chain --corner ss_0C``, commit a29c520, each once as
+       committed and once on a copy with the step set to 1 ns and trtol = 1
+     - 2026-12-21
+     - Trim: the same codes on all six comparators at both steps, with
+       trip points within 0.03 mV. Chain at ss_0C: VOUT 1.19815 V against
+       1.19831 V, start-up 53.27 us at both, VRECT peak 1.8264 V against
+       1.8286 V (the amplitude search ended 0.45% lower at 5 ns). Run time
+       of the chain 9.9 minutes against 51 minutes on a loaded machine.
    * - Largest trim step over 40 seeds (R7)
      - ``make run-trim-seeds`` (tt)
      - not run
