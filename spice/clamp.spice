@@ -105,16 +105,18 @@ XDY    Y      Y      VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 nf=1
 * XSENSE copies the shunt gate current (4 times the XM2 current), and XSD
 * mirrors it into two comparison nodes. Each node sources 8 times the XM2
 * current against a sink of 24 times an XM2 copy driven from COMP, so it
-* rises only while X is more than n*Vt*ln(3) above COMP. The excess then
-* charges COMP through XCD and the shunt gate through XGD.
+* rises only while X is well above COMP. The excess then charges COMP
+* through XCD and the shunt gate through XGD.
 * X equals COMP in every steady state and stays below it at idle and on
-* the start-up ramp, so the boost adds no loop gain and no idle current.
-* It takes the first surplus from idle, where the proportional path alone
-* needs about 20 mV of VRECT before COMP has caught up.
+* the start-up ramp, so both diodes stay off there. The standing current
+* of the two branches in regulation (16 times the XM2 current) adds to the
+* shunt transconductance and costs 1 to 1.5 degrees at 150 uA.
+* From idle the proportional path alone needs about 20 mV of VRECT above
+* the trip before COMP catches up, and the boost removes most of it.
 XSENSE SENSE  Y      VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ XDY size, senses the shunt gate current
 XSD    SENSE  SENSE  VRECT  VRECT  sky130_fd_pr__pfet_01v8     w=1    l=0.5 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ diode, kept off D2 to spare the loop a pole
 XCS    BOOSTC SENSE  VRECT  VRECT  sky130_fd_pr__pfet_01v8     w=2    l=0.5 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 2x XSD
-XCR    BOOSTC COMP   VSS    VSS    sky130_fd_pr__nfet_01v8     w=24   l=2   nf=1 ad=6.96  as=6.96  pd=48.58 ps=48.58  $ 24x XM2, threshold ln(3) above balance
+XCR    BOOSTC COMP   VSS    VSS    sky130_fd_pr__nfet_01v8     w=24   l=2   nf=1 ad=6.96  as=6.96  pd=48.58 ps=48.58  $ 24x XM2, 3 times the source at balance
 XCD    BOOSTC BOOSTC COMP   VSS    sky130_fd_pr__nfet_01v8     w=1    l=1   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ diode into COMP, reverse biased in regulation
 XGS    BOOSTG SENSE  VRECT  VRECT  sky130_fd_pr__pfet_01v8     w=2    l=0.5 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 2x XSD
 XGR    BOOSTG COMP   VSS    VSS    sky130_fd_pr__nfet_01v8     w=24   l=2   nf=1 ad=6.96  as=6.96  pd=48.58 ps=48.58  $ matches XCR
