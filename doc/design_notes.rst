@@ -433,6 +433,20 @@ into the tail voltage and the surplus peaks rose to 1.957 to 1.99 V. A
 lower XRZ, alone or with a larger tail, fixed the margin with peaks of
 1.95 to 1.99 V.
 
+4.13 No-load overshoot from proportional error
+----------------------------------------------
+
+The no-load start-up still peaked at 1.954 V at ff_70C. The shunt reached
+its current within about 1 us of the trip, so the response was not slow.
+COMP starts at its floor, though, and X has to sit about 0.3 V above COMP
+to carry about 100 uA, which takes 15 to 20 mV of VRECT above the trip,
+while the integrator charges 10 pF with under 0.1 uA. A slew boost that
+charges COMP and the shunt gate only while X leads COMP well brought the
+peak to 1.943 V (ff_70C), 1.939 V (tt) and 1.933 V (ss_0C). A first
+version tapped from D2 or from X cost 2 to 3 degrees at 150 uA, and
+short-channel boost mirrors carried far more than their ratio, so the
+boost senses the shunt gate through its own diode with 0.5 um devices.
+
 5. Testbenches
 ==============
 

@@ -231,7 +231,7 @@ following table.
      - VRECT passed its 1.95 V absolute maximum during a start-up with no
        load. At tt, with the amplitude that gives 1.9 V at 100 uA, it
        peaked at about 1.96 V.
-     - The chain and rectifier testbenches print VRECT's peak, and a no-load start-up testbench (unloaded) runs at the 100 uA amplitude. The clamp revision of R21 lowers the no-load peak to 1.945 V at tt and 1.936 V at ss_0C, but ff_70C still reaches 1.954 V.
+     - The chain and rectifier testbenches print VRECT's peak, and a no-load start-up testbench (unloaded) runs at the 100 uA amplitude. The clamp revision of R21 lowered the no-load peak to 1.945 V at tt and 1.936 V at ss_0C, but ff_70C still reached 1.954 V. A slew boost into COMP and the shunt gate (design note 4.13) brings it to 1.943 V at ff_70C.
      - Own rows vrect_peak_loaded (chain) and vrect_peak_unloaded (unloaded), at most 1.95 V.
    * - R23
      - low
