@@ -82,13 +82,21 @@ The runs are listed in the following table.
      - 2026-12-21
      - ss_0C: VOUT 1.19836 V, start-up 53.76 us, VRECT peak 1.8126 V, one
        turn-on per half-cycle on both comparators over the last 10 cycles
-       (met). ff_70C: see the entry below once made.
+       (met). ff_70C: VOUT 1.19411 V, start-up 25.29 us, VRECT peak
+       1.9250 V, one turn-on per half-cycle (met).
    * - Chain with VREF 50 us late (R9)
      - ``make run-vref-late`` (tt), commit 2bf7c54
      - 2026-12-21
      - VOUT 1.19836 V, start-up 65.76 us from the first cycle (limit
        200 us), VRECT peak 1.8115 V, one turn-on per half-cycle (met).
    * - Chain with the load opening at 200 us (R4, R11)
+     - ``make run-load-drop`` (ff_70C), commit 2bf7c54 (before the clamp's
+       slew boost)
+     - 2026-12-21
+     - Failed by 0.7 mV: VRECT peaked at 1.9507 V after the load opened,
+       against the 1.95 V absolute maximum. Run time 40 minutes on a
+       loaded machine.
+   * - Chain with the load opening at 200 us (R4, R11), first attempt
      - ``make run-load-drop`` (ff_70C)
      - 2026-12-20
      - Stopped by the 30-minute testbench time-out during the start-up run,
