@@ -71,7 +71,7 @@ Two commands set up a fresh machine and run the work. Each installs the Python p
 
 | Command | What it does |
 |---|---|
-| `make sim` | the whole macro at typical: production trim, amplitude search and a 250 us start-up from empty storage (chain testbench) |
+| `make sim` | the whole macro at typical: production trim, amplitude search and a 150 us start-up from empty storage (chain testbench) |
 | `make test` | pytest on the trim search and the measurements, then `signoff run` on every configuration in signoff/ |
 
 `bash .ci/run` does the same from a fresh clone, then prints each testbench's run minutes, the open items of signoff/pending and its own wall time. The CI run of commit 31f3eb5 on 8 cores was still running after 90 minutes, far over the 30-minute aim: the chain start-up runs 36 to 50 minutes at the 1 ns step that the racing latch needs, and the trim sweep about 30 minutes a corner.
