@@ -254,5 +254,5 @@ following table.
        11.9 uA and the reference with the clamp 6.4 uA, and the efficiency
        read 77.7%. The trip point at the stored code was +8.6 mV at 70 C
        against its 27 C trim.
-     - Regular-Vt devices where the driver is off while the switch is open cut the ff_70C comparator current from 5.9 to 4.35 uA each, but that revision is not in this release (design note 1.16). The hot drift and the remaining standing leakage are not fixed.
+     - The standing current was lvt PMOS leakage in the gate, squaring and bias-detect inverters (0.2 to 0.7 uA a device when hot). Those devices and the set devices of the latch nodes are regular Vt now, which brings one comparator with its switch open from 5.86 to 4.44 uA at ff_70C and 1.9 V, against 4.34 uA at tt (design note 1.20). The hot drift of the trip point is not fixed.
      - The rectifier testbench prints the trip point at the stored code at the run's temperature. comparator_current_hot and comparator_trip_drift stand in signoff/pending.
