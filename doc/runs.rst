@@ -90,6 +90,12 @@ The runs are listed in the following table.
      - VOUT 1.19836 V, start-up 65.76 us from the first cycle (limit
        200 us), VRECT peak 1.8115 V, one turn-on per half-cycle (met).
    * - Chain with the load opening at 200 us (R4, R11)
+     - ``make run-load-drop`` (ff_70C), commit b440607 (clamp with the
+       slew boost)
+     - 2026-12-21
+     - VRECT peaked at 1.9413 V after the load opened (met, absolute
+       maximum 1.95 V). Run time 15.4 minutes.
+   * - Chain with the load opening at 200 us (R4, R11), before the boost
      - ``make run-load-drop`` (ff_70C), commit 2bf7c54 (before the clamp's
        slew boost)
      - 2026-12-21
