@@ -25,6 +25,11 @@ The runs are listed in the following table.
      - Date
      - Result
    * - Start-up with both comparators passive (R2)
+     - ``make run-passive`` (ss_0C), commit 22371fa
+     - 2026-12-21
+     - Power-good asserted at 31.41 us with VRECT at 1.4734 V, and VRECT
+       peaked at 1.5528 V, so the passive path reaches the release (met).
+   * - Start-up with both comparators passive (R2), first cut
      - ``make run-passive`` (ss_0C), commit 1865d8b (first-cut
        comparator, new trim DAC)
      - 2026-12-21
@@ -144,9 +149,17 @@ The runs are listed in the following table.
        1.8286 V (the amplitude search ended 0.45% lower at 5 ns). Run time
        of the chain 9.9 minutes against 51 minutes on a loaded machine.
    * - Largest trim step over 40 seeds (R7)
+     - ``make run-trim-seeds`` (tt), commit 69ee5db
+     - 2026-12-21
+     - Stopped after the nominal run and seeds 1 to 9, to free the cores
+       for CI, so seeds 10 to 40 were not run. Largest step over both
+       comparators 2.869 to 3.022 mV; seed 2 reaches 3.022 mV, above the
+       3 mV limit that the trim_step row applies at the nominal corners.
+       Reach 41.8 to 43.7 mV (at least 40 mV).
+   * - Largest trim step over 40 seeds (R7), before the new DAC
      - ``make run-trim-seeds`` (tt)
      - not run
-     - Not run yet. With the first-cut DAC, seed 25 had a carry step of
+     - Not run. With the first-cut DAC, seed 25 had a carry step of
        4.2 mV (-2.53 to +1.69 mV). With the new DAC, a DC testbench of the
        DAC alone over 40 seeds gives a largest step of 3.42 mV and a carry
        sigma of 0.21 mV (comparator not included).
