@@ -211,6 +211,32 @@ which gives 4.44 uA at ff_70C. Turn-on comes 1 ns (tt) to 2.5 ns (ss_0C)
 later and turn-off is unchanged; the 40 us start-up from empty storage at
 ss_0C reaches 1.566 V at 20 us against 1.544 V before.
 
+1.21 Second stage as a pair referred to A
+-----------------------------------------
+
+The clamp of B of note 1.17 was kept, with its own 0.1 uA for AL, and the
+second stage became a differential pair, B against A, with a tail of two
+resistor units from VRECT and a mirror load. At the comparator testbench
+this gave 25.8 to 30.1 ns (from 35.6 to 36.9 ns), a hot drift of the
+zero-shift trip of +3.1 to +3.4 mV and a mid-code carry of 2.80 to
+2.82 mV at every corner. In the rectifier at tt and 1.9 V, reverse charge
+fell to 3.06% but efficiency fell to 83.0%, and each comparator drew
+5.4 uA, because the pair's tail carries about 2 uA at all times.
+
+The start-up stall of note 1.16 came from this second stage, not from the
+NAND latch. Below about 0.8 V the sinks are starved, A and B float
+together a threshold below VRECT, the pair has no tail current and C sits
+low, so the switch is held on through the reverse half-cycle. An NMOS
+that pulls B low while ACB is high removes the stall.
+
+A bias boost while the switch is closed (2 to 4 uA on A and B) gave 17.6
+to 19.7 ns at the comparator testbench, but in the rectifier the boost
+itself disturbed B while AC was only about 20 mV above VRECT, so the switch
+opened about 27 ns after each closing and efficiency fell to 63.9%. Wider
+input devices (33 ns) and a stronger clamp of B (25 ns, the second stage
+then sets the lag) did not help. The delay row is still missed after this
+fourth attempt.
+
 2. LDO and OTA
 ==============
 
