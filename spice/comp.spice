@@ -7,9 +7,9 @@
 * ----------------------------------------------------------------------------
 * Bias mirror
 * ----------------------------------------------------------------------------
-XBIAS   IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                     $ same as the IB load of bias_ref, 1 uA
-XSINKR  A  IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                     $ 0.5 uA, reference branch
-XSINKI  B  IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                     $ 0.5 uA, matches XSINKR
+XBIAS   IB  IB  VSS   VSS   sky130_fd_pr__nfet_01v8     w=2    l=2    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ same as the IB load of bias_ref, 1 uA
+XSINKR  A   IB  VSS   VSS   sky130_fd_pr__nfet_01v8     w=1    l=2    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ 0.5 uA, reference branch
+XSINKI  B   IB  VSS   VSS   sky130_fd_pr__nfet_01v8     w=1    l=2    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ 0.5 uA, matches XSINKR
 
 * ----------------------------------------------------------------------------
 * Input stage
@@ -18,22 +18,53 @@ XSINKI  B  IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.
 * for. Each input device carries a cascode on the same gate. It pins the drain of
 * the lower device to A, so a shift of SR by the trim cannot reach the trip
 * point through the drain voltage of XINPUT.
-XINREF  XR A SR SR sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                    $ long for matching, shares its well with XCASR
-XCASR   A  A XR SR sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ cascode, six times the W/L of XINREF
-XINPUT  XI A SI SI sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                    $ matches XINREF
-XCASI   B  A XI SI sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ matches XCASR
-XTRIM   ITR T0 T1 T2 T3 T4 AC VRECT SI SR VSS trim_dac
+XINREF  XR  A   SR    SR    sky130_fd_pr__pfet_01v8_lvt w=2    l=2    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ long for matching, shares its well with XCASR
+XCASR   A   A   XR    SR    sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ cascode, six times the W/L of XINREF
+XINPUT  XI  A   SI    SI    sky130_fd_pr__pfet_01v8_lvt w=2    l=2    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ matches XINREF
+XCASI   B   A   XI    SI    sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ matches XCASR
+XTRIM   ITR T0  T1  T2  T3  T4  AC  VRECT SI  SR  VSS trim_dac
+
+* ----------------------------------------------------------------------------
+* Clamp of B
+* ----------------------------------------------------------------------------
+* While the switch conducts, XCL holds B within about 0.15 V of A, so B has
+* little to travel at turn-off. XCLA draws the same current from A as XCL
+* draws from B at balance, and XALS is matched by XALI on B, so the clamp
+* leaves the trip point where it was. AL hangs from its own 0.1 uA rather
+* than from the reference branch, so the sinks on A and B see the same drain
+* voltage at balance and AL needs no headroom below the sinks.
+XCLR    AL  AL  A     VRECT sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ sets AL below A, W/L against XCL sets the current at balance
+XALS    AL  IB  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ 0.1 uA through XCLR
+XALI    B   IB  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ matches XALS
+XCL     VSS AL  B     VRECT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5  nf=1 ad=0.2436 as=0.2436 pd=2.52  ps=2.52    $ tens of nA at balance, gain at B about 5
+XCLA    VSS AL  A     VRECT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5  nf=1 ad=0.2436 as=0.2436 pd=2.52  ps=2.52    $ matches XCL
 
 * ----------------------------------------------------------------------------
 * Second stage
 * ----------------------------------------------------------------------------
-XAMP    C B VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ narrow lvt, trips with B about 1 V below VRECT
-XLOAD   C IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                      $ 0.5 uA
+* A differential pair compares B with A, so the trip follows the balance of
+* the two branches and not an lvt threshold. The tail is a resistor from
+* VRECT, which bounds the pair current where a mirror to VRECT would have
+* no headroom at start-up.
+XRS1    VRECT ST  VSS sky130_fd_pr__res_high_po w=0.35 l=44                                                        $ two units, about 82 kOhm, about 1 uA tail at tt
+XRS2    ST    SX  VSS sky130_fd_pr__res_high_po w=0.35 l=44                                                        $ unit
+XAMP    C   B   SX    SX    sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5  nf=1 ad=0.2436 as=0.2436 pd=2.52  ps=2.52    $ short, small gate load on B
+XAMPR   DR  A   SX    SX    sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5  nf=1 ad=0.2436 as=0.2436 pd=2.52  ps=2.52    $ matches XAMP
+XMD     DR  DR  VSS   VSS   sky130_fd_pr__nfet_01v8     w=1    l=1    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ mirror input, DR near the trip level of C
+XLOAD   C   DR  VSS   VSS   sky130_fd_pr__nfet_01v8     w=1    l=1    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ matches XMD
 
 * The feedback sink pulls B further down once C starts to rise, which speeds
 * up turn-off and adds turn-on hysteresis only.
-XFBK    B C FB VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ minimum, switch only
-XFBKS   FB IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58                 $ 0.25 uA limit on the feedback
+XFBK    B   C   FB    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ regular Vt, off over most of the swing of C
+XFBKS   FB  IB  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5  l=2    nf=1 ad=0.145  as=0.145  pd=1.58  ps=1.58    $ 0.25 uA limit on the feedback
+
+* Estimated wire load
+CWIREA  A   VSS 2f
+CWIREB  B   VSS 1f
+CWIREC  C   VSS 1f
+CWIREAL AL  VSS 1f
+CWIREDR DR  VSS 1f
+CWIRESX SX  VSS 1f
 
 * ----------------------------------------------------------------------------
 * Bias detect
