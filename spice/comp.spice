@@ -53,6 +53,12 @@ XAMPR   DR  A   SX    SX    sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5  nf=1 ad=0.
 XMD     DR  DR  VSS   VSS   sky130_fd_pr__nfet_01v8     w=1    l=1    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ mirror input, DR near the trip level of C
 XLOAD   C   DR  VSS   VSS   sky130_fd_pr__nfet_01v8     w=1    l=1    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ matches XMD
 
+* XBLK pulls B to ground while the opposite AC node is high, so C is high
+* through the reverse half-cycle. Below about 0.8 V at ss 0 C the sinks are
+* starved, B and A float together near VRECT minus a threshold, the pair
+* carries no tail current and C sat low, which held the switch on.
+XBLK    B   ACB VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ lvt, on from ACB near 0.55 V at ss 0 C
+
 * The feedback sink pulls B further down once C starts to rise, which speeds
 * up turn-off and adds turn-on hysteresis only.
 XFBK    B   C   FB    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ regular Vt, off over most of the swing of C
