@@ -36,7 +36,7 @@ XTRIM   ITR T0  T1  T2  T3  T4  AC  VRECT SI  SR  VSS trim_dac
 XCLR    AL  AL  A     VRECT sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ sets AL below A, W/L against XCL sets the current at balance
 XALS    AL  IB  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ 0.1 uA through XCLR
 XALI    B   IB  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ matches XALS
-XCL     VSS AL  B     VRECT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5  nf=1 ad=0.2436 as=0.2436 pd=2.52  ps=2.52    $ tens of nA at balance, gain at B about 5
+XCL     VSS AL  B     VRECT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5  nf=1 ad=0.2436 as=0.2436 pd=2.52  ps=2.52    $ tens of nA at balance, gain at B about 6
 XCLA    VSS AL  A     VRECT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5  nf=1 ad=0.2436 as=0.2436 pd=2.52  ps=2.52    $ matches XCL
 
 * ----------------------------------------------------------------------------
@@ -46,7 +46,7 @@ XCLA    VSS AL  A     VRECT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5  nf=1 ad=0.
 * the two branches and not an lvt threshold. The tail is a resistor from
 * VRECT, which bounds the pair current where a mirror to VRECT would have
 * no headroom at start-up.
-XRS1    VRECT ST  VSS sky130_fd_pr__res_high_po w=0.35 l=44                                                        $ two units, about 82 kOhm, about 1 uA tail at tt
+XRS1    VRECT ST  VSS sky130_fd_pr__res_high_po w=0.35 l=44                                                        $ two units, about 82 kOhm, about 2 uA tail at tt
 XRS2    ST    SX  VSS sky130_fd_pr__res_high_po w=0.35 l=44                                                        $ unit
 XAMP    C   B   SX    SX    sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5  nf=1 ad=0.2436 as=0.2436 pd=2.52  ps=2.52    $ short, small gate load on B
 XAMPR   DR  A   SX    SX    sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5  nf=1 ad=0.2436 as=0.2436 pd=2.52  ps=2.52    $ matches XAMP
