@@ -27,8 +27,8 @@ XTRIM   ITR T0  T1  T2  T3  T4  AC  VRECT SI  SR  VSS trim_dac
 * ----------------------------------------------------------------------------
 * Clamp of B
 * ----------------------------------------------------------------------------
-* While the switch conducts, XCL holds B within about 0.15 V of A, so B has
-* little to travel at turn-off. XCLA draws the same current from A as XCL
+* While the switch conducts, XCL holds B near A rather than near SI, so B
+* has little to travel at turn-off. XCLA draws the same current from A as XCL
 * draws from B at balance, and XALS is matched by XALI on B, so the clamp
 * leaves the trip point where it was. AL hangs from its own 0.1 uA rather
 * than from the reference branch, so the sinks on A and B see the same drain
