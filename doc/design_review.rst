@@ -180,8 +180,8 @@ following table.
        trip point at ss_0C and 1.9 V, against the 20 ns budget. The input
        branches ran at 0.44 uA, so 1/gm (about 200 kOhm) dwarfed the input
        resistor, and node B had to slew 0.43 V on a few tens of nA.
-     - Three revisions of the first stage were tried (design notes 1.8 and 1.17): a bias boosted while the switch is closed (21 to 24 ns, but +68 to +75 mV of trip at ff_70C), and a clamp on node B with a second stage referred to the reference branch (22.8 to 30.2 ns). Neither meets 20 ns, and neither is in this release, because the latch revision they were built on stalled the start-up (note 1.16).
-     - Own row comparator_delay (benches/comp_delay.sp, AC falling at 0.4 mV/ns through the trip point, codes -16, -1, 0 and +15, at 1.6 and 1.9 V) and the reverse_charge rows. Both are missed and stand in signoff/pending.
+     - A clamp holds B near the reference-branch node A while the switch conducts, and the second stage is a differential pair that compares B with A, with a resistor tail (design notes 1.17 and 1.21). The delay is 25.8 to 30.1 ns. An NMOS that pulls B low while ACB is high removes the start-up stall that this second stage caused at ss_0C (note 1.21). Earlier attempts (a bias boosted while the switch is closed, notes 1.8 and 1.21) reached 17.6 to 24 ns at the testbench but moved the hot trip or broke the rectifier's turn-off.
+     - Own row comparator_delay (benches/comp_delay.sp, AC falling at 0.4 mV/ns through the trip point, codes -16, -1, 0 and +15, at 1.6 and 1.9 V) and the reverse_charge rows. The delay row and reverse_charge at tt 1.9 V and ff_70C are missed and stand in signoff/pending; reverse charge at ss_0C fell from 6.6% to 2.5%.
    * - R16
      - high
      - The one-pulse latch raced. Its clear from F fought a ratioed latch
@@ -196,7 +196,7 @@ following table.
        length ratio is no current ratio, and the resistors differed from
        their comments.
      - The reference diode is three identical code units, the half unit two units in series, and RIN, RREF and R_REF are counts of one res_high_po unit (w = 0.69 um, l = 187 um), so the step is VREF times a count ratio.
-     - trim_step and trim_range rows. The step is 2.79 to 2.87 mV at every corner, but the mid-code carry is reversed at ff_70C by the comparator (design note 1.15), so trim_step stands in signoff/pending.
+     - trim_step and trim_range rows. The mid-code carry was reversed at ff_70C by the first-cut comparator (design note 1.15). With the second stage referred to A the largest step is 2.82 to 2.87 mV at every corner and the reach at least 43.1 mV (met).
    * - R18
      - medium
      - The mid-code carry multiplied the RIN to RREF mismatch by 15.5
@@ -254,5 +254,5 @@ following table.
        11.9 uA and the reference with the clamp 6.4 uA, and the efficiency
        read 77.7%. The trip point at the stored code was +8.6 mV at 70 C
        against its 27 C trim.
-     - The standing current was lvt PMOS leakage in the gate, squaring and bias-detect inverters (0.2 to 0.7 uA a device when hot). Those devices and the set devices of the latch nodes are regular Vt now, which brings one comparator with its switch open from 5.86 to 4.44 uA at ff_70C and 1.9 V, against 4.34 uA at tt (design note 1.20). The hot drift of the trip point is not fixed.
+     - The standing current was lvt PMOS leakage in the gate, squaring and bias-detect inverters (0.2 to 0.7 uA a device when hot). Those devices and the set devices of the latch nodes are regular Vt now, which brings one comparator with its switch open from 5.86 to 4.44 uA at ff_70C and 1.9 V, against 4.34 uA at tt (design note 1.20). The second stage referred to A cuts the hot drift of the trip point at the stored code to +2.7 mV at ff_70C and 1.9 V (0.7 mV at ss_0C), but its resistor tail raises the comparators' current to 13.2 uA at ff_70C with load, which stays in signoff/pending.
      - The rectifier testbench prints the trip point at the stored code at the run's temperature. comparator_current_hot and comparator_trip_drift stand in signoff/pending.
