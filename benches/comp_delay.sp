@@ -82,8 +82,8 @@ Xmacro  ac1 ac2 vrect vsw1 vsw2 vcmp vbias vldo vout vref
 +       trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4
 +       g1 g2 0 horvel_blocks
 
-* The one-pulse latch needs a 1 ns maximum step and trtol = 1, as in the
-* command testbenches.
+* The delay is read to a fraction of a nanosecond, so the step is capped at
+* 1 ns with trtol = 1.
 .option method=gear trtol=1
 
 .control
