@@ -24,6 +24,22 @@ The runs are listed in the following table.
      - Command
      - Date
      - Result
+   * - Single runs of the second-stage pair referred to A, before CI
+     - ``signoff sim signoff/horvel.toml`` with comp_delay (ff_70C),
+       rectifier (ff_70C and ss_0C at 1.9 V, tt with its seeds), iq (tt,
+       1.9 V), trim_sweep (tt, ss_0C, ff_70C), trim (tt, 40 seeds) and
+       chain (ss_0C), on the merge of the comparator branch (same circuit as
+       commit ef414e3)
+     - 2026-12-21
+     - Delay 26.0 to 26.4 ns at ff_70C. Reverse charge 6.92% at ff_70C,
+       2.52% at ss_0C, 2.90% and 3.01% at tt (1.6 and 1.9 V), 2.29 to
+       3.89% over the first seeds at tt; efficiency 76.0% at ff_70C, 85.7%
+       at ss_0C and 81.9 to 86.5% at tt. Quiescent current 15.78 uA at tt
+       and 1.9 V, of which 6.23 uA in the comparators. Largest trim step
+       2.84, 2.82 and 2.87 mV with a reach of at least 43.1 mV. Residual
+       -1.40 to +1.19 mV over the first 20 comparators. Chain at ss_0C:
+       VOUT 1.19827 V, start-up 52.79 us. The rectifier and trim runs were
+       stopped before their last seeds to free the cores for CI.
    * - Start-up with both comparators passive (R2)
      - ``make run-passive`` (ss_0C), commit 22371fa
      - 2026-12-21
