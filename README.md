@@ -25,43 +25,43 @@ The rectifier is a cross-coupled NMOS pair to ground and two PMOS switches to VR
 
 ## 2. Results
 
-The table below gives every row of the sign-off with its worst figure over the corners, supplies and seeds that the row names. Every figure comes from the schematic with estimated wire loads (no layout is extracted yet), and the Run column names the run that made it. Rows that are not met stand in signoff/pending with their reasons, and the model row waits for the loss model.
+The table below gives every row of the sign-off with its worst figure over the corners, supplies and seeds that the row names. Every figure comes from the schematic with estimated wire loads (no layout is extracted yet) and from the `.ci/run` of commit 236fe00 on 2026-12-21 on a fresh clone (SIGNOFF OPEN, 51.8 minutes). Rows that are not met stand in signoff/pending with their reasons, and the model row waits for the loss model.
 
-| Row | Limit | Worst figure | Where | Run | Status |
-|---|---|---|---|---|---|
-| function_typical (chain.vout_v) | 1.164 to 1.236 V | 1.1984 V | tt | CI 31f3eb5 | met |
-| function (chain.vout_v) | 1.164 to 1.236 V | 1.1941 V | ff_70C | CI 31f3eb5 | met |
-| startup (chain.tstart_us) | at most 200 us | 53.3 us | ss_0C | CI 31f3eb5 | met |
-| vrect_peak_loaded (chain.vrect_peak_v, own row) | at most 1.95 V | 1.934 V | ff_70C | CI 31f3eb5 | met |
-| efficiency (rectifier.eff_pct) | at least 70% | 76.7% | ff_70C, 1.9 V | CI 31f3eb5 | met |
-| efficiency_mismatch, 5 seeds | at least 70% | 84.8% | tt | CI 31f3eb5 | met |
-| efficiency_stretch | at least 80% at tt | 86.0% | tt, 1.9 V | CI 31f3eb5 | met (stretch) |
-| reverse_charge (rectifier.qrev_pct) | at most 3% | 6.64% (3.72% at tt) | ss_0C, 1.9 V | CI 31f3eb5 | not met |
-| reverse_charge_mismatch, 5 seeds | at most 3% | 6.11% | tt | CI 31f3eb5 | not met |
-| offset_residual (trim.residual_mv), 40 seeds | within 2 mV | -1.36 to +1.38 mV (80 comparators) | tt | CI 31f3eb5 | met |
-| offset_untrimmed (reported) | within 40 mV | -26.7 to +28.7 mV | tt | CI 31f3eb5 | met (stretch) |
-| trim_step (trim_sweep.step_mv) | at most 3 mV | 3.16 mV (reversed mid-code carry; 2.82 mV at tt) | ff_70C | signoff sim, 1352b13 | not met |
-| trim_range (trim_sweep.range_mv) | at least 40 mV | 40.4 mV | ff_70C | signoff sim, 1352b13 | met |
-| comparator_delay (comp_delay.delay_ns, own row) | at most 20 ns | 36.9 ns | tt, 1.6 V | signoff sim, 8db07f1 | not met |
-| ldo_vout_low and high, with the 20-seed rows | 1.164 to 1.236 V | 1.1852 and 1.2174 V | tt seeds | CI 31f3eb5 | met |
-| ldo_phase_margin | at least 45 deg | 61.9 deg | over the corners and seeds | CI 31f3eb5 | met |
-| bias_startup | at most 30 us | 6.97 us | tt | CI 31f3eb5 | met |
-| converter_phase_margin (own row) | at least 45 deg | 53.2 deg | ff_70C | CI 31f3eb5 | met |
-| quiescent (iq.iq_ua) | at most 20 uA | 13.7 uA (before the clamp's 1.5 uA tail) | tt, 1.9 V | signoff sim, 6710253 | met |
-| clamp_surplus_peak and _large (own rows) | at most 1.95 V | 1.941 and 1.945 V | ff_70C | signoff sim, 0c2f7b6 | met |
-| clamp_phase_margin (own row) | at least 45 deg | 53.8 deg (50.9 at ss_0C on 334535c) | tt | signoff sim, 0c2f7b6 | met |
-| vrect_peak_unloaded (unloaded.vrect_peak_v, own row) | at most 1.95 V | 1.954 V (1.945 V at tt, 1.936 V at ss_0C) | ff_70C | signoff sim, 0c2f7b6 (tt) and 31f3eb5 (ss_0C, ff_70C) | not met |
-| model_agreement | within 3 points | none | | model not written yet | open |
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| function_typical (chain.vout_v) | 1.164 to 1.236 V | 1.1984 V | tt | met |
+| function (chain.vout_v) | 1.164 to 1.236 V | 1.1941 V | ff_70C | met |
+| startup (chain.tstart_us) | at most 200 us | 52.8 us | ss_0C | met |
+| vrect_peak_loaded (chain.vrect_peak_v, own row) | at most 1.95 V | 1.934 V | ff_70C | met |
+| vrect_peak_unloaded (unloaded.vrect_peak_v, own row) | at most 1.95 V | 1.942 V | ff_70C | met |
+| efficiency (rectifier.eff_pct) | at least 70% | 76.0% | ff_70C, 1.9 V | met |
+| efficiency_mismatch, 5 seeds | at least 70% | 81.9% | tt, 1.9 V | met |
+| efficiency_stretch | at least 80% at tt | 83.9% | tt, 1.9 V | met (stretch) |
+| reverse_charge (rectifier.qrev_pct) | at most 3% | 6.92% (2.40 to 2.52% at ss_0C, 2.90 and 3.01% at tt) | ff_70C, 1.9 V | not met |
+| reverse_charge_mismatch, 5 seeds | at most 3% | 3.89% (from 2.16%) | tt, 1.9 V | not met |
+| offset_residual (trim.residual_mv), 40 seeds | within 2 mV | -1.43 to +1.37 mV (80 comparators) | tt | met |
+| offset_untrimmed (reported) | within 40 mV | -23.0 to +35.4 mV | tt | met (stretch) |
+| trim_step (trim_sweep.step_mv) | at most 3 mV | 2.87 mV | ff_70C | met |
+| trim_range (trim_sweep.range_mv) | at least 40 mV | 43.1 mV | ss_0C | met |
+| comparator_delay (comp_delay.delay_ns, own row) | at most 20 ns | 29.6 ns (from 26.0 ns) | ss_0C, 1.6 V | not met |
+| ldo_vout_low and high, with the 20-seed rows | 1.164 to 1.236 V | 1.1852 and 1.2174 V | tt seeds | met |
+| ldo_phase_margin | at least 45 deg | 62.7 deg | tt, 1.9 V | met |
+| bias_startup | at most 30 us | 6.97 us | tt | met |
+| converter_phase_margin (own row) | at least 45 deg | 53.2 deg | ff_70C | met |
+| quiescent (iq.iq_ua) | at most 20 uA | 15.8 uA | tt, 1.9 V | met |
+| clamp_surplus_peak and _large (own rows) | at most 1.95 V | 1.935 and 1.939 V | ss_0C | met |
+| clamp_phase_margin (own row) | at least 45 deg | 51.3 deg | tt | met |
+| model_agreement | within 3 points | none | | open, model not written yet |
 
-"CI 31f3eb5" is the `.ci/run` of commit 31f3eb5 on 2026-12-21. "signoff sim" figures come from single testbench runs of 2026-12-21 at the commit named, on the schematic, because the CI run had not reached those testbenches when this table was written; the CI log holds their figures for that commit.
+Both planted faults are caught in the same run: the LDO Miller capacitor moved to VSS (ldo_phase_margin reads 25.5 degrees) and the reference without its start-up injector (bias_startup gives no figure).
 
 The quiescent figure is taken with the source on and no load, at the amplitude that gives the corner's VRECT, and counts the comparators, the reference with the clamp, and the LDO over 10 whole cycles. Efficiency counts the whole reference current as rectifier loss, because the comparators' bias comes through it.
 
-The start-up of the whole macro at tt is plotted below (doc/startup_tt.png, made by doc/plots.py from the chain testbench).
+The start-up of the whole macro at tt is plotted below (doc/startup_tt.png, made by doc/plots.py from the chain testbench of the CI run of commit 236fe00, schematic).
 
 ![Start-up at tt](doc/startup_tt.png)
 
-The trip point of both comparators over the 32 trim codes at tt, from the trim_sweep testbench, is plotted below (doc/trim_sweep_tt.png).
+The trip point of both comparators over the 32 trim codes at tt, from the trim_sweep testbench of the same run, is plotted below (doc/trim_sweep_tt.png).
 
 ![Trim sweep at tt](doc/trim_sweep_tt.png)
 
@@ -74,7 +74,7 @@ Two commands set up a fresh machine and run the work. Each installs the Python p
 | `make sim` | the whole macro at typical: production trim, amplitude search and a 150 us start-up from empty storage (chain testbench) |
 | `make test` | pytest on the trim search and the measurements, then `signoff run` on every configuration in signoff/ |
 
-`bash .ci/run` does the same from a fresh clone, then prints each testbench's run minutes, the open items of signoff/pending and its own wall time. The CI run of commit 31f3eb5 on 8 cores was still running after 90 minutes, far over the 30-minute aim: the chain start-up runs 36 to 50 minutes at the 1 ns step that the racing latch needs, and the trim sweep about 30 minutes a corner.
+`bash .ci/run` does the same from a fresh clone, then prints each testbench's run minutes, the open items of signoff/pending and its own wall time. The CI run of commit 236fe00 took 51.8 minutes on 8 cores, against the 30-minute aim. Its testbench minutes (summed over runs) were: rectifier 110, trim 88, chain 40, clamp 38, comp_delay 33, trim_sweep 26, unloaded 26, iq 11, ldo 8 and bias 4.
 
 Runs outside CI are make targets, and their results go into doc/runs.rst. They are listed in the following table.
 
