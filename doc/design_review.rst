@@ -203,7 +203,7 @@ following table.
        (about 0.65 mV sigma) on top of 31 unit errors, and one seed of 40
        missed the residual row at -2.50 mV through a 4.2 mV carry.
      - Wider resistor units (w = 0.69 um), T2 and T3 decoded into three segments of four units with NMOS switches only (so at most seven units change place below mid-code), and the switches moved to the unit drains with blocking devices and keepers (design note 1.13).
-     - offset_residual over 40 seeds in CI: -1.36 to +1.38 mV over 80 comparators at commit 31f3eb5 (met). A DC testbench of the DAC over 40 seeds gives a carry sigma of 0.21 mV and a largest step of 3.42 mV. make run-trim-seeds was not run.
+     - offset_residual over 40 seeds in CI: -1.43 to +1.37 mV over 80 comparators in the CI run of commit 236fe00 (met). A DC testbench of the DAC over 40 seeds gives a carry sigma of 0.21 mV and a largest step of 3.42 mV. make run-trim-seeds ran for 9 seeds on the earlier comparator (largest step 2.87 to 3.02 mV, runs record) and was then stopped.
    * - R19
      - medium
      - The phase margin accepted a loop of the wrong sign. A loop with
