@@ -24,6 +24,30 @@ The runs are listed in the following table.
      - Command
      - Date
      - Result
+   * - Chain with every trim pin low (R3), final comparator
+     - ``make run-trim-low`` (ss_0C and ff_70C), commit 69da68f
+     - 2026-12-21
+     - ss_0C: VOUT 1.19825 V, start-up 53.74 us, VRECT peak 1.8141 V (met).
+       ff_70C: see the final entries of this table.
+   * - Chain with VREF 50 us late (R9), final comparator
+     - ``make run-vref-late`` (tt), commit 69da68f
+     - 2026-12-21
+     - VOUT 1.19837 V, start-up 65.28 us, VRECT peak 1.8135 V (met).
+   * - Start-up with both comparators passive (R2), final comparator
+     - ``make run-passive`` (ss_0C), commit 69da68f
+     - 2026-12-21
+     - Power-good asserted at 31.44 us with VRECT at 1.4729 V, VRECT peak
+       1.5524 V (met).
+   * - Rectifier with 40 mV of injected offset (R13), final comparator
+     - ``make run-offset`` (ss_0C, 1.9 V, the nominal run and seeds 1 to
+       5), commit 69da68f
+     - 2026-12-21
+     - Missed. +40 mV: stored codes 9 to 15, reverse charge 3.61%
+       (nominal) and 3.07 to 6.04% (seeds), efficiency 84.4 to 88.6%.
+       -40 mV: the codes reach the end of the range (-16) on most
+       comparators, which leaves up to +12.3 mV at the stored code; reverse
+       charge 3.29% (nominal) and 0.67 to 3.88% (seeds), efficiency 83.2 to
+       87.9%.
    * - Single runs of the second-stage pair referred to A, before CI
      - ``signoff sim signoff/horvel.toml`` with comp_delay (ff_70C),
        rectifier (ff_70C and ss_0C at 1.9 V, tt with its seeds), iq (tt,
