@@ -28,7 +28,13 @@ The runs are listed in the following table.
      - ``make run-trim-low`` (ss_0C and ff_70C), commit 69da68f
      - 2026-12-21
      - ss_0C: VOUT 1.19825 V, start-up 53.74 us, VRECT peak 1.8141 V (met).
-       ff_70C: see the final entries of this table.
+       ff_70C: VOUT 1.19392 V, start-up 25.28 us, VRECT peak 1.9291 V
+       (met).
+   * - Chain with the load opening at 200 us (R4, R11), final comparator
+     - ``make run-load-drop`` (ff_70C), commit 69da68f
+     - 2026-12-21
+     - VRECT peaked at 1.9414 V after the load opened (met). Run time 29.6
+       minutes on a loaded machine.
    * - Chain with VREF 50 us late (R9), final comparator
      - ``make run-vref-late`` (tt), commit 69da68f
      - 2026-12-21
