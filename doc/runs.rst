@@ -24,6 +24,15 @@ The runs are listed in the following table.
      - Command
      - Date
      - Result
+   * - Range crossings (section 3 of the runs), final revision
+     - ``make crossings`` (ss_70C, ff_0C, ff_70C_1v6, ss_lowrc and
+       ff_highrc), commit 69da68f
+     - 2026-12-21
+     - LDO VOUT 1.1921 to 1.2017 V and phase margin 61.8 to 64.3 degrees,
+       reference start-up at most 7.11 us, converter loop 52.7 to 53.9
+       degrees, clamp loop 49.2 to 56.4 degrees and surplus peaks at most
+       1.9361 and 1.9408 V (all met). Comparator delay 24.8 to 30.4 ns
+       (missed, as at the sign-off corners).
    * - Chain with every trim pin low (R3), final comparator
      - ``make run-trim-low`` (ss_0C and ff_70C), commit 69da68f
      - 2026-12-21
