@@ -527,3 +527,25 @@ machine. The chain now has 60 minutes, the trim sweep 45.
 
 In a control block, ``let x = a > b`` redirected output to a file named
 b. The decks use ``gt`` and ``lt``.
+
+5.8 Time step and the reverse charge
+------------------------------------
+
+With the latch race gone, the command testbenches first ran every deck at a
+5 ns cap. In benches/comp_race.sp at ss_0C that read 2.55 uA of reverse
+current against 3.16 uA at 1 ns, and ngspice's own step control read
+1.55 uA, because the reverse-current ramp at each turn-off lasts only tens
+of ns. The runs that integrate switch currents (the rectifier's and the iq
+testbench's measurement run) therefore keep a 1 ns cap and trtol = 1, and
+only the searches, decisions and start-ups run at 5 ns.
+
+5.9 Amplitude search ended before VRECT settled
+-----------------------------------------------
+
+In the injected-offset run at ss_0C on commit 2bf7c54, seed 1 failed at
+both signs: the search projected VRECT to 1.90 V, but the mean over the
+measured cycles was 1.846 V because VRECT was still rising. The 5 ns and
+1 ns runs at that amplitude agreed within 3 mV, so the step was not the
+cause. The same seed passed on commit 69da68f. The 2% check on the mean is
+kept, so such a run fails rather than reporting a figure at the wrong
+VRECT.

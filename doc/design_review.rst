@@ -180,7 +180,7 @@ following table.
        trip point at ss_0C and 1.9 V, against the 20 ns budget. The input
        branches ran at 0.44 uA, so 1/gm (about 200 kOhm) dwarfed the input
        resistor, and node B had to slew 0.43 V on a few tens of nA.
-     - A clamp holds B near the reference-branch node A while the switch conducts, and the second stage is a differential pair that compares B with A, with a resistor tail (design notes 1.17 and 1.21). The delay is 25.8 to 30.1 ns. An NMOS that pulls B low while ACB is high removes the start-up stall that this second stage caused at ss_0C (note 1.21). Earlier attempts (a bias boosted while the switch is closed, notes 1.8 and 1.21) reached 17.6 to 24 ns at the testbench but moved the hot trip or broke the rectifier's turn-off.
+     - A clamp holds B near the reference-branch node A while the switch conducts, and the second stage is a differential pair that compares B with A, with a resistor tail (design notes 1.17 and 1.21). The delay is 26.0 to 29.6 ns in the CI run of commit 236fe00. An NMOS that pulls B low while ACB is high removes the start-up stall that this second stage caused at ss_0C (note 1.21). Earlier attempts (a bias boosted while the switch is closed, notes 1.8 and 1.21) reached 17.6 to 24 ns at the testbench but moved the hot trip or broke the rectifier's turn-off.
      - Own row comparator_delay (benches/comp_delay.sp, AC falling at 0.4 mV/ns through the trip point, codes -16, -1, 0 and +15, at 1.6 and 1.9 V) and the reverse_charge rows. The delay row and reverse_charge at tt 1.9 V and ff_70C are missed and stand in signoff/pending; reverse charge at ss_0C fell from 6.6% to 2.5%.
    * - R16
      - high

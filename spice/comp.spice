@@ -110,8 +110,8 @@ XND3N   D  KK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 a
 * ACB, which is high only in the opposite half-cycle, so set and clear never
 * overlap. A cross-coupled latch in their place flipped inside one long time
 * step under ngspice's own step control, because the discretized equations
-* of a bistable node have two solutions. Leakage moves W and BLK by a few
-* tens of mV over a half-cycle, hot.
+* of a bistable node have two solutions. With regular-Vt set devices, W and
+* BLK stayed within 10 mV of VSS between cycles at ff 70 C.
 XWSET   W   E   VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ regular Vt, an lvt device leaks W high within 0.2 us at ff 70 C
 XWCLR   W   ACB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ regular Vt, low leakage while off
 XWIP    WB  W   VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum
