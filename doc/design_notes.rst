@@ -545,7 +545,7 @@ only the searches, decisions and start-ups run at 5 ns.
 In the injected-offset run at ss_0C on commit 2bf7c54, seed 1 failed at
 both signs: the search projected VRECT to 1.90 V, but the mean over the
 measured cycles was 1.846 V because VRECT was still rising. The 5 ns and
-1 ns runs at that amplitude agreed within 3 mV, so the step was not the
+1 ns runs at that amplitude agreed within 4 mV, so the step was not the
 cause. The same seed passed on commit 69da68f. The 2% check on the mean is
 kept, so such a run fails rather than reporting a figure at the wrong
 VRECT.
