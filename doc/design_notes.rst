@@ -237,6 +237,25 @@ input devices (33 ns) and a stronger clamp of B (25 ns, the second stage
 then sets the lag) did not help. The delay row is still missed after this
 fourth attempt.
 
+1.22 Switch leakage at ff_70C
+-----------------------------
+
+Reverse charge at ff_70C read 6.3 to 6.9% while the comparator at that
+corner opens the switch early rather than late. Splitting the current of
+one switch over a cycle of the rectifier run at 1.9 V showed 0.9% of the
+forward charge flowing back at turn-off and 5.6% flowing back during the
+600 ns that the switch is open, at about 5.6 uA. The lvt switch (W = 48 um,
+L = 0.35 um) leaks 4.3 uA at ff_70C with its gate at VRECT and AC 1.4 V
+below (operating point of one device). The switches are now regular-Vt
+devices at L = 0.18 um, which leak 1 nA there and give 83 Ohm at tt,
+108 Ohm at ss_0C and 73 Ohm at ff_70C (50 mV across, gate at VSS), within
+7% of the lvt device at half its gate area. The well-bias devices are
+regular Vt as well. With this change the rectifier bench gave a reverse
+charge of 1.11% and 1.31% at ff_70C (1.9 and 1.6 V), 2.83% at tt and
+1.9 V, and 2.29% and 2.37% at ss_0C, and the start-up from empty storage
+at ss_0C took 59.3 us (single runs of the rectifier and chain testbenches
+on the schematic, before the comparator change of note 1.23).
+
 2. LDO and OTA
 ==============
 

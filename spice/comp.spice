@@ -136,7 +136,7 @@ XDR1P   E  D  VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as
 XDR1N   E  D  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58          $ taper about 3
 XDR2P   F  E  VRECT VRECT sky130_fd_pr__pfet_01v8 w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58              $ taper about 3, regular Vt as it is off while the switch is open
 XDR2N   F  E  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58          $ fast F fall for turn-off
-XDR3P   G  F  VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58         $ 0.3 pF switch gate in about 2 ns
+XDR3P   G  F  VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58         $ 0.15 pF switch gate in about 1 ns
 XDR3N   G  F  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ turn-on edge, less critical
 
 .ends comp

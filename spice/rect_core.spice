@@ -14,16 +14,16 @@ XMN2    AC2 AC1 VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=1 ad=4.06 as=4.06
 * ----------------------------------------------------------------------------
 * PMOS switches
 * ----------------------------------------------------------------------------
-XP1     AC1 G1 VSW1 W1 sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ 80 Ohm at 1.9 V, about 0.3 pF gate
-XP2     AC2 G2 VSW2 W2 sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ matches XP1
+XP1     AC1 G1 VSW1 W1 sky130_fd_pr__pfet_01v8 w=48 l=0.18 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58      $ 83 Ohm at tt, 108 at ss_0C, 1 nA off at ff_70C
+XP2     AC2 G2 VSW2 W2 sky130_fd_pr__pfet_01v8 w=48 l=0.18 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58      $ matches XP1
 
 * ----------------------------------------------------------------------------
 * Dynamic body bias
 * ----------------------------------------------------------------------------
-XW1A    W1 VSW1 AC1 W1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ well to AC1, only charges the well
-XW1B    W1 AC1 VSW1 W1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ well to the switch output
-XW2A    W2 VSW2 AC2 W2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ well to AC2
-XW2B    W2 AC2 VSW2 W2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ well to the switch output
+XW1A    W1 VSW1 AC1 W1 sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ well to AC1, only charges the well
+XW1B    W1 AC1 VSW1 W1 sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ well to the switch output
+XW2A    W2 VSW2 AC2 W2 sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ well to AC2
+XW2B    W2 AC2 VSW2 W2 sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ well to the switch output
 
 * ----------------------------------------------------------------------------
 * Comparators
