@@ -82,7 +82,7 @@ CORNERS := ss_70C,ff_0C,ff_70C_1v6,ss_lowrc,ff_highrc
 
 crossings: $(VENV)/ready
 	mkdir -p $(RUNS)
-	signoff sim $(CROSS) comp_delay bias ldo clamp --corner $(CORNERS) --samples 0 -j 2 --out build/signoff/crossings 2>&1 \
+	signoff sim $(CROSS) comp_delay bias ldo clamp clamp_loop --corner $(CORNERS) --samples 0 -j 2 --out build/signoff/crossings 2>&1 \
 		| tee $(RUNS)/crossings.log
 
 clean:

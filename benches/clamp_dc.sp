@@ -1,29 +1,9 @@
 Horvel shunt clamp testbench
 * ============================================================================
-* clamp_dc.sp         Shunt clamp levels, load steps and loop gain
+* clamp_dc.sp         Shunt clamp levels and load steps
 * ============================================================================
 .include ../spice/horvel.spice
-
-* ----------------------------------------------------------------------------
-* Reference with its next-stage loads
-* ----------------------------------------------------------------------------
-* Every clamp copy has its own bias_ref on its own VRECT, as in the macro,
-* so IB is the real IBC output and its supply current counts with the clamp.
-.subckt refload VRECT VREF IBC VSS
-Xref   VRECT VREF ib1 ib2 itr1 itr2 ibo IBC pg VSS bias_ref
-Xlib1  ib1   ib1   VSS   VSS   sky130_fd_pr__nfet_01v8     w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xlib2  ib2   ib2   VSS   VSS   sky130_fd_pr__nfet_01v8     w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xlitr1 itr1  itr1  VSS   VSS   sky130_fd_pr__nfet_01v8     w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xlitr2 itr2  itr2  VSS   VSS   sky130_fd_pr__nfet_01v8     w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xlibo  ibo   ibo   VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cw_ib1  ib1  VSS 20f
-Cw_ib2  ib2  VSS 20f
-Cw_itr1 itr1 VSS 20f
-Cw_itr2 itr2 VSS 20f
-Cw_ibo  ibo  VSS 30f
-Cw_pg   pg   VSS 30f
-Cw_ibc  IBC  VSS 20f
-.ends refload
+.include refload.spice
 
 * ----------------------------------------------------------------------------
 * Host reference
@@ -35,9 +15,11 @@ Vhostref hostref 0      {vref}
 * Forced VRECT
 * ----------------------------------------------------------------------------
 * Start-up ramp 0 to 1.9 V at 10 mV/us, then 300 us steps at
-* 1.60, 1.80, 1.90, 1.93 and 1.95 V.
-Vforce  vforce  0       PWL(0 0 190u 1.9 500u 1.9 501u 1.6 800u 1.6 801u 1.8 1100u 1.8
-+                           1101u 1.9 1400u 1.9 1401u 1.93 1700u 1.93 1701u 1.95 4m 1.95)
+* 1.60, 1.80, 1.90, 1.93 and 1.95 V. Each level is read 5 us before its end,
+* and that time is a PWL point, so a time step ends there.
+Vforce  vforce  0       PWL(0 0 190u 1.9 500u 1.9 501u 1.6 795u 1.6 800u 1.6 801u 1.8 1095u 1.8 1100u 1.8
++                           1101u 1.9 1395u 1.9 1400u 1.9 1401u 1.93 1695u 1.93 1700u 1.93 1701u 1.95
++                           1995u 1.95 4m 1.95)
 Bhost   vhost   0       V = min({vref}, v(vforce)/2)
 Rhost   vhost   vref    10k
 Vpin    vforce  vpin    0
@@ -115,55 +97,19 @@ Xrop150 vop150  rop150  ibop150 0  refload
 +   v(vop1)=1.91 v(vop10)=1.915 v(vop150)=1.92
 
 * ----------------------------------------------------------------------------
-* Loop gain at 1, 10, 100 and 150 uA of surplus
+* Step pacer
 * ----------------------------------------------------------------------------
-* The loop is broken at the divider tap. CBRK is negligible during the
-* transient and is raised to 1 F before the AC run, so the tap follows the
-* injection. The return is the tap of a replica clamp whose VRECT follows
-* the main one, which is the open-circuit tap voltage including XCF.
-Bfl0    0       vl0     I = 1u + i(Vmidle)
-Xcl0    vl0     0       storage
-Rl0     hostref rl0     10k
-Xl0     vl0     rl0     ibl0    0  clamp
-Xrl0    vl0     rl0     ibl0    0  refload
-El0     vt0     0       vl0     0  1
-Xt0     vt0     rl0     ibt0    0  clamp
-Xrt0    vt0     rl0     ibt0    0  refload
-Vinj0   inj0    0       dc 0 ac 1
-Cbrk0   inj0    xl0.tap 1e-18
-
-Bfl1    0       vl1     I = 10u + i(Vmidle)
-Xcl1    vl1     0       storage
-Rl1     hostref rl1     10k
-Xl1     vl1     rl1     ibl1    0  clamp
-Xrl1    vl1     rl1     ibl1    0  refload
-El1     vt1     0       vl1     0  1
-Xt1     vt1     rl1     ibt1    0  clamp
-Xrt1    vt1     rl1     ibt1    0  refload
-Vinj1   inj1    0       dc 0 ac 1
-Cbrk1   inj1    xl1.tap 1e-18
-
-Bfl2    0       vl2     I = 100u + i(Vmidle)
-Xcl2    vl2     0       storage
-Rl2     hostref rl2     10k
-Xl2     vl2     rl2     ibl2    0  clamp
-Xrl2    vl2     rl2     ibl2    0  refload
-El2     vt2     0       vl2     0  1
-Xt2     vt2     rl2     ibt2    0  clamp
-Xrt2    vt2     rl2     ibt2    0  refload
-Vinj2   inj2    0       dc 0 ac 1
-Cbrk2   inj2    xl2.tap 1e-18
-
-Bfl3    0       vl3     I = 150u + i(Vmidle)
-Xcl3    vl3     0       storage
-Rl3     hostref rl3     10k
-Xl3     vl3     rl3     ibl3    0  clamp
-Xrl3    vl3     rl3     ibl3    0  refload
-El3     vt3     0       vl3     0  1
-Xt3     vt3     rl3     ibt3    0  clamp
-Xrt3    vt3     rl3     ibt3    0  refload
-Vinj3   inj3    0       dc 0 ac 1
-Cbrk3   inj3    xl3.tap 1e-18
+* ngspice has one maximum step for a whole transient. The run is capped at
+* 5 us, which finds the slow peaks of the small steps to about 1 us. A
+* 0.5 us step is needed only over the start-up ramp and the sweep's first
+* crossing, both in the first 200 us, and these two capacitors on their own
+* nodes hold the step under 0.5 us there. Their sources swing in quadrature,
+* and the truncation check on their charge limits the step. Both stop at
+* 3 V after whole periods.
+Bpace   pace    0       V = 3 + (time < 200e-6 ? sin(2 * pi * 350e3 * time) : 0)
+Cpace   pace    0       1p
+Bpaceq  paceq   0       V = 3 + (time < 200e-6 ? cos(2 * pi * 350e3 * time) - 1 : 0)
+Cpaceq  paceq   0       1p
 
 * ----------------------------------------------------------------------------
 * Measurements
@@ -181,7 +127,15 @@ save v(vforce) v(vsweep) v(vs100) v(vs150) v(vstep) v(vop1) v(vop10) v(vop150)
 + @m.xopen.xshunt.msky130_fd_pr__nfet_01v8[id]
 + @m.xsweep.xshunt.msky130_fd_pr__nfet_01v8[id]
 + @m.xidle.xshunt.msky130_fd_pr__nfet_01v8[id]
-tran 10n 4m 0 0.5u
+tran 1u 4m 0 5u
+
+let steps = time[1,length(time)-1] - time[0,length(time)-2]
+let early = time[0,length(time)-2] lt 200e-6
+let widest = vecmax(steps * early) * 1e6
+if widest gt 0.5
+  echo "diag: step $&widest us before 200 us, over 0.5 us; no figures"
+  quit 1
+end
 
 let ishunt = @m.xforce.xshunt.msky130_fd_pr__nfet_01v8[id]
 let iopen  = @m.xopen.xshunt.msky130_fd_pr__nfet_01v8[id]
@@ -256,9 +210,9 @@ meas tran op10_tmax  max_at v(vop10) from=1.5m to=4m
 meas tran op150_tmax max_at v(vop150) from=1.5m to=4m
 
 * Ringing shows as a swing past the final value after the first extreme.
-* Each figure is that swing in mV, zero for a monotonic return. The 0.5 us
-* maximum step cannot resolve ringing near the 1 MHz loop crossover, so
-* stability is judged on the loop gain below, not on these figures.
+* Each figure is that swing in mV, zero for a monotonic return. The time
+* step cannot resolve ringing near the 1 MHz loop crossover, so stability
+* is judged on the loop gain (benches/clamp_loop.sp), not on these figures.
 let ring = vector(7)
 let after = (time gt s100_tmax) * (time le 1.5m)
 let ring[0] = (s100_end - vecmin(v(vs100)*after + 10*(1 - after)))*1e3
@@ -284,55 +238,6 @@ let r5 = ring[5]
 let r6 = ring[6]
 echo "$&r0 $&r1 $&r2 $&r3 $&r4 $&r5 $&r6"
 
-* ----------------------------------------------------------------------------
-* Loop gain
-* ----------------------------------------------------------------------------
-alter cbrk0 1
-alter cbrk1 1
-alter cbrk2 1
-alter cbrk3 1
-save v(vl0) v(vl1) v(vl2) v(vl3) v(xl0.tap) v(xl1.tap) v(xl2.tap) v(xl3.tap)
-+ v(xt0.tap) v(xt1.tap) v(xt2.tap) v(xt3.tap)
-+ @m.xl0.xshunt.msky130_fd_pr__nfet_01v8[id] @m.xl1.xshunt.msky130_fd_pr__nfet_01v8[id]
-+ @m.xl2.xshunt.msky130_fd_pr__nfet_01v8[id] @m.xl3.xshunt.msky130_fd_pr__nfet_01v8[id]
-op
-let k = 0
-while k < 4
-  let vl = v(vl0)
-  let il = @m.xl0.xshunt.msky130_fd_pr__nfet_01v8[id]*1e6
-  if k = 1
-    let vl = v(vl1)
-    let il = @m.xl1.xshunt.msky130_fd_pr__nfet_01v8[id]*1e6
-  end
-  if k = 2
-    let vl = v(vl2)
-    let il = @m.xl2.xshunt.msky130_fd_pr__nfet_01v8[id]*1e6
-  end
-  if k = 3
-    let vl = v(vl3)
-    let il = @m.xl3.xshunt.msky130_fd_pr__nfet_01v8[id]*1e6
-  end
-  echo "diag: loop copy $&k: VRECT $&vl V, shunt $&il uA"
-  let k = k + 1
-end
-
-ac dec 20 0.01 100meg
-let gain0 = -v(xt0.tap) / v(xl0.tap)
-let gain1 = -v(xt1.tap) / v(xl1.tap)
-let gain2 = -v(xt2.tap) / v(xl2.tap)
-let gain3 = -v(xt3.tap) / v(xl3.tap)
-let gain0_re = real(gain0)
-let gain0_im = imag(gain0)
-let gain1_re = real(gain1)
-let gain1_im = imag(gain1)
-let gain2_re = real(gain2)
-let gain2_im = imag(gain2)
-let gain3_re = real(gain3)
-let gain3_im = imag(gain3)
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-wrdata clamp_loop.txt gain0_re gain0_im gain1_re gain1_im gain2_re gain2_im gain3_re gain3_im
 .endc
 
 .end

@@ -36,6 +36,7 @@ Horvel comparator turn-off delay testbench
 .param tknee = {thold + (top - knee) / 300e3 + 1p}
 .param tslow = {tknee + (knee - hi) / 30e3 + 1p}
 .param tend  = {tslow + (hi - lo) / rate}
+.param pace_step = 1n
 
 * ----------------------------------------------------------------------------
 * Tester
@@ -82,8 +83,24 @@ Xmacro  ac1 ac2 vrect vsw1 vsw2 vcmp vbias vldo vout vref
 +       trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4
 +       g1 g2 0 horvel_blocks
 
-* The delay is read to a fraction of a nanosecond, so the step is capped at
-* 1 ns with trtol = 1.
+* ----------------------------------------------------------------------------
+* Step pacer
+* ----------------------------------------------------------------------------
+* ngspice has one maximum step for a whole transient, and a 1 ns cap over
+* the 7 us hold took most of the run. The hold runs under ngspice's own step
+* control, and these two capacitors on their own nodes set the step over the
+* ramp. Their sources swing in quadrature from tknee, and with trtol = 1 the
+* truncation check on their charge keeps every step under pace_step. They
+* start one section before the ramp, because the first step after a
+* breakpoint is a tenth of the unpaced step before it. The control block
+* checks every step from tslow.
+Bpace   pace   0      V = 3 + (time > {tknee} ? sin(2 * pi * 0.085 / {pace_step} * (time - {tknee})) : 0)
+Cpace   pace   0      1p
+Bpaceq  paceq  0      V = 3 + (time > {tknee} ? cos(2 * pi * 0.085 / {pace_step} * (time - {tknee})) - 1 : 0)
+Cpaceq  paceq  0      1p
+
+* The delay is read to a fraction of a nanosecond, so the fast ramp is paced
+* at 1 ns with trtol = 1. The slow ramp moves 8 mV/us and is paced at 3 ns.
 .option method=gear trtol=1
 
 .control
@@ -106,9 +123,18 @@ foreach channel 1
     alterparam hi = 0.15
     alterparam lo = -0.1
     alterparam rate = 0.4e6
+    alterparam pace_step = 1n
     reset
-    save v(g1) v(g2) v(vrect) v(ts1) v(ts2)
-    tran 1n 7.65u 0 1n
+    save v(g$channel) v(vrect) v(ts$channel)
+    tran 1n 7.65u 0 1u
+
+    let steps = time[1,length(time)-1] - time[0,length(time)-2]
+    let ramp = time[0,length(time)-2] gt 7e-6
+    let widest = vecmax(steps * ramp) * 1e9
+    if widest gt 1
+      echo "diag: comparator $channel code $trial: fast ramp step $&widest ns, over 1 ns"
+      set failures = 1
+    end
 
     let gate = v(g$channel)
     let half = 0.5 * v(vrect)
@@ -128,18 +154,29 @@ foreach channel 1
     if knee gt 0.15
       let knee = 0.15
     end
-    let stop = 7e-6 + (0.15 - knee) / 300e3 + (knee - window_high) / 30e3 + 0.043 / 8e3
+    let start = 7e-6 + (0.15 - knee) / 300e3 + (knee - window_high) / 30e3
+    let stop = start + 0.043 / 8e3
     set open_time = "$&open_time"
     set window_high = "$&window_high"
     set window_low = "$&window_low"
+    set start = "$&start"
     set stop = "$&stop"
 
     alterparam hi = $window_high
     alterparam lo = $window_low
     alterparam rate = 8e3
+    alterparam pace_step = 3n
     reset
-    save v(g1) v(g2) v(vrect) v(ts1) v(ts2)
-    tran 1n $stop 0 1n
+    save v(g$channel) v(vrect) v(ts$channel)
+    tran 1n $stop 0 1u
+
+    let steps = time[1,length(time)-1] - time[0,length(time)-2]
+    let ramp = time[0,length(time)-2] gt $start
+    let widest = vecmax(steps * ramp) * 1e9
+    if widest gt 3
+      echo "diag: comparator $channel code $trial: slow ramp step $&widest ns, over 3 ns"
+      set failures = 1
+    end
 
     let gate = v(g$channel)
     let half = 0.5 * v(vrect)

@@ -549,3 +549,33 @@ measured cycles was 1.846 V because VRECT was still rising. The 5 ns and
 cause. The same seed passed on commit 69da68f. The 2% check on the mean is
 kept, so such a run fails rather than reporting a figure at the wrong
 VRECT.
+
+5.10 Step pacing in the clamp and delay testbenches
+---------------------------------------------------
+
+The clamp and comparator-delay testbenches took about 13 and 6 minutes a
+corner in CI, because ngspice has one maximum step for a whole transient.
+The clamp testbench ran 4 ms at 0.5 us with its eight loop-gain copies in
+the transient, and each of its three operating points went through gmin
+stepping with all eighteen copies. The delay testbench ran each 7 us hold at
+the 1 ns that its ramp needs.
+
+Both testbenches now run under ngspice's own step control and take a fine
+step only where a figure needs it. Two capacitors on their own nodes, whose
+sources swing in quadrature from a set time (a step pacer), bound the step
+through the truncation check on their charge, to 0.94 times the nominal
+step at most in these runs. The delay testbench paces its fast ramp at 1 ns and
+its slow ramp at 3 ns. The clamp testbench is capped at 5 us and paced at
+0.5 us over its first 200 us, which hold the start-up ramp and the sweep's
+first crossing, and each forced level is read at a PWL point. The loop-gain
+copies are a testbench of their own (benches/clamp_loop.sp). Both decks
+check the largest step over each paced window and give no figure when it
+is too long. The runs record gives the run times and figures before and
+after.
+
+Two other ways did not work. Under ngspice's own step control over the whole
+delay run (20 ns cap, a direct ngspice run at ss_0C and 1.6 V), the delay
+read 0.3 to 1.0 ns short and one trip point 0.15 mV high. A single clamp
+deck that switched between its transient and loop-gain circuits by
+``.if`` and alterparam could not be read, because any ``.if`` in a deck
+with the kit's model files left kit parameters undefined.

@@ -24,6 +24,23 @@ The runs are listed in the following table.
      - Command
      - Date
      - Result
+   * - Clamp and comparator-delay testbenches before and after the step
+       pacers (design note 5.10)
+     - ``signoff sim signoff/horvel.toml clamp`` (after the change
+       ``clamp clamp_loop``) and ``comp_delay`` at ss_0C and ff_70C, the
+       delay at 1.6 and 1.9 V, ``-j 1 --samples 0``, commit 750d514 as it
+       stood and with the pacers, on a machine loaded by other runs
+     - 2026-12-21
+     - Clamp 14.9 to 2.0 minutes (ss_0C) and 13.7 to 2.3 minutes
+       (ff_70C), both clamp testbenches together. Delay 7.4 to 2.2, 8.4 to
+       1.8, 6.3 to 1.7 and 6.4 to 1.4 minutes (ss_0C and ff_70C, 1.6 and
+       1.9 V). Every clamp voltage agrees within 1 uV and every ringing
+       figure within 0.002 mV. The loop diagnostics and phase margins are
+       unchanged at the printed digits (52.302 and 54.061 degrees). The
+       forced-level currents moved by at most 0.5% (0.24 uA at 1.93 V)
+       and the peak and crossing times by at most 2.4 us. Delays moved by
+       +0.06 to +0.26 ns (worst 29.61 ns against 29.55 ns at ss_0C and
+       1.6 V), and trip points by +0.005 to +0.014 mV.
    * - Range crossings (section 3 of the runs), final revision
      - ``make crossings`` (ss_70C, ff_0C, ff_70C_1v6, ss_lowrc and
        ff_highrc), commit 69da68f

@@ -119,7 +119,7 @@ The macro ports are listed in the following table. Logic inputs are 1.2 V CMOS l
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block: trim_dac, comp, rect_core, bias_ref, ota, ldo, clamp, horvel |
-| benches/ | plain ngspice testbench decks: ldo, bias (with the converter loop), clamp_dc (with the clamp loop), comp_delay, and comp_race (the latch against the time step, outside CI) |
+| benches/ | plain ngspice testbench decks: ldo, bias (with the converter loop), clamp_dc, clamp_loop (the clamp loop gain), comp_delay, and comp_race (the latch against the time step, outside CI), with refload.spice, the reference and its loads for both clamp decks |
 | runs/ | the crossing corners for runs outside CI |
 | horvel/ | Python package: production trim, command testbenches (chain, unloaded, rectifier, trim, trim_sweep, iq), measurements |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
