@@ -254,7 +254,39 @@ regular Vt as well. With this change the rectifier bench gave a reverse
 charge of 1.11% and 1.31% at ff_70C (1.9 and 1.6 V), 2.83% at tt and
 1.9 V, and 2.29% and 2.37% at ss_0C, and the start-up from empty storage
 at ss_0C took 59.3 us (single runs of the rectifier and chain testbenches
-on the schematic, before the comparator change of note 1.23).
+on the schematic, with the comparator of note 1.21).
+
+1.23 First stage at the comparator's node B
+-------------------------------------------
+
+After note 1.22 the comparator testbench still read 25.5 ns at tt and
+1.9 V (code 0) against 20 ns. Loading the nodes one at a time with 10 fF
+on a single-code copy of that deck moved the switch-off time by 8.2 ns at
+B, 0.4 ns at SI and nothing at A, and ramps of 0.1, 0.2 and 0.4 mV/ns put
+a lag of about 15 ns between the input and B crossing A. The lag sits at
+B, where about 0.7 MOhm meets the junctions of every device on the node.
+Steps taken, each read at tt and 1.9 V, code 0:
+
+- input and reference sinks at 1 uA instead of 0.5 uA: 25.5 to 22.7 ns
+- second-stage pair at L = 0.35 um: 22.7 to 20.2 ns
+- feedback sink on B removed: 20.2 to 16.0 ns. It moved the slow trip
+  point by 3.4 mV, which the production trim takes out, but helped the
+  fast ramp less. The turn-on hysteresis it gave is not needed, because
+  the one-pulse latch blocks a second closing.
+- clamp of B three times wider: 16.0 to 14.6 ns
+
+With these four the quiescent current at tt and 1.9 V read 20.29 uA,
+because node A, now 0.1 V lower, lifted the resistor tail of the second
+stage from 1.9 to 3.6 uA a comparator. A third tail unit brings the tail to
+about 2.4 uA and the quiescent current to 18.4 uA, at the cost of 0.8 ns at
+ss_0C. The clamp at W = 4 um, and the sinks, cascodes and clamp drawn as two
+fingers with B (and A) between them, which halves their junctions on those
+nodes, then gave 15.6 to 18.8 ns over ss_0C, tt and ff_70C (single runs of
+the comparator testbench, worst of codes -16, -1, 0 and +15), a quiescent
+current of 18.8 uA at tt and 1.9 V, and a reverse charge of 0.53% and
+1.33% at tt (1.6 and 1.9 V) at an efficiency of 82.4 and 82.5%. Wider or
+narrower second-stage devices, a lower inverter threshold after C, a
+weaker clamp and smaller sinks were slower.
 
 2. LDO and OTA
 ==============

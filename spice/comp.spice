@@ -7,9 +7,9 @@
 * ----------------------------------------------------------------------------
 * Bias mirror
 * ----------------------------------------------------------------------------
-XBIAS   IB  IB  VSS   VSS   sky130_fd_pr__nfet_01v8     w=2    l=2    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ same as the IB load of bias_ref, 1 uA
-XSINKR  A   IB  VSS   VSS   sky130_fd_pr__nfet_01v8     w=1    l=2    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ 0.5 uA, reference branch
-XSINKI  B   IB  VSS   VSS   sky130_fd_pr__nfet_01v8     w=1    l=2    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ 0.5 uA, matches XSINKR
+XBIAS   IB  IB  VSS   VSS   sky130_fd_pr__nfet_01v8     w=2    l=2    nf=2 ad=0.29   as=0.58   pd=2.58  ps=5.16    $ two fingers like the sinks, 1 uA from bias_ref
+XSINKR  A   IB  VSS   VSS   sky130_fd_pr__nfet_01v8     w=2    l=2    nf=2 ad=0.29   as=0.58   pd=2.58  ps=5.16    $ 1 uA, reference branch, drain between the two fingers
+XSINKI  B   IB  VSS   VSS   sky130_fd_pr__nfet_01v8     w=2    l=2    nf=2 ad=0.29   as=0.58   pd=2.58  ps=5.16    $ matches XSINKR, half the drain junction on B
 
 * ----------------------------------------------------------------------------
 * Input stage
@@ -19,9 +19,9 @@ XSINKI  B   IB  VSS   VSS   sky130_fd_pr__nfet_01v8     w=1    l=2    nf=1 ad=0.
 * the lower device to A, so a shift of SR by the trim cannot reach the trip
 * point through the drain voltage of XINPUT.
 XINREF  XR  A   SR    SR    sky130_fd_pr__pfet_01v8_lvt w=2    l=2    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ long for matching, shares its well with XCASR
-XCASR   A   A   XR    SR    sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ cascode, six times the W/L of XINREF
+XCASR   A   A   XR    SR    sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 nf=2 ad=0.29   as=0.58   pd=2.58  ps=5.16    $ cascode, six times the W/L of XINREF, drain between the fingers
 XINPUT  XI  A   SI    SI    sky130_fd_pr__pfet_01v8_lvt w=2    l=2    nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ matches XINREF
-XCASI   B   A   XI    SI    sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ matches XCASR
+XCASI   B   A   XI    SI    sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 nf=2 ad=0.29   as=0.58   pd=2.58  ps=5.16    $ matches XCASR
 XTRIM   ITR T0  T1  T2  T3  T4  AC  VRECT SI  SR  VSS trim_dac
 
 * ----------------------------------------------------------------------------
@@ -36,8 +36,8 @@ XTRIM   ITR T0  T1  T2  T3  T4  AC  VRECT SI  SR  VSS trim_dac
 XCLR    AL  AL  A     VRECT sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ sets AL below A, W/L against XCL sets the current at balance
 XALS    AL  IB  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ 0.1 uA through XCLR
 XALI    B   IB  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ matches XALS
-XCL     VSS AL  B     VRECT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5  nf=1 ad=0.2436 as=0.2436 pd=2.52  ps=2.52    $ tens of nA at balance, gain at B about 6
-XCLA    VSS AL  A     VRECT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5  nf=1 ad=0.2436 as=0.2436 pd=2.52  ps=2.52    $ matches XCL
+XCL     VSS AL  B     VRECT sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5  nf=2 ad=1.16   as=0.58   pd=9.16  ps=4.58    $ wide, so B settles faster near balance, source between the fingers
+XCLA    VSS AL  A     VRECT sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5  nf=2 ad=1.16   as=0.58   pd=9.16  ps=4.58    $ matches XCL
 
 * ----------------------------------------------------------------------------
 * Second stage
@@ -46,10 +46,11 @@ XCLA    VSS AL  A     VRECT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5  nf=1 ad=0.
 * the two branches and not an lvt threshold. The tail is a resistor from
 * VRECT, which bounds the pair current where a mirror to VRECT would have
 * no headroom at start-up.
-XRS1    VRECT ST  VSS sky130_fd_pr__res_high_po w=0.35 l=44                                                        $ two units, about 82 kOhm, about 2 uA tail at tt
-XRS2    ST    SX  VSS sky130_fd_pr__res_high_po w=0.35 l=44                                                        $ unit
-XAMP    C   B   SX    SX    sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5  nf=1 ad=0.2436 as=0.2436 pd=2.52  ps=2.52    $ short, small gate load on B
-XAMPR   DR  A   SX    SX    sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5  nf=1 ad=0.2436 as=0.2436 pd=2.52  ps=2.52    $ matches XAMP
+XRS1    VRECT ST  VSS sky130_fd_pr__res_high_po w=0.35 l=44                                                        $ three units, about 123 kOhm, about 2.4 uA tail at tt
+XRS2    ST    SY  VSS sky130_fd_pr__res_high_po w=0.35 l=44                                                        $ unit
+XRS3    SY    SX  VSS sky130_fd_pr__res_high_po w=0.35 l=44                                                        $ unit
+XAMP    C   B   SX    SX    sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.52  ps=2.52    $ shortest lvt, small gate load on B
+XAMPR   DR  A   SX    SX    sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.52  ps=2.52    $ matches XAMP
 XMD     DR  DR  VSS   VSS   sky130_fd_pr__nfet_01v8     w=1    l=1    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ mirror input, DR near the trip level of C
 XLOAD   C   DR  VSS   VSS   sky130_fd_pr__nfet_01v8     w=1    l=1    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ matches XMD
 
@@ -58,11 +59,6 @@ XLOAD   C   DR  VSS   VSS   sky130_fd_pr__nfet_01v8     w=1    l=1    nf=1 ad=0.
 * starved, B and A float together near VRECT minus a threshold, the pair
 * carries no tail current and C sat low, which held the switch on.
 XBLK    B   ACB VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ lvt, on from ACB near 0.55 V at ss 0 C
-
-* The feedback sink pulls B further down once C starts to rise, which speeds
-* up turn-off and adds turn-on hysteresis only.
-XFBK    B   C   FB    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ regular Vt, off over most of the swing of C
-XFBKS   FB  IB  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5  l=2    nf=1 ad=0.145  as=0.145  pd=1.58  ps=1.58    $ 0.25 uA limit on the feedback
 
 * Estimated wire load
 CWIREA  A   VSS 2f
