@@ -11,7 +11,7 @@ import numpy as np
 
 from . import circuit, measure, trim
 from .circuit import PERIOD, Conditions
-from .spice import SimulationError, read_table, run_deck
+from .spice import Session, SimulationError, read_table
 
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
@@ -51,24 +51,51 @@ def variant():
 
 
 class Bench:
-    """One command-bench run: decks share the circuit, only sources and analyses change."""
+    """One command-bench run: decks share the circuit, only sources and analyses change.
+
+    Runs whose decks differ only in the values of their DC, PWL and SIN
+    voltage sources share one ngspice session, and each run sets every such
+    source by alter. Use as a context manager, so the sessions are closed.
+    """
 
     def __init__(self, conditions, instance):
         self.conditions = conditions
         self.instance = instance
         self.count = 0
+        self.sessions = {}
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        for session in self.sessions.values():
+            session.close()
+        self.sessions = {}
+
+    def session(self, name, sources, temp, ic, options):
+        netlist = self.instance + sources + list(ic) + list(options)
+        key = (temp, tuple(circuit.session_form(line) for line in netlist))
+        session = self.sessions.get(key)
+        if session is None or not session.open:
+            lines = circuit.preamble(name, self.conditions, temp) + netlist + [".end"]
+            session = Session("\n".join(lines) + "\n", f"{name}_session", self.conditions.workdir)
+            self.sessions[key] = session
+        return session
 
     def transient(self, title, sources, stop, vectors, temp=None, ic=(), options=(), fine=False, from_zero=False):
         """One transient run; fine=True for runs whose switch currents are integrated."""
         self.count += 1
         name = f"{self.count:02d}_{title}"
+        session = self.session(name, sources, temp, ic, options)
+
+        data = self.conditions.workdir / f"{name}.txt"
+        data.unlink(missing_ok=True)
         max_step = circuit.MEASURE_STEP if fine else circuit.STEP
-        lines = circuit.preamble(title, self.conditions, temp, circuit.MEASURE_TRTOL if fine else None)
-        lines += self.instance + sources + list(ic) + list(options)
-        lines += circuit.control(f"tran 0.2n {stop:.6g} 0 {max_step}{' uic' if from_zero else ''}", vectors,
-                                 f"{name}.txt")
-        run_deck("\n".join(lines) + "\n", name, self.conditions.workdir)
-        return read_table(self.conditions.workdir / f"{name}.txt", vectors)
+        settings = [f"option trtol={circuit.MEASURE_TRTOL if fine else circuit.TRTOL}"]
+        settings += [command for line in sources for command in circuit.alter(line)]
+        analysis = f"tran 0.2n {stop:.6g} 0 {max_step}{' uic' if from_zero else ''}"
+        session.run(["delete all", *circuit.commands(analysis, vectors, data.name, settings), "destroy all"], name)
+        return read_table(data, vectors)
 
 
 # ----------------------------------------------------------------------------
@@ -76,11 +103,12 @@ class Bench:
 # ----------------------------------------------------------------------------
 
 def tester_sources(bench, channel, codes, points, vdd, vref):
-    other = 2 if channel == 1 else 1
+    # AC1 comes first whichever pin is tested, so both channels share a session
+    ramps = {channel: points, 3 - channel: ARM_PULSE}
     sources = circuit.tester_supply(vdd) + circuit.vref_fixed(vref)
     sources += circuit.trim_sources(codes)
-    sources += circuit.tester_ac(channel, points)
-    sources += circuit.tester_ac(other, ARM_PULSE)
+    for pin in (1, 2):
+        sources += circuit.tester_ac(pin, ramps[pin])
     return sources
 
 
@@ -279,98 +307,98 @@ def amplitude_search(bench, codes, vdd, vref, load):
 # ----------------------------------------------------------------------------
 
 def bench_trim(conditions):
-    bench = Bench(conditions, circuit.blocks_instance())
-    codes = production_trim(bench, conditions.vref)
-    for channel in (1, 2):
-        residual = trip_near(bench, channel, codes, TRIM_VDD, conditions.vref, TRIM_TEMP, 0.0,
-                             half_mv=6.0, rate_mv_per_us=RESIDUAL_MV_PER_US)
-        trips = []
-        for code in (-1, 0):
-            trial = list(codes)
-            trial[channel - 1] = code
-            expected = residual + (code - codes[channel - 1]) * trim.NOMINAL_STEP_MV
-            trips.append(trip_near(bench, channel, trial, TRIM_VDD, conditions.vref, TRIM_TEMP, expected,
-                                   half_mv=6.0, rate_mv_per_us=RESIDUAL_MV_PER_US))
-        untrimmed = 0.5 * sum(trips)
-        print(f"comparator {channel}: code {codes[channel - 1]}, trip at codes -1 and 0 "
-              f"{trips[0]:.3f} and {trips[1]:.3f} mV")
-        print(f"residual_mv = {residual:.4f}")
-        print(f"untrimmed_mv = {untrimmed:.4f}")
+    with Bench(conditions, circuit.blocks_instance()) as bench:
+        codes = production_trim(bench, conditions.vref)
+        for channel in (1, 2):
+            residual = trip_near(bench, channel, codes, TRIM_VDD, conditions.vref, TRIM_TEMP, 0.0,
+                                 half_mv=6.0, rate_mv_per_us=RESIDUAL_MV_PER_US)
+            trips = []
+            for code in (-1, 0):
+                trial = list(codes)
+                trial[channel - 1] = code
+                expected = residual + (code - codes[channel - 1]) * trim.NOMINAL_STEP_MV
+                trips.append(trip_near(bench, channel, trial, TRIM_VDD, conditions.vref, TRIM_TEMP, expected,
+                                       half_mv=6.0, rate_mv_per_us=RESIDUAL_MV_PER_US))
+            untrimmed = 0.5 * sum(trips)
+            print(f"comparator {channel}: code {codes[channel - 1]}, trip at codes -1 and 0 "
+                  f"{trips[0]:.3f} and {trips[1]:.3f} mV")
+            print(f"residual_mv = {residual:.4f}")
+            print(f"untrimmed_mv = {untrimmed:.4f}")
 
 
 def bench_trim_sweep(conditions):
-    bench = Bench(conditions, circuit.blocks_instance())
-    steps, reaches = [], []
-    for channel in (1, 2):
-        trips = {}
-        expected = None
-        for code in trim.CODES:
-            codes = [0, 0]
-            codes[channel - 1] = code
-            if expected is None:
-                # first code: the untrimmed offset is not known yet
-                # first code: a coarse ramp finds the trip, a fine one reads it at the
-                # same rate as every other code
-                centre = (code + 0.5) * trim.NOMINAL_STEP_MV
-                coarse = trip_near(bench, channel, codes, conditions.vdd, conditions.vref,
-                                   conditions.temp, centre, half_mv=50.0, rate_mv_per_us=40.0)
-                trips[code] = trip_near(bench, channel, codes, conditions.vdd, conditions.vref,
-                                        conditions.temp, coarse)
-            else:
-                trips[code] = trip_near(bench, channel, codes, conditions.vdd, conditions.vref,
-                                        conditions.temp, expected)
-            expected = trips[code] + trim.NOMINAL_STEP_MV
-        step, reach, monotonic = measure.step_and_range(trips)
-        print(f"comparator {channel}: largest step {step:.3f} mV, reach {reach:.2f} mV, "
-              f"monotonic {'yes' if monotonic else 'no'}")
-        print("comparator %d trip points (mV, codes -16 to 15): %s"
-              % (channel, " ".join(f"{trips[code]:.2f}" for code in trim.CODES)))
-        steps.append(step)
-        reaches.append(reach)
-    print(f"step_mv = {max(steps):.4f}")
-    print(f"range_mv = {min(reaches):.4f}")
+    with Bench(conditions, circuit.blocks_instance()) as bench:
+        steps, reaches = [], []
+        for channel in (1, 2):
+            trips = {}
+            expected = None
+            for code in trim.CODES:
+                codes = [0, 0]
+                codes[channel - 1] = code
+                if expected is None:
+                    # first code: the untrimmed offset is not known yet
+                    # first code: a coarse ramp finds the trip, a fine one reads it at the
+                    # same rate as every other code
+                    centre = (code + 0.5) * trim.NOMINAL_STEP_MV
+                    coarse = trip_near(bench, channel, codes, conditions.vdd, conditions.vref,
+                                       conditions.temp, centre, half_mv=50.0, rate_mv_per_us=40.0)
+                    trips[code] = trip_near(bench, channel, codes, conditions.vdd, conditions.vref,
+                                            conditions.temp, coarse)
+                else:
+                    trips[code] = trip_near(bench, channel, codes, conditions.vdd, conditions.vref,
+                                            conditions.temp, expected)
+                expected = trips[code] + trim.NOMINAL_STEP_MV
+            step, reach, monotonic = measure.step_and_range(trips)
+            print(f"comparator {channel}: largest step {step:.3f} mV, reach {reach:.2f} mV, "
+                  f"monotonic {'yes' if monotonic else 'no'}")
+            print("comparator %d trip points (mV, codes -16 to 15): %s"
+                  % (channel, " ".join(f"{trips[code]:.2f}" for code in trim.CODES)))
+            steps.append(step)
+            reaches.append(reach)
+        print(f"step_mv = {max(steps):.4f}")
+        print(f"range_mv = {min(reaches):.4f}")
 
 
 def bench_rectifier(conditions):
     injected = {"offset_plus40": 40.0, "offset_minus40": -40.0}.get(variant(), 0.0)
-    bench = Bench(conditions, circuit.blocks_instance(injected))
-    codes = production_trim(bench, conditions.vref)
-    print(f"stored codes: {codes[0]} and {codes[1]}")
+    with Bench(conditions, circuit.blocks_instance(injected)) as bench:
+        codes = production_trim(bench, conditions.vref)
+        print(f"stored codes: {codes[0]} and {codes[1]}")
 
-    amplitude, vrect, table, start, end = amplitude_search(bench, codes, conditions.vdd, conditions.vref, True)
-    t = table["time"]
-    # The comparators' bias comes through the reference, which cannot be split
-    # from it, so the whole reference and clamp current counts as rectifier loss.
-    switches = table["i(vm_sw1)"] + table["i(vm_sw2)"]
-    delivered = switches - table["i(vm_cmp)"] - table["i(vm_bias)"]
-    efficiency = measure.efficiency_pct(t, table["v(ac1)"] - table["v(ac2)"], table["i(vm_in)"],
-                                        table["v(vrect)"], delivered, start, end)
-    reverse, reverse_averaged = measure.reverse_charge_cross_checked(
-        t, [table["i(vm_sw1)"], table["i(vm_sw2)"]], start, end, PAIR_AVERAGE_POINTS)
-    print(f"source amplitude {amplitude:.4f} V, VRECT {vrect:.4f} V over {MEASURE_CYCLES} cycles")
-    print(f"reverse charge {reverse:.3f}%, on pair-averaged samples {reverse_averaged:.3f}%")
-    print(f"VRECT peak over the operating run: {np.max(table['v(vrect)']):.4f} V")
+        amplitude, vrect, table, start, end = amplitude_search(bench, codes, conditions.vdd, conditions.vref, True)
+        t = table["time"]
+        # The comparators' bias comes through the reference, which cannot be split
+        # from it, so the whole reference and clamp current counts as rectifier loss.
+        switches = table["i(vm_sw1)"] + table["i(vm_sw2)"]
+        delivered = switches - table["i(vm_cmp)"] - table["i(vm_bias)"]
+        efficiency = measure.efficiency_pct(t, table["v(ac1)"] - table["v(ac2)"], table["i(vm_in)"],
+                                            table["v(vrect)"], delivered, start, end)
+        reverse, reverse_averaged = measure.reverse_charge_cross_checked(
+            t, [table["i(vm_sw1)"], table["i(vm_sw2)"]], start, end, PAIR_AVERAGE_POINTS)
+        print(f"source amplitude {amplitude:.4f} V, VRECT {vrect:.4f} V over {MEASURE_CYCLES} cycles")
+        print(f"reverse charge {reverse:.3f}%, on pair-averaged samples {reverse_averaged:.3f}%")
+        print(f"VRECT peak over the operating run: {np.max(table['v(vrect)']):.4f} V")
 
-    for channel in (1, 2):
-        trip = trip_near(bench, channel, codes, conditions.vdd, conditions.vref, conditions.temp, 0.0,
-                         half_mv=10.0, rate_mv_per_us=5.0)
-        print(f"comparator {channel}: trip point at stored code {codes[channel - 1]}: {trip:.3f} mV "
-              f"at {conditions.temp:g} C and {conditions.vdd:g} V")
-    print(f"eff_pct = {efficiency:.4f}")
-    print(f"qrev_pct = {reverse:.4f}")
+        for channel in (1, 2):
+            trip = trip_near(bench, channel, codes, conditions.vdd, conditions.vref, conditions.temp, 0.0,
+                             half_mv=10.0, rate_mv_per_us=5.0)
+            print(f"comparator {channel}: trip point at stored code {codes[channel - 1]}: {trip:.3f} mV "
+                  f"at {conditions.temp:g} C and {conditions.vdd:g} V")
+        print(f"eff_pct = {efficiency:.4f}")
+        print(f"qrev_pct = {reverse:.4f}")
 
 
 def bench_iq(conditions):
-    bench = Bench(conditions, circuit.blocks_instance())
-    codes = [0, 0]
-    amplitude, vrect, table, start, end = amplitude_search(bench, codes, conditions.vdd, conditions.vref, False)
-    t = table["time"]
-    parts = {name: measure.mean(t, table[f"i(vm_{name})"], start, end) for name in ("cmp", "bias", "ldo")}
-    total = sum(parts.values())
-    print(f"source amplitude {amplitude:.4f} V, VRECT {vrect:.4f} V, no load, trim code 0")
-    print("current from VRECT (uA): comparators %.3f, reference %.3f, LDO %.3f"
-          % (parts["cmp"] * 1e6, parts["bias"] * 1e6, parts["ldo"] * 1e6))
-    print(f"iq_ua = {total * 1e6:.4f}")
+    with Bench(conditions, circuit.blocks_instance()) as bench:
+        codes = [0, 0]
+        amplitude, vrect, table, start, end = amplitude_search(bench, codes, conditions.vdd, conditions.vref, False)
+        t = table["time"]
+        parts = {name: measure.mean(t, table[f"i(vm_{name})"], start, end) for name in ("cmp", "bias", "ldo")}
+        total = sum(parts.values())
+        print(f"source amplitude {amplitude:.4f} V, VRECT {vrect:.4f} V, no load, trim code 0")
+        print("current from VRECT (uA): comparators %.3f, reference %.3f, LDO %.3f"
+              % (parts["cmp"] * 1e6, parts["bias"] * 1e6, parts["ldo"] * 1e6))
+        print(f"iq_ua = {total * 1e6:.4f}")
 
 
 def loaded_amplitude(bench, conditions, codes):
@@ -426,55 +454,55 @@ LOAD_DROP_STOP = 250e-6
 
 def bench_chain(conditions):
     name = variant()
-    bench = Bench(conditions, circuit.top_instance())
-    if name == "passive":
-        passive_startup(bench, conditions)
-        return
-    codes = [0, 0] if name == "trim_low" else production_trim(bench, conditions.vref)
-    print(f"stored codes: {codes[0]} and {codes[1]}")
-    vdd = conditions.vdd
-    amplitude = loaded_amplitude(bench, conditions, codes)
+    with Bench(conditions, circuit.top_instance()) as bench:
+        if name == "passive":
+            passive_startup(bench, conditions)
+            return
+        codes = [0, 0] if name == "trim_low" else production_trim(bench, conditions.vref)
+        print(f"stored codes: {codes[0]} and {codes[1]}")
+        vdd = conditions.vdd
+        amplitude = loaded_amplitude(bench, conditions, codes)
 
-    stop = LOAD_DROP_STOP if name == "load_drop" else CHAIN_STOP
-    drop_at = LOAD_DROP_AT if name == "load_drop" else None
-    sources = circuit.piezo_source(amplitude)
-    sources += circuit.vref_following(conditions.vref, delay=50e-6 if name == "vref_late" else 0.0)
-    sources += circuit.trim_pins_from_vout(codes) + circuit.load_resistor(STORE_LOAD_OHMS, drop_at)
-    table = bench.transient("startup", sources, stop, ["v(vrect)", "v(vout)", "v(g1)", "v(g2)"],
-                            from_zero=True)
-    t = table["time"]
-    if drop_at is not None:
-        after = t >= drop_at
-        peak = float(np.max(table["v(vrect)"][after]))
-        print(f"VRECT peak after the load opens: {peak:.4f} V (absolute maximum {ABSOLUTE_MAXIMUM} V)")
-        if peak > ABSOLUTE_MAXIMUM:
-            raise SimulationError(f"VRECT reaches {peak:.4f} V after the load opens")
-        return
+        stop = LOAD_DROP_STOP if name == "load_drop" else CHAIN_STOP
+        drop_at = LOAD_DROP_AT if name == "load_drop" else None
+        sources = circuit.piezo_source(amplitude)
+        sources += circuit.vref_following(conditions.vref, delay=50e-6 if name == "vref_late" else 0.0)
+        sources += circuit.trim_pins_from_vout(codes) + circuit.load_resistor(STORE_LOAD_OHMS, drop_at)
+        table = bench.transient("startup", sources, stop, ["v(vrect)", "v(vout)", "v(g1)", "v(g2)"],
+                                from_zero=True)
+        t = table["time"]
+        if drop_at is not None:
+            after = t >= drop_at
+            peak = float(np.max(table["v(vrect)"][after]))
+            print(f"VRECT peak after the load opens: {peak:.4f} V (absolute maximum {ABSOLUTE_MAXIMUM} V)")
+            if peak > ABSOLUTE_MAXIMUM:
+                raise SimulationError(f"VRECT reaches {peak:.4f} V after the load opens")
+            return
 
-    start, end = measure.window(t, stop, PERIOD, MEASURE_CYCLES)
-    vout = measure.mean(t, table["v(vout)"], start, end)
-    vrect = measure.mean(t, table["v(vrect)"], start, end)
-    print(f"source amplitude {amplitude:.4f} V, VRECT at the end {vrect:.4f} V")
-    counts = {channel: measure.turn_on_counts(t, table[f"v(g{channel})"], 0.5 * vdd, start, PERIOD,
-                                               MEASURE_CYCLES) for channel in (1, 2)}
-    for channel in (1, 2):
-        print(f"comparator {channel}: turn-on edges per cycle over the last {MEASURE_CYCLES} cycles: "
-              + " ".join(str(count) for count in counts[channel]))
-    tstart = measure.settling_time(t, table["v(vout)"], 1.2, 0.03)
-    peak = float(np.max(table["v(vrect)"]))
-    print(f"VRECT peak over the start-up: {peak:.4f} V at {t[np.argmax(table['v(vrect)'])] * 1e6:.2f} us")
+        start, end = measure.window(t, stop, PERIOD, MEASURE_CYCLES)
+        vout = measure.mean(t, table["v(vout)"], start, end)
+        vrect = measure.mean(t, table["v(vrect)"], start, end)
+        print(f"source amplitude {amplitude:.4f} V, VRECT at the end {vrect:.4f} V")
+        counts = {channel: measure.turn_on_counts(t, table[f"v(g{channel})"], 0.5 * vdd, start, PERIOD,
+                                                   MEASURE_CYCLES) for channel in (1, 2)}
+        for channel in (1, 2):
+            print(f"comparator {channel}: turn-on edges per cycle over the last {MEASURE_CYCLES} cycles: "
+                  + " ".join(str(count) for count in counts[channel]))
+        tstart = measure.settling_time(t, table["v(vout)"], 1.2, 0.03)
+        peak = float(np.max(table["v(vrect)"]))
+        print(f"VRECT peak over the start-up: {peak:.4f} V at {t[np.argmax(table['v(vrect)'])] * 1e6:.2f} us")
 
-    failures = []
-    if abs(vrect - vdd) > 0.02 * vdd:
-        failures.append(f"VRECT ends at {vrect:.4f} V, more than 2% off {vdd:g} V")
-    for channel in (1, 2):
-        if any(count != 1 for count in counts[channel]):
-            failures.append(f"comparator {channel} does not switch once per half-cycle")
-    print(f"vout_v = {vout:.5f}")
-    print(f"tstart_us = {tstart * 1e6:.3f}")
-    print(f"vrect_peak_v = {peak:.4f}")
-    if failures:
-        raise SimulationError("; ".join(failures))
+        failures = []
+        if abs(vrect - vdd) > 0.02 * vdd:
+            failures.append(f"VRECT ends at {vrect:.4f} V, more than 2% off {vdd:g} V")
+        for channel in (1, 2):
+            if any(count != 1 for count in counts[channel]):
+                failures.append(f"comparator {channel} does not switch once per half-cycle")
+        print(f"vout_v = {vout:.5f}")
+        print(f"tstart_us = {tstart * 1e6:.3f}")
+        print(f"vrect_peak_v = {peak:.4f}")
+        if failures:
+            raise SimulationError("; ".join(failures))
 
 
 UNLOADED_STOP = 60e-6
@@ -483,22 +511,22 @@ SETTLED_MV = 5.0
 
 def bench_unloaded(conditions):
     """Start-up from empty storage with no load, at the amplitude found for 100 uA."""
-    bench = Bench(conditions, circuit.top_instance())
-    codes = production_trim(bench, conditions.vref)
-    print(f"stored codes: {codes[0]} and {codes[1]}")
-    amplitude = loaded_amplitude(bench, conditions, codes)
+    with Bench(conditions, circuit.top_instance()) as bench:
+        codes = production_trim(bench, conditions.vref)
+        print(f"stored codes: {codes[0]} and {codes[1]}")
+        amplitude = loaded_amplitude(bench, conditions, codes)
 
-    sources = circuit.piezo_source(amplitude) + circuit.vref_following(conditions.vref)
-    sources += circuit.trim_pins_from_vout(codes)
-    table = bench.transient("unloaded", sources, UNLOADED_STOP, ["v(vrect)"],
-                            from_zero=True)
-    t, vrect = table["time"], table["v(vrect)"]
-    start, end = measure.window(t, UNLOADED_STOP, PERIOD, MEASURE_CYCLES)
-    print(f"source amplitude {amplitude:.4f} V, no load")
-    print(f"VRECT highest {np.max(vrect):.4f} V at {t[np.argmax(vrect)] * 1e6:.2f} us, mean over the last "
-          f"{MEASURE_CYCLES} cycles {measure.mean(t, vrect, start, end):.4f} V")
-    peak, _ = measure.settled_peak(t, vrect, start, end, SETTLED_MV * 1e-3)
-    print(f"vrect_peak_v = {peak:.4f}")
+        sources = circuit.piezo_source(amplitude) + circuit.vref_following(conditions.vref)
+        sources += circuit.trim_pins_from_vout(codes)
+        table = bench.transient("unloaded", sources, UNLOADED_STOP, ["v(vrect)"],
+                                from_zero=True)
+        t, vrect = table["time"], table["v(vrect)"]
+        start, end = measure.window(t, UNLOADED_STOP, PERIOD, MEASURE_CYCLES)
+        print(f"source amplitude {amplitude:.4f} V, no load")
+        print(f"VRECT highest {np.max(vrect):.4f} V at {t[np.argmax(vrect)] * 1e6:.2f} us, mean over the last "
+              f"{MEASURE_CYCLES} cycles {measure.mean(t, vrect, start, end):.4f} V")
+        peak, _ = measure.settled_peak(t, vrect, start, end, SETTLED_MV * 1e-3)
+        print(f"vrect_peak_v = {peak:.4f}")
 
 
 BENCHES = {

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import os
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -24,10 +25,12 @@ LOGIC_HIGH = 1.2
 # integrate the switch currents into efficiency, reverse charge or supply
 # current take 1 ns and trtol = 1, because the reverse-current ramp at each
 # turn-off lasts only tens of ns: at ss_0C a 5 ns cap read about a fifth less
-# reverse charge than 1 ns.
+# reverse charge than 1 ns. The other runs take ngspice's default trtol of 7,
+# which is given again before each run, because a session keeps the last one.
 STEP = "5n"
 MEASURE_STEP = "1n"
 MEASURE_TRTOL = 1
+TRTOL = 7
 
 
 @dataclass
@@ -63,7 +66,7 @@ class Conditions:
                    os.environ["SIGNOFF_CORNER"], os.environ.get("SIGNOFF_SEED", ""))
 
 
-def preamble(title, conditions, temp=None, trtol=None):
+def preamble(title, conditions, temp=None):
     root = project_root()
     lines = [
         f"horvel {title}",
@@ -73,16 +76,13 @@ def preamble(title, conditions, temp=None, trtol=None):
     lines += [f".include {root / 'spice' / (level + '.spice')}" for level in PROJECT_LEVELS]
     if temp is not None:
         lines.append(f".temp {temp}")
-    if trtol is not None:
-        lines.append(f".option trtol={trtol:g}")
     return lines
 
 
-def control(analysis, vectors, data_file, extra=()):
+def commands(analysis, vectors, data_file, extra=()):
     # ngspice keeps every node unless told otherwise, so only the written
     # vectors are saved.
     return [
-        ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -91,9 +91,49 @@ def control(analysis, vectors, data_file, extra=()):
         *extra,
         analysis,
         f"wrdata {data_file} {' '.join(vectors)}",
-        ".endc",
-        ".end",
     ]
+
+
+# ----------------------------------------------------------------------------
+# Source values in a session
+# ----------------------------------------------------------------------------
+
+SOURCE_FUNCTION = re.compile(r"(pwl|sin)\((.*)\)$", re.IGNORECASE)
+
+
+def source_value(line):
+    """(name, parameter, values) of a voltage source with a DC, PWL or SIN value, else None."""
+    fields = line.split()
+    if len(fields) < 4 or not fields[0].lower().startswith("v"):
+        return None
+    value = " ".join(fields[3:])
+    function = SOURCE_FUNCTION.match(value)
+    if function:
+        return fields[0].lower(), function.group(1).lower(), function.group(2).split()
+    try:
+        float(value)
+    except ValueError:
+        return None
+    return fields[0].lower(), "dc", [value]
+
+
+def session_form(line):
+    """The line as a session holds it: a source's value is left out, because alter sets it."""
+    source = source_value(line)
+    if source is None:
+        return line
+    return " ".join(line.split()[:3] + [source[1]])
+
+
+def alter(line):
+    """ngspice commands that give a source in a session the value on its line."""
+    source = source_value(line)
+    if source is None:
+        return []
+    name, parameter, values = source
+    if parameter == "dc":
+        return [f"alter @{name}[dc] = {values[0]}"]
+    return [f"alter @{name}[{parameter}] = [ {' '.join(values)} ]"]
 
 
 def trim_sources(codes):

@@ -1,5 +1,5 @@
 # ============================================================================
-# spice.py          ngspice batch runs and waveform files
+# spice.py          ngspice sessions and waveform files
 # ============================================================================
 
 import os
@@ -28,6 +28,7 @@ FATAL_PATTERNS = [
         r"source stepping failed",
         r"transient solution failed",
         r"measure .* failed",
+        r"no such command",
     )
 ]
 
@@ -36,30 +37,87 @@ def project_root():
     return Path(os.environ.get("HORVEL_ROOT", Path(__file__).resolve().parent.parent))
 
 
-def run_deck(text, name, workdir):
-    """Run one deck in batch mode; return the log text or raise SimulationError."""
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    deck = workdir / f"{name}.sp"
-    deck.write_text(text)
-    log = workdir / f"{name}.log"
+class Session:
+    """One ngspice process in pipe mode that holds a deck and takes runs of commands.
 
-    result = subprocess.run(
-        ["ngspice", "-b", deck.name],
-        cwd=workdir,
-        stdout=subprocess.PIPE,
-        stderr=subprocess.STDOUT,
-        text=True,
-    )
-    log.write_text(result.stdout)
+    Every run writes its commands to NAME.cmd and what ngspice printed to
+    NAME.log in the working folder. A run that fails closes the session.
+    """
 
-    if result.returncode != 0:
-        raise SimulationError(f"{deck}: ngspice exited with {result.returncode}, see {log}")
-    for line in result.stdout.splitlines():
-        for pattern in FATAL_PATTERNS:
-            if pattern.search(line):
-                raise SimulationError(f"{deck}: {line.strip()} (see {log})")
-    return result.stdout
+    def __init__(self, text, name, workdir):
+        self.workdir = Path(workdir)
+        self.workdir.mkdir(parents=True, exist_ok=True)
+        self.name = name
+        self.count = 0
+        deck = self.workdir / f"{name}.sp"
+        deck.write_text(text)
+
+        # ngspice echoes every command through its line editor. On a dumb
+        # terminal wider than any command, the echo is neither cut nor redrawn
+        # with escapes. The editor also keeps a history file in HOME, so HOME
+        # is the run folder.
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", deck.name],
+            cwd=self.workdir,
+            env=dict(os.environ, HOME=str(self.workdir), TERM="dumb", COLUMNS="10000"),
+            stdin=subprocess.PIPE,
+            stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT,
+            text=True,
+            bufsize=1,
+        )
+        self.run([], name)
+
+    @property
+    def open(self):
+        return self.process.poll() is None
+
+    def run(self, commands, name):
+        """Send commands and read up to their end marker; return the output or raise SimulationError."""
+        if self.process.stdin.closed:
+            raise SimulationError(f"{self.name}: the session is closed")
+        self.count += 1
+        marker = f"horvel_session_run_{self.count}_done"
+        log = self.workdir / f"{name}.log"
+        if commands:
+            (self.workdir / f"{name}.cmd").write_text(f"* after {self.name}.sp\n" + "\n".join(commands) + "\n")
+
+        # ngspice in pipe mode flushes at every prompt, so the marker line
+        # comes after everything that the commands printed.
+        output = []
+        try:
+            self.process.stdin.write("".join(f"{command}\n" for command in commands) + f"echo {marker}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            pass
+        for line in self.process.stdout:
+            if line.strip() == marker:
+                break
+            output.append(line)
+        else:
+            log.write_text("".join(output))
+            self.close()
+            raise SimulationError(f"{log}: ngspice ended with {self.process.returncode} before the run finished")
+
+        text = "".join(output)
+        log.write_text(text)
+        for line in output:
+            for pattern in FATAL_PATTERNS:
+                if pattern.search(line):
+                    self.close()
+                    raise SimulationError(f"{log}: {line.strip()}")
+        return text
+
+    def close(self):
+        """Quit ngspice and wait for it to end."""
+        try:
+            if self.open:
+                self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        self.process.wait()
+        self.process.stdout.close()
 
 
 def read_table(path, columns):

@@ -95,7 +95,7 @@ The flow needs the tools below on PATH.
 
 | Tool | Use |
 |---|---|
-| ngspice 45 | every simulation, in batch mode, one thread a run |
+| ngspice 45 | every simulation, one thread a run: the decks in batch mode, the command testbenches in pipe mode with one session a netlist |
 | signoff | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means items of signoff/pending are still open |
 | SKY130 PDK (sky130A under `$PDK_ROOT`) | device models |
 | Python 3 with venv | the horvel package (trim procedure, command testbenches, measurements), numpy and pytest |
