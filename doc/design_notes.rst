@@ -549,3 +549,26 @@ measured cycles was 1.846 V because VRECT was still rising. The 5 ns and
 cause. The same seed passed on commit 69da68f. The 2% check on the mean is
 kept, so such a run fails rather than reporting a figure at the wrong
 VRECT.
+
+5.10 One ngspice session per netlist
+------------------------------------
+
+Each command-testbench run was once a deck of its own, so ngspice read the
+netlist and the SKY130 models again for every run. In a trim decision at tt
+that took about 1.3 s of 6.5 s, against 4.6 s in the transient (ngspice
+rusage). Runs that share a netlist and a temperature now share one ngspice
+process in pipe mode. Before each ``tran``, the run sets
+trtol and every DC, PWL and SIN source again by ``alter``, so it does not
+inherit a value from the run before it, and every ``tran`` solves its own
+operating point. An operating run at tt played after another one in the
+same session gave the same waveform file, byte for byte, as in a fresh
+session, and the 16 tester runs of one trim seed gave the same files in
+forward and in reverse order.
+
+The session results are not bitwise those of separate decks. The netlist
+reader takes the 1.2 V trim pin level as 1.2000000000000002, while
+``alter`` reads it exactly, and that last-place difference moves the time
+steps. A session run without the alters matched its deck exactly. With
+them, the production codes of seeds 1 to 3 at tt and of the rectifier at tt
+and 1.6 V were unchanged, trip points moved by at most 0.015 mV,
+efficiency by 0.015 points and reverse charge by 0.002 points.

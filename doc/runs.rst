@@ -24,6 +24,23 @@ The runs are listed in the following table.
      - Command
      - Date
      - Result
+   * - Command testbenches in ngspice sessions (design note 5.10)
+     - ``signoff sim signoff/horvel.toml`` with trim (tt, seeds 1 to 3),
+       rectifier (tt, 1.6 V) and chain (tt), each with ``-j 1`` on commit
+       750d514 and on commit dae8f16, the two side by side
+     - 2026-12-21
+     - Same production codes on both commits: -6 and -2, 0 and -3, -5
+       and 3 for seeds 1 to 3, -2 and -2 in the rectifier and the chain.
+       Residual offsets moved by at most 0.0023 mV, trip points at codes
+       -1 and 0 by at most 0.015 mV, and the rectifier's trip points by
+       0.003 mV. Rectifier efficiency 83.9527 and 83.9674%, reverse charge
+       2.9044 and 2.9023%. The chain gave the same figures on both
+       (VOUT 1.19838 V, start-up 34.760 us, VRECT peak 1.9133 V). Bench
+       run times on a loaded machine, old against new: trim 442 against
+       359 s over the three seeds, rectifier 504 against 498 s, chain 996
+       against 959 s. A trim decision deck spends about 1.3 s reading its
+       netlist and models and 4.6 s in its transient (ngspice rusage), so
+       the long operating and start-up runs gain little.
    * - Range crossings (section 3 of the runs), final revision
      - ``make crossings`` (ss_70C, ff_0C, ff_70C_1v6, ss_lowrc and
        ff_highrc), commit 69da68f
