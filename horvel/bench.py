@@ -82,7 +82,8 @@ class Bench:
             self.sessions[key] = session
         return session
 
-    def transient(self, title, sources, stop, vectors, temp=None, ic=(), options=(), fine=False, from_zero=False):
+    def transient(self, title, sources, stop, vectors, temp=None, ic=(), options=(), fine=False, from_zero=False,
+                  step=None):
         """One transient run; fine=True for runs whose switch currents are integrated."""
         self.count += 1
         name = f"{self.count:02d}_{title}"
@@ -90,7 +91,7 @@ class Bench:
 
         data = self.conditions.workdir / f"{name}.txt"
         data.unlink(missing_ok=True)
-        max_step = circuit.MEASURE_STEP if fine else circuit.STEP
+        max_step = step or (circuit.MEASURE_STEP if fine else circuit.STEP)
         settings = [f"option trtol={circuit.MEASURE_TRTOL if fine else circuit.TRTOL}"]
         settings += [command for line in sources for command in circuit.alter(line)]
         analysis = f"tran 0.2n {stop:.6g} 0 {max_step}{' uic' if from_zero else ''}"
@@ -253,11 +254,24 @@ def secant(function, x0, slope_guess, runs, tolerance):
     return history
 
 
-def first_amplitude(vdd, loaded):
+def paper_amplitude(vdd):
     # Paper operating point: 2.40 V peak at 1.6 V and 2.74 V at 1.9 V, 100 uA.
+    return 2.40 + (vdd - 1.6) * (0.34 / 0.3)
+
+
+# The search starts near the amplitudes that it ended on in single rectifier
+# and quiescent-current runs at every corner (2.45 V at 1.6 V and 2.79 to
+# 2.81 V at 1.9 V with 100 uA, 2.17 V at 1.9 V with no load), with the
+# slope seen between its first two points, so it usually stops after its
+# first or second run.
+def first_amplitude(vdd, loaded):
     if loaded:
-        return 2.40 + (vdd - 1.6) * (0.34 / 0.3)
-    return vdd + 0.15
+        return 2.45 + (vdd - 1.6) * (0.35 / 0.3)
+    return vdd + 0.27
+
+
+def amplitude_slope(loaded):
+    return 0.85 if loaded else 0.7
 
 
 def operating_ic(vdd):
@@ -291,7 +305,7 @@ def amplitude_search(bench, codes, vdd, vref, load):
     def vrect_error(amplitude):
         return operating_run(bench, amplitude, codes, vdd, vref, load)
 
-    history = secant(vrect_error, first, 1.0, MAX_AMPLITUDE_RUNS, AMPLITUDE_TOLERANCE * vdd)
+    history = secant(vrect_error, first, amplitude_slope(load), MAX_AMPLITUDE_RUNS, AMPLITUDE_TOLERANCE * vdd)
     amplitude = min(history, key=lambda entry: abs(entry[1]))[0]
     for x, value, _ in history:
         print(f"amplitude {x:.4f} V: VRECT heading for {vdd + value:.4f} V")
@@ -378,6 +392,8 @@ def bench_rectifier(conditions):
         print(f"source amplitude {amplitude:.4f} V, VRECT {vrect:.4f} V over {MEASURE_CYCLES} cycles")
         print(f"reverse charge {reverse:.3f}%, on pair-averaged samples {reverse_averaged:.3f}%")
         print(f"VRECT peak over the operating run: {np.max(table['v(vrect)']):.4f} V")
+    print("current from VRECT over the measured cycles (uA): comparators %.3f, reference %.3f"
+          % (measure.mean(t, table["i(vm_cmp)"], start, end) * 1e6, measure.mean(t, table["i(vm_bias)"], start, end) * 1e6))
 
         for channel in (1, 2):
             trip = trip_near(bench, channel, codes, conditions.vdd, conditions.vref, conditions.temp, 0.0,
@@ -415,7 +431,8 @@ def loaded_amplitude(bench, conditions, codes):
         projected = measure.projected_level(table["time"], table["v(vrect)"], start, end, SETTLING_TIME)
         return projected - vdd, None
 
-    history = secant(vrect_error, first_amplitude(vdd, True), 1.0, MAX_AMPLITUDE_RUNS - 1, AMPLITUDE_TOLERANCE * vdd)
+    history = secant(vrect_error, first_amplitude(vdd, True), amplitude_slope(True), MAX_AMPLITUDE_RUNS - 1,
+                     AMPLITUDE_TOLERANCE * vdd)
     amplitude = min(history, key=lambda entry: abs(entry[1]))[0]
     for x, error, _ in history:
         print(f"amplitude {x:.4f} V: VRECT heading for {vdd + error:.4f} V")
@@ -428,7 +445,7 @@ def passive_startup(bench, conditions):
     The amplitude is the paper value for 100 uA, because a search would raise
     it to make up for the passive drop.
     """
-    amplitude = first_amplitude(conditions.vdd, True)
+    amplitude = paper_amplitude(conditions.vdd)
     sources = circuit.piezo_source(amplitude) + circuit.vref_following(conditions.vref)
     sources += circuit.trim_pins_from_vout([0, 0]) + circuit.load_resistor(STORE_LOAD_OHMS)
     table = bench.transient("passive", sources, PASSIVE_STOP, ["v(vrect)", "v(vout)", "v(xmacro.xblocks.pg)"],
@@ -469,7 +486,7 @@ def bench_chain(conditions):
         sources += circuit.vref_following(conditions.vref, delay=50e-6 if name == "vref_late" else 0.0)
         sources += circuit.trim_pins_from_vout(codes) + circuit.load_resistor(STORE_LOAD_OHMS, drop_at)
         table = bench.transient("startup", sources, stop, ["v(vrect)", "v(vout)", "v(g1)", "v(g2)"],
-                                from_zero=True)
+                                from_zero=True, step=circuit.START_STEP)
         t = table["time"]
         if drop_at is not None:
             after = t >= drop_at

@@ -4,7 +4,7 @@
 
 import pytest
 
-from horvel.bench import first_amplitude, secant
+from horvel.bench import first_amplitude, paper_amplitude, secant
 
 
 def storage_current(target, slope):
@@ -43,7 +43,13 @@ def test_secant_moves_the_right_way_for_either_sign():
     assert high[1][0] < 2.40
 
 
-def test_first_amplitude_follows_the_plan_points():
-    assert first_amplitude(1.6, True) == pytest.approx(2.40)
-    assert first_amplitude(1.9, True) == pytest.approx(2.74)
+def test_paper_amplitude_follows_the_plan_points():
+    assert paper_amplitude(1.6) == pytest.approx(2.40)
+    assert paper_amplitude(1.9) == pytest.approx(2.74)
+
+
+def test_search_starts_near_the_found_amplitudes():
+    assert first_amplitude(1.6, True) == pytest.approx(2.45)
+    assert first_amplitude(1.9, True) == pytest.approx(2.80)
+    assert first_amplitude(1.9, False) == pytest.approx(2.17)
     assert first_amplitude(1.6, False) < first_amplitude(1.6, True)
