@@ -392,8 +392,10 @@ def bench_rectifier(conditions):
         print(f"source amplitude {amplitude:.4f} V, VRECT {vrect:.4f} V over {MEASURE_CYCLES} cycles")
         print(f"reverse charge {reverse:.3f}%, on pair-averaged samples {reverse_averaged:.3f}%")
         print(f"VRECT peak over the operating run: {np.max(table['v(vrect)']):.4f} V")
-    print("current from VRECT over the measured cycles (uA): comparators %.3f, reference %.3f"
-          % (measure.mean(t, table["i(vm_cmp)"], start, end) * 1e6, measure.mean(t, table["i(vm_bias)"], start, end) * 1e6))
+        comparators = measure.mean(t, table["i(vm_cmp)"], start, end)
+        reference = measure.mean(t, table["i(vm_bias)"], start, end)
+        print(f"current from VRECT over the measured cycles: comparators {comparators * 1e6:.3f} uA, "
+              f"reference {reference * 1e6:.3f} uA")
 
         for channel in (1, 2):
             trip = trip_near(bench, channel, codes, conditions.vdd, conditions.vref, conditions.temp, 0.0,
