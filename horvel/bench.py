@@ -82,8 +82,7 @@ class Bench:
             self.sessions[key] = session
         return session
 
-    def transient(self, title, sources, stop, vectors, temp=None, ic=(), options=(), fine=False, from_zero=False,
-                  step=None):
+    def transient(self, title, sources, stop, vectors, temp=None, ic=(), options=(), fine=False, from_zero=False):
         """One transient run; fine=True for runs whose switch currents are integrated."""
         self.count += 1
         name = f"{self.count:02d}_{title}"
@@ -91,7 +90,7 @@ class Bench:
 
         data = self.conditions.workdir / f"{name}.txt"
         data.unlink(missing_ok=True)
-        max_step = step or (circuit.MEASURE_STEP if fine else circuit.STEP)
+        max_step = circuit.MEASURE_STEP if fine else circuit.STEP
         settings = [f"option trtol={circuit.MEASURE_TRTOL if fine else circuit.TRTOL}"]
         settings += [command for line in sources for command in circuit.alter(line)]
         analysis = f"tran 0.2n {stop:.6g} 0 {max_step}{' uic' if from_zero else ''}"
@@ -488,7 +487,7 @@ def bench_chain(conditions):
         sources += circuit.vref_following(conditions.vref, delay=50e-6 if name == "vref_late" else 0.0)
         sources += circuit.trim_pins_from_vout(codes) + circuit.load_resistor(STORE_LOAD_OHMS, drop_at)
         table = bench.transient("startup", sources, stop, ["v(vrect)", "v(vout)", "v(g1)", "v(g2)"],
-                                from_zero=True, step=circuit.START_STEP)
+                                from_zero=True)
         t = table["time"]
         if drop_at is not None:
             after = t >= drop_at

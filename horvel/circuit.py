@@ -29,9 +29,6 @@ LOGIC_HIGH = 1.2
 # which is given again before each run, because a session keeps the last one.
 STEP = "5n"
 MEASURE_STEP = "1n"
-# The chain's 150 us start-up from empty storage measures only levels, times
-# and edge counts, so it takes 10 ns.
-START_STEP = "10n"
 MEASURE_TRTOL = 1
 TRTOL = 7
 
