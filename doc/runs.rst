@@ -24,6 +24,44 @@ The runs are listed in the following table.
      - Command
      - Date
      - Result
+   * - Range crossings (section 3 of the runs), regular-Vt switches and
+       the new first stage
+     - ``make crossings`` (ss_70C, ff_0C, ff_70C_1v6, ss_lowrc and
+       ff_highrc), commit ab86d4d
+     - 2026-12-21
+     - Comparator delay 14.2 to 18.3 ns (worst ff_highrc, 1.9 V), LDO VOUT
+       1.1921 to 1.2017 V and phase margin 61.8 to 64.3 degrees, reference
+       start-up at most 7.11 us, converter loop 52.7 to 53.9 degrees, clamp
+       loop 49.2 to 56.4 degrees and surplus peaks at most 1.9361 and
+       1.9408 V. Every row met.
+   * - Chain start-up at a 10 ns step against 5 ns
+     - ``signoff sim signoff/horvel.toml chain --corner ss_0C`` on commit
+       fa1cd08 as it stood (10 ns) and with the start-up at 5 ns, and at
+       ff_70C with 10 ns, ``-j 1``, on a loaded machine
+     - 2026-12-21
+     - ss_0C: VOUT 1.19832 and 1.19827 V, start-up 60.247 and 60.249 us,
+       VRECT peak 1.8160 and 1.8165 V, run time 1136 and 1186 s. ff_70C
+       at 10 ns: VOUT 1.19412 V, start-up 26.30 us, peak 1.9321 V. The
+       run is held by ngspice's truncation control at the switch edges, not
+       by the cap, so the start-up stays at 5 ns (commit 8bd0fef).
+   * - Single runs of the regular-Vt switches and the new first stage
+       (design notes 1.22 and 1.23), before CI
+     - ``signoff sim signoff/horvel.toml`` with rectifier, comp_delay, iq,
+       chain, unloaded and trim_sweep at single corners, ``-j 1``, on
+       working copies of commits a572ee6 and ab86d4d, and on single-code
+       copies of the comparator testbench
+     - 2026-12-21
+     - Switches alone (a572ee6): reverse charge 1.11 and 1.31% at ff_70C,
+       2.83% at tt and 1.9 V, 2.29 and 2.37% at ss_0C; chain at ss_0C
+       start-up 59.3 us. First stage of commit ab86d4d: delay 15.6 to
+       18.8 ns at ss_0C (1.6 and 1.9 V), tt (1.6 V) and ff_70C (1.9 V);
+       quiescent current 18.80 uA at tt and 1.9 V (comparators 9.21 uA);
+       rectifier at tt and 1.6 V 82.4% and 0.53%; unloaded start-up peak
+       1.9424 V at ff_70C. An intermediate version with a two-unit tail
+       met the delay (15.4 to 19.5 ns) but read 20.29 uA of quiescent
+       current. Rectifier on commit ab86d4d at ss_0C 86.8 and 86.9% with
+       0.45 and 0.83% of reverse charge, at ff_70C 79.1 and 78.1% with 0.40
+       and 1.34%, at tt 82.4 and 82.3% with 0.53 and 1.20%.
    * - Clamp and comparator-delay testbenches before and after the step
        pacers (design note 5.10)
      - ``signoff sim signoff/horvel.toml clamp`` (after the change
