@@ -288,6 +288,29 @@ current of 18.8 uA at tt and 1.9 V, and a reverse charge of 0.53% and
 narrower second-stage devices, a lower inverter threshold after C, a
 weaker clamp and smaller sinks were slower.
 
+1.24 Switch opened again just after closing
+-------------------------------------------
+
+In the rectifier at tt and 1.6 V, mismatch seed 5 (codes 4 and -4), the
+second comparator closed its switch and opened it again about 17 ns later
+in most half-cycles. The one-pulse latch then held the switch open, AC2
+rose 0.75 V above VRECT, the amplitude search could not settle and the run
+gave no figure (rectifier testbench on commit ab86d4d). Replaying the
+operating run with the node voltages saved showed why. With the clamp of B
+at W = 4 um (note 1.23), B stayed only 30 to 50 mV above A while the
+switch conducted, and this comparator's second-stage pair needs about
+15 mV of B above A to hold C low. C sat at 0.4 to 0.5 V, near the
+squaring threshold, and the kick at turn-on, when AC falls from about
+0.2 V above VRECT to 10 mV within a few ns, carried it over. Replays with
+the driver NMOS at W = 0.5 um and L = 1 um (a slower gate at turn-on), a
+clamp at W = 2.5 um, and a second-stage pair of twice the width still
+reopened the switch. The clamp is back at W = 0.84 um, where B stays 75 to
+80 mV above A and C at 0.1 V while the switch conducts, and the seed runs
+through. This gives back about 2 ns of delay: the comparator testbench
+reads 14.8 to 20.9 ns over the corners (single run), so the delay row
+misses by 0.9 ns at ss_0C and 1.6 V while reverse charge keeps a wide
+margin.
+
 2. LDO and OTA
 ==============
 
