@@ -676,3 +676,21 @@ steps. A session run without the alters matched its deck exactly. With
 them, the production codes of seeds 1 to 3 at tt and of the rectifier at tt
 and 1.6 V were unchanged, trip points moved by at most 0.015 mV,
 efficiency by 0.015 points and reverse charge by 0.002 points.
+
+5.12 Run time of the command testbenches
+----------------------------------------
+
+After the sessions of note 5.11 the transients themselves set the run
+time, because each is held by ngspice's truncation control at the switch
+and comparator edges rather than by the step cap. Three more ways were
+measured. The amplitude search now starts near the amplitudes it found at
+every corner, with the slope seen between its first two points, and
+usually stops after one or two operating runs instead of three or four. A
+10 ns cap on the chain's 150 us start-up gave the same VOUT within 0.05 mV
+and the same peak within 0.5 mV at ss_0C but saved only 4% of the run, so
+the start-up stays at 5 ns. A step pacer over the ten measured cycles of
+the fine run, with the five settling cycles at 5 ns, gave the same
+efficiency and reverse charge within 0.004 points at tt and ss_0C but
+saved only 4 to 17% of that run (161 to 163 s against 167 to 193 s on a
+loaded machine), because the settling cycles took more Newton iterations
+and rejected steps at the larger step, and it was not kept.

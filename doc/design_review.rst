@@ -180,8 +180,8 @@ following table.
        trip point at ss_0C and 1.9 V, against the 20 ns budget. The input
        branches ran at 0.44 uA, so 1/gm (about 200 kOhm) dwarfed the input
        resistor, and node B had to slew 0.43 V on a few tens of nA.
-     - A clamp holds B near the reference-branch node A while the switch conducts, and the second stage is a differential pair that compares B with A, with a resistor tail (design notes 1.17 and 1.21). The lag sat at node B, so the sinks now run at 1 uA, the pair is at L = 0.35 um, the feedback sink on B is gone, the clamp of B is wider and B and A sit between two fingers of every device on them (note 1.23). The switches are regular Vt at half the gate charge (note 1.22). In single runs the delay is 15.6 to 18.8 ns at the sign-off corners and 14.2 to 18.3 ns at the range crossings. An NMOS that pulls B low while ACB is high removes the start-up stall that the pair caused at ss_0C (note 1.21).
-     - Own row comparator_delay (benches/comp_delay.sp, AC falling at 0.4 mV/ns through the trip point, codes -16, -1, 0 and +15, at 1.6 and 1.9 V) and the reverse_charge rows. In single runs, reverse charge is 0.40 to 1.34% at the three corners and 0.49 to 0.89% over the first four seeds at tt and 1.6 V.
+     - A clamp holds B near the reference-branch node A while the switch conducts, and the second stage is a differential pair that compares B with A, with a resistor tail (design notes 1.17 and 1.21). The lag sat at node B, so the sinks now run at 1 uA, the pair is at L = 0.35 um, the feedback sink on B is gone, the clamp of B is wider and B and A sit between two fingers of every device on them (note 1.23). The switches are regular Vt at half the gate charge (note 1.22). A clamp of B at W = 4 um reached 18.8 ns but let the switch reopen just after closing under mismatch, so the clamp is back at W = 0.84 um (note 1.24), and a single run reads 16.2 to 20.9 ns. The delay row misses by 0.9 ns at ss_0C and 1.6 V and stands in signoff/pending. An NMOS that pulls B low while ACB is high removes the start-up stall that the pair caused at ss_0C (note 1.21).
+     - Own row comparator_delay (benches/comp_delay.sp, AC falling at 0.4 mV/ns through the trip point, codes -16, -1, 0 and +15, at 1.6 and 1.9 V) and the reverse_charge rows. Reverse charge is met at every corner and seed (figures in the README's results table).
    * - R16
      - high
      - The one-pulse latch raced. Its clear from F fought a ratioed latch

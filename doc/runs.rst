@@ -24,6 +24,18 @@ The runs are listed in the following table.
      - Command
      - Date
      - Result
+   * - Final comparator (design note 1.24), before CI
+     - ``signoff sim signoff/horvel.toml comp_delay --corner
+       tt,ss_0C,ff_70C -j 6`` and ``rectifier --corner tt --samples 5
+       -j 6``, working copy of commit 7800bc8; the seed-5 operating run of
+       commit ab86d4d replayed in ngspice with the node voltages saved
+     - 2026-12-21
+     - Delay 16.2 to 16.3 ns at ff_70C, 17.7 and 18.4 ns at tt, 19.7 ns
+       at ss_0C and 1.9 V and 20.9 ns at ss_0C and 1.6 V (code -1, missed).
+       Rectifier at tt: reverse charge 0.98 and 1.31% (1.6 and 1.9 V),
+       0.67 to 1.54% over seeds 1 to 5, efficiency 82.5 to 85.4%. Seed 5
+       at 1.6 V, which gave no figure on commit ab86d4d because its second
+       switch reopened within 20 ns of closing, reads 1.15% and 83.1%.
    * - Range crossings (section 3 of the runs), regular-Vt switches and
        the new first stage
      - ``make crossings`` (ss_70C, ff_0C, ff_70C_1v6, ss_lowrc and
