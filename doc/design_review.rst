@@ -180,8 +180,8 @@ following table.
        trip point at ss_0C and 1.9 V, against the 20 ns budget. The input
        branches ran at 0.44 uA, so 1/gm (about 200 kOhm) dwarfed the input
        resistor, and node B had to slew 0.43 V on a few tens of nA.
-     - A clamp holds B near the reference-branch node A while the switch conducts, and the second stage is a differential pair that compares B with A, with a resistor tail (design notes 1.17 and 1.21). The lag sat at node B, so the sinks now run at 1 uA, the pair is at L = 0.35 um, the feedback sink on B is gone, the clamp of B is wider and B and A sit between two fingers of every device on them (note 1.23). The switches are regular Vt at half the gate charge (note 1.22). A clamp of B at W = 4 um reached 18.8 ns but let the switch reopen just after closing under mismatch, so the clamp is back at W = 0.84 um (note 1.24), and a single run reads 16.2 to 20.9 ns. The delay row misses by 0.9 ns at ss_0C and 1.6 V and stands in signoff/pending. An NMOS that pulls B low while ACB is high removes the start-up stall that the pair caused at ss_0C (note 1.21).
-     - Own row comparator_delay (benches/comp_delay.sp, AC falling at 0.4 mV/ns through the trip point, codes -16, -1, 0 and +15, at 1.6 and 1.9 V) and the reverse_charge rows. Reverse charge is met at every corner and seed (figures in the README's results table).
+     - A clamp holds B near the reference-branch node A while the switch conducts, and the second stage is a differential pair that compares B with A, with a resistor tail (design notes 1.17 and 1.21). The lag sat at node B, so the sinks now run at 1 uA, the pair is at L = 0.35 um, the feedback sink on B is gone, the clamp of B is wider and B and A sit between two fingers of every device on them (note 1.23). The switches are regular Vt at half the gate charge (note 1.22). A clamp of B at W = 4 um reached 18.8 ns but let the switch reopen just after closing under mismatch, so the clamp is back at W = 0.84 um (note 1.24), and the CI run of commit 7800bc8 reads 16.2 to 20.9 ns. The delay row misses by 0.9 ns at ss_0C and 1.6 V and stands in signoff/pending. An NMOS that pulls B low while ACB is high removes the start-up stall that the pair caused at ss_0C (note 1.21).
+     - Own row comparator_delay (benches/comp_delay.sp, AC falling at 0.4 mV/ns through the trip point, codes -16, -1, 0 and +15, at 1.6 and 1.9 V) and the reverse_charge rows. Reverse charge is met at every corner and seed in the CI run of commit 7800bc8 (0.79 to 1.51% at the corners, 0.67 to 1.54% over the seeds).
    * - R16
      - high
      - The one-pulse latch raced. Its clear from F fought a ratioed latch
@@ -254,5 +254,5 @@ following table.
        11.9 uA and the reference with the clamp 6.4 uA, and the efficiency
        read 77.7%. The trip point at the stored code was +8.6 mV at 70 C
        against its 27 C trim.
-     - The standing current was lvt PMOS leakage in the gate, squaring and bias-detect inverters (0.2 to 0.7 uA a device when hot). Those devices and the set devices of the latch nodes are regular Vt now (design note 1.20). The larger loss at ff_70C was the switches themselves: the lvt switches leaked 4.3 uA each while open, which read as 5.6% of reverse charge, and the regular-Vt switches of note 1.22 leak 1 nA. With the faster first stage of note 1.23 the comparators draw 12.2 uA at tt and 16.6 uA at ff_70C and 1.9 V with load (1 uA input branches and a resistor tail of about 2.4 uA at tt), and efficiency reads 78.1% at ff_70C. The trip point at the stored code moves by -1.9 to +1.3 mV at ff_70C and +1.1 to +3.5 mV at ss_0C from its 27 C, 1.8 V trim.
+     - The standing current was lvt PMOS leakage in the gate, squaring and bias-detect inverters (0.2 to 0.7 uA a device when hot). Those devices and the set devices of the latch nodes are regular Vt now (design note 1.20). The larger loss at ff_70C was the switches themselves: the lvt switches leaked 4.3 uA each while open, which read as 5.6% of reverse charge, and the regular-Vt switches of note 1.22 leak 1 nA. With the faster first stage of notes 1.23 and 1.24 the comparators draw 11.8 uA at tt and 15.7 uA at ff_70C and 1.9 V with load (1 uA input branches and a resistor tail of about 2.4 uA at tt), and efficiency reads 78.7% at ff_70C, in the CI run of commit 7800bc8. The trip point at the stored code moves by -1.6 to -0.3 mV at ff_70C and -1.1 to -0.3 mV at ss_0C from its 27 C, 1.8 V trim in the same run.
      - The rectifier testbench prints the trip point at the stored code at the run's temperature and the comparators' current over the measured cycles. comparator_current_hot stands in signoff/pending.

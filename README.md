@@ -25,39 +25,41 @@ The rectifier is a cross-coupled NMOS pair to ground and two PMOS switches to VR
 
 ## 2. Results
 
-The table below gives every row of the sign-off with its worst figure over the corners, supplies and seeds that the row names. Every figure comes from the schematic with estimated wire loads (no layout is extracted yet) and from the `.ci/run` of commit 236fe00 on 2026-12-21 on a fresh clone (SIGNOFF OPEN, 51.8 minutes). Rows that are not met stand in signoff/pending with their reasons, and the model row waits for the loss model.
+The table below gives every row of the sign-off with its worst figure over the corners, supplies and seeds that the row names. Every figure comes from the schematic with estimated wire loads (no layout is extracted yet) and from the `.ci/run` of commit 7800bc8 on 2026-12-21 on a fresh clone (SIGNOFF OPEN, 41.6 minutes). Rows that are not met stand in signoff/pending with their reasons, and the model row waits for the loss model.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_typical (chain.vout_v) | 1.164 to 1.236 V | 1.1984 V | tt | met |
-| function (chain.vout_v) | 1.164 to 1.236 V | 1.1941 V | ff_70C | met |
-| startup (chain.tstart_us) | at most 200 us | 52.8 us | ss_0C | met |
-| vrect_peak_loaded (chain.vrect_peak_v, own row) | at most 1.95 V | 1.934 V | ff_70C | met |
+| function_typical (chain.vout_v) | 1.164 to 1.236 V | 1.1985 V | tt | met |
+| function (chain.vout_v) | 1.164 to 1.236 V | 1.1940 V | ff_70C | met |
+| startup (chain.tstart_us) | at most 200 us | 59.3 us | ss_0C | met |
+| vrect_peak_loaded (chain.vrect_peak_v, own row) | at most 1.95 V | 1.933 V | ff_70C | met |
 | vrect_peak_unloaded (unloaded.vrect_peak_v, own row) | at most 1.95 V | 1.942 V | ff_70C | met |
-| efficiency (rectifier.eff_pct) | at least 70% | 76.0% | ff_70C, 1.9 V | met |
-| efficiency_mismatch, 5 seeds | at least 70% | 81.9% | tt, 1.9 V | met |
-| efficiency_stretch | at least 80% at tt | 83.9% | tt, 1.9 V | met (stretch) |
-| reverse_charge (rectifier.qrev_pct) | at most 3% | 6.92% (2.40 to 2.52% at ss_0C, 2.90 and 3.01% at tt) | ff_70C, 1.9 V | not met |
-| reverse_charge_mismatch, 5 seeds | at most 3% | 3.89% (from 2.16%) | tt, 1.9 V | not met |
-| offset_residual (trim.residual_mv), 40 seeds | within 2 mV | -1.43 to +1.37 mV (80 comparators) | tt | met |
-| offset_untrimmed (reported) | within 40 mV | -23.0 to +35.4 mV | tt | met (stretch) |
+| efficiency (rectifier.eff_pct) | at least 70% | 78.7% (84.3% at best) | ff_70C, 1.9 V | met |
+| efficiency_mismatch, 5 seeds | at least 70% | 83.1% | tt, 1.9 V | met |
+| efficiency_stretch | at least 80% at tt | 82.5% | tt, 1.6 V | met (stretch) |
+| reverse_charge (rectifier.qrev_pct) | at most 3% | 1.51% (from 0.79%) | ss_0C, 1.9 V | met |
+| reverse_charge_mismatch, 5 seeds | at most 3% | 1.54% (from 0.67%) | tt, 1.9 V | met |
+| offset_residual (trim.residual_mv), 40 seeds | within 2 mV | -1.61 to +1.37 mV (80 comparators) | tt | met |
+| offset_untrimmed (reported) | within 40 mV | -19.7 to +22.7 mV | tt | met (stretch) |
 | trim_step (trim_sweep.step_mv) | at most 3 mV | 2.87 mV | ff_70C | met |
 | trim_range (trim_sweep.range_mv) | at least 40 mV | 43.1 mV | ss_0C | met |
-| comparator_delay (comp_delay.delay_ns, own row) | at most 20 ns | 29.6 ns (from 26.0 ns) | ss_0C, 1.6 V | not met |
+| comparator_delay (comp_delay.delay_ns, own row) | at most 20 ns | 20.9 ns (from 16.2 ns) | ss_0C, 1.6 V | not met |
 | ldo_vout_low and high, with the 20-seed rows | 1.164 to 1.236 V | 1.1852 and 1.2174 V | tt seeds | met |
 | ldo_phase_margin | at least 45 deg | 62.7 deg | tt, 1.9 V | met |
 | bias_startup | at most 30 us | 6.97 us | tt | met |
 | converter_phase_margin (own row) | at least 45 deg | 53.2 deg | ff_70C | met |
-| quiescent (iq.iq_ua) | at most 20 uA | 15.8 uA | tt, 1.9 V | met |
+| quiescent (iq.iq_ua) | at most 20 uA | 18.2 uA (17.3 uA at 1.6 V) | tt, 1.9 V | met |
 | clamp_surplus_peak and _large (own rows) | at most 1.95 V | 1.935 and 1.939 V | ss_0C | met |
 | clamp_phase_margin (own row) | at least 45 deg | 51.3 deg | tt | met |
 | model_agreement | within 3 points | none | | open, model not written yet |
 
 Both planted faults are caught in the same run: the LDO Miller capacitor moved to VSS (ldo_phase_margin reads 25.5 degrees) and the reference without its start-up injector (bias_startup gives no figure).
 
+The comparator delay misses its own 20 ns budget by 0.9 ns at ss_0C and 1.6 V. A wider clamp of B met it, but let a switch reopen just after closing under mismatch (design note 1.24). Reverse charge, which the budget is there to hold, stays at or below 1.54% at every corner and seed. In the same run the two comparators drew 11.2 and 11.8 uA at tt with 100 uA of load (1.6 and 1.9 V) and 14.6 and 15.7 uA at ff_70C, and the trip point at the stored code moved by -1.6 to -0.3 mV at ff_70C and -1.1 to -0.3 mV at ss_0C from its 27 C, 1.8 V trim.
+
 The quiescent figure is taken with the source on and no load, at the amplitude that gives the corner's VRECT, and counts the comparators, the reference with the clamp, and the LDO over 10 whole cycles. Efficiency counts the whole reference current as rectifier loss, because the comparators' bias comes through it.
 
-The start-up of the whole macro at tt is plotted below (doc/startup_tt.png, made by doc/plots.py from the chain testbench of the CI run of commit 236fe00, schematic).
+The start-up of the whole macro at tt is plotted below (doc/startup_tt.png, made by doc/plots.py from the chain testbench of the CI run of commit 7800bc8, schematic).
 
 ![Start-up at tt](doc/startup_tt.png)
 
@@ -74,7 +76,7 @@ Two commands set up a fresh machine and run the work. Each installs the Python p
 | `make sim` | the whole macro at typical: production trim, amplitude search and a 150 us start-up from empty storage (chain testbench) |
 | `make test` | pytest on the trim search and the measurements, then `signoff run` on every configuration in signoff/ |
 
-`bash .ci/run` does the same from a fresh clone, then prints each testbench's run minutes, the open items of signoff/pending and its own wall time. The CI run of commit 236fe00 took 51.8 minutes on 8 cores, against the 30-minute aim. Its testbench minutes (summed over runs) were: rectifier 110, trim 88, chain 40, clamp 38, comp_delay 33, trim_sweep 26, unloaded 26, iq 11, ldo 8 and bias 4.
+`bash .ci/run` does the same from a fresh clone, then prints each testbench's run minutes, the open items of signoff/pending and its own wall time. The CI run of commit 7800bc8 took 41.6 minutes on 8 cores, against the 30-minute aim. Its testbench minutes (summed over runs) were: rectifier 97.3, trim 89.6, chain 34.4, trim_sweep 26.7, unloaded 17.2, comp_delay 11.6, ldo 11.0, iq 9.2, bias 4.5, clamp 3.8 and clamp_loop 1.9.
 
 Runs outside CI are make targets, and their results go into doc/runs.rst. They are listed in the following table.
 
@@ -106,7 +108,7 @@ The macro ports are listed in the following table. Logic inputs are 1.2 V CMOS l
 
 | Port | Direction | Range | Function |
 |---|---|---|---|
-| AC1, AC2 | analog in | source peak about 2.4 V (1.6 V point) to 2.75 V (1.9 V point) at 100 uA | piezoelectric receiver terminals |
+| AC1, AC2 | analog in | source peak about 2.45 V (1.6 V point) to 2.8 V (1.9 V point) at 100 uA | piezoelectric receiver terminals |
 | VRECT | supply out | 1.6 to 1.9 V, 1.95 V absolute maximum | rectified supply, storage capacitor inside the macro |
 | VOUT | supply out | 1.2 V, 0 to 100 uA | regulated output, 100 pF inside the macro |
 | VREF | analog in | 0.6 V | LDO and trim reference |
