@@ -24,6 +24,16 @@ The runs are listed in the following table.
      - Command
      - Date
      - Result
+   * - Start-up with both comparators passive (R2), regular-Vt switches
+     - ``make run-passive`` (ss_0C), commit 5ff35ef (circuit of commit
+       7800bc8)
+     - 2026-12-21
+     - Power-good never asserted: VRECT reached only 1.4401 V at the paper
+       amplitude of 2.40 V, against the 1.457 V release (missed). With the
+       lvt switches of commit 69da68f it reached 1.5524 V. The regular-Vt
+       switches of design note 1.22 drop about 0.11 V more when they
+       conduct as diodes. In normal operation the comparators take over
+       from about 0.9 V, and the chain at ss_0C starts in 59.3 us.
    * - Final comparator (design note 1.24), before CI
      - ``signoff sim signoff/horvel.toml comp_delay --corner
        tt,ss_0C,ff_70C -j 6`` and ``rectifier --corner tt --samples 5
