@@ -254,7 +254,10 @@ regular Vt as well. With this change the rectifier bench gave a reverse
 charge of 1.11% and 1.31% at ff_70C (1.9 and 1.6 V), 2.83% at tt and
 1.9 V, and 2.29% and 2.37% at ss_0C, and the start-up from empty storage
 at ss_0C took 59.3 us (single runs of the rectifier and chain testbenches
-on the schematic, with the comparator of note 1.21).
+on the schematic, with the comparator of note 1.21). The price is paid where
+the switches conduct as diodes: with both comparators held passive, VRECT
+at ss_0C now stops at 1.440 V, short of the 1.457 V power-good release
+(1.552 V with the lvt switches), so that case stands in signoff/pending.
 
 1.23 First stage at the comparator's node B
 -------------------------------------------
