@@ -24,6 +24,28 @@ The runs are listed in the following table.
      - Command
      - Date
      - Result
+   * - Chain with VREF 50 us late (R9), final comparator
+     - ``make run-vref-late`` (tt), commit 5ff35ef (circuit of commit
+       7800bc8)
+     - 2026-12-21
+     - VOUT 1.19835 V, start-up 77.29 us, VRECT peak 1.9087 V (met).
+   * - Chain with the load opening at 200 us (R4, R11), final comparator
+     - ``make run-load-drop`` (ff_70C), commit 5ff35ef (circuit of commit
+       7800bc8)
+     - 2026-12-21
+     - VRECT peak after the load opens 1.9415 V against 1.95 V (met). The
+       variant prints no chain figures, so the sim lists the chain rows as
+       not measured.
+   * - Rectifier with +40 mV of injected offset (R13), final comparator
+     - ``make run-offset`` (ss_0C, 1.9 V, nominal and seeds 1 to 5),
+       commit 5ff35ef (circuit of commit 7800bc8)
+     - 2026-12-21
+     - Nominal: codes 14 and 14, trip point at the stored code 0.007 mV,
+       reverse charge 1.15%, efficiency 86.0% (met). Seeds: reverse charge
+       1.63 to 8.98% (3 of 5 above 3%), efficiency 84.4 to 85.6%. Most
+       codes reach the end of the range (+15), because 40 mV of injection
+       and the seed's own offset exceed the 43 mV reach, and leave up to
+       -19.4 mV at the stored code, so the switch opens late.
    * - Start-up with both comparators passive (R2), regular-Vt switches
      - ``make run-passive`` (ss_0C), commit 5ff35ef (circuit of commit
        7800bc8)
