@@ -24,6 +24,35 @@ The runs are listed in the following table.
      - Command
      - Date
      - Result
+   * - Range crossings (section 3 of the runs), final comparator
+     - ``make crossings`` (ss_70C, ff_0C, ff_70C_1v6, ss_lowrc and
+       ff_highrc), commit 5ff35ef (circuit of commit 7800bc8)
+     - 2026-12-21
+     - Comparator delay 16.2 to 20.15 ns, missed by 0.15 ns at ss_70C and
+       1.6 V, as at ss_0C in CI. LDO VOUT 1.1921 to 1.2017 V and phase
+       margin 61.8 to 64.3 degrees, reference start-up at most 7.11 us,
+       converter loop 52.7 to 53.9 degrees, clamp loop 49.2 to 56.4
+       degrees and surplus peaks at most 1.9361 and 1.9408 V (met).
+   * - Chain with every trim pin low (R3), final comparator
+     - ``make run-trim-low`` (ss_0C and ff_70C), commit 5ff35ef (circuit
+       of commit 7800bc8)
+     - 2026-12-21
+     - ss_0C: VOUT 1.19829 V, start-up 60.23 us, VRECT peak 1.8168 V.
+       ff_70C: VOUT 1.19405 V, start-up 26.76 us, VRECT peak 1.9307 V.
+       Both met.
+   * - Rectifier with -40 mV of injected offset (R13), final comparator
+     - ``make run-offset`` (ss_0C, 1.9 V, nominal and seeds 1 to 5),
+       commit 5ff35ef (circuit of commit 7800bc8)
+     - 2026-12-21
+     - Nominal: codes -15 and -15, reverse charge 1.19%, efficiency
+       85.4%. Seeds: reverse charge 0.87 to 1.69%, efficiency 83.7 to
+       85.0%, although several codes reach -16 and leave up to +5.0 mV at
+       the stored code (met).
+   * - Trim sweep over 40 seeds (R7), final comparator
+     - ``make run-trim-seeds``, commit 5ff35ef
+     - 2026-12-21
+     - Stopped before its first seed finished, to leave the cores to the
+       runs above within the session; not run on this release.
    * - Chain with VREF 50 us late (R9), final comparator
      - ``make run-vref-late`` (tt), commit 5ff35ef (circuit of commit
        7800bc8)
