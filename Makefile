@@ -74,7 +74,7 @@ run-offset: $(VENV)/ready
 
 run-trim-seeds: $(VENV)/ready
 	mkdir -p $(RUNS)
-	$(SIM) trim_sweep --corner tt --samples 40 -j 5 --out $(RUNS)/trim_sweep_seeds 2>&1 | tee $(RUNS)/trim_sweep_seeds.log
+	$(SIM) trim_sweep --corner tt --samples 40 -j 8 --out $(RUNS)/trim_sweep_seeds 2>&1 | tee $(RUNS)/trim_sweep_seeds.log
 
 # each block's shortest testbench at the crossings of the specification's ranges
 CROSS   := runs/crossings.toml
