@@ -48,11 +48,15 @@ The runs are listed in the following table.
        85.4%. Seeds: reverse charge 0.87 to 1.69%, efficiency 83.7 to
        85.0%, although several codes reach -16 and leave up to +5.0 mV at
        the stored code (met).
-   * - Trim sweep over 40 seeds (R7), final comparator
-     - ``make run-trim-seeds``, commit 5ff35ef
+   * - Trim sweep over 40 seeds (R7, R18), final comparator
+     - ``make run-trim-seeds`` (eight cores), commit b7b3503 (circuit of
+       commit 7800bc8)
      - 2026-12-21
-     - Stopped before its first seed finished, to leave the cores to the
-       runs above within the session; not run on this release.
+     - Stopped after 16 of the 40 seeds to close the session. Largest step
+       2.83 to 3.31 mV, above 3 mV on 6 of the 16 seeds (3.05 to
+       3.31 mV), every time at the mid-code carry from code -1 to 0, where
+       the sixteen units on SREF meet the fifteen and a half on SIN. Reach
+       at least 42.0 mV and every sweep monotonic (met).
    * - Chain with VREF 50 us late (R9), final comparator
      - ``make run-vref-late`` (tt), commit 5ff35ef (circuit of commit
        7800bc8)
