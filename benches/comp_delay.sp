@@ -76,6 +76,13 @@ Vramp2  ts2    ta2    PWL(0 0 0.25u 0 0.45u {test2 * (vdd + top)} {thold} {test2
 Varm2   ta2    0      PWL(0 0 0.03u 0 0.08u {1.2 * test1} 0.16u {1.2 * test1} 0.2u 0)
 Rtest2  ts2    ac2    1
 
+* Test outputs into the pad routes, with the tester's pull-up
+Vpull   vpull  0      {vdd}
+Rpull1  vpull  g1     10k
+Rpull2  vpull  g2     10k
+Cpad1   g1     0      1p
+Cpad2   g2     0      1p
+
 * ----------------------------------------------------------------------------
 * Macro with each block supply metered
 * ----------------------------------------------------------------------------
@@ -113,7 +120,9 @@ set noaskquit
 * Both runs of one code share the session, so the mismatch draw is the same.
 * The slow window is placed from the fast run, whose switch opens a delay
 * times the ramp rate below the trip point. Only comparator 1 is tested, to
-* keep the run short, because comparator 2 is the same cell.
+* keep the run short, because comparator 2 is the same cell. The delay is
+* read at the switch gate. The test output's edge, 1 pF behind the tester's
+* 10 kOhm, is printed beside it and adds about 7 ns of RC.
 set worst = 0
 set failures = 0
 foreach channel 1
@@ -125,7 +134,7 @@ foreach channel 1
     alterparam rate = 0.4e6
     alterparam pace_step = 1n
     reset
-    save v(g$channel) v(vrect) v(ts$channel)
+    save v(xmacro.xcore.gs$channel) v(g$channel) v(vrect) v(ts$channel)
     tran 1n 7.65u 0 1u
 
     let steps = time[1,length(time)-1] - time[0,length(time)-2]
@@ -136,14 +145,16 @@ foreach channel 1
       set failures = 1
     end
 
-    let gate = v(g$channel)
+    let gate = v(xmacro.xcore.gs$channel)
     let half = 0.5 * v(vrect)
     let sense = v(ts$channel) - v(vrect)
     let after = time gt 7e-6
     let high = gate gt half
     let open_time = vecmin(time + 1 * (1 - after * high))
+    let pad_high = v(g$channel) gt half
+    let pad_time = vecmin(time + 1 * (1 - after * pad_high))
     let held = vecmax(after * (time lt 7.005e-6) * high)
-    if held gt 0.5 or open_time gt 1
+    if held gt 0.5 or open_time gt 1 or pad_time gt 1
       echo "diag: comparator $channel code $trial: switch not closed at the ramp start or never opened"
       set failures = 1
     end
@@ -157,6 +168,7 @@ foreach channel 1
     let start = 7e-6 + (0.15 - knee) / 300e3 + (knee - window_high) / 30e3
     let stop = start + 0.043 / 8e3
     set open_time = "$&open_time"
+    set pad_time = "$&pad_time"
     set window_high = "$&window_high"
     set window_low = "$&window_low"
     set start = "$&start"
@@ -167,7 +179,7 @@ foreach channel 1
     alterparam rate = 8e3
     alterparam pace_step = 3n
     reset
-    save v(g$channel) v(vrect) v(ts$channel)
+    save v(xmacro.xcore.gs$channel) v(vrect) v(ts$channel)
     tran 1n $stop 0 1u
 
     let steps = time[1,length(time)-1] - time[0,length(time)-2]
@@ -178,7 +190,7 @@ foreach channel 1
       set failures = 1
     end
 
-    let gate = v(g$channel)
+    let gate = v(xmacro.xcore.gs$channel)
     let half = 0.5 * v(vrect)
     let sense = v(ts$channel) - v(vrect)
     let high = gate gt half
@@ -194,8 +206,9 @@ foreach channel 1
 
     let crossing = 7e-6 + (0.15 - trip) / 0.4e6
     let delay = ($open_time - crossing) * 1e9
+    let pad_delay = ($pad_time - crossing) * 1e9
     let trip_mv = trip * 1e3
-    echo "diag: comparator $channel code $trial: trip $&trip_mv mV, delay $&delay ns"
+    echo "diag: comparator $channel code $trial: trip $&trip_mv mV, delay $&delay ns, test output $&pad_delay ns"
     let worst = $worst
     if delay gt worst
       set worst = "$&delay"

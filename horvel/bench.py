@@ -60,7 +60,8 @@ class Bench:
 
     def __init__(self, conditions, instance):
         self.conditions = conditions
-        self.instance = instance
+        self.instance = list(instance.lines)
+        self.circuit = instance
         self.count = 0
         self.sessions = {}
 
@@ -82,19 +83,30 @@ class Bench:
             self.sessions[key] = session
         return session
 
-    def transient(self, title, sources, stop, vectors, temp=None, ic=(), options=(), fine=False, from_zero=False):
-        """One transient run; fine=True for runs whose switch currents are integrated."""
+    def transient(self, title, sources, stop, vectors, temp=None, ic=(), options=(), fine=False, from_zero=False,
+                  fine_after=None):
+        """One transient run; fine=True for runs whose switch currents are integrated.
+
+        With fine_after, the run is fine only from that time on, and sources
+        must hold a pacer that starts there.
+        """
         self.count += 1
         name = f"{self.count:02d}_{title}"
         session = self.session(name, sources, temp, ic, options)
 
         data = self.conditions.workdir / f"{name}.txt"
         data.unlink(missing_ok=True)
-        max_step = circuit.MEASURE_STEP if fine else circuit.STEP
-        settings = [f"option trtol={circuit.MEASURE_TRTOL if fine else circuit.TRTOL}"]
+        whole = fine and fine_after is None
+        max_step = circuit.MEASURE_STEP if whole else circuit.STEP
+        settings = [f"option trtol={circuit.MEASURE_TRTOL if whole else circuit.TRTOL}"]
         settings += [command for line in sources for command in circuit.alter(line)]
+        resumed = ()
+        if fine and fine_after is not None:
+            settings.append(f"stop when time > {fine_after:.6g}")
+            resumed = ["delete all", f"option trtol={circuit.MEASURE_TRTOL}"]
         analysis = f"tran 0.2n {stop:.6g} 0 {max_step}{' uic' if from_zero else ''}"
-        session.run(["delete all", *circuit.commands(analysis, vectors, data.name, settings), "destroy all"], name)
+        session.run(["delete all", *circuit.commands(analysis, vectors, data.name, settings, resumed),
+                     "destroy all"], name)
         return read_table(data, vectors)
 
 
@@ -157,10 +169,10 @@ def decision(bench, channel, codes, vdd, vref, temp):
     """
     offset = trim.TEST_OFFSET_MV
     points, hold_end, _, ramp_end = ramp_points(vdd, offset + 5, offset, RESIDUAL_MV_PER_US, hold_us=0.2)
-    node = "vrect"
+    gate_node = bench.circuit.gate(channel)
     table = bench.transient(f"decide{channel}", tester_sources(bench, channel, codes, points, vdd, vref),
-                            ramp_end, [f"v(g{channel})", f"v({node})"], temp=temp)
-    t, gate, supply = table["time"], table[f"v(g{channel})"], table[f"v({node})"]
+                            ramp_end, [gate_node, "v(vrect)"], temp=temp)
+    t, gate, supply = table["time"], table[gate_node], table["v(vrect)"]
     on = np.interp(hold_end, t, gate) < 0.5 * np.interp(hold_end, t, supply)
     if not on:
         raise SimulationError(f"comparator {channel} did not turn its switch on at +150 mV")
@@ -188,13 +200,14 @@ def trip_mv(bench, channel, codes, vdd, vref, temp, high_mv, low_mv, rate_mv_per
     closed to the end.
     """
     points, hold_end, slow_start, ramp_end = ramp_points(vdd, high_mv, low_mv, rate_mv_per_us)
+    gate_node = bench.circuit.gate(channel)
     table = bench.transient(f"trip{channel}", tester_sources(bench, channel, codes, points, vdd, vref),
-                            ramp_end, [f"v(g{channel})"], temp=temp)
+                            ramp_end, [gate_node], temp=temp)
     t = table["time"]
     # The tester's setting, not the AC node: the gate edge kicks the AC node
     # through the switch by about 0.6 mV just as the switch opens.
     sense = np.interp(t, [point[0] for point in points], [point[1] for point in points]) - vdd
-    gate = table[f"v(g{channel})"]
+    gate = table[gate_node]
     level = 0.5 * vdd
     after = hold_end - 0.1e-6
     try:
@@ -273,13 +286,14 @@ def amplitude_slope(loaded):
     return 0.85 if loaded else 0.7
 
 
-def operating_ic(vdd):
+def operating_ic(bench, vdd):
     """Initial state of a run in operation: storage and output charged, both switches open.
 
     The operating point holds the comparator latches in either state, and a
     switch that starts closed dumps the storage into the AC node at once.
     """
-    return [f".ic v(vrect)={vdd:g} v(vout)=1.2 v(g1)={vdd:g} v(g2)={vdd:g}"]
+    gates = " ".join(f"{bench.circuit.gate(channel)}={vdd:g}" for channel in (1, 2))
+    return [f".ic v(vrect)={vdd:g} v(vout)=1.2 {gates}"]
 
 
 def operating_run(bench, amplitude, codes, vdd, vref, load, fine=False):
@@ -288,7 +302,7 @@ def operating_run(bench, amplitude, codes, vdd, vref, load, fine=False):
     sources = circuit.piezo_source(amplitude) + circuit.vref_fixed(vref) + circuit.trim_sources(codes)
     if load:
         sources.append(f"Rload vout 0 {STORE_LOAD_OHMS:g}")
-    ic = operating_ic(vdd)
+    ic = operating_ic(bench, vdd)
     vectors = ["v(ac1)", "v(ac2)", "v(vrect)", "i(vm_in)", "i(vm_sw1)", "i(vm_sw2)", "i(vm_cmp)", "i(vm_bias)", "i(vm_ldo)"]
     table = bench.transient("measure" if fine else "operate", sources, stop, vectors, ic=ic, fine=fine)
     start, end = measure.window(table["time"], stop, PERIOD, MEASURE_CYCLES)
@@ -427,7 +441,7 @@ def loaded_amplitude(bench, conditions, codes):
         stop = cycles * PERIOD
         sources = circuit.piezo_source(amplitude) + circuit.vref_fixed(conditions.vref)
         sources += circuit.trim_pins_from_vout(codes) + circuit.load_resistor(STORE_LOAD_OHMS)
-        table = bench.transient("amplitude", sources, stop, ["v(vrect)"], ic=operating_ic(vdd))
+        table = bench.transient("amplitude", sources, stop, ["v(vrect)"], ic=operating_ic(bench, vdd))
         start, end = measure.window(table["time"], stop, PERIOD, MEASURE_CYCLES)
         projected = measure.projected_level(table["time"], table["v(vrect)"], start, end, SETTLING_TIME)
         return projected - vdd, None
@@ -486,7 +500,8 @@ def bench_chain(conditions):
         sources = circuit.piezo_source(amplitude)
         sources += circuit.vref_following(conditions.vref, delay=50e-6 if name == "vref_late" else 0.0)
         sources += circuit.trim_pins_from_vout(codes) + circuit.load_resistor(STORE_LOAD_OHMS, drop_at)
-        table = bench.transient("startup", sources, stop, ["v(vrect)", "v(vout)", "v(g1)", "v(g2)"],
+        gates = [bench.circuit.gate(channel) for channel in (1, 2)]
+        table = bench.transient("startup", sources, stop, ["v(vrect)", "v(vout)", *gates],
                                 from_zero=True)
         t = table["time"]
         if drop_at is not None:
@@ -501,7 +516,7 @@ def bench_chain(conditions):
         vout = measure.mean(t, table["v(vout)"], start, end)
         vrect = measure.mean(t, table["v(vrect)"], start, end)
         print(f"source amplitude {amplitude:.4f} V, VRECT at the end {vrect:.4f} V")
-        counts = {channel: measure.turn_on_counts(t, table[f"v(g{channel})"], 0.5 * vdd, start, PERIOD,
+        counts = {channel: measure.turn_on_counts(t, table[gates[channel - 1]], 0.5 * vdd, start, PERIOD,
                                                    MEASURE_CYCLES) for channel in (1, 2)}
         for channel in (1, 2):
             print(f"comparator {channel}: turn-on edges per cycle over the last {MEASURE_CYCLES} cycles: "

@@ -32,6 +32,15 @@ MEASURE_STEP = "1n"
 MEASURE_TRTOL = 1
 TRTOL = 7
 
+# A run whose switch currents are integrated only over its last cycles
+# settles at the 5 ns cap and trtol = 7, stops, takes trtol = 1 and resumes.
+# ngspice keeps one maximum step for the whole transient, so the step pacer
+# (two capacitors driven in quadrature from the stop) holds the step under
+# 1 ns from there. 0.085 cycles of the pacer a step keep the step at 0.94 of
+# the pace with trtol = 1.
+PACE_STEP = 1e-9
+PACE_FRACTION = 0.085
+
 
 @dataclass
 class Conditions:
@@ -79,10 +88,11 @@ def preamble(title, conditions, temp=None):
     return lines
 
 
-def commands(analysis, vectors, data_file, extra=()):
+def commands(analysis, vectors, data_file, extra=(), resumed=()):
+    """Commands of one run; resumed holds commands given at a stop and then resumed from."""
     # ngspice keeps every node unless told otherwise, so only the written
     # vectors are saved.
-    return [
+    lines = [
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -90,8 +100,10 @@ def commands(analysis, vectors, data_file, extra=()):
         f"save {' '.join(vectors)}",
         *extra,
         analysis,
-        f"wrdata {data_file} {' '.join(vectors)}",
     ]
+    if resumed:
+        lines += [*resumed, "resume"]
+    return lines + [f"wrdata {data_file} {' '.join(vectors)}"]
 
 
 # ----------------------------------------------------------------------------
@@ -163,13 +175,30 @@ def trim_nets():
 # Macro instances
 # ----------------------------------------------------------------------------
 
+@dataclass
+class Instance:
+    """Netlist lines of the circuit under test, and the switch gate nodes that the decks read."""
+
+    lines: list
+    gates: tuple
+
+    def gate(self, channel):
+        return f"v({self.gates[channel - 1]})"
+
+
+# Switch gate nodes as each instance names them, channel 1 then 2
+BLOCKS_GATES = ("g1", "g2")
+TOP_GATES = ("g1", "g2")
+TESTER_GATES = ("g1", "g2")
+
+
 def blocks_instance(injected_mv=0.0):
     """The macro with each block's supply metered, so currents can be split.
 
     injected_mv lifts the comparators' VRECT sense and supply above VRECT,
     which acts as an input offset of the same size on both comparators.
     """
-    return [
+    lines = [
         "Vm_sw1  vsw1  vrect 0",
         "Vm_sw2  vsw2  vrect 0",
         f"Vm_cmp  vrect vcmp  {injected_mv * 1e-3:g}",
@@ -178,10 +207,32 @@ def blocks_instance(injected_mv=0.0):
         "Xmacro ac1 ac2 vrect vsw1 vsw2 vcmp vbias vldo vout vref " + " ".join(trim_nets())
         + " g1 g2 0 horvel_blocks",
     ]
+    return Instance(lines, BLOCKS_GATES)
 
 
 def top_instance():
-    return ["Xmacro ac1 ac2 vrect vout vref " + " ".join(trim_nets()) + " g1 g2 0 horvel"]
+    lines = ["Xmacro ac1 ac2 vrect vout vref " + " ".join(trim_nets()) + " g1 g2 0 horvel"]
+    return Instance(lines, TOP_GATES)
+
+
+def tester_instance():
+    """Reference and rectifier core alone, as the macro joins them, for the comparator tests.
+
+    The tester holds VRECT, so the LDO, clamp and storage have no part in a
+    trip point and are left out. The reference comes before the core, as in
+    the macro, so a seed draws the same mismatch for both blocks.
+    """
+    lines = [
+        "Xref  vrect vref ib1 ib2 itr1 itr2 ibo ibc pg 0 bias_ref",
+        "Xcore ac1 ac2 vrect vrect vrect g1 g2 ib1 ib2 itr1 itr2 " + " ".join(trim_nets()) + " 0 rect_core",
+    ]
+    lines += [f"Cw_{net} {net} 0 {farads}" for net, farads in TESTER_WIRES]
+    return Instance(lines, TESTER_GATES)
+
+
+# Estimated routing of the reference outputs, as in the macro
+TESTER_WIRES = (("ib1", "20f"), ("ib2", "20f"), ("itr1", "20f"), ("itr2", "20f"),
+                ("ibo", "30f"), ("pg", "30f"), ("ibc", "20f"))
 
 
 def piezo_source(amplitude, delay=0.0):
@@ -210,6 +261,18 @@ def load_resistor(ohms, drop_at=None):
     if drop_at is None:
         return [f"Rload vout 0 {ohms:g}"]
     return [f"Bload vout 0 I = (time < {drop_at:g}) ? v(vout) / {ohms:g} : 0"]
+
+
+def pacer(start=None):
+    """Step pacer from start on; with start None the pacer is idle and leaves the step alone."""
+    frequency = PACE_FRACTION / PACE_STEP
+    swing, delay = (1, start) if start is not None else (0, 0)
+    return [
+        f"Vpace  pace  0 SIN(3 {swing:g} {frequency:g} {delay:.6g} 0 0)",
+        "Cpace  pace  0 1p",
+        f"Vpaceq paceq 0 SIN({3 - swing:g} {swing:g} {frequency:g} {delay:.6g} 0 90)",
+        "Cpaceq paceq 0 1p",
+    ]
 
 
 def tester_supply(vdd):

@@ -2,7 +2,7 @@
 * comp.spice          Common-gate comparator with trim and one-pulse latch
 * ============================================================================
 
-.subckt comp AC ACB VRECT G IB ITR T0 T1 T2 T3 T4 VSS
+.subckt comp AC ACB VRECT G GT IB ITR T0 T1 T2 T3 T4 VSS
 
 * ----------------------------------------------------------------------------
 * Bias mirror
@@ -33,14 +33,13 @@ XTRIM   ITR T0  T1  T2  T3  T4  AC  VRECT SI  SR  VSS trim_dac
 * leaves the trip point where it was. AL hangs from its own 0.1 uA rather
 * than from the reference branch, so the sinks on A and B see the same drain
 * voltage at balance and AL needs no headroom below the sinks. The clamp
-* level must stay well above the offset of the second-stage pair, or C sits
-* near the squaring threshold while the switch conducts, and the kick at
-* turn-on opens the switch again within 20 ns.
+* level is only 30 to 50 mV, so the kick at turn-on can carry C over the
+* squaring threshold. The turn-on blank below rides that out.
 XCLR    AL  AL  A     VRECT sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ sets AL below A, W/L against XCL sets the current at balance
 XALS    AL  IB  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ 0.1 uA through XCLR
 XALI    B   IB  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ matches XALS
-XCL     VSS AL  B     VRECT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5  nf=1 ad=0.2436 as=0.2436 pd=2.52  ps=2.52    $ narrow, so B stays about 80 mV above A while the switch conducts
-XCLA    VSS AL  A     VRECT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5  nf=1 ad=0.2436 as=0.2436 pd=2.52  ps=2.52    $ matches XCL
+XCL     VSS AL  B     VRECT sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5  nf=2 ad=1.16   as=0.58   pd=9.16  ps=4.58    $ wide for a short swing of B at turn-off, B between the fingers
+XCLA    VSS AL  A     VRECT sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5  nf=2 ad=1.16   as=0.58   pd=9.16  ps=4.58    $ matches XCL
 
 * ----------------------------------------------------------------------------
 * Second stage
@@ -49,13 +48,17 @@ XCLA    VSS AL  A     VRECT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5  nf=1 ad=0.
 * the two branches and not an lvt threshold. The tail is a resistor from
 * VRECT, which bounds the pair current where a mirror to VRECT would have
 * no headroom at start-up.
-XRS1    VRECT ST  VSS sky130_fd_pr__res_high_po w=0.35 l=44                                                        $ three units, about 123 kOhm, about 2.4 uA tail at tt
+* The tail is cut while ACB is high, in the opposite half-cycle, and XCUP
+* then holds C high in place of the idle pair.
+XTAIL   SV  ACB VRECT VRECT sky130_fd_pr__pfet_01v8     w=1    l=0.35 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ regular Vt, off with ACB above VRECT, a few mV across when on
+XRS1    SV    ST  VSS sky130_fd_pr__res_high_po w=0.35 l=44                                                        $ three units, about 123 kOhm, about 2.4 uA tail at tt
 XRS2    ST    SY  VSS sky130_fd_pr__res_high_po w=0.35 l=44                                                        $ unit
 XRS3    SY    SX  VSS sky130_fd_pr__res_high_po w=0.35 l=44                                                        $ unit
 XAMP    C   B   SX    SX    sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.52  ps=2.52    $ shortest lvt, small gate load on B
 XAMPR   DR  A   SX    SX    sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.52  ps=2.52    $ matches XAMP
 XMD     DR  DR  VSS   VSS   sky130_fd_pr__nfet_01v8     w=1    l=1    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ mirror input, DR near the trip level of C
 XLOAD   C   DR  VSS   VSS   sky130_fd_pr__nfet_01v8     w=1    l=1    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ matches XMD
+XCUP    C   AC  VRECT VRECT sky130_fd_pr__pfet_01v8     w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ minimum, regular Vt, off once AC nears VRECT
 
 * XBLK pulls B to ground while the opposite AC node is high, so C is high
 * through the reverse half-cycle. Below about 0.8 V at ss 0 C the sinks are
@@ -70,14 +73,19 @@ CWIREC  C   VSS 1f
 CWIREAL AL  VSS 1f
 CWIREDR DR  VSS 1f
 CWIRESX SX  VSS 1f
+CWIRESV SV  VSS 1f
 
 * ----------------------------------------------------------------------------
 * Bias detect
 * ----------------------------------------------------------------------------
-* K is pulled up only by the leakage of XLEAK and pulled down by a 25 nA copy
-* of IB, so K goes high and holds the switch off while IB is missing.
-XLEAK   K VRECT VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ leaks about 1 pA cold, well under 25 nA at ff 70 C
-XKSINK  K IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58                 $ 25 nA, far above the leakage
+* K is pulled up by a few nA taken from ITR, which bias_ref delivers on a
+* line of its own, and pulled down by a 25 nA copy of IB. K therefore goes
+* high and holds the switch off within about a microsecond once IB is lost.
+XKN1    KP ITR KN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58               $ two in series, about a tenth of a trim DAC unit
+XKN2    KN ITR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58              $ lower half of the stack
+XKP1    KP KP VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ diode, long for a low gate load on KP
+XKP2    K  KP VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ matches XKP1, pull-up of K
+XKSINK  K IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58                 $ 25 nA, several times the pull-up
 * K is held by only 25 nA, so it is buffered before it meets the NOR. Gate
 * coupling from a rising D lifts an unbuffered K by more than 0.1 V.
 XKB1P   KB K  VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum
@@ -95,23 +103,28 @@ XSQ1N   CB C  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 a
 XSQ2P   CC CB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ drives the NOR input
 XSQ2N   CC CB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ minimum
 
-* D = NOR(CC, BLK, KK)
+* D = NOR(CC and Z, BLK, KK). Z is low for the blank after each closing, so
+* CC cannot end the pulse there.
 XND1P   D1 CC VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ three in series, turn-on edge only, regular Vt as it is off while the switch is open
+XNDZP   D1 Z  VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ holds D high through the blank, regular Vt as it is off outside it
 XND2P   D2 BLK D1 VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ series stack
 XND3P   D  KK D2 VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ series stack
-XND1N   D  CC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ turn-off edge, light load
+XND1N   D  CC DZ VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.52 ps=2.52       $ turn-off edge, twice the width for the series XNDZN
+XNDZN   DZ Z  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.52 ps=2.52       $ matches XND1N
 XND2N   D  BLK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ minimum
 XND3N   D  KK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ minimum
 
 * One closing a half-cycle. W records that the switch has closed, and BLK
-* blocks a second closing once the comparator has turned off after it. Both
+* blocks a second closing once the comparator has turned off after it. W is
+* set from ED at the end of the blank, so a kick inside the blank cannot set
+* BLK either. Both
 * are dynamic nodes with no regeneration: set from the driver, cleared by
 * ACB, which is high only in the opposite half-cycle, so set and clear never
 * overlap. A cross-coupled latch in their place flipped inside one long time
 * step under ngspice's own step control, because the discretized equations
 * of a bistable node have two solutions. With regular-Vt set devices, W and
 * BLK stayed within 10 mV of VSS between cycles at ff 70 C.
-XWSET   W   E   VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ regular Vt, an lvt device leaks W high within 0.2 us at ff 70 C
+XWSET   W   ED  VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ regular Vt, an lvt device leaks W high within 0.2 us at ff 70 C
 XWCLR   W   ACB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ regular Vt, low leakage while off
 XWIP    WB  W   VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum
 XWIN    WB  W   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42              $ regular Vt and long, W may sit mid-rail at power-up
@@ -125,6 +138,30 @@ XBCLR   BLK ACB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=
 CWIREW   W    VSS 5f
 CWIREWB  WB   VSS 2f
 CWIREBK  BLK  VSS 5f
+CWIREDZ  DZ   VSS 1f
+
+* ----------------------------------------------------------------------------
+* Turn-on blank
+* ----------------------------------------------------------------------------
+* ED is E delayed on its falling edge only. EN rises through the long XBD1P
+* into the MIM capacitor, so ED falls about 20 ns (ff 70 C) to 50 ns (ss 0 C)
+* after the switch closes, and both return within a few ns of turn-off. Z is
+* low from closing until ED falls. The chain is static and draws current only
+* on its edges.
+XBD1P   EN  E   VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ starved rise of EN sets the blank, regular Vt for low leakage
+XBD1N   EN  E   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ minimum, fast reset at turn-off
+XBDC    EN  VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                                               $ about 35 fF, sets the blank with XBD1P
+XBD2P   ED  EN  VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ long, EN moves slowly and draws a crowbar
+XBD2N   ED  EN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ long for the same reason
+XZP1    Z   F   VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ minimum, Z = NAND(F, ED)
+XZP2    Z   ED  VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ minimum
+XZN1    Z   F   ZN  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ minimum, Z falls one gate after F rises
+XZN2    ZN  ED  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ minimum
+
+CWIREEN  EN   VSS 2f
+CWIREED  ED   VSS 3f
+CWIREZ   Z    VSS 3f
+CWIREZN  ZN   VSS 1f
 
 * ----------------------------------------------------------------------------
 * Gate driver
@@ -137,5 +174,12 @@ XDR2P   F  E  VRECT VRECT sky130_fd_pr__pfet_01v8 w=3 l=0.35 nf=1 ad=0.87 as=0.8
 XDR2N   F  E  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58          $ fast F fall for turn-off
 XDR3P   G  F  VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58         $ 0.15 pF switch gate in about 1 ns
 XDR3N   G  F  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ turn-on edge, less critical
+
+* ----------------------------------------------------------------------------
+* Test output
+* ----------------------------------------------------------------------------
+* GT is open drain and low while the switch is on. It is pulled up only by
+* the tester, so the pad route draws nothing from VRECT in operation.
+XGT     GT F  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                  $ about 0.1 V low into a 10 kOhm pull-up, regular Vt for low leakage
 
 .ends comp

@@ -49,11 +49,13 @@ Iref2   sref2  0      0.5u
 * ----------------------------------------------------------------------------
 * Code sweep
 * ----------------------------------------------------------------------------
-* Each line gives the code, the trip shift of both DACs in mV and the
-* code current of DAC 1 in uA (through RIN and RREF, less the branch bias).
+* Each line gives the code, the trip shift of both DACs in mV, the step of
+* DAC 1 from the code below, and the code current of DAC 1 in uA (through
+* RIN and RREF, less the branch bias) and the part of it from VRECT.
 .control
 set num_threads=1
 let code = -16
+let previous = 0
 while code < 16
   let word = code
   if code < 0
@@ -77,8 +79,11 @@ while code < 16
   op
   let shift1 = 1000 * (v(sref1) - v(sin1))
   let shift2 = 1000 * (v(sref2) - v(sin2))
+  let step = shift1 - previous
+  let previous = shift1
   let current = 1e6 * (i(vdac1) - i(vac1)) - 1
-  echo code $&code shift $&shift1 $&shift2 current $&current
+  let supply = 1e6 * i(vdac1) - 0.5
+  echo code $&code shift $&shift1 $&shift2 step $&step current $&current vrect $&supply
   let code = code + 1
 end
 .endc
