@@ -24,6 +24,12 @@ SETTLING_TIME = 10e-6
 AMPLITUDE_TOLERANCE = 0.003
 SETTLE_CYCLES = 5
 MEASURE_CYCLES = 10
+# Switch currents are integrated over the fine cycles that follow the
+# operating run in the same transient, under the step pacer. The pacer
+# starts a little before them, so their first step is already short.
+FINE_CYCLES = 4
+FINE_STEP_LIMIT = 1.0e-9
+PACE_LEAD = 50e-9
 
 
 # Stimulus variants for runs outside CI, chosen by HORVEL_VARIANT; the circuit
@@ -33,8 +39,8 @@ VARIANTS = {
     "trim_low": "chain with every trim pin low and no production trim",
     "vref_late": "chain with VREF held at 0 for the first 50 us",
     "load_drop": "chain whose 100 uA load opens at 200 us, VRECT must stay at or below 1.95 V",
-    "offset_plus40": "rectifier with +40 mV injected at the comparators' VRECT sense",
-    "offset_minus40": "rectifier with -40 mV injected at the comparators' VRECT sense",
+    "offset_plus40": "rectifier whose comparators' untrimmed offset is brought to +40 mV at their VRECT sense",
+    "offset_minus40": "rectifier whose comparators' untrimmed offset is brought to -40 mV at their VRECT sense",
     "passive": "chain start-up at the paper amplitude with no trim search, for a copy whose comparators are held passive",
 }
 POWER_GOOD_RISE = 17 / 7 * 0.6
@@ -55,7 +61,8 @@ class Bench:
 
     Runs whose decks differ only in the values of their DC, PWL and SIN
     voltage sources share one ngspice session, and each run sets every such
-    source by alter. Use as a context manager, so the sessions are closed.
+    source by alter, those of the instance included. Use as a context
+    manager, so the sessions are closed.
     """
 
     def __init__(self, conditions, instance):
@@ -64,6 +71,7 @@ class Bench:
         self.circuit = instance
         self.count = 0
         self.sessions = {}
+        self.paused = None
 
     def __enter__(self):
         return self
@@ -73,8 +81,8 @@ class Bench:
             session.close()
         self.sessions = {}
 
-    def session(self, name, sources, temp, ic, options):
-        netlist = self.instance + sources + list(ic) + list(options)
+    def session(self, name, sources, temp, ic):
+        netlist = self.instance + sources + list(ic)
         key = (temp, tuple(circuit.session_form(line) for line in netlist))
         session = self.sessions.get(key)
         if session is None or not session.open:
@@ -83,30 +91,46 @@ class Bench:
             self.sessions[key] = session
         return session
 
-    def transient(self, title, sources, stop, vectors, temp=None, ic=(), options=(), fine=False, from_zero=False,
-                  fine_after=None):
+    def transient(self, title, sources, stop, vectors, temp=None, ic=(), fine=False, from_zero=False,
+                  stop_when=(), pause_at=None):
         """One transient run; fine=True for runs whose switch currents are integrated.
 
-        With fine_after, the run is fine only from that time on, and sources
-        must hold a pacer that starts there.
+        The run ends early once every condition in stop_when holds (ngspice
+        expressions such as "v(g1) > 0.9"). With pause_at, it halts at that
+        time, and resume() carries it on to stop.
         """
         self.count += 1
         name = f"{self.count:02d}_{title}"
-        session = self.session(name, sources, temp, ic, options)
+        session = self.session(name, sources, temp, ic)
 
         data = self.conditions.workdir / f"{name}.txt"
         data.unlink(missing_ok=True)
-        whole = fine and fine_after is None
-        max_step = circuit.MEASURE_STEP if whole else circuit.STEP
-        settings = [f"option trtol={circuit.MEASURE_TRTOL if whole else circuit.TRTOL}"]
-        settings += [command for line in sources for command in circuit.alter(line)]
-        resumed = ()
-        if fine and fine_after is not None:
-            settings.append(f"stop when time > {fine_after:.6g}")
-            resumed = ["delete all", f"option trtol={circuit.MEASURE_TRTOL}"]
+        max_step = circuit.MEASURE_STEP if fine else circuit.STEP
+        settings = [f"option trtol={circuit.MEASURE_TRTOL if fine else circuit.TRTOL}"]
+        settings += [command for line in self.instance + sources for command in circuit.alter(line)]
+        conditions = list(stop_when) + ([f"time > {pause_at:.6g}"] if pause_at is not None else [])
+        if conditions:
+            settings.append("stop " + " ".join(f"when {condition}" for condition in conditions))
         analysis = f"tran 0.2n {stop:.6g} 0 {max_step}{' uic' if from_zero else ''}"
-        session.run(["delete all", *circuit.commands(analysis, vectors, data.name, settings, resumed),
-                     "destroy all"], name)
+        # The plots of earlier runs go first. A paused run is dropped with them.
+        session.run(["delete all", "destroy all", *circuit.commands(analysis, vectors, data.name, settings)], name)
+        self.paused = (session, name, vectors, stop) if pause_at is not None else None
+        return read_table(data, vectors)
+
+    def resume(self, pause_at=None):
+        """Carry the paused run on, to its stop or to the next pause."""
+        if self.paused is None:
+            raise SimulationError("no paused run to resume")
+        session, name, vectors, stop = self.paused
+        self.count += 1
+        data = self.conditions.workdir / f"{self.count:02d}_{name[3:]}_resumed.txt"
+        data.unlink(missing_ok=True)
+        commands = ["delete all"]
+        if pause_at is not None:
+            commands.append(f"stop when time > {pause_at:.6g}")
+        commands += ["resume", f"wrdata {data.name} {' '.join(vectors)}"]
+        session.run(commands, data.stem)
+        self.paused = (session, name, vectors, stop) if pause_at is not None else None
         return read_table(data, vectors)
 
 
@@ -117,7 +141,7 @@ class Bench:
 def tester_sources(bench, channel, codes, points, vdd, vref):
     # AC1 comes first whichever pin is tested, so both channels share a session
     ramps = {channel: points, 3 - channel: ARM_PULSE}
-    sources = circuit.tester_supply(vdd) + circuit.vref_fixed(vref)
+    sources = circuit.tester_supply(vdd) + circuit.vref_fixed(vref) + circuit.tester_pull_up()
     sources += circuit.trim_sources(codes)
     for pin in (1, 2):
         sources += circuit.tester_ac(pin, ramps[pin])
@@ -132,6 +156,17 @@ FAST_MV_PER_US = 300.0
 APPROACH_MV = 10.0
 APPROACH_MV_PER_US = 30.0
 RESIDUAL_MV_PER_US = 4.0
+DECISION_APPROACH_MV = 2.5
+
+# The tester reads the test outputs against half its pull-up, and a run ends
+# once the output has passed 0.6 of it after the switch has closed.
+PAD_LEVEL = 0.5 * circuit.TESTER_PULL_UP_V
+PAD_STOP = 0.6 * circuit.TESTER_PULL_UP_V
+
+
+def opened(bench, channel, closed_by):
+    """Stop conditions for a tester run: the test output high again after closed_by."""
+    return [f"time > {closed_by:.6g}", f"{bench.circuit.pad(channel)} > {PAD_STOP:g}"]
 
 
 def ramp_points(vdd, high_mv, low_mv, rate_mv_per_us, hold_us=0.3):
@@ -165,18 +200,19 @@ def decision(bench, channel, codes, vdd, vref, temp):
     """True when the switch has opened by the time AC has fallen to the tester offset.
 
     AC ramps onto the offset at the same rate as the residual measurement, so
-    a decision agrees with the trip point that the trim bench then reads.
+    a decision agrees with the trip point that the trim bench then reads. The
+    run ends as soon as the test output shows the switch open.
     """
     offset = trim.TEST_OFFSET_MV
-    points, hold_end, _, ramp_end = ramp_points(vdd, offset + 5, offset, RESIDUAL_MV_PER_US, hold_us=0.2)
-    gate_node = bench.circuit.gate(channel)
+    points, hold_end, _, ramp_end = ramp_points(vdd, offset + DECISION_APPROACH_MV, offset, RESIDUAL_MV_PER_US,
+                                                hold_us=0.2)
+    pad = bench.circuit.pad(channel)
     table = bench.transient(f"decide{channel}", tester_sources(bench, channel, codes, points, vdd, vref),
-                            ramp_end, [gate_node, "v(vrect)"], temp=temp)
-    t, gate, supply = table["time"], table[gate_node], table["v(vrect)"]
-    on = np.interp(hold_end, t, gate) < 0.5 * np.interp(hold_end, t, supply)
-    if not on:
+                            ramp_end, [pad], temp=temp, stop_when=opened(bench, channel, hold_end))
+    t, output = table["time"], table[pad]
+    if t[-1] < hold_end or np.interp(hold_end, t, output) >= PAD_LEVEL:
         raise SimulationError(f"comparator {channel} did not turn its switch on at +150 mV")
-    return bool(gate[-1] > 0.5 * supply[-1])
+    return bool(output[-1] > PAD_LEVEL)
 
 
 def production_trim(bench, vref):
@@ -192,33 +228,32 @@ def production_trim(bench, vref):
 
 
 def trip_mv(bench, channel, codes, vdd, vref, temp, high_mv, low_mv, rate_mv_per_us):
-    """Trip point with AC ramping slowly from high_mv to low_mv.
+    """Trip point with AC ramping slowly from high_mv to low_mv, read at the test output.
 
     Returns (trip, where): where is "in" for a trip inside the slow ramp,
     "above" when the switch opened before 1 mV of slow ramp had passed (the
     comparator still settling from the fast fall), or "below" when it stayed
-    closed to the end.
+    closed to the end. The run ends once the switch has opened.
     """
     points, hold_end, slow_start, ramp_end = ramp_points(vdd, high_mv, low_mv, rate_mv_per_us)
-    gate_node = bench.circuit.gate(channel)
+    pad = bench.circuit.pad(channel)
+    after = hold_end - 0.1e-6
     table = bench.transient(f"trip{channel}", tester_sources(bench, channel, codes, points, vdd, vref),
-                            ramp_end, [gate_node], temp=temp)
+                            ramp_end, [pad], temp=temp, stop_when=opened(bench, channel, after))
     t = table["time"]
     # The tester's setting, not the AC node: the gate edge kicks the AC node
     # through the switch by about 0.6 mV just as the switch opens.
     sense = np.interp(t, [point[0] for point in points], [point[1] for point in points]) - vdd
-    gate = table[gate_node]
-    level = 0.5 * vdd
-    after = hold_end - 0.1e-6
+    output = table[pad]
     try:
-        trip = 1e3 * measure.trip_point(t, sense, gate, level, after)
+        trip = 1e3 * measure.trip_point(t, sense, output, PAD_LEVEL, after)
     except measure.MeasurementError as error:
-        if "never turned off" in str(error):
+        if "never turned off" in str(error) and t[-1] >= ramp_end * (1 - 1e-9):
             return None, "below"
         raise
-    closed = t[(t >= after) & (gate < level)][0]
-    opened = measure.crossings(t, gate, level, +1)
-    if opened[opened > closed][0] < slow_start or trip > high_mv - 1.0:
+    closed = t[(t >= after) & (output < PAD_LEVEL)][0]
+    rises = measure.crossings(t, output, PAD_LEVEL, +1)
+    if rises[rises > closed][0] < slow_start or trip > high_mv - 1.0:
         return None, "above"
     return trip, "in"
 
@@ -296,24 +331,53 @@ def operating_ic(bench, vdd):
     return [f".ic v(vrect)={vdd:g} v(vout)=1.2 {gates}"]
 
 
-def operating_run(bench, amplitude, codes, vdd, vref, load, fine=False):
+OPERATING_VECTORS = ["v(ac1)", "v(ac2)", "v(vrect)", "i(vm_in)", "i(vm_sw1)", "i(vm_sw2)", "i(vm_cmp)",
+                     "i(vm_bias)", "i(vm_ldo)"]
+
+
+def operating_run(bench, amplitude, codes, vdd, vref, load):
+    """Operating run at the 5 ns cap, paused at its end so that fine_cycles() can carry it on.
+
+    Returns the VRECT error that the run is heading for, and the run's record.
+    """
     cycles = SETTLE_CYCLES + MEASURE_CYCLES
-    stop = cycles * PERIOD
+    pause = cycles * PERIOD
+    stop = (cycles + FINE_CYCLES) * PERIOD
     sources = circuit.piezo_source(amplitude) + circuit.vref_fixed(vref) + circuit.trim_sources(codes)
+    sources += circuit.pacer(pause - PACE_LEAD)
     if load:
         sources.append(f"Rload vout 0 {STORE_LOAD_OHMS:g}")
-    ic = operating_ic(bench, vdd)
-    vectors = ["v(ac1)", "v(ac2)", "v(vrect)", "i(vm_in)", "i(vm_sw1)", "i(vm_sw2)", "i(vm_cmp)", "i(vm_bias)", "i(vm_ldo)"]
-    table = bench.transient("measure" if fine else "operate", sources, stop, vectors, ic=ic, fine=fine)
-    start, end = measure.window(table["time"], stop, PERIOD, MEASURE_CYCLES)
+    table = bench.transient("operate", sources, stop, OPERATING_VECTORS, ic=operating_ic(bench, vdd),
+                            pause_at=pause)
+    start, end = measure.window(table["time"], pause, PERIOD, MEASURE_CYCLES)
+    projected = measure.projected_level(table["time"], table["v(vrect)"], start, end, SETTLING_TIME)
+    return projected - vdd, amplitude
+
+
+def fine_cycles(bench, vdd):
+    """The paused operating run carried on over FINE_CYCLES cycles under the step pacer.
+
+    The switch currents are integrated over these cycles only, so the run
+    fails when a step inside them exceeds 1 ns or VRECT is more than 2% off.
+    """
+    table = bench.resume()
     t = table["time"]
-    projected = measure.projected_level(t, table["v(vrect)"], start, end, SETTLING_TIME)
-    return projected - vdd, (table, start, end)
+    stop = (SETTLE_CYCLES + MEASURE_CYCLES + FINE_CYCLES) * PERIOD
+    start, end = measure.window(t, stop, PERIOD, FINE_CYCLES)
+    step = measure.largest_step(t, start, end)
+    if step > FINE_STEP_LIMIT:
+        raise SimulationError(f"fine cycles took a step of {step * 1e9:.3f} ns, more than "
+                              f"{FINE_STEP_LIMIT * 1e9:g} ns")
+    vrect = measure.mean(t, table["v(vrect)"], start, end)
+    if abs(vrect - vdd) > 0.02 * vdd:
+        raise SimulationError(f"VRECT {vrect:.4f} V over the fine cycles, more than 2% off {vdd:g} V")
+    return vrect, table, start, end
 
 
-def amplitude_search(bench, codes, vdd, vref, load):
-    """Source amplitude for the corner's VRECT, then one fine run there for the measurement."""
-    first = first_amplitude(vdd, load)
+def amplitude_search(bench, codes, vdd, vref, load, first=None):
+    """Source amplitude for the corner's VRECT, then the fine cycles there for the measurement."""
+    if first is None:
+        first = first_amplitude(vdd, load)
 
     def vrect_error(amplitude):
         return operating_run(bench, amplitude, codes, vdd, vref, load)
@@ -322,10 +386,10 @@ def amplitude_search(bench, codes, vdd, vref, load):
     amplitude = min(history, key=lambda entry: abs(entry[1]))[0]
     for x, value, _ in history:
         print(f"amplitude {x:.4f} V: VRECT heading for {vdd + value:.4f} V")
-    _, (table, start, end) = operating_run(bench, amplitude, codes, vdd, vref, load, fine=True)
-    vrect = measure.mean(table["time"], table["v(vrect)"], start, end)
-    if abs(vrect - vdd) > 0.02 * vdd:
-        raise SimulationError(f"amplitude search ended at VRECT {vrect:.3f} V, target {vdd:.3f} V")
+    # The paused run is the last one of the search.
+    if history[-1][0] != amplitude:
+        operating_run(bench, amplitude, codes, vdd, vref, load)
+    vrect, table, start, end = fine_cycles(bench, vdd)
     return amplitude, vrect, table, start, end
 
 
@@ -333,19 +397,28 @@ def amplitude_search(bench, codes, vdd, vref, load):
 # Benches
 # ----------------------------------------------------------------------------
 
+def untrimmed_trips(bench, channel, codes, centre_mv):
+    """Trip points at codes -1 and 0 of one channel, the others as given, both near centre_mv."""
+    trips = []
+    for code in (-1, 0):
+        trial = list(codes)
+        trial[channel - 1] = code
+        expected = centre_mv + (code + 0.5) * trim.NOMINAL_STEP_MV
+        trips.append(trip_near(bench, channel, trial, TRIM_VDD, bench.conditions.vref, TRIM_TEMP, expected,
+                               half_mv=6.0, rate_mv_per_us=RESIDUAL_MV_PER_US))
+    return trips
+
+
 def bench_trim(conditions):
-    with Bench(conditions, circuit.blocks_instance()) as bench:
+    # The trim and its readings run on the tester deck alone, so every deck of
+    # a seed holds the same devices in the same order.
+    with Bench(conditions, circuit.tester_instance()) as bench:
         codes = production_trim(bench, conditions.vref)
         for channel in (1, 2):
             residual = trip_near(bench, channel, codes, TRIM_VDD, conditions.vref, TRIM_TEMP, 0.0,
                                  half_mv=6.0, rate_mv_per_us=RESIDUAL_MV_PER_US)
-            trips = []
-            for code in (-1, 0):
-                trial = list(codes)
-                trial[channel - 1] = code
-                expected = residual + (code - codes[channel - 1]) * trim.NOMINAL_STEP_MV
-                trips.append(trip_near(bench, channel, trial, TRIM_VDD, conditions.vref, TRIM_TEMP, expected,
-                                       half_mv=6.0, rate_mv_per_us=RESIDUAL_MV_PER_US))
+            centre = residual - (codes[channel - 1] + 0.5) * trim.NOMINAL_STEP_MV
+            trips = untrimmed_trips(bench, channel, codes, centre)
             untrimmed = 0.5 * sum(trips)
             print(f"comparator {channel}: code {codes[channel - 1]}, trip at codes -1 and 0 "
                   f"{trips[0]:.3f} and {trips[1]:.3f} mV")
@@ -354,7 +427,7 @@ def bench_trim(conditions):
 
 
 def bench_trim_sweep(conditions):
-    with Bench(conditions, circuit.blocks_instance()) as bench:
+    with Bench(conditions, circuit.tester_instance()) as bench:
         steps, reaches = [], []
         for channel in (1, 2):
             trips = {}
@@ -363,7 +436,6 @@ def bench_trim_sweep(conditions):
                 codes = [0, 0]
                 codes[channel - 1] = code
                 if expected is None:
-                    # first code: the untrimmed offset is not known yet
                     # first code: a coarse ramp finds the trip, a fine one reads it at the
                     # same rate as every other code
                     centre = (code + 0.5) * trim.NOMINAL_STEP_MV
@@ -386,9 +458,63 @@ def bench_trim_sweep(conditions):
         print(f"range_mv = {min(reaches):.4f}")
 
 
+# ----------------------------------------------------------------------------
+# Injected offset
+# ----------------------------------------------------------------------------
+
+INJECTED_TOTAL_MV = {"offset_plus40": 40.0, "offset_minus40": -40.0}
+INJECTION_TOLERANCE_MV = 2.0
+
+
+def untrimmed_offsets(bench):
+    """Untrimmed offset of each comparator at 27 C and 1.8 V, as the trim bench reads it.
+
+    A coarse ramp at code 0 finds the trip before the two readings.
+    """
+    offsets = []
+    for channel in (1, 2):
+        coarse = trip_near(bench, channel, [0, 0], TRIM_VDD, bench.conditions.vref, TRIM_TEMP,
+                           0.5 * trim.NOMINAL_STEP_MV, half_mv=50.0, rate_mv_per_us=40.0)
+        trips = untrimmed_trips(bench, channel, [0, 0], coarse - 0.5 * trim.NOMINAL_STEP_MV)
+        offsets.append(0.5 * sum(trips))
+    return offsets
+
+
+def inject(bench, millivolts):
+    """Set Vm_cmp, which lowers the comparators' VRECT sense and supply by millivolts."""
+    bench.instance = [f"Vm_cmp  vrect vcmp  {millivolts * 1e-3:.6g}" if line.lower().startswith("vm_cmp ")
+                      else line for line in bench.instance]
+
+
+def injected_offset(bench, total_mv):
+    """Bring the mean untrimmed offset of the two comparators to total_mv, and read it back.
+
+    The comparator trips with AC at VCMP plus its own offset, so lowering
+    VCMP by x moves the trip point by -x. Both comparators share Vm_cmp, so
+    the two totals differ by the difference of their own offsets.
+    """
+    own = untrimmed_offsets(bench)
+    injected = 0.5 * sum(own) - total_mv
+    inject(bench, injected)
+    totals = untrimmed_offsets(bench)
+    for channel in (1, 2):
+        print(f"comparator {channel}: own untrimmed offset {own[channel - 1]:.3f} mV, "
+              f"with {injected:.3f} mV injected {totals[channel - 1]:.3f} mV")
+    mean_total = 0.5 * sum(totals)
+    print(f"injected {injected:.3f} mV for a total offset of {total_mv:+.1f} mV, read back {mean_total:.3f} mV")
+    if abs(mean_total - total_mv) > INJECTION_TOLERANCE_MV:
+        raise SimulationError(f"total offset {mean_total:.3f} mV after injection, aimed at {total_mv:+.1f} mV")
+
+
+# ----------------------------------------------------------------------------
+# Rectifier and quiescent current
+# ----------------------------------------------------------------------------
+
 def bench_rectifier(conditions):
-    injected = {"offset_plus40": 40.0, "offset_minus40": -40.0}.get(variant(), 0.0)
-    with Bench(conditions, circuit.blocks_instance(injected)) as bench:
+    total = INJECTED_TOTAL_MV.get(variant())
+    with Bench(conditions, circuit.blocks_instance()) as bench:
+        if total is not None:
+            injected_offset(bench, total)
         codes = production_trim(bench, conditions.vref)
         print(f"stored codes: {codes[0]} and {codes[1]}")
 
@@ -402,12 +528,12 @@ def bench_rectifier(conditions):
                                             table["v(vrect)"], delivered, start, end)
         reverse, reverse_averaged = measure.reverse_charge_cross_checked(
             t, [table["i(vm_sw1)"], table["i(vm_sw2)"]], start, end, PAIR_AVERAGE_POINTS)
-        print(f"source amplitude {amplitude:.4f} V, VRECT {vrect:.4f} V over {MEASURE_CYCLES} cycles")
+        print(f"source amplitude {amplitude:.4f} V, VRECT {vrect:.4f} V over {FINE_CYCLES} fine cycles")
         print(f"reverse charge {reverse:.3f}%, on pair-averaged samples {reverse_averaged:.3f}%")
         print(f"VRECT peak over the operating run: {np.max(table['v(vrect)']):.4f} V")
         comparators = measure.mean(t, table["i(vm_cmp)"], start, end)
         reference = measure.mean(t, table["i(vm_bias)"], start, end)
-        print(f"current from VRECT over the measured cycles: comparators {comparators * 1e6:.3f} uA, "
+        print(f"current from VRECT over the fine cycles: comparators {comparators * 1e6:.3f} uA, "
               f"reference {reference * 1e6:.3f} uA")
 
         for channel in (1, 2):
@@ -419,17 +545,45 @@ def bench_rectifier(conditions):
         print(f"qrev_pct = {reverse:.4f}")
 
 
+# The sign-magnitude DAC draws the most at its end codes.
+IQ_END_CODES = ([-16, -16], [15, 15])
+
+
+def quiescent_ua(table, start, end):
+    """Mean current from VRECT into the comparators, reference and LDO, by block, in uA."""
+    t = table["time"]
+    return {name: 1e6 * measure.mean(t, table[f"i(vm_{name})"], start, end) for name in ("cmp", "bias", "ldo")}
+
+
 def bench_iq(conditions):
+    """Quiescent current at the stored codes, and at the end codes.
+
+    The search at each end code starts from the amplitude found at the stored
+    codes. A code far from the stored one moves the trip point by up to
+    45 mV and with it VRECT, so the search usually takes a second run there.
+    """
+    vdd = conditions.vdd
     with Bench(conditions, circuit.blocks_instance()) as bench:
-        codes = [0, 0]
-        amplitude, vrect, table, start, end = amplitude_search(bench, codes, conditions.vdd, conditions.vref, False)
-        t = table["time"]
-        parts = {name: measure.mean(t, table[f"i(vm_{name})"], start, end) for name in ("cmp", "bias", "ldo")}
-        total = sum(parts.values())
-        print(f"source amplitude {amplitude:.4f} V, VRECT {vrect:.4f} V, no load, trim code 0")
-        print("current from VRECT (uA): comparators %.3f, reference %.3f, LDO %.3f"
-              % (parts["cmp"] * 1e6, parts["bias"] * 1e6, parts["ldo"] * 1e6))
-        print(f"iq_ua = {total * 1e6:.4f}")
+        codes = production_trim(bench, conditions.vref)
+        print(f"stored codes: {codes[0]} and {codes[1]}")
+        amplitude, vrect, table, start, end = amplitude_search(bench, codes, vdd, conditions.vref, False)
+        parts = quiescent_ua(table, start, end)
+        print(f"source amplitude {amplitude:.4f} V, no load")
+        print(f"codes {codes[0]} and {codes[1]}: VRECT {vrect:.4f} V, current from VRECT (uA): comparators "
+              f"{parts['cmp']:.3f}, reference {parts['bias']:.3f}, LDO {parts['ldo']:.3f}")
+        stored = sum(parts.values())
+
+        totals = []
+        for end_codes in IQ_END_CODES:
+            _, vrect, table, start, end = amplitude_search(bench, end_codes, vdd, conditions.vref, False,
+                                                           first=amplitude)
+            parts = quiescent_ua(table, start, end)
+            totals.append(sum(parts.values()))
+            print(f"codes {end_codes[0]} and {end_codes[1]}: VRECT {vrect:.4f} V, current from VRECT (uA): "
+                  f"comparators {parts['cmp']:.3f}, reference {parts['bias']:.3f}, LDO {parts['ldo']:.3f}")
+        worst = measure.largest(totals)
+        print(f"iq_ua = {stored:.4f}")
+        print(f"iq_worst_ua = {worst:.4f}")
 
 
 def loaded_amplitude(bench, conditions, codes):
@@ -478,10 +632,55 @@ def passive_startup(bench, conditions):
 
 
 # VRECT and VOUT are within 0.1 mV of their 250 us values by 150 us at every
-# corner, and the last 10 cycles are measured.
+# corner, and the last 10 cycles are measured. The start-up pauses every
+# 10 us from 50 us on and ends at the first pause where VOUT and VRECT have
+# settled and each switch has closed once a half-cycle over those cycles.
 CHAIN_STOP = 150e-6
+CHAIN_FIRST_CHECK = 50e-6
+CHECK_EVERY = 10e-6
+VOUT_SETTLED_MV = 0.1
+VRECT_SETTLED_MV = 1.0
 LOAD_DROP_AT = 200e-6
 LOAD_DROP_STOP = 250e-6
+
+
+def checks(first, stop):
+    """Pause times from first on, every CHECK_EVERY, before stop."""
+    count = int(round((stop - first) / CHECK_EVERY))
+    return [first + k * CHECK_EVERY for k in range(count) if first + k * CHECK_EVERY < stop - 1e-12]
+
+
+def staged(bench, title, sources, stop, vectors, first, settled):
+    """A start-up from zero that ends at the first pause where settled(table, time) holds, else at stop."""
+    pauses = checks(first, stop)
+    table = bench.transient(title, sources, stop, vectors, from_zero=True,
+                            pause_at=pauses[0] if pauses else None)
+    for index, pause in enumerate(pauses):
+        if settled(table, pause):
+            print(f"{title} settled by {pause * 1e6:.1f} us")
+            return table, pause
+        following = pauses[index + 1] if index + 1 < len(pauses) else None
+        table = bench.resume(following)
+    return table, stop
+
+
+def chain_settled(bench, vdd):
+    def settled(table, end):
+        t = table["time"]
+        start = end - MEASURE_CYCLES * PERIOD
+        try:
+            measure.settling_time(t, table["v(vout)"], 1.2, 0.03)
+            peak_before = t[np.argmax(table["v(vrect)"])] < start
+            vout_drift = measure.drift(t, table["v(vout)"], start, end)
+            vrect_drift = measure.drift(t, table["v(vrect)"], start, end)
+        except measure.MeasurementError:
+            return False
+        gates = [bench.circuit.gate(channel) for channel in (1, 2)]
+        once = all(count == 1 for gate in gates
+                   for count in measure.turn_on_counts(t, table[gate], 0.5 * vdd, start, PERIOD, MEASURE_CYCLES))
+        return (peak_before and once and abs(vout_drift) <= VOUT_SETTLED_MV * 1e-3
+                and abs(vrect_drift) <= VRECT_SETTLED_MV * 1e-3)
+    return settled
 
 
 def bench_chain(conditions):
@@ -495,34 +694,36 @@ def bench_chain(conditions):
         vdd = conditions.vdd
         amplitude = loaded_amplitude(bench, conditions, codes)
 
-        stop = LOAD_DROP_STOP if name == "load_drop" else CHAIN_STOP
         drop_at = LOAD_DROP_AT if name == "load_drop" else None
         sources = circuit.piezo_source(amplitude)
         sources += circuit.vref_following(conditions.vref, delay=50e-6 if name == "vref_late" else 0.0)
         sources += circuit.trim_pins_from_vout(codes) + circuit.load_resistor(STORE_LOAD_OHMS, drop_at)
         gates = [bench.circuit.gate(channel) for channel in (1, 2)]
-        table = bench.transient("startup", sources, stop, ["v(vrect)", "v(vout)", *gates],
-                                from_zero=True)
-        t = table["time"]
+        vectors = ["v(vrect)", "v(vout)", *gates]
         if drop_at is not None:
-            after = t >= drop_at
-            peak = float(np.max(table["v(vrect)"][after]))
+            table = bench.transient("startup", sources, LOAD_DROP_STOP, vectors, from_zero=True)
+            t = table["time"]
+            peak = float(np.max(table["v(vrect)"][t >= drop_at]))
             print(f"VRECT peak after the load opens: {peak:.4f} V (absolute maximum {ABSOLUTE_MAXIMUM} V)")
             if peak > ABSOLUTE_MAXIMUM:
                 raise SimulationError(f"VRECT reaches {peak:.4f} V after the load opens")
             return
 
+        table, stop = staged(bench, "startup", sources, CHAIN_STOP, vectors, CHAIN_FIRST_CHECK,
+                             chain_settled(bench, vdd))
+        t = table["time"]
         start, end = measure.window(t, stop, PERIOD, MEASURE_CYCLES)
         vout = measure.mean(t, table["v(vout)"], start, end)
         vrect = measure.mean(t, table["v(vrect)"], start, end)
-        print(f"source amplitude {amplitude:.4f} V, VRECT at the end {vrect:.4f} V")
+        print(f"source amplitude {amplitude:.4f} V, VRECT at {stop * 1e6:.0f} us {vrect:.4f} V")
         counts = {channel: measure.turn_on_counts(t, table[gates[channel - 1]], 0.5 * vdd, start, PERIOD,
                                                    MEASURE_CYCLES) for channel in (1, 2)}
         for channel in (1, 2):
             print(f"comparator {channel}: turn-on edges per cycle over the last {MEASURE_CYCLES} cycles: "
                   + " ".join(str(count) for count in counts[channel]))
-        tstart = measure.settling_time(t, table["v(vout)"], 1.2, 0.03)
-        peak = float(np.max(table["v(vrect)"]))
+        inside = t <= end
+        tstart = measure.settling_time(t[inside], table["v(vout)"][inside], 1.2, 0.03)
+        peak = float(np.max(table["v(vrect)"][inside]))
         print(f"VRECT peak over the start-up: {peak:.4f} V at {t[np.argmax(table['v(vrect)'])] * 1e6:.2f} us")
 
         failures = []
@@ -539,7 +740,19 @@ def bench_chain(conditions):
 
 
 UNLOADED_STOP = 60e-6
+UNLOADED_FIRST_CHECK = 30e-6
 SETTLED_MV = 5.0
+# A pause before the last one ends the run only on a tighter drift.
+EARLY_SETTLED_MV = 1.0
+
+
+def unloaded_settled(table, end):
+    t = table["time"]
+    try:
+        measure.settled_peak(t, table["v(vrect)"], end - MEASURE_CYCLES * PERIOD, end, EARLY_SETTLED_MV * 1e-3)
+    except measure.MeasurementError:
+        return False
+    return True
 
 
 def bench_unloaded(conditions):
@@ -551,14 +764,15 @@ def bench_unloaded(conditions):
 
         sources = circuit.piezo_source(amplitude) + circuit.vref_following(conditions.vref)
         sources += circuit.trim_pins_from_vout(codes)
-        table = bench.transient("unloaded", sources, UNLOADED_STOP, ["v(vrect)"],
-                                from_zero=True)
+        table, stop = staged(bench, "unloaded", sources, UNLOADED_STOP, ["v(vrect)"], UNLOADED_FIRST_CHECK,
+                             unloaded_settled)
         t, vrect = table["time"], table["v(vrect)"]
-        start, end = measure.window(t, UNLOADED_STOP, PERIOD, MEASURE_CYCLES)
+        start, end = measure.window(t, stop, PERIOD, MEASURE_CYCLES)
+        inside = t <= end
         print(f"source amplitude {amplitude:.4f} V, no load")
-        print(f"VRECT highest {np.max(vrect):.4f} V at {t[np.argmax(vrect)] * 1e6:.2f} us, mean over the last "
-              f"{MEASURE_CYCLES} cycles {measure.mean(t, vrect, start, end):.4f} V")
-        peak, _ = measure.settled_peak(t, vrect, start, end, SETTLED_MV * 1e-3)
+        print(f"VRECT highest {np.max(vrect[inside]):.4f} V at {t[np.argmax(vrect)] * 1e6:.2f} us, mean over the "
+              f"last {MEASURE_CYCLES} cycles to {stop * 1e6:.0f} us {measure.mean(t, vrect, start, end):.4f} V")
+        peak, _ = measure.settled_peak(t[inside], vrect[inside], start, end, SETTLED_MV * 1e-3)
         print(f"vrect_peak_v = {peak:.4f}")
 
 

@@ -32,16 +32,6 @@ MEASURE_STEP = "1n"
 MEASURE_TRTOL = 1
 TRTOL = 7
 
-# A run whose switch currents are integrated only over its last cycles
-# settles at the 5 ns cap and trtol = 7, stops, takes trtol = 1 and resumes.
-# ngspice keeps one maximum step for the whole transient, so the step pacer
-# (two capacitors driven in quadrature from the stop) holds the step under
-# 1 ns from there. 0.085 cycles of the pacer a step keep the step at 0.94 of
-# the pace with trtol = 1.
-PACE_STEP = 1e-9
-PACE_FRACTION = 0.085
-
-
 @dataclass
 class Conditions:
     header: Path
@@ -88,11 +78,10 @@ def preamble(title, conditions, temp=None):
     return lines
 
 
-def commands(analysis, vectors, data_file, extra=(), resumed=()):
-    """Commands of one run; resumed holds commands given at a stop and then resumed from."""
+def commands(analysis, vectors, data_file, extra=()):
     # ngspice keeps every node unless told otherwise, so only the written
     # vectors are saved.
-    lines = [
+    return [
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -100,10 +89,8 @@ def commands(analysis, vectors, data_file, extra=(), resumed=()):
         f"save {' '.join(vectors)}",
         *extra,
         analysis,
+        f"wrdata {data_file} {' '.join(vectors)}",
     ]
-    if resumed:
-        lines += [*resumed, "resume"]
-    return lines + [f"wrdata {data_file} {' '.join(vectors)}"]
 
 
 # ----------------------------------------------------------------------------
@@ -177,19 +164,39 @@ def trim_nets():
 
 @dataclass
 class Instance:
-    """Netlist lines of the circuit under test, and the switch gate nodes that the decks read."""
+    """Netlist lines of the circuit under test, its switch gate nodes and its test outputs."""
 
     lines: list
     gates: tuple
+    pads: tuple = ("g1", "g2")
 
     def gate(self, channel):
         return f"v({self.gates[channel - 1]})"
 
+    def pad(self, channel):
+        return f"v({self.pads[channel - 1]})"
 
-# Switch gate nodes as each instance names them, channel 1 then 2
-BLOCKS_GATES = ("g1", "g2")
-TOP_GATES = ("g1", "g2")
-TESTER_GATES = ("g1", "g2")
+
+# Switch gates inside rect_core as each instance names them, channel 1 then 2
+BLOCKS_GATES = ("xmacro.xcore.gs1", "xmacro.xcore.gs2")
+TOP_GATES = ("xmacro.xblocks.xcore.gs1", "xmacro.xblocks.xcore.gs2")
+TESTER_GATES = ("xcore.gs1", "xcore.gs2")
+
+# Pad route of each test output with its ESD, on every deck
+PAD_FARADS = "1p"
+TESTER_PULL_UP_V = 1.8
+TESTER_PULL_UP_OHMS = 10e3
+
+
+def pad_loads():
+    return [f"Cpad{channel} g{channel} 0 {PAD_FARADS}" for channel in (1, 2)]
+
+
+def tester_pull_up():
+    """The tester's pull-up on both test outputs; only the tester decks hold it."""
+    lines = [f"Vpull vpull 0 {TESTER_PULL_UP_V:g}"]
+    lines += [f"Rpull{channel} vpull g{channel} {TESTER_PULL_UP_OHMS:g}" for channel in (1, 2)]
+    return lines
 
 
 def blocks_instance(injected_mv=0.0):
@@ -207,12 +214,12 @@ def blocks_instance(injected_mv=0.0):
         "Xmacro ac1 ac2 vrect vsw1 vsw2 vcmp vbias vldo vout vref " + " ".join(trim_nets())
         + " g1 g2 0 horvel_blocks",
     ]
-    return Instance(lines, BLOCKS_GATES)
+    return Instance(lines + pad_loads(), BLOCKS_GATES)
 
 
 def top_instance():
     lines = ["Xmacro ac1 ac2 vrect vout vref " + " ".join(trim_nets()) + " g1 g2 0 horvel"]
-    return Instance(lines, TOP_GATES)
+    return Instance(lines + pad_loads(), TOP_GATES)
 
 
 def tester_instance():
@@ -227,7 +234,7 @@ def tester_instance():
         "Xcore ac1 ac2 vrect vrect vrect g1 g2 ib1 ib2 itr1 itr2 " + " ".join(trim_nets()) + " 0 rect_core",
     ]
     lines += [f"Cw_{net} {net} 0 {farads}" for net, farads in TESTER_WIRES]
-    return Instance(lines, TESTER_GATES)
+    return Instance(lines + pad_loads(), TESTER_GATES)
 
 
 # Estimated routing of the reference outputs, as in the macro
@@ -263,14 +270,23 @@ def load_resistor(ohms, drop_at=None):
     return [f"Bload vout 0 I = (time < {drop_at:g}) ? v(vout) / {ohms:g} : 0"]
 
 
-def pacer(start=None):
-    """Step pacer from start on; with start None the pacer is idle and leaves the step alone."""
+# The fine cycles of an operating run carry on from its 5 ns cycles in the
+# same transient. ngspice keeps the step cap and trtol of the whole run, so
+# two capacitors on their own nodes, driven in quadrature from a set time (a
+# step pacer), hold the step under 1 ns through the truncation check on their
+# charge. At trtol = 7, 0.18 pacer cycles a nanosecond keep the step at about
+# 0.9 ns.
+PACE_STEP = 1e-9
+PACE_FRACTION = 0.18
+
+
+def pacer(start):
+    """Step pacer that holds the step under PACE_STEP from start on."""
     frequency = PACE_FRACTION / PACE_STEP
-    swing, delay = (1, start) if start is not None else (0, 0)
     return [
-        f"Vpace  pace  0 SIN(3 {swing:g} {frequency:g} {delay:.6g} 0 0)",
+        f"Vpace  pace  0 SIN(3 1 {frequency:g} {start:.6g} 0 0)",
         "Cpace  pace  0 1p",
-        f"Vpaceq paceq 0 SIN({3 - swing:g} {swing:g} {frequency:g} {delay:.6g} 0 90)",
+        f"Vpaceq paceq 0 SIN(2 1 {frequency:g} {start:.6g} 0 90)",
         "Cpaceq paceq 0 1p",
     ]
 

@@ -51,6 +51,33 @@ def mean(t, y, start, stop):
     return integrate(t, y, start, stop) / (stop - start)
 
 
+def drift(t, y, start, stop):
+    """Mean of y over the second half of [start, stop] less its mean over the first half."""
+    middle = start + 0.5 * (stop - start)
+    return mean(t, y, middle, stop) - mean(t, y, start, middle)
+
+
+def largest_step(t, start, stop):
+    """Longest time step that ends inside [start, stop]."""
+    t, _ = _check(t)
+    if not (t[0] - 1e-15 <= start < stop <= t[-1] + 1e-15):
+        raise MeasurementError("step window outside the record")
+    ends = (t[1:] > start) & (t[1:] <= stop + 1e-15)
+    if not np.any(ends):
+        raise MeasurementError("no time step inside the window")
+    return float(np.max(np.diff(t)[ends]))
+
+
+def largest(values):
+    """Largest of a list of figures; every one must be a finite number."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0:
+        raise MeasurementError("no figures to take the largest of")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("figure is not a finite number")
+    return float(np.max(values))
+
+
 def projected_level(t, y, start, stop, time_constant):
     """Mean of y over the window plus its fitted slope times a settling time constant.
 
@@ -228,10 +255,9 @@ def settled_peak(t, y, start, stop, tolerance):
     index = int(np.argmax(y))
     if t[index] >= start:
         raise MeasurementError(f"peak at {t[index]:.4g} s lies in the settling window, the record stops too early")
-    middle = start + 0.5 * (stop - start)
-    drift = mean(t, y, middle, stop) - mean(t, y, start, middle)
-    if abs(drift) > tolerance:
-        raise MeasurementError(f"drift of {drift:.4g} between the window halves, not settled")
+    change = drift(t, y, start, stop)
+    if abs(change) > tolerance:
+        raise MeasurementError(f"drift of {change:.4g} between the window halves, not settled")
     return float(y[index]), float(t[index])
 
 

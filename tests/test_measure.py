@@ -505,3 +505,58 @@ def test_projected_level_needs_points():
     t = np.linspace(0, 10e-6, 11)
     with pytest.raises(MeasurementError):
         measure.projected_level(t, t, 2.1e-6, 2.9e-6, 10e-6)
+
+
+# ----------------------------------------------------------------------------
+# Drift, time steps and the largest figure
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("slope", [2e3, -2e3])
+def test_drift_of_ramp(slope):
+    t = np.linspace(0, 10e-6, 1001)
+    # the half means lie half the window apart
+    assert measure.drift(t, 1.2 + slope * t, 0, 10e-6) == pytest.approx(slope * 5e-6, rel=1e-9)
+
+
+def test_drift_of_whole_cycles_of_ripple_is_zero():
+    t, s = sine_record()
+    assert measure.drift(t, 1.2 + 0.01 * s, 0, 10 * PERIOD) == pytest.approx(0, abs=1e-9)
+
+
+def test_drift_refuses_garbled_record():
+    t = np.linspace(0, 10e-6, 101)
+    y = np.full_like(t, 1.2)
+    y[50] = np.inf
+    with pytest.raises(MeasurementError):
+        measure.drift(t, y, 0, 10e-6)
+
+
+def test_largest_step_inside_window():
+    t = np.concatenate([np.arange(0, 10e-9, 5e-9), np.linspace(10e-9, 20e-9, 21), [20.9e-9, 21.7e-9]])
+    # the 5 ns steps end at 10 ns, the 0.9 ns step at 20.9 ns
+    assert measure.largest_step(t, 10e-9, 21.7e-9) == pytest.approx(0.9e-9)
+    assert measure.largest_step(t, 9e-9, 21.7e-9) == pytest.approx(5e-9)
+    assert measure.largest_step(t, 10e-9, 20e-9) == pytest.approx(0.5e-9)
+
+
+@pytest.mark.parametrize("window", [(-1e-9, 5e-9), (5e-9, 30e-9), (5e-9, 5e-9)])
+def test_largest_step_window_must_fit(window):
+    t = np.linspace(0, 20e-9, 21)
+    with pytest.raises(MeasurementError):
+        measure.largest_step(t, *window)
+
+
+def test_largest_step_refuses_backward_time():
+    with pytest.raises(MeasurementError):
+        measure.largest_step(np.array([0, 2e-9, 1e-9, 3e-9]), 0, 3e-9)
+
+
+@pytest.mark.parametrize("values", [[12.5, 14.25], [14.25, 12.5]])
+def test_largest_in_either_order(values):
+    assert measure.largest(values) == 14.25
+
+
+@pytest.mark.parametrize("values", [[], [12.5, np.nan], [[1.0, 2.0]]])
+def test_largest_refuses_garbled_figures(values):
+    with pytest.raises(MeasurementError):
+        measure.largest(values)

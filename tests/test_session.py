@@ -141,7 +141,8 @@ def rc_bench(tmp_path):
     header.write_text("* no models\n")
     netlist.write_text("* no cells\n")
     conditions = Conditions(header, netlist, tmp_path / "run", 1.8, 27.0, 0.6, "tt")
-    return Bench(conditions, ["R1 in out 1k", "C1 out 0 1n", "R2 top mid 1k", "R3 mid 0 1k"])
+    instance = circuit.Instance(["R1 in out 1k", "C1 out 0 1n", "R2 top mid 1k", "R3 mid 0 1k"], ("out", "out"))
+    return Bench(conditions, instance)
 
 
 def test_bench_shares_one_session_per_netlist(tmp_path):
@@ -161,3 +162,61 @@ def test_bench_shares_one_session_per_netlist(tmp_path):
     assert results[1] == pytest.approx((-2 * (1 - math.exp(-1)), 0.25), abs=6e-3)
     assert all(process.poll() is not None for process in processes)
     assert len(list((tmp_path / "run").glob("*_session.sp"))) == 2
+
+
+@pytest.mark.parametrize("level, end", [(0.6, TAU * math.log(1 / 0.4)), (0.3, 0.5e-6)])
+def test_run_ends_once_all_its_conditions_hold(tmp_path, level, end):
+    with rc_bench(tmp_path) as bench:
+        sources = ["V1 in 0 PWL(0 0 1n 1)", "V2 top 0 1"]
+        table = bench.transient("rc", sources, 3e-6, ["v(out)"], stop_when=["time > 0.5u", f"v(out) > {level}"])
+    assert table["time"][-1] == pytest.approx(end, abs=15e-9)
+    assert table["v(out)"][-1] > level
+
+
+def test_paused_run_resumes_where_it_stopped(tmp_path):
+    with rc_bench(tmp_path) as bench:
+        sources = ["V1 in 0 PWL(0 0 1n 1)", "V2 top 0 1"]
+        first = bench.transient("rc", sources, 3e-6, ["v(out)"], pause_at=1e-6)
+        middle = bench.resume(2e-6)
+        whole = bench.resume()
+    assert 1e-6 < first["time"][-1] < 1.02e-6
+    assert 2e-6 < middle["time"][-1] < 2.02e-6
+    assert whole["time"][-1] == pytest.approx(3e-6)
+    assert np.interp(2.5e-6, whole["time"], whole["v(out)"]) == pytest.approx(1 - math.exp(-2.5), abs=3e-3)
+    assert np.all(np.diff(whole["time"]) > 0)
+
+
+def test_resume_needs_a_paused_run(tmp_path):
+    with rc_bench(tmp_path) as bench:
+        bench.transient("rc", ["V1 in 0 PWL(0 0 1n 1)", "V2 top 0 1"], 1e-6, ["v(out)"])
+        with pytest.raises(SimulationError):
+            bench.resume()
+
+
+def test_pacer_holds_fine_cycles_under_one_nanosecond(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".option method=gear\n")
+    netlist.write_text("* no cells\n")
+    conditions = Conditions(header, netlist, tmp_path / "run", 1.8, 27.0, 0.6, "tt")
+    instance = circuit.Instance(["R1 in out 1k", "C1 out 0 1p"], ("out", "out"))
+    sources = ["V1 in 0 PWL(0 0 1u 1 2u 0 3u 1 4u 0 5u 1 6u 0)"] + circuit.pacer(3e-6)
+    with Bench(conditions, instance) as bench:
+        bench.transient("paced", sources, 6e-6, ["v(out)"], pause_at=3.05e-6)
+        table = bench.resume()
+    time = table["time"]
+    steps = np.diff(time)
+    assert steps[time[:-1] >= 3e-6].max() < circuit.PACE_STEP
+    assert steps[time[:-1] >= 3e-6].max() > 0.7 * circuit.PACE_STEP
+    assert steps[time[:-1] < 2.9e-6].max() == pytest.approx(5e-9, rel=1e-6)
+
+
+def test_instance_sources_set_by_alter(tmp_path):
+    with rc_bench(tmp_path) as bench:
+        bench.instance.append("V3 low 0 1")
+        bench.instance.append("R4 low 0 1k")
+        first = bench.transient("rc", ["V1 in 0 PWL(0 0 1n 1)", "V2 top 0 1"], 1e-6, ["v(low)"])
+        bench.instance[-2] = "V3 low 0 0.25"
+        second = bench.transient("rc", ["V1 in 0 PWL(0 0 1n 1)", "V2 top 0 1"], 1e-6, ["v(low)"])
+        assert len(bench.sessions) == 1
+    assert first["v(low)"][-1] == pytest.approx(1.0)
+    assert second["v(low)"][-1] == pytest.approx(0.25)
