@@ -270,27 +270,6 @@ def load_resistor(ohms, drop_at=None):
     return [f"Bload vout 0 I = (time < {drop_at:g}) ? v(vout) / {ohms:g} : 0"]
 
 
-# The fine cycles of an operating run carry on from its 5 ns cycles in the
-# same transient. ngspice keeps the step cap and trtol of the whole run, so
-# two capacitors on their own nodes, driven in quadrature from a set time (a
-# step pacer), hold the step under 1 ns through the truncation check on their
-# charge. At trtol = 7, 0.18 pacer cycles a nanosecond keep the step at about
-# 0.9 ns.
-PACE_STEP = 1e-9
-PACE_FRACTION = 0.18
-
-
-def pacer(start):
-    """Step pacer that holds the step under PACE_STEP from start on."""
-    frequency = PACE_FRACTION / PACE_STEP
-    return [
-        f"Vpace  pace  0 SIN(3 1 {frequency:g} {start:.6g} 0 0)",
-        "Cpace  pace  0 1p",
-        f"Vpaceq paceq 0 SIN(2 1 {frequency:g} {start:.6g} 0 90)",
-        "Cpaceq paceq 0 1p",
-    ]
-
-
 def tester_supply(vdd):
     return [f"Vsupply vsup 0 {vdd:g}", f"Rsupply vsup vrect {TESTER_OHMS:g}"]
 

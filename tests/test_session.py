@@ -153,10 +153,12 @@ def test_bench_shares_one_session_per_netlist(tmp_path):
             table = bench.transient("rc", sources, 3e-6, ["v(out)", "v(mid)"])
             results.append((at_one_tau(table["time"], table["v(out)"]), table["v(mid)"][-1]))
         assert len(bench.sessions) == 1
+        first = next(iter(bench.sessions.values())).process
 
         table = bench.transient("hot", sources, 3e-6, ["v(out)"], temp=80.0)
-        assert len(bench.sessions) == 2
-        processes = [session.process for session in bench.sessions.values()]
+        assert len(bench.sessions) == 1
+        assert first.poll() is not None
+        processes = [first] + [session.process for session in bench.sessions.values()]
 
     assert results[0] == pytest.approx((1 - math.exp(-1), 1.0), abs=3e-3)
     assert results[1] == pytest.approx((-2 * (1 - math.exp(-1)), 0.25), abs=6e-3)
@@ -193,23 +195,6 @@ def test_resume_needs_a_paused_run(tmp_path):
             bench.resume()
 
 
-def test_pacer_holds_fine_cycles_under_one_nanosecond(tmp_path):
-    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text(".option method=gear\n")
-    netlist.write_text("* no cells\n")
-    conditions = Conditions(header, netlist, tmp_path / "run", 1.8, 27.0, 0.6, "tt")
-    instance = circuit.Instance(["R1 in out 1k", "C1 out 0 1p"], ("out", "out"))
-    sources = ["V1 in 0 PWL(0 0 1u 1 2u 0 3u 1 4u 0 5u 1 6u 0)"] + circuit.pacer(3e-6)
-    with Bench(conditions, instance) as bench:
-        bench.transient("paced", sources, 6e-6, ["v(out)"], pause_at=3.05e-6)
-        table = bench.resume()
-    time = table["time"]
-    steps = np.diff(time)
-    assert steps[time[:-1] >= 3e-6].max() < circuit.PACE_STEP
-    assert steps[time[:-1] >= 3e-6].max() > 0.7 * circuit.PACE_STEP
-    assert steps[time[:-1] < 2.9e-6].max() == pytest.approx(5e-9, rel=1e-6)
-
-
 def test_instance_sources_set_by_alter(tmp_path):
     with rc_bench(tmp_path) as bench:
         bench.instance.append("V3 low 0 1")
@@ -220,3 +205,14 @@ def test_instance_sources_set_by_alter(tmp_path):
         assert len(bench.sessions) == 1
     assert first["v(low)"][-1] == pytest.approx(1.0)
     assert second["v(low)"][-1] == pytest.approx(0.25)
+
+
+def test_bench_reopens_a_closed_netlist_alike(tmp_path):
+    with rc_bench(tmp_path) as bench:
+        sources = ["V1 in 0 PWL(0 0 1n 1)", "V2 top 0 1"]
+        first = bench.transient("rc", sources, 3e-6, ["v(out)"])
+        bench.transient("hot", sources, 3e-6, ["v(out)"], temp=80.0)
+        again = bench.transient("rc", sources, 3e-6, ["v(out)"])
+        assert len(bench.sessions) == 1
+    assert np.array_equal(first["time"], again["time"])
+    assert np.array_equal(first["v(out)"], again["v(out)"])
