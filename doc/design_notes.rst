@@ -697,3 +697,35 @@ efficiency and reverse charge within 0.004 points at tt and ss_0C but
 saved only 4 to 17% of that run (161 to 163 s against 167 to 193 s on a
 loaded machine), because the settling cycles took more Newton iterations
 and rejected steps at the larger step, and it was not kept.
+
+5.13 Measured cycles carried on from the operating run
+------------------------------------------------------
+
+The measured cycles were first carried on from the last 5 ns operating run
+of the amplitude search in the same transient, paused at 15 us and resumed
+under a step pacer. ngspice applies trtol from the start of a transient
+only, and an ``option trtol`` given at the pause is ignored on resume. At
+trtol = 7 under a 0.9 ns pacer the rectifier at ss_0C and 1.9 V read
+0.841% reverse charge against 0.885% from a separate 1 ns run at trtol = 1
+(0.885% over cycles 6 to 15 of that run), and 1.525% against 1.562% at tt.
+With trtol = 1 through the whole operating run, each 5 ns run took 47 s
+instead of 19 s at tt, and the carried-on cycles still read 1.548% against
+1.566%, because the state that the 5 ns run leaves settles again at 1 ns
+over about ten cycles.
+
+The measurement is therefore a separate run at 1 ns and trtol = 1 again,
+now 10 cycles long and measured over its last 4. Over cycles 7 to 10,
+efficiency and reverse charge are within 0.03 points and 0.2% of their
+values over cycles 6 to 15 at tt and at ss_0C (1.9 V), and the run takes
+two thirds of the time.
+
+5.14 Quiescent current at the end codes
+---------------------------------------
+
+The quiescent-current testbench first measured the end codes at the
+amplitude found for the stored codes, because with no load the current
+hardly depends on the amplitude. At codes -16 and -16 (tt, 1.6 V) VRECT
+fell to 1.421 V, because the trip point sits 45 mV below the stored one and
+the switches conduct in reverse with no load to hold VRECT up. Each end code
+now has its own amplitude search, which starts from the amplitude found at
+the stored codes.

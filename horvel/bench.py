@@ -264,15 +264,21 @@ def trip_mv(bench, channel, codes, vdd, vref, temp, high_mv, low_mv, rate_mv_per
     return trip, "in"
 
 
-def trip_near(bench, channel, codes, vdd, vref, temp, centre_mv, half_mv=6.0, rate_mv_per_us=6.0):
-    """Trip point in a window around an expected value, moved up to three times to find it."""
+def trip_near(bench, channel, codes, vdd, vref, temp, centre_mv, half_mv=6.0, rate_mv_per_us=6.0, above_mv=None):
+    """Trip point in a window around an expected value, moved up to three times to find it.
+
+    The window reaches half_mv below the expected value and above_mv (half_mv
+    if not given) above it. A run ends at the trip, so only the part above
+    costs time.
+    """
+    above_mv = half_mv if above_mv is None else above_mv
     for _ in range(4):
-        trip, where = trip_mv(bench, channel, codes, vdd, vref, temp, centre_mv + half_mv, centre_mv - half_mv,
+        trip, where = trip_mv(bench, channel, codes, vdd, vref, temp, centre_mv + above_mv, centre_mv - half_mv,
                               rate_mv_per_us)
         if where == "in":
             return trip
         centre_mv += 1.5 * half_mv if where == "above" else -1.5 * half_mv
-        if centre_mv + half_mv > TURN_ON_MV - 10:
+        if centre_mv + above_mv > TURN_ON_MV - 10:
             break
     raise SimulationError(f"comparator {channel} trip point at codes {codes} not found near "
                           f"{centre_mv:.1f} mV")
@@ -413,7 +419,7 @@ def bench_trim(conditions):
         codes = production_trim(bench, conditions.vref)
         for channel in (1, 2):
             residual = trip_near(bench, channel, codes, TRIM_VDD, conditions.vref, TRIM_TEMP, 0.0,
-                                 half_mv=6.0, rate_mv_per_us=RESIDUAL_MV_PER_US)
+                                 half_mv=6.0, rate_mv_per_us=RESIDUAL_MV_PER_US, above_mv=4.0)
             centre = residual - (codes[channel - 1] + 0.5) * trim.NOMINAL_STEP_MV
             trips = untrimmed_trips(bench, channel, codes, centre)
             untrimmed = 0.5 * sum(trips)
@@ -442,7 +448,7 @@ def bench_trim_sweep(conditions):
                                             conditions.temp, coarse)
                 else:
                     trips[code] = trip_near(bench, channel, codes, conditions.vdd, conditions.vref,
-                                            conditions.temp, expected)
+                                            conditions.temp, expected, above_mv=4.0)
                 expected = trips[code] + trim.NOMINAL_STEP_MV
             step, reach, monotonic = measure.step_and_range(trips)
             print(f"comparator {channel}: largest step {step:.3f} mV, reach {reach:.2f} mV, "

@@ -89,6 +89,14 @@ def test_trip_near_moves_its_window():
     assert bench.trip_near(tester, 1, [0, 0], VDD, 0.6, 27, 0.0) == pytest.approx(-14.0, abs=0.01)
 
 
+@pytest.mark.parametrize("trip, runs", [(-5.5, 1), (2.5, 1), (3.5, 2)])
+def test_trip_window_reaches_less_far_above(trip, runs):
+    tester = FakeTester(lambda channel, codes: trip)
+    value = bench.trip_near(tester, 1, [0, 0], VDD, 0.6, 27, 0.0, half_mv=6.0, rate_mv_per_us=4.0, above_mv=4.0)
+    assert value == pytest.approx(trip, abs=0.01)
+    assert len(tester.runs) == runs
+
+
 def test_inverted_test_output_fails():
     tester = FakeTester(lambda channel, codes: 0.4, inverted=True)
     with pytest.raises((SimulationError, MeasurementError)):
