@@ -385,15 +385,15 @@ def fine_run(bench, amplitude, codes, vdd, vref, load):
     return vrect, table, start, end
 
 
-def amplitude_search(bench, codes, vdd, vref, load, first=None):
-    """Source amplitude for the corner's VRECT, then the fine cycles there for the measurement."""
+def amplitude_search(bench, codes, vdd, vref, load, first=None, tolerance=AMPLITUDE_TOLERANCE):
+    """Source amplitude for the corner's VRECT, then the fine run there for the measurement."""
     if first is None:
         first = first_amplitude(vdd, load)
 
     def vrect_error(amplitude):
         return operating_run(bench, amplitude, codes, vdd, vref, load)
 
-    history = secant(vrect_error, first, amplitude_slope(load), MAX_AMPLITUDE_RUNS, AMPLITUDE_TOLERANCE * vdd)
+    history = secant(vrect_error, first, amplitude_slope(load), MAX_AMPLITUDE_RUNS, tolerance * vdd)
     amplitude = min(history, key=lambda entry: abs(entry[1]))[0]
     for x, value, _ in history:
         print(f"amplitude {x:.4f} V: VRECT heading for {vdd + value:.4f} V")
@@ -553,8 +553,11 @@ def bench_rectifier(conditions):
         print(f"qrev_pct = {reverse:.4f}")
 
 
-# The sign-magnitude DAC draws the most at its end codes.
+# The sign-magnitude DAC draws the most at its end codes. The search there
+# stops within 1% of the corner's VRECT, because the measured run is held
+# within 2% in any case.
 IQ_END_CODES = ([-16, -16], [15, 15])
+END_CODE_TOLERANCE = 0.01
 
 
 def quiescent_ua(table, start, end):
@@ -584,7 +587,7 @@ def bench_iq(conditions):
         totals = []
         for end_codes in IQ_END_CODES:
             _, vrect, table, start, end = amplitude_search(bench, end_codes, vdd, conditions.vref, False,
-                                                           first=amplitude)
+                                                           first=amplitude, tolerance=END_CODE_TOLERANCE)
             parts = quiescent_ua(table, start, end)
             totals.append(sum(parts.values()))
             print(f"codes {end_codes[0]} and {end_codes[1]}: VRECT {vrect:.4f} V, current from VRECT (uA): "
