@@ -80,17 +80,16 @@ class Bench:
             session.close()
         self.sessions = {}
 
-    def session(self, name, sources, temp, ic, alone=False):
+    def session(self, name, sources, temp, ic):
         """The session that holds this netlist; it is opened once another one has been closed.
 
         A bench keeps one ngspice process at a time, so parallel benches
-        each take one core. A deck read again draws the same mismatch. With
-        alone, the run gets a session of its own.
+        each take one core. A deck read again draws the same mismatch.
         """
         netlist = self.instance + sources + list(ic)
         key = (temp, tuple(circuit.session_form(line) for line in netlist))
         session = self.sessions.get(key)
-        if session is None or not session.open or alone:
+        if session is None or not session.open:
             for other in self.sessions.values():
                 other.close()
             lines = circuit.preamble(name, self.conditions, temp) + netlist + [".end"]
@@ -99,17 +98,16 @@ class Bench:
         return session
 
     def transient(self, title, sources, stop, vectors, temp=None, ic=(), fine=False, from_zero=False,
-                  stop_when=(), pause_at=None, alone=False):
+                  stop_when=(), pause_at=None):
         """One transient run; fine=True for runs whose switch currents are integrated.
 
         The run ends early once every condition in stop_when holds (ngspice
         expressions such as "v(g1) > 0.9"). With pause_at, it halts at that
-        time, and resume() carries it on to stop. With alone, the run is the
-        first of a new session.
+        time, and resume() carries it on to stop.
         """
         self.count += 1
         name = f"{self.count:02d}_{title}"
-        session = self.session(name, sources, temp, ic, alone)
+        session = self.session(name, sources, temp, ic)
 
         data = self.conditions.workdir / f"{name}.txt"
         data.unlink(missing_ok=True)
@@ -340,9 +338,6 @@ def operating_ic(bench, vdd):
 
     The operating point holds the comparator latches in either state, and a
     switch that starts closed dumps the storage into the AC node at once.
-    Which state it finds follows from where its Newton iteration starts, and
-    in a session that is the end of the run before, so runs in operation
-    each take a session of their own.
     """
     gates = " ".join(f"{bench.circuit.gate(channel)}={vdd:g}" for channel in (1, 2))
     return [f".ic v(vrect)={vdd:g} v(vout)=1.2 {gates}"]
@@ -364,7 +359,7 @@ def operating_run(bench, amplitude, codes, vdd, vref, load):
     cycles = SETTLE_CYCLES + MEASURE_CYCLES
     stop = cycles * PERIOD
     table = bench.transient("operate", operating_sources(amplitude, codes, vref, load), stop, ["v(vrect)"],
-                            ic=operating_ic(bench, vdd), alone=True)
+                            ic=operating_ic(bench, vdd))
     start, end = measure.window(table["time"], stop, PERIOD, MEASURE_CYCLES)
     projected = measure.projected_level(table["time"], table["v(vrect)"], start, end, SETTLING_TIME)
     return projected - vdd, None
@@ -377,7 +372,7 @@ def fine_run(bench, amplitude, codes, vdd, vref, load):
     """
     stop = (FINE_SETTLE_CYCLES + FINE_CYCLES) * PERIOD
     table = bench.transient("measure", operating_sources(amplitude, codes, vref, load), stop, OPERATING_VECTORS,
-                            ic=operating_ic(bench, vdd), fine=True, alone=True)
+                            ic=operating_ic(bench, vdd), fine=True)
     start, end = measure.window(table["time"], stop, PERIOD, FINE_CYCLES)
     vrect = measure.mean(table["time"], table["v(vrect)"], start, end)
     if abs(vrect - vdd) > 0.02 * vdd:
@@ -606,7 +601,7 @@ def loaded_amplitude(bench, conditions, codes):
         stop = cycles * PERIOD
         sources = circuit.piezo_source(amplitude) + circuit.vref_fixed(conditions.vref)
         sources += circuit.trim_pins_from_vout(codes) + circuit.load_resistor(STORE_LOAD_OHMS)
-        table = bench.transient("amplitude", sources, stop, ["v(vrect)"], ic=operating_ic(bench, vdd), alone=True)
+        table = bench.transient("amplitude", sources, stop, ["v(vrect)"], ic=operating_ic(bench, vdd))
         start, end = measure.window(table["time"], stop, PERIOD, MEASURE_CYCLES)
         projected = measure.projected_level(table["time"], table["v(vrect)"], start, end, SETTLING_TIME)
         return projected - vdd, None

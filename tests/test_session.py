@@ -217,14 +217,3 @@ def test_bench_reopens_a_closed_netlist_alike(tmp_path):
     assert np.array_equal(first["time"], again["time"])
     assert np.array_equal(first["v(out)"], again["v(out)"])
 
-
-def test_run_alone_takes_a_new_session(tmp_path):
-    with rc_bench(tmp_path) as bench:
-        sources = ["V1 in 0 PWL(0 0 1n 1)", "V2 top 0 1"]
-        first = bench.transient("rc", sources, 3e-6, ["v(out)"], alone=True)
-        process = next(iter(bench.sessions.values())).process
-        again = bench.transient("rc", sources, 3e-6, ["v(out)"], alone=True)
-        assert process.poll() is not None
-        assert len(bench.sessions) == 1
-    assert len(list((tmp_path / "run").glob("*_session.sp"))) == 2
-    assert np.array_equal(first["v(out)"], again["v(out)"])
