@@ -729,3 +729,24 @@ fell to 1.421 V, because the trip point sits 45 mV below the stored one and
 the switches conduct in reverse with no load to hold VRECT up. Each end code
 now has its own amplitude search, which starts from the amplitude found at
 the stored codes.
+
+5.15 Operating runs that follow the last digits
+-----------------------------------------------
+
+The rectifier at ss_0C and 1.9 V, run twice from the same decks and
+commands, once under the sign-off tool and once with the testbench's own
+environment variables set by hand, gave node voltages that differed in the ninth digit
+two picoseconds into the first operating run. The amplitude search then
+parted: 2.7889 V gave VRECT heading for 1.8994 V in one, 2.7896 V gave
+1.8501 V in the other, and reverse charge came out at 0.858% and 0.887%.
+In the chain at ss_0C, adding the 1 pF pad loads on the test outputs moved
+the second amplitude run from VRECT heading for 1.6001 V at 2.4373 V to
+1.5795 V at 2.4384 V. The same runs repeated within one environment
+give the same files, and a measured run gives the same figures fresh, after
+another measured run and after an operating run in one session, so the
+testbenches keep their sessions. A difference of a few parts in 10^9 thus
+grows to 3% of reverse charge, which points at the switching at ss_0C
+rather than at the testbench, and it sets how many amplitude runs a
+testbench takes. In the 150 us chain start-up at
+ss_0C the comparators closed twice in one half-cycle at 111 us (comparator
+1) and 119 us (comparator 2), outside the measured cycles.
