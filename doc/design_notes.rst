@@ -726,9 +726,13 @@ The quiescent-current testbench first measured the end codes at the
 amplitude found for the stored codes, because with no load the current
 hardly depends on the amplitude. At codes -16 and -16 (tt, 1.6 V) VRECT
 fell to 1.421 V, because the trip point sits 45 mV below the stored one and
-the switches conduct in reverse with no load to hold VRECT up. Each end code
-now has its own amplitude search, which starts from the amplitude found at
-the stored codes.
+the switches conduct in reverse with no load to hold VRECT up. An amplitude
+search at each end code, started from the stored codes' amplitude, took two
+runs at codes -16 and four at codes 15 (1.46 V heading for 1.63 V between
+1.87 and 2.55 V), and the testbench took 350 s against 115 s before. The
+end codes now run at the stored codes' amplitude with VRECT held at the
+corner's level by the tester's supply through 1 Ohm, which leaves the
+current from VRECT into the comparators, reference and LDO as the figure.
 
 5.15 Operating runs that follow the last digits
 -----------------------------------------------

@@ -365,13 +365,17 @@ def operating_run(bench, amplitude, codes, vdd, vref, load):
     return projected - vdd, None
 
 
-def fine_run(bench, amplitude, codes, vdd, vref, load):
+def fine_run(bench, amplitude, codes, vdd, vref, load, held=False):
     """Run at the 1 ns cap and trtol = 1 whose last FINE_CYCLES cycles are measured.
 
-    Fails when VRECT over those cycles is more than 2% off its target.
+    With held, the tester's supply holds VRECT at vdd through 1 Ohm. Fails
+    when VRECT over the measured cycles is more than 2% off its target.
     """
     stop = (FINE_SETTLE_CYCLES + FINE_CYCLES) * PERIOD
-    table = bench.transient("measure", operating_sources(amplitude, codes, vref, load), stop, OPERATING_VECTORS,
+    sources = operating_sources(amplitude, codes, vref, load)
+    if held:
+        sources += circuit.tester_supply(vdd)
+    table = bench.transient("held" if held else "measure", sources, stop, OPERATING_VECTORS,
                             ic=operating_ic(bench, vdd), fine=True)
     start, end = measure.window(table["time"], stop, PERIOD, FINE_CYCLES)
     vrect = measure.mean(table["time"], table["v(vrect)"], start, end)
@@ -380,15 +384,14 @@ def fine_run(bench, amplitude, codes, vdd, vref, load):
     return vrect, table, start, end
 
 
-def amplitude_search(bench, codes, vdd, vref, load, first=None, tolerance=AMPLITUDE_TOLERANCE):
+def amplitude_search(bench, codes, vdd, vref, load):
     """Source amplitude for the corner's VRECT, then the fine run there for the measurement."""
-    if first is None:
-        first = first_amplitude(vdd, load)
+    first = first_amplitude(vdd, load)
 
     def vrect_error(amplitude):
         return operating_run(bench, amplitude, codes, vdd, vref, load)
 
-    history = secant(vrect_error, first, amplitude_slope(load), MAX_AMPLITUDE_RUNS, tolerance * vdd)
+    history = secant(vrect_error, first, amplitude_slope(load), MAX_AMPLITUDE_RUNS, AMPLITUDE_TOLERANCE * vdd)
     amplitude = min(history, key=lambda entry: abs(entry[1]))[0]
     for x, value, _ in history:
         print(f"amplitude {x:.4f} V: VRECT heading for {vdd + value:.4f} V")
@@ -548,11 +551,8 @@ def bench_rectifier(conditions):
         print(f"qrev_pct = {reverse:.4f}")
 
 
-# The sign-magnitude DAC draws the most at its end codes. The search there
-# stops within 1% of the corner's VRECT, because the measured run is held
-# within 2% in any case.
+# The sign-magnitude DAC draws the most at its end codes.
 IQ_END_CODES = ([-16, -16], [15, 15])
-END_CODE_TOLERANCE = 0.01
 
 
 def quiescent_ua(table, start, end):
@@ -562,11 +562,12 @@ def quiescent_ua(table, start, end):
 
 
 def bench_iq(conditions):
-    """Quiescent current at the stored codes, and at the end codes.
+    """Quiescent current at the stored codes, and at the end codes with VRECT held.
 
-    The search at each end code starts from the amplitude found at the stored
-    codes. A code far from the stored one moves the trip point by up to
-    45 mV and with it VRECT, so the search usually takes a second run there.
+    At the end codes the trip point moves by up to 45 mV, and with no load
+    the switches then pull VRECT far from its level (1.42 V at codes -16 at
+    tt and 1.6 V at the stored codes' amplitude). The tester's supply
+    therefore holds VRECT there, at the amplitude found for the stored codes.
     """
     vdd = conditions.vdd
     with Bench(conditions, circuit.blocks_instance()) as bench:
@@ -581,12 +582,11 @@ def bench_iq(conditions):
 
         totals = []
         for end_codes in IQ_END_CODES:
-            _, vrect, table, start, end = amplitude_search(bench, end_codes, vdd, conditions.vref, False,
-                                                           first=amplitude, tolerance=END_CODE_TOLERANCE)
+            vrect, table, start, end = fine_run(bench, amplitude, end_codes, vdd, conditions.vref, False, held=True)
             parts = quiescent_ua(table, start, end)
             totals.append(sum(parts.values()))
-            print(f"codes {end_codes[0]} and {end_codes[1]}: VRECT {vrect:.4f} V, current from VRECT (uA): "
-                  f"comparators {parts['cmp']:.3f}, reference {parts['bias']:.3f}, LDO {parts['ldo']:.3f}")
+            print(f"codes {end_codes[0]} and {end_codes[1]}, VRECT held: VRECT {vrect:.4f} V, current from VRECT "
+                  f"(uA): comparators {parts['cmp']:.3f}, reference {parts['bias']:.3f}, LDO {parts['ldo']:.3f}")
         worst = measure.largest(totals)
         print(f"iq_ua = {stored:.4f}")
         print(f"iq_worst_ua = {worst:.4f}")
