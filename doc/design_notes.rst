@@ -754,3 +754,96 @@ rather than at the testbench, and it sets how many amplitude runs a
 testbench takes. In the 150 us chain start-up at
 ss_0C the comparators closed twice in one half-cycle at 111 us (comparator
 1) and 119 us (comparator 2), outside the measured cycles.
+
+5.16 Testbench time against the CI budget
+-----------------------------------------
+
+The CI run of commit 475538a summed 391 bench-minutes against a budget of
+180. The command testbenches were changed as follows, without a change of
+corner, supply, seed, step cap or measured window length of any row:
+
+- Tester runs read the test output through the tester's pull-up and end
+  once it shows the switch open, decisions approach the tester offset over
+  2.5 mV instead of 5 mV, and trip windows reach 4 mV above the expected
+  trip point instead of 6 mV where the trip point is known.
+- The trim and the trim sweep run on the reference and rectifier core
+  alone.
+- The measured run is 10 cycles long at 1 ns and trtol = 1, measured over
+  its last 4 cycles (note 5.13).
+- The chain start-up pauses every 10 us from 50 us on and ends once VOUT
+  and VRECT drift by less than 0.1 mV and 1 mV between the halves of the
+  last 10 cycles, the VRECT peak lies before them and each switch closes
+  once a half-cycle in them. The unloaded start-up ends in the same way
+  from 30 us on, once its peak has passed and VRECT drifts by less than
+  1 mV.
+- A testbench keeps one ngspice process at a time.
+
+The table gives the run times before and after, each from ``time signoff
+sim`` with ``--samples 0`` on one machine, with other simulations running
+beside them. "Before" is commit 5b62a92 with only the switch gate
+names set to the internal nodes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Corner
+     - Before (s)
+     - After (s)
+   * - rectifier
+     - ss_0C, 1.9 V
+     - 127
+     - 100
+   * - rectifier
+     - tt, 1.9 V
+     - not run
+     - 115
+   * - rectifier
+     - tt, 1.6 V
+     - not run
+     - 87
+   * - trim
+     - tt
+     - 44
+     - 23
+   * - trim_sweep
+     - ss_0C
+     - 226
+     - 94
+   * - trim_sweep
+     - tt
+     - not run
+     - 100
+   * - chain
+     - ss_0C
+     - 262
+     - 232
+   * - chain
+     - tt
+     - not run
+     - 188
+   * - unloaded
+     - ss_0C
+     - 122
+     - 136
+   * - unloaded
+     - tt
+     - not run
+     - 110
+   * - iq
+     - tt, 1.6 V
+     - 115
+     - 180
+
+Each testbench's minutes in the CI run of commit 475538a, scaled by its
+ratio of after to before, sum to about 300 bench-minutes with the fault
+reruns, so the budget is not met. The trim over 40 seeds (about 56 minutes) and the 16 rectifier
+runs (about 105 minutes) set the sum. A trim seed is sixteen tester runs of
+about 500 time steps each, and a rectifier run spends about 40% of its time
+in the 5 ns operating runs of the amplitude search, whose run count follows
+the spread of note 5.15 at ss_0C. The iq testbench grew, because it now
+trims and measures the end codes. The chain at ss_0C ends at 120 us, where
+VOUT still moved by 0.38 mV between the halves of the last 10 cycles at
+110 us. The unloaded start-up at ss_0C peaks at 42 us and runs to 60 us as
+before, and its amplitude search took three runs where the earlier one
+took two.
