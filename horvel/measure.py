@@ -57,17 +57,6 @@ def drift(t, y, start, stop):
     return mean(t, y, middle, stop) - mean(t, y, start, middle)
 
 
-def largest_step(t, start, stop):
-    """Longest time step that ends inside [start, stop]."""
-    t, _ = _check(t)
-    if not (t[0] - 1e-15 <= start < stop <= t[-1] + 1e-15):
-        raise MeasurementError("step window outside the record")
-    ends = (t[1:] > start) & (t[1:] <= stop + 1e-15)
-    if not np.any(ends):
-        raise MeasurementError("no time step inside the window")
-    return float(np.max(np.diff(t)[ends]))
-
-
 def largest(values):
     """Largest of a list of figures; every one must be a finite number."""
     values = np.asarray(values, dtype=float)

@@ -508,7 +508,7 @@ def test_projected_level_needs_points():
 
 
 # ----------------------------------------------------------------------------
-# Drift, time steps and the largest figure
+# Drift and the largest figure
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("slope", [2e3, -2e3])
@@ -529,26 +529,6 @@ def test_drift_refuses_garbled_record():
     y[50] = np.inf
     with pytest.raises(MeasurementError):
         measure.drift(t, y, 0, 10e-6)
-
-
-def test_largest_step_inside_window():
-    t = np.concatenate([np.arange(0, 10e-9, 5e-9), np.linspace(10e-9, 20e-9, 21), [20.9e-9, 21.7e-9]])
-    # the 5 ns steps end at 10 ns, the 0.9 ns step at 20.9 ns
-    assert measure.largest_step(t, 10e-9, 21.7e-9) == pytest.approx(0.9e-9)
-    assert measure.largest_step(t, 9e-9, 21.7e-9) == pytest.approx(5e-9)
-    assert measure.largest_step(t, 10e-9, 20e-9) == pytest.approx(0.5e-9)
-
-
-@pytest.mark.parametrize("window", [(-1e-9, 5e-9), (5e-9, 30e-9), (5e-9, 5e-9)])
-def test_largest_step_window_must_fit(window):
-    t = np.linspace(0, 20e-9, 21)
-    with pytest.raises(MeasurementError):
-        measure.largest_step(t, *window)
-
-
-def test_largest_step_refuses_backward_time():
-    with pytest.raises(MeasurementError):
-        measure.largest_step(np.array([0, 2e-9, 1e-9, 3e-9]), 0, 3e-9)
 
 
 @pytest.mark.parametrize("values", [[12.5, 14.25], [14.25, 12.5]])
