@@ -120,14 +120,14 @@ class Bench:
         analysis = f"tran 0.2n {stop:.6g} 0 {max_step}{' uic' if from_zero else ''}"
         # The plots of earlier runs go first. A paused run is dropped with them.
         session.run(["delete all", "destroy all", *circuit.commands(analysis, vectors, data.name, settings)], name)
-        self.paused = (session, name, vectors, stop) if pause_at is not None else None
+        self.paused = (session, name, vectors) if pause_at is not None else None
         return read_table(data, vectors)
 
     def resume(self, pause_at=None):
         """Carry the paused run on, to its stop or to the next pause."""
         if self.paused is None:
             raise SimulationError("no paused run to resume")
-        session, name, vectors, stop = self.paused
+        session, name, vectors = self.paused
         self.count += 1
         data = self.conditions.workdir / f"{self.count:02d}_{name[3:]}_resumed.txt"
         data.unlink(missing_ok=True)
@@ -136,7 +136,7 @@ class Bench:
             commands.append(f"stop when time > {pause_at:.6g}")
         commands += ["resume", f"wrdata {data.name} {' '.join(vectors)}"]
         session.run(commands, data.stem)
-        self.paused = (session, name, vectors, stop) if pause_at is not None else None
+        self.paused = (session, name, vectors) if pause_at is not None else None
         return read_table(data, vectors)
 
 
