@@ -847,3 +847,10 @@ VOUT still moved by 0.38 mV between the halves of the last 10 cycles at
 110 us. The unloaded start-up at ss_0C peaks at 42 us and runs to 60 us as
 before, and its amplitude search took three runs where the earlier one
 took two.
+
+The CI script summed each run's minutes from the first to the last file of
+its folder. In a run of three trim seeds one after the other, the first
+seed's folder spanned 44 s for a run of 22 s, because its files are written
+before its turn. The script now takes a command testbench's own printed run
+time and keeps the file span for the plain decks, and it prints the sum
+over all testbenches, fault reruns included.
