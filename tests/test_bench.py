@@ -269,3 +269,36 @@ def test_only_tester_decks_pull_the_test_outputs_up():
     tester = bench.tester_sources(None, 1, [0, 0], points, VDD, 0.6)
     assert "Rpull1 vpull g1 10000" in tester and "Rpull2 vpull g2 10000" in tester
     assert "Vpull vpull 0 1.8" in tester
+
+
+class Recorder:
+    """Stands in for a Bench in operation: records the sources, VRECT at a set level."""
+
+    def __init__(self, vrect):
+        self.vrect = vrect
+        self.circuit = circuit.blocks_instance()
+        self.sources = []
+
+    def transient(self, title, sources, stop, vectors, ic=(), fine=False):
+        self.sources.append(sources)
+        t = np.linspace(0, stop, 10001)
+        table = {"time": t}
+        for vector in vectors:
+            table[vector] = np.full_like(t, 1e-6)
+        table["v(vrect)"] = self.vrect + 0.01 * np.sin(4e6 * np.pi * t)
+        return table
+
+
+@pytest.mark.parametrize("held", [False, True])
+def test_fine_run_holds_vrect_only_when_asked(held):
+    recorder = Recorder(1.6)
+    vrect, _, start, end = bench.fine_run(recorder, 1.87, [-16, -16], 1.6, 0.6, False, held=held)
+    assert vrect == pytest.approx(1.6, abs=1e-6)
+    assert end - start == pytest.approx(bench.FINE_CYCLES * PERIOD)
+    assert any(line.startswith("Vsupply") for line in recorder.sources[-1]) is held
+
+
+@pytest.mark.parametrize("vrect", [1.6 * 0.97, 1.6 * 1.03])
+def test_fine_run_refuses_vrect_off_target(vrect):
+    with pytest.raises(SimulationError, match="more than 2% off"):
+        bench.fine_run(Recorder(vrect), 1.87, [0, 0], 1.6, 0.6, False)
