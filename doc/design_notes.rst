@@ -834,6 +834,10 @@ names set to the internal nodes.
      - tt, 1.6 V
      - 115
      - 180
+   * - iq
+     - tt, 1.9 V
+     - not run
+     - 188
 
 Each testbench's minutes in the CI run of commit 475538a, scaled by its
 ratio of after to before, sum to about 300 bench-minutes with the fault
