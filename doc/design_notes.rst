@@ -697,3 +697,164 @@ efficiency and reverse charge within 0.004 points at tt and ss_0C but
 saved only 4 to 17% of that run (161 to 163 s against 167 to 193 s on a
 loaded machine), because the settling cycles took more Newton iterations
 and rejected steps at the larger step, and it was not kept.
+
+5.13 Measured cycles carried on from the operating run
+------------------------------------------------------
+
+The measured cycles were first carried on from the last 5 ns operating run
+of the amplitude search in the same transient, paused at 15 us and resumed
+under a step pacer. ngspice applies trtol from the start of a transient
+only, and an ``option trtol`` given at the pause is ignored on resume. At
+trtol = 7 under a 0.9 ns pacer the rectifier at ss_0C and 1.9 V read
+0.841% reverse charge against 0.885% from a separate 1 ns run at trtol = 1
+(0.885% over cycles 6 to 15 of that run), and 1.525% against 1.562% at tt.
+With trtol = 1 through the whole operating run, each 5 ns run took 47 s
+instead of 19 s at tt, and the carried-on cycles still read 1.548% against
+1.566%, because the state that the 5 ns run leaves settles again at 1 ns
+over about ten cycles.
+
+The measurement is therefore a separate run at 1 ns and trtol = 1 again,
+now 10 cycles long and measured over its last 4. Over cycles 7 to 10,
+efficiency and reverse charge are within 0.03 points and 0.2% of their
+values over cycles 6 to 15 at tt and at ss_0C (1.9 V), and the run takes
+two thirds of the time.
+
+5.14 Quiescent current at the end codes
+---------------------------------------
+
+The quiescent-current testbench first measured the end codes at the
+amplitude found for the stored codes, because with no load the current
+hardly depends on the amplitude. At codes -16 and -16 (tt, 1.6 V) VRECT
+fell to 1.421 V, because the trip point sits 45 mV below the stored one and
+the switches conduct in reverse with no load to hold VRECT up. An amplitude
+search at each end code, started from the stored codes' amplitude, took two
+runs at codes -16 and four at codes 15 (1.46 V heading for 1.63 V between
+1.87 and 2.55 V), and the testbench took 350 s against 115 s before. The
+end codes now run at the stored codes' amplitude with VRECT held at the
+corner's level by the tester's supply through 1 Ohm, which leaves the
+current from VRECT into the comparators, reference and LDO as the figure.
+
+5.15 Operating runs that follow the last digits
+-----------------------------------------------
+
+The rectifier at ss_0C and 1.9 V, run twice from the same decks and
+commands, once under the sign-off tool and once with the testbench's own
+environment variables set by hand, gave node voltages that differed in the ninth digit
+two picoseconds into the first operating run. The amplitude search then
+parted: 2.7889 V gave VRECT heading for 1.8994 V in one, 2.7896 V gave
+1.8501 V in the other, and reverse charge came out at 0.858% and 0.887%.
+In the chain at ss_0C, adding the 1 pF pad loads on the test outputs moved
+the second amplitude run from VRECT heading for 1.6001 V at 2.4373 V to
+1.5795 V at 2.4384 V. The same runs repeated within one environment
+give the same files, and a measured run gives the same figures fresh, after
+another measured run and after an operating run in one session, so the
+testbenches keep their sessions. A difference of a few parts in 10^9 thus
+grows to 3% of reverse charge, which points at the switching at ss_0C
+rather than at the testbench, and it sets how many amplitude runs a
+testbench takes. In the 150 us chain start-up at
+ss_0C the comparators closed twice in one half-cycle at 111 us (comparator
+1) and 119 us (comparator 2), outside the measured cycles.
+
+5.16 Testbench time against the CI budget
+-----------------------------------------
+
+The CI run of commit 475538a summed 391 bench-minutes against a budget of
+180. The command testbenches were changed as follows, without a change of
+corner, supply, seed, step cap or measured window length of any row:
+
+- Tester runs read the test output through the tester's pull-up and end
+  once it shows the switch open, decisions approach the tester offset over
+  2.5 mV instead of 5 mV, and trip windows reach 4 mV above the expected
+  trip point instead of 6 mV where the trip point is known.
+- The trim and the trim sweep run on the reference and rectifier core
+  alone.
+- The measured run is 10 cycles long at 1 ns and trtol = 1, measured over
+  its last 4 cycles (note 5.13).
+- The chain start-up pauses every 10 us from 50 us on and ends once VOUT
+  and VRECT drift by less than 0.1 mV and 1 mV between the halves of the
+  last 10 cycles, the VRECT peak lies before them and each switch closes
+  once a half-cycle in them. The unloaded start-up ends in the same way
+  from 30 us on, once its peak has passed and VRECT drifts by less than
+  1 mV.
+- A testbench keeps one ngspice process at a time.
+
+The table gives the run times before and after, each from ``time signoff
+sim`` with ``--samples 0`` on one machine, with other simulations running
+beside them. "Before" is commit 5b62a92 with only the switch gate
+names set to the internal nodes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Corner
+     - Before (s)
+     - After (s)
+   * - rectifier
+     - ss_0C, 1.9 V
+     - 127
+     - 100
+   * - rectifier
+     - tt, 1.9 V
+     - not run
+     - 115
+   * - rectifier
+     - tt, 1.6 V
+     - not run
+     - 87
+   * - trim
+     - tt
+     - 44
+     - 23
+   * - trim_sweep
+     - ss_0C
+     - 226
+     - 94
+   * - trim_sweep
+     - tt
+     - not run
+     - 100
+   * - chain
+     - ss_0C
+     - 262
+     - 232
+   * - chain
+     - tt
+     - not run
+     - 188
+   * - unloaded
+     - ss_0C
+     - 122
+     - 136
+   * - unloaded
+     - tt
+     - not run
+     - 110
+   * - iq
+     - tt, 1.6 V
+     - 115
+     - 180
+   * - iq
+     - tt, 1.9 V
+     - not run
+     - 188
+
+Each testbench's minutes in the CI run of commit 475538a, scaled by its
+ratio of after to before, sum to about 300 bench-minutes with the fault
+reruns, so the budget is not met. The trim over 40 seeds (about 56 minutes) and the 16 rectifier
+runs (about 105 minutes) set the sum. A trim seed is sixteen tester runs of
+about 500 time steps each, and a rectifier run spends about 40% of its time
+in the 5 ns operating runs of the amplitude search, whose run count follows
+the spread of note 5.15 at ss_0C. The iq testbench grew, because it now
+trims and measures the end codes. The chain at ss_0C ends at 120 us, where
+VOUT still moved by 0.38 mV between the halves of the last 10 cycles at
+110 us. The unloaded start-up at ss_0C peaks at 42 us and runs to 60 us as
+before, and its amplitude search took three runs where the earlier one
+took two.
+
+The CI script summed each run's minutes from the first to the last file of
+its folder. In a run of three trim seeds one after the other, the first
+seed's folder spanned 44 s for a run of 22 s, because its files are written
+before its turn. The script now takes a command testbench's own printed run
+time and keeps the file span for the plain decks, and it prints the sum
+over all testbenches, fault reruns included.

@@ -505,3 +505,38 @@ def test_projected_level_needs_points():
     t = np.linspace(0, 10e-6, 11)
     with pytest.raises(MeasurementError):
         measure.projected_level(t, t, 2.1e-6, 2.9e-6, 10e-6)
+
+
+# ----------------------------------------------------------------------------
+# Drift and the largest figure
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("slope", [2e3, -2e3])
+def test_drift_of_ramp(slope):
+    t = np.linspace(0, 10e-6, 1001)
+    # the half means lie half the window apart
+    assert measure.drift(t, 1.2 + slope * t, 0, 10e-6) == pytest.approx(slope * 5e-6, rel=1e-9)
+
+
+def test_drift_of_whole_cycles_of_ripple_is_zero():
+    t, s = sine_record()
+    assert measure.drift(t, 1.2 + 0.01 * s, 0, 10 * PERIOD) == pytest.approx(0, abs=1e-9)
+
+
+def test_drift_refuses_garbled_record():
+    t = np.linspace(0, 10e-6, 101)
+    y = np.full_like(t, 1.2)
+    y[50] = np.inf
+    with pytest.raises(MeasurementError):
+        measure.drift(t, y, 0, 10e-6)
+
+
+@pytest.mark.parametrize("values", [[12.5, 14.25], [14.25, 12.5]])
+def test_largest_in_either_order(values):
+    assert measure.largest(values) == 14.25
+
+
+@pytest.mark.parametrize("values", [[], [12.5, np.nan], [[1.0, 2.0]]])
+def test_largest_refuses_garbled_figures(values):
+    with pytest.raises(MeasurementError):
+        measure.largest(values)
