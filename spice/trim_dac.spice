@@ -99,20 +99,20 @@ XIN4     T4B    T4    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5   nf=1 ad
 * switches see the full VRECT gate drive and sit in triode below the diode.
 * Widths follow the units carried.
 XBH      SIN    SIN   XH     VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ blocks while SIN is low
-XHS      XH     T4B   HD     VSS  sky130_fd_pr__nfet_01v8 w=2    l=1     nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ cascode of the half unit, on with T4 low
+XHS      XH     T4B   HD     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ sign switch of the half unit, minimum as XG0
 XKH      VRECT  T4B   HD     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=20    nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ keeper, width by units
 XB0      SIN    SIN   X0     VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ blocks while SIN is low
-XG0      X0     T4B   P0     VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.5   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ sign switch, width of XS0
+XG0      X0     T4B   P0     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ sign switch, minimum, its channel moves with SIN
 XS0      P0     T0    D0     VSS  sky130_fd_pr__nfet_01v8 w=2    l=1     nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ one unit
 XKG0     VRECT  T4B   K0     VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ keeper supply, off with T4 high
 XK0      K0     T0    D0     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=20    nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ keeper, width by units
 XB1      SIN    SIN   X1     VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.15  nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ blocks while SIN is low
-XG1      X1     T4B   P1     VSS  sky130_fd_pr__nfet_01v8 w=4    l=0.5   nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ sign switch, width of XS1
+XG1      X1     T4B   P1     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ sign switch, minimum, its channel moves with SIN
 XS1      P1     T1    D1     VSS  sky130_fd_pr__nfet_01v8 w=4    l=1     nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ two units
 XKG1     VRECT  T4B   K1     VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ keeper supply, off with T4 high
 XK1      K1     T1    D1     VSS  sky130_fd_pr__nfet_01v8 w=1    l=20    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ keeper, width by units
 XBA      SIN    SIN   XA     VSS  sky130_fd_pr__nfet_01v8 w=4    l=0.15  nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ blocks while SIN is low
-XGA      XA     T4B   PA     VSS  sky130_fd_pr__nfet_01v8 w=8    l=0.5   nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ sign switch, width of XSA2
+XGA      XA     T4B   PA     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ sign switch, minimum, its channel moves with SIN
 XSA2     PA     T2    DA     VSS  sky130_fd_pr__nfet_01v8 w=8    l=1     nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ four units, OR pair
 XSA3     PA     T3    DA     VSS  sky130_fd_pr__nfet_01v8 w=8    l=1     nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ four units, OR pair
 XKGA2    VRECT  T4B   KA2    VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.5   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ keeper supply, off with T4 high
@@ -120,12 +120,12 @@ XKA2     KA2    T2    DA     VSS  sky130_fd_pr__nfet_01v8 w=2    l=20    nf=1 ad
 XKGA3    VRECT  T4B   KA3    VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.5   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ keeper supply, off with T4 high
 XKA3     KA3    T3    DA     VSS  sky130_fd_pr__nfet_01v8 w=2    l=20    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ keeper, OR pair, width by units
 XBB      SIN    SIN   XB     VSS  sky130_fd_pr__nfet_01v8 w=4    l=0.15  nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ blocks while SIN is low
-XGB      XB     T4B   PB     VSS  sky130_fd_pr__nfet_01v8 w=8    l=0.5   nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ sign switch, width of XSB
+XGB      XB     T4B   PB     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ sign switch, minimum, its channel moves with SIN
 XSB      PB     T3    DB     VSS  sky130_fd_pr__nfet_01v8 w=8    l=1     nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ four units
 XKGB     VRECT  T4B   KB     VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.5   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ keeper supply, off with T4 high
 XKB      KB     T3    DB     VSS  sky130_fd_pr__nfet_01v8 w=2    l=20    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ keeper, width by units
 XBC      SIN    SIN   XC     VSS  sky130_fd_pr__nfet_01v8 w=4    l=0.15  nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ blocks while SIN is low
-XGC      XC     T4B   PC     VSS  sky130_fd_pr__nfet_01v8 w=8    l=0.5   nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ sign switch, width of XSB
+XGC      XC     T4B   PC     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ sign switch, minimum, its channel moves with SIN
 XSC2     PC     T2    DCM    VSS  sky130_fd_pr__nfet_01v8 w=16   l=1     nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ four units, AND pair at twice the width
 XSC3     DCM    T3    DC     VSS  sky130_fd_pr__nfet_01v8 w=16   l=1     nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ four units, AND pair at twice the width
 XKGC     VRECT  T4B   KCS    VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.5   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ keeper supply, off with T4 high
