@@ -34,14 +34,14 @@ XCF   VRECT TAP         sky130_fd_pr__cap_mim_m3_1  w=10   l=10                 
 * Bias and tail
 * ----------------------------------------------------------------------------
 XBIAS  IB     IB     VRECT  VRECT  sky130_fd_pr__pfet_01v8_lvt w=2    l=4   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ diode for the 0.25 uA IB, long L for the copies
-XTAIL  TAIL   IB     VRECT  VRECT  sky130_fd_pr__pfet_01v8_lvt w=12   l=4   nf=1 ad=3.48  as=3.48  pd=24.58 ps=24.58  $ 6x copy, 1.5 uA tail for the pair gm
+XTAIL  TAIL   IB     VRECT  VRECT  sky130_fd_pr__pfet_01v8_lvt w=12   l=4   nf=1 ad=3.48  as=3.48  pd=24.58 ps=24.58  $ 6x copy, 1.24 uA tail at tt for the pair gm
 
 * ----------------------------------------------------------------------------
 * Input pair
 * ----------------------------------------------------------------------------
 * Bulks go to TAIL for the lower slope factor. X stays below about 0.7 V,
 * so the lower tail voltage costs no headroom.
-XINT   MIRROR TAP    TAIL   TAIL   sky130_fd_pr__pfet_01v8_lvt w=8    l=2   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58  $ 16 um2 for low offset, weak inversion at 0.5 uA
+XINT   MIRROR TAP    TAIL   TAIL   sky130_fd_pr__pfet_01v8_lvt w=8    l=2   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58  $ 16 um2 for low offset, moderate inversion, gm/Id 15 at 0.62 uA (tt)
 XINR   X      VREF   TAIL   TAIL   sky130_fd_pr__pfet_01v8_lvt w=8    l=2   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58  $ matches XINT
 
 * ----------------------------------------------------------------------------

@@ -20,9 +20,9 @@ XINN   DN    INN   TAIL  TAIL  sky130_fd_pr__pfet_01v8_lvt w=24 l=1.5 nf=1 ad=6.
 * ----------------------------------------------------------------------------
 * NMOS mirrors
 * ----------------------------------------------------------------------------
-XDP    DP    DP    VSS   VSS   sky130_fd_pr__nfet_01v8     w=2  l=6 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ strong inversion, low offset gain
+XDP    DP    DP    VSS   VSS   sky130_fd_pr__nfet_01v8     w=2  l=6 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ moderate inversion, gm/Id 15 at 0.47 uA (tt), low offset gain
 XSINK  OUT   DP    VSS   VSS   sky130_fd_pr__nfet_01v8     w=2  l=6 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ matches XDP, long L for output resistance
-XDN    DN    DN    VSS   VSS   sky130_fd_pr__nfet_01v8     w=2  l=6 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ strong inversion, low offset gain
+XDN    DN    DN    VSS   VSS   sky130_fd_pr__nfet_01v8     w=2  l=6 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ as XDP
 XFOLD  UP    DN    VSS   VSS   sky130_fd_pr__nfet_01v8     w=2  l=6 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ matches XDN
 
 * ----------------------------------------------------------------------------
