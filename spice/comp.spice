@@ -48,8 +48,12 @@ XCLA    VSS AL  A     VRECT sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5  nf=2 ad=1.
 * the two branches and not an lvt threshold. The tail is a resistor from
 * VRECT, which bounds the pair current where a mirror to VRECT would have
 * no headroom at start-up.
-* The tail is cut while ACB is high, in the opposite half-cycle, and XCUP
-* then holds C high in place of the idle pair.
+* The tail is cut while ACB is high, in the opposite half-cycle, and XCUP1
+* and XCUP2 then hold C high in place of the idle pair. With B held low by
+* XBLK, current into C runs back through XAMP and XAMPR into XMD, and a
+* minimum-length pull-up drew about 2.9 uA there on average (tt, 1.9 V). The
+* long stack passes a few tenths of a uA, which holds C about a threshold
+* above A.
 XTAIL   SV  ACB VRECT VRECT sky130_fd_pr__pfet_01v8     w=1    l=0.35 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ regular Vt, off with ACB above VRECT, a few mV across when on
 XRS1    SV    ST  VSS sky130_fd_pr__res_high_po w=0.35 l=44                                                        $ three units, about 123 kOhm, about 2.4 uA tail at tt
 XRS2    ST    SY  VSS sky130_fd_pr__res_high_po w=0.35 l=44                                                        $ unit
@@ -58,7 +62,8 @@ XAMP    C   B   SX    SX    sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.
 XAMPR   DR  A   SX    SX    sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.52  ps=2.52    $ matches XAMP
 XMD     DR  DR  VSS   VSS   sky130_fd_pr__nfet_01v8     w=1    l=1    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ mirror input, DR near the trip level of C
 XLOAD   C   DR  VSS   VSS   sky130_fd_pr__nfet_01v8     w=1    l=1    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ matches XMD
-XCUP    C   AC  VRECT VRECT sky130_fd_pr__pfet_01v8     w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ minimum, regular Vt, off once AC nears VRECT
+XCUP1   CU  AC  VRECT VRECT sky130_fd_pr__pfet_01v8     w=0.42 l=15   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ regular Vt, off once AC nears VRECT, l = 15 as l = 20 fails the ss model check
+XCUP2   C   AC  CU    VRECT sky130_fd_pr__pfet_01v8     w=0.42 l=15   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ second of the stack
 
 * XBLK pulls B to ground while the opposite AC node is high, so C is high
 * through the reverse half-cycle. Below about 0.8 V at ss 0 C the sinks are
@@ -74,6 +79,7 @@ CWIREAL AL  VSS 1f
 CWIREDR DR  VSS 1f
 CWIRESX SX  VSS 1f
 CWIRESV SV  VSS 1f
+CWIRECU CU  VSS 1f
 
 * ----------------------------------------------------------------------------
 * Bias detect
