@@ -314,6 +314,36 @@ reads 14.8 to 20.9 ns over the corners (single run), so the delay row
 misses by 0.9 ns at ss_0C and 1.6 V while reverse charge keeps a wide
 margin.
 
+1.25 Trim code 15 slow through the input-side switches
+------------------------------------------------------
+
+With the sign-magnitude trim DAC the comparator testbench read 22.7 ns at
+ss_0C and 1.6 V for code 15 against 17.6 ns for code -16 (18.2 and
+15.3 ns at tt and 1.9 V). At code 15 every input-side segment conducts,
+and the nodes between SIN and the segment cascodes follow SIN. The sign
+switches carried most of that capacitance, in triode at W = 2 to 8 um
+and L = 0.5 um, about 130 fF of channel in all. As AC fell, their charge
+fed the units in place of current through RIN, so SI stood about 1 mV
+higher at the slow trip point than in the slow ramp, which reads as about
+4 ns of delay. The sign switches and the half unit's switch are now
+minimum devices (W = 0.5 um, L = 0.15 um), because only the cascodes set
+the unit drain voltage. Code 15 now reads 17.7 ns and code 0 17.1 ns at
+ss_0C and 1.6 V (single runs of the comparator testbench).
+
+1.26 Crowbar through the idle second stage
+------------------------------------------
+
+With the second-stage tail cut in the opposite half-cycle, the quiescent
+current at tt and 1.9 V read 27.8 uA at code 0, of which the comparators
+drew 18.2 uA (quiescent-current testbench with the switch gates read
+inside the core). A transient with the device currents saved showed
+5.7 uA through XCUP alone. XBLK holds B low in that half-cycle, so XAMP is
+on, and the minimum-length pull-up on C drove current back through XAMP
+and XAMPR into the mirror diode XMD. The pull-up is now a stack of two
+regular-Vt devices at W = 0.42 um, L = 15 um, which passes a few tenths
+of a uA and still holds C about a threshold above A. The comparators then
+drew 8.0 uA together in the same transient.
+
 2. LDO and OTA
 ==============
 

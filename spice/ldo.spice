@@ -18,8 +18,8 @@ XHOLD  GATE  PG    VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1  l=0.5 nf=1 ad=0.
 * ----------------------------------------------------------------------------
 * Feedback divider
 * ----------------------------------------------------------------------------
-XRTOP  VOUT  FB    VSS   sky130_fd_pr__res_high_po w=0.69 l=634.8 $ 300 kOhm
-XRBOT  FB    VSS   VSS   sky130_fd_pr__res_high_po w=0.69 l=634.8 $ 300 kOhm
+XRTOP  VOUT  FB    VSS   sky130_fd_pr__res_high_po w=0.69 l=952.2  $ 450 kOhm, 1.33 uA at 1.2 V
+XRBOT  FB    VSS   VSS   sky130_fd_pr__res_high_po w=0.69 l=952.2  $ 450 kOhm, matches XRTOP
 
 * ----------------------------------------------------------------------------
 * Miller compensation
