@@ -374,6 +374,19 @@ which the sign-off reads as figures. The bench now keeps the transient plot
 by name, writes the loop gain to a file, and the phase margin is computed
 in horvel.post.
 
+2.4 No-load margin against the divider current
+----------------------------------------------
+
+To save quiescent current the feedback divider was raised from 2 x 300 kOhm
+to 2 x 600 kOhm. At no load the divider current is all that the pass
+device carries, and its output pole moved down toward the crossover, so
+the no-load phase margin at tt and 1.9 V fell from 62.7 to 45.5 degrees
+(46.2 degrees at 1.6 V). A feed-forward capacitor of 2, 4 or 7 pF across
+the top resistor read 45.0, 44.5 and 43.7 degrees, because the testbench
+breaks the loop at FB and the capacitor then only loads VOUT. The divider
+is 2 x 450 kOhm, 1.33 uA at 1.2 V, which gives 52.6 to 55.5 degrees over
+tt, ss_0C and ff_70C at 1.6 and 1.9 V (single runs of the LDO testbench).
+
 3. Reference
 ============
 
