@@ -149,22 +149,29 @@ CWIREDZ  DZ   VSS 1f
 * ----------------------------------------------------------------------------
 * Turn-on blank
 * ----------------------------------------------------------------------------
-* ED is E delayed on its falling edge only. EN rises through the long XBD1P
-* into the MIM capacitor, so ED falls about 20 ns (ff 70 C) to 50 ns (ss 0 C)
-* after the switch closes, and both return within a few ns of turn-off. Z is
-* low from closing until ED falls. The chain is static and draws current only
-* on its edges.
-XBD1P   EN  E   VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ starved rise of EN sets the blank, regular Vt for low leakage
-XBD1N   EN  E   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ minimum, fast reset at turn-off
-XBDC    EN  VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                                               $ about 35 fF, sets the blank with XBD1P
-XBD2P   ED  EN  VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ long, EN moves slowly and draws a crowbar
-XBD2N   ED  EN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ long for the same reason
+* ED follows F inverted, delayed on its falling edge only. At closing EN
+* falls into the MIM capacitor through XBDS, a copy of the IB diode, so the
+* blank is set by a bias current and not by the overdrive of a starved
+* device. A regular-Vt PMOS starved from VRECT gave only 10 ns at ff 70 C
+* and 1.9 V and 20 ns at tt and 1.6 V. EN, EB and ED return within a few ns
+* of turn-off. Z is low from closing until ED falls. The chain draws current
+* only on its edges.
+XBD1P   EN  F   VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ fast reset at turn-off, regular Vt as it is off while the switch is on
+XBD1N   EN  F   ES  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ minimum, switch of the starved fall
+XBDS    ES  IB  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16                   $ matches XBIAS, 1 uA into the capacitor
+XBDC    EN  VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3                                                               $ about 20 fF, sets the blank with XBDS
+XBD2P   EB  EN  VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ long, EN moves slowly and draws a crowbar
+XBD2N   EB  EN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ long for the same reason
+XBD3P   ED  EB  VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ minimum
+XBD3N   ED  EB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ minimum
 XZP1    Z   F   VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ minimum, Z = NAND(F, ED)
 XZP2    Z   ED  VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ minimum
 XZN1    Z   F   ZN  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ minimum, Z falls one gate after F rises
 XZN2    ZN  ED  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ minimum
 
 CWIREEN  EN   VSS 2f
+CWIREES  ES   VSS 1f
+CWIREEB  EB   VSS 2f
 CWIREED  ED   VSS 3f
 CWIREZ   Z    VSS 3f
 CWIREZN  ZN   VSS 1f
