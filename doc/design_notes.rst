@@ -344,6 +344,19 @@ regular-Vt devices at W = 0.42 um, L = 15 um, which passes a few tenths
 of a uA and still holds C about a threshold above A. The comparators then
 drew 8.0 uA together in the same transient.
 
+1.27 Turn-on blank set by the supply
+------------------------------------
+
+The first blank charged its 35 fF capacitor through a regular-Vt PMOS
+starved by its length, whose current goes with the square of its overdrive.
+In the rectifier testbench at 100 uA the blank read 12 ns at tt and 1.9 V,
+9.5 ns at ff_70C and 1.9 V, 14 to 18 ns at ss_0C and 1.9 V and 20 ns at tt
+and 1.6 V, where about 20 ns was wanted at ff_70C and the kick of note 1.24
+came about 17 ns after closing. The capacitor is now discharged through
+XBDS, a copy of the IB diode, and is 20 fF (3 x 3 um), so the blank reads
+30 ns at tt and 1.9 V and 37 to 43 ns at ss_0C and 1.9 V (single
+transients of the rectifier with the node voltages saved, trim code 0).
+
 2. LDO and OTA
 ==============
 

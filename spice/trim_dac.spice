@@ -97,7 +97,9 @@ XIN4     T4B    T4    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5   nf=1 ad
 * from VRECT, so each keeper has its own supply device on T4B. A supply rail
 * shared by the keepers joins the unit drains of those segments. The sign
 * switches see the full VRECT gate drive and sit in triode below the diode.
-* Widths follow the units carried.
+* Their channels follow SIN, and on a fast fall of AC their charge feeds the
+* units in place of current through RIN, which delays the turn-off, so they
+* are minimum devices. The other widths follow the units carried.
 XBH      SIN    SIN   XH     VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ blocks while SIN is low
 XHS      XH     T4B   HD     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ sign switch of the half unit, minimum as XG0
 XKH      VRECT  T4B   HD     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=20    nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ keeper, width by units
