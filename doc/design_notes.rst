@@ -314,6 +314,49 @@ reads 14.8 to 20.9 ns over the corners (single run), so the delay row
 misses by 0.9 ns at ss_0C and 1.6 V while reverse charge keeps a wide
 margin.
 
+1.25 Trim code 15 slow through the input-side switches
+------------------------------------------------------
+
+With the sign-magnitude trim DAC the comparator testbench read 22.7 ns at
+ss_0C and 1.6 V for code 15 against 17.6 ns for code -16 (18.2 and
+15.3 ns at tt and 1.9 V). At code 15 every input-side segment conducts,
+and the nodes between SIN and the segment cascodes follow SIN. The sign
+switches carried most of that capacitance, in triode at W = 2 to 8 um
+and L = 0.5 um, about 130 fF of channel in all. As AC fell, their charge
+fed the units in place of current through RIN, so SI stood about 1 mV
+higher at the slow trip point than in the slow ramp, which reads as about
+4 ns of delay. The sign switches and the half unit's switch are now
+minimum devices (W = 0.5 um, L = 0.15 um), because only the cascodes set
+the unit drain voltage. Code 15 now reads 17.7 ns and code 0 17.1 ns at
+ss_0C and 1.6 V (single runs of the comparator testbench).
+
+1.26 Crowbar through the idle second stage
+------------------------------------------
+
+With the second-stage tail cut in the opposite half-cycle, the quiescent
+current at tt and 1.9 V read 27.8 uA at code 0, of which the comparators
+drew 18.2 uA (quiescent-current testbench with the switch gates read
+inside the core). A transient with the device currents saved showed
+5.7 uA through XCUP alone. XBLK holds B low in that half-cycle, so XAMP is
+on, and the minimum-length pull-up on C drove current back through XAMP
+and XAMPR into the mirror diode XMD. The pull-up is now a stack of two
+regular-Vt devices at W = 0.42 um, L = 15 um, which passes a few tenths
+of a uA and still holds C about a threshold above A. The comparators then
+drew 8.0 uA together in the same transient.
+
+1.27 Turn-on blank set by the supply
+------------------------------------
+
+The first blank charged its 35 fF capacitor through a regular-Vt PMOS
+starved by its length, whose current goes with the square of its overdrive.
+In the rectifier testbench at 100 uA the blank read 12 ns at tt and 1.9 V,
+9.5 ns at ff_70C and 1.9 V, 14 to 18 ns at ss_0C and 1.9 V and 20 ns at tt
+and 1.6 V, where about 20 ns was wanted at ff_70C and the kick of note 1.24
+came about 17 ns after closing. The capacitor is now discharged through
+XBDS, a copy of the IB diode, and is 20 fF (3 x 3 um), so the blank reads
+30 ns at tt and 1.9 V and 37 to 43 ns at ss_0C and 1.9 V (single
+transients of the rectifier with the node voltages saved, trim code 0).
+
 2. LDO and OTA
 ==============
 
@@ -343,6 +386,19 @@ became current, and ngspice's meas prints its results as ``name = value``,
 which the sign-off reads as figures. The bench now keeps the transient plot
 by name, writes the loop gain to a file, and the phase margin is computed
 in horvel.post.
+
+2.4 No-load margin against the divider current
+----------------------------------------------
+
+To save quiescent current the feedback divider was raised from 2 x 300 kOhm
+to 2 x 600 kOhm. At no load the divider current is all that the pass
+device carries, and its output pole moved down toward the crossover, so
+the no-load phase margin at tt and 1.9 V fell from 62.7 to 45.5 degrees
+(46.2 degrees at 1.6 V). A feed-forward capacitor of 2, 4 or 7 pF across
+the top resistor read 45.0, 44.5 and 43.7 degrees, because the testbench
+breaks the loop at FB and the capacitor then only loads VOUT. The divider
+is 2 x 450 kOhm, 1.33 uA at 1.2 V, which gives 52.6 to 55.5 degrees over
+tt, ss_0C and ff_70C at 1.6 and 1.9 V (single runs of the LDO testbench).
 
 3. Reference
 ============

@@ -48,8 +48,12 @@ XCLA    VSS AL  A     VRECT sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5  nf=2 ad=1.
 * the two branches and not an lvt threshold. The tail is a resistor from
 * VRECT, which bounds the pair current where a mirror to VRECT would have
 * no headroom at start-up.
-* The tail is cut while ACB is high, in the opposite half-cycle, and XCUP
-* then holds C high in place of the idle pair.
+* The tail is cut while ACB is high, in the opposite half-cycle, and XCUP1
+* and XCUP2 then hold C high in place of the idle pair. With B held low by
+* XBLK, current into C runs back through XAMP and XAMPR into XMD, and a
+* minimum-length pull-up drew about 2.9 uA there on average (tt, 1.9 V). The
+* long stack passes a few tenths of a uA, which holds C about a threshold
+* above A.
 XTAIL   SV  ACB VRECT VRECT sky130_fd_pr__pfet_01v8     w=1    l=0.35 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ regular Vt, off with ACB above VRECT, a few mV across when on
 XRS1    SV    ST  VSS sky130_fd_pr__res_high_po w=0.35 l=44                                                        $ three units, about 123 kOhm, about 2.4 uA tail at tt
 XRS2    ST    SY  VSS sky130_fd_pr__res_high_po w=0.35 l=44                                                        $ unit
@@ -58,7 +62,8 @@ XAMP    C   B   SX    SX    sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.
 XAMPR   DR  A   SX    SX    sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.52  ps=2.52    $ matches XAMP
 XMD     DR  DR  VSS   VSS   sky130_fd_pr__nfet_01v8     w=1    l=1    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ mirror input, DR near the trip level of C
 XLOAD   C   DR  VSS   VSS   sky130_fd_pr__nfet_01v8     w=1    l=1    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ matches XMD
-XCUP    C   AC  VRECT VRECT sky130_fd_pr__pfet_01v8     w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ minimum, regular Vt, off once AC nears VRECT
+XCUP1   CU  AC  VRECT VRECT sky130_fd_pr__pfet_01v8     w=0.42 l=15   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ regular Vt, off once AC nears VRECT, l = 15 as l = 20 fails the ss model check
+XCUP2   C   AC  CU    VRECT sky130_fd_pr__pfet_01v8     w=0.42 l=15   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ second of the stack
 
 * XBLK pulls B to ground while the opposite AC node is high, so C is high
 * through the reverse half-cycle. Below about 0.8 V at ss 0 C the sinks are
@@ -74,6 +79,7 @@ CWIREAL AL  VSS 1f
 CWIREDR DR  VSS 1f
 CWIRESX SX  VSS 1f
 CWIRESV SV  VSS 1f
+CWIRECU CU  VSS 1f
 
 * ----------------------------------------------------------------------------
 * Bias detect
@@ -143,22 +149,29 @@ CWIREDZ  DZ   VSS 1f
 * ----------------------------------------------------------------------------
 * Turn-on blank
 * ----------------------------------------------------------------------------
-* ED is E delayed on its falling edge only. EN rises through the long XBD1P
-* into the MIM capacitor, so ED falls about 20 ns (ff 70 C) to 50 ns (ss 0 C)
-* after the switch closes, and both return within a few ns of turn-off. Z is
-* low from closing until ED falls. The chain is static and draws current only
-* on its edges.
-XBD1P   EN  E   VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ starved rise of EN sets the blank, regular Vt for low leakage
-XBD1N   EN  E   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ minimum, fast reset at turn-off
-XBDC    EN  VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                                               $ about 35 fF, sets the blank with XBD1P
-XBD2P   ED  EN  VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ long, EN moves slowly and draws a crowbar
-XBD2N   ED  EN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ long for the same reason
+* ED follows F inverted, delayed on its falling edge only. At closing EN
+* falls into the MIM capacitor through XBDS, a copy of the IB diode, so the
+* blank is set by a bias current and not by the overdrive of a starved
+* device. A regular-Vt PMOS starved from VRECT gave only 10 ns at ff 70 C
+* and 1.9 V and 20 ns at tt and 1.6 V. EN, EB and ED return within a few ns
+* of turn-off. Z is low from closing until ED falls. The chain draws current
+* only on its edges.
+XBD1P   EN  F   VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ fast reset at turn-off, regular Vt as it is off while the switch is on
+XBD1N   EN  F   ES  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ minimum, switch of the starved fall
+XBDS    ES  IB  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16                   $ matches XBIAS, 1 uA into the capacitor
+XBDC    EN  VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3                                                               $ about 20 fF, sets the blank with XBDS
+XBD2P   EB  EN  VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ long, EN moves slowly and draws a crowbar
+XBD2N   EB  EN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ long for the same reason
+XBD3P   ED  EB  VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ minimum
+XBD3N   ED  EB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ minimum
 XZP1    Z   F   VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ minimum, Z = NAND(F, ED)
 XZP2    Z   ED  VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ minimum
 XZN1    Z   F   ZN  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ minimum, Z falls one gate after F rises
 XZN2    ZN  ED  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ minimum
 
 CWIREEN  EN   VSS 2f
+CWIREES  ES   VSS 1f
+CWIREEB  EB   VSS 2f
 CWIREED  ED   VSS 3f
 CWIREZ   Z    VSS 3f
 CWIREZN  ZN   VSS 1f
