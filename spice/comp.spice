@@ -33,13 +33,16 @@ XTRIM   ITR T0  T1  T2  T3  T4  AC  VRECT SI  SR  VSS trim_dac
 * leaves the trip point where it was. AL hangs from its own 0.1 uA rather
 * than from the reference branch, so the sinks on A and B see the same drain
 * voltage at balance and AL needs no headroom below the sinks. The clamp
-* level is only 30 to 50 mV, so the kick at turn-on can carry C over the
-* squaring threshold. The turn-on blank below rides that out.
+* level must stay well above the offset of the second-stage pair, or C sits
+* near the squaring threshold while the switch conducts. A wide clamp also
+* conducts at balance, which lowers the gain at B and lets the second stage's
+* offset reach the input. The turn-on blank below covers only the kick at
+* closing.
 XCLR    AL  AL  A     VRECT sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ sets AL below A, W/L against XCL sets the current at balance
 XALS    AL  IB  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ 0.1 uA through XCLR
 XALI    B   IB  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ matches XALS
-XCL     VSS AL  B     VRECT sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5  nf=2 ad=1.16   as=0.58   pd=9.16  ps=4.58    $ wide for a short swing of B at turn-off, B between the fingers
-XCLA    VSS AL  A     VRECT sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5  nf=2 ad=1.16   as=0.58   pd=9.16  ps=4.58    $ matches XCL
+XCL     VSS AL  B     VRECT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5  nf=1 ad=0.2436 as=0.2436 pd=2.52  ps=2.52    $ narrow, so B stays about 80 mV above A while the switch conducts
+XCLA    VSS AL  A     VRECT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5  nf=1 ad=0.2436 as=0.2436 pd=2.52  ps=2.52    $ matches XCL
 
 * ----------------------------------------------------------------------------
 * Second stage
