@@ -357,6 +357,27 @@ XBDS, a copy of the IB diode, and is 20 fF (3 x 3 um), so the blank reads
 30 ns at tt and 1.9 V and 37 to 43 ns at ss_0C and 1.9 V (single
 transients of the rectifier with the node voltages saved, trim code 0).
 
+1.28 Wide clamp of B under mismatch
+-----------------------------------
+
+The clamp of B at W = 4 um (two fingers), with the turn-on blank of note
+1.27 to ride out the kick at closing, read 17.6 ns at ss_0C and 1.6 V in
+the comparator testbench. In the rectifier at ss_0C and 1.9 V, mismatch
+seed 2 (codes 0 and -6), the amplitude search ended at VRECT 1.844 V
+against 1.9 V, and replays with the node voltages saved showed C at 0.67
+to 0.75 V while the switch conducted, with B only 38 mV above A. This is a
+standing state, not a kick, so the blank cannot cover it. The wide clamp
+also conducts at balance and lowers the gain from SI to B to about 3, so
+the second stage's offset reaches the input. The untrimmed trip points of
+seed 4 at tt and 1.8 V read -23.3 and +57.9 mV, beyond the 43 mV reach, and
+in the rectifier at tt and 1.6 V comparator 2 of that seed stored code -16
+and kept 12.2 mV. A wider XCLR, which raises AL and with it the clamp
+level, gave 18.9 ns (W = 2 um) and 20.1 ns (W = 3 um) at ss_0C and 1.6 V
+and +41.0 and +34.6 mV on comparator 2 of seed 4. The clamp is back at
+W = 0.84 um, which reads +35.5 mV there and 15.6 to 19.5 ns over tt,
+ss_0C and ff_70C at 1.6 and 1.9 V (single runs of the comparator
+testbench, worst of codes -16, -1, 0 and +15).
+
 2. LDO and OTA
 ==============
 
