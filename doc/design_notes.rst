@@ -376,7 +376,11 @@ level, gave 18.9 ns (W = 2 um) and 20.1 ns (W = 3 um) at ss_0C and 1.6 V
 and +41.0 and +34.6 mV on comparator 2 of seed 4. The clamp is back at
 W = 0.84 um, which reads +35.5 mV there and 15.6 to 19.5 ns over tt,
 ss_0C and ff_70C at 1.6 and 1.9 V (single runs of the comparator
-testbench, worst of codes -16, -1, 0 and +15).
+testbench, worst of codes -16, -1, 0 and +15). In the rectifier with the
+narrow clamp, seeds 1 to 5 at tt and 1.6 V stored codes from -12 to +5 and
+kept at most 1.21 mV. The price is reverse charge: at ss_0C and 1.9 V it
+reads 1.84% nominal and 1.36 and 2.54% for seeds 1 and 2, against 0.89%,
+1.01% and 1.58% with the wide clamp (single rectifier runs).
 
 2. LDO and OTA
 ==============
