@@ -354,8 +354,9 @@ In the rectifier testbench at 100 uA the blank read 12 ns at tt and 1.9 V,
 and 1.6 V, where about 20 ns was wanted at ff_70C and the kick of note 1.24
 came about 17 ns after closing. The capacitor is now discharged through
 XBDS, a copy of the IB diode, and is 20 fF (3 x 3 um), so the blank reads
-30 ns at tt and 1.9 V and 37 to 43 ns at ss_0C and 1.9 V (single
-transients of the rectifier with the node voltages saved, trim code 0).
+30 ns at tt and 1.9 V, 37 to 44 ns at ss_0C and 1.9 V and 23 ns at ff_70C
+and 1.9 V (single transients of the rectifier with the node voltages
+saved). The switch closed once in every cycle of these runs.
 
 1.28 Wide clamp of B under mismatch
 -----------------------------------
