@@ -37,11 +37,13 @@ Vt2_2   trim2_2 0     0
 Vt2_3   trim2_3 0     0
 Vt2_4   trim2_4 0     0
 
+* The switch gates are read inside the core, because G1 and G2 are open-drain
+* test outputs with no pull-up here.
 Xmacro  ac1 ac2 vrect vsw1 vsw2 vcmp vbias vldo vout vref
 +       trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4
 +       g1 g2 0 horvel_blocks
 
-.ic v(vrect)={vdd} v(vout)=1.2
+.ic v(vrect)={vdd} v(vout)=1.2 v(xmacro.xcore.gs1)={vdd} v(xmacro.xcore.gs2)={vdd}
 .option method=gear
 
 .control
@@ -56,19 +58,19 @@ option numdgt=9
 * ----------------------------------------------------------------------------
 * The second run's 100 ns print step is far above every edge, so the step
 * is set by the truncation check alone.
-save v(g1) v(g2) v(vrect) i(vm_sw1) i(vm_sw2) i(vm_cmp)
+save v(xmacro.xcore.gs1) v(xmacro.xcore.gs2) v(vrect) i(vm_sw1) i(vm_sw2) i(vm_cmp)
 option trtol=1
 rusage time
 tran 0.2n 10u 0 1n
 rusage time
-wrdata race_capped.txt v(g1) v(g2) v(vrect) i(vm_sw1) i(vm_sw2) i(vm_cmp)
+wrdata race_capped.txt v(xmacro.xcore.gs1) v(xmacro.xcore.gs2) v(vrect) i(vm_sw1) i(vm_sw2) i(vm_cmp)
 
 reset
-save v(g1) v(g2) v(vrect) i(vm_sw1) i(vm_sw2) i(vm_cmp)
+save v(xmacro.xcore.gs1) v(xmacro.xcore.gs2) v(vrect) i(vm_sw1) i(vm_sw2) i(vm_cmp)
 option trtol=7
 tran 100n 10u
 rusage time
-wrdata race_free.txt v(g1) v(g2) v(vrect) i(vm_sw1) i(vm_sw2) i(vm_cmp)
+wrdata race_free.txt v(xmacro.xcore.gs1) v(xmacro.xcore.gs2) v(vrect) i(vm_sw1) i(vm_sw2) i(vm_cmp)
 quit
 .endc
 
