@@ -383,6 +383,17 @@ kept at most 1.21 mV. The price is reverse charge: at ss_0C and 1.9 V it
 reads 1.84% nominal and 1.36 and 2.54% for seeds 1 and 2, against 0.89%,
 1.01% and 1.58% with the wide clamp (single rectifier runs).
 
+1.29 Second closings under ngspice's own step control
+-----------------------------------------------------
+
+benches/comp_race.sp at ss_0C and 1.9 V gives one closing per half-cycle
+in its 1 ns run and in a run capped at 5 ns with trtol = 7, but two or
+three in most cycles of its uncapped run, where VRECT ends at 1.70 V. The
+comparator of commit 475538a gives one closing per half-cycle in all
+three, and the comparators of commits 5b62a92 and a3fcfb4, with the turn-on
+blank and the latch set from ED, give two in the uncapped run. The cause
+is not isolated yet. The command testbenches cap the step at 5 ns or less.
+
 2. LDO and OTA
 ==============
 
