@@ -354,8 +354,45 @@ In the rectifier testbench at 100 uA the blank read 12 ns at tt and 1.9 V,
 and 1.6 V, where about 20 ns was wanted at ff_70C and the kick of note 1.24
 came about 17 ns after closing. The capacitor is now discharged through
 XBDS, a copy of the IB diode, and is 20 fF (3 x 3 um), so the blank reads
-30 ns at tt and 1.9 V and 37 to 43 ns at ss_0C and 1.9 V (single
-transients of the rectifier with the node voltages saved, trim code 0).
+30 ns at tt and 1.9 V, 37 to 44 ns at ss_0C and 1.9 V and 23 ns at ff_70C
+and 1.9 V (single transients of the rectifier with the node voltages
+saved). The switch closed once in every cycle of these runs.
+
+1.28 Wide clamp of B under mismatch
+-----------------------------------
+
+The clamp of B at W = 4 um (two fingers), with the turn-on blank of note
+1.27 to ride out the kick at closing, read 17.6 ns at ss_0C and 1.6 V in
+the comparator testbench. In the rectifier at ss_0C and 1.9 V, mismatch
+seed 2 (codes 0 and -6), the amplitude search ended at VRECT 1.844 V
+against 1.9 V, and replays with the node voltages saved showed C at 0.67
+to 0.75 V while the switch conducted, with B only 38 mV above A. This is a
+standing state, not a kick, so the blank cannot cover it. The wide clamp
+also conducts at balance and lowers the gain from SI to B to about 3, so
+the second stage's offset reaches the input. The untrimmed trip points of
+seed 4 at tt and 1.8 V read -23.3 and +57.9 mV, beyond the 43 mV reach, and
+in the rectifier at tt and 1.6 V comparator 2 of that seed stored code -16
+and kept 12.2 mV. A wider XCLR, which raises AL and with it the clamp
+level, gave 18.9 ns (W = 2 um) and 20.1 ns (W = 3 um) at ss_0C and 1.6 V
+and +41.0 and +34.6 mV on comparator 2 of seed 4. The clamp is back at
+W = 0.84 um, which reads +35.5 mV there and 15.6 to 19.5 ns over tt,
+ss_0C and ff_70C at 1.6 and 1.9 V (single runs of the comparator
+testbench, worst of codes -16, -1, 0 and +15). In the rectifier with the
+narrow clamp, seeds 1 to 5 at tt and 1.6 V stored codes from -12 to +5 and
+kept at most 1.21 mV. The price is reverse charge: at ss_0C and 1.9 V it
+reads 1.84% nominal and 1.36 and 2.54% for seeds 1 and 2, against 0.89%,
+1.01% and 1.58% with the wide clamp (single rectifier runs).
+
+1.29 Second closings under ngspice's own step control
+-----------------------------------------------------
+
+benches/comp_race.sp at ss_0C and 1.9 V gives one closing per half-cycle
+in its 1 ns run and in a run capped at 5 ns with trtol = 7, but two or
+three in most cycles of its uncapped run, where VRECT ends at 1.70 V. The
+comparator of commit 475538a gives one closing per half-cycle in all
+three, and the comparators of commits 5b62a92 and a3fcfb4, with the turn-on
+blank and the latch set from ED, give two in the uncapped run. The cause
+is not isolated yet. The command testbenches cap the step at 5 ns or less.
 
 2. LDO and OTA
 ==============
