@@ -7,7 +7,7 @@ PYTHON  := $(VENV)/bin/python
 CONFIG  := signoff/horvel.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all sim test pytest signoff slow runs crossings plots clean
+.PHONY: all sim test pytest signoff slow runs crossings plots clean run-bias-loss run-rectifier-seeds
 
 all: test
 
@@ -42,7 +42,7 @@ plots: $(VENV)/ready
 RUNS := build/runs
 SIM  := signoff sim $(CONFIG)
 
-runs: run-passive run-trim-low run-vref-late run-load-drop run-offset run-trim-seeds crossings
+runs: run-passive run-trim-low run-vref-late run-load-drop run-offset run-trim-seeds run-rectifier-seeds run-bias-loss crossings
 
 # a copy of the project whose comparators have no bias, run from empty storage
 PASSIVE := build/passive
@@ -76,31 +76,18 @@ run-trim-seeds: $(VENV)/ready
 	mkdir -p $(RUNS)
 	$(SIM) trim_sweep --corner tt --samples 40 -j 8 --out $(RUNS)/trim_sweep_seeds 2>&1 | tee $(RUNS)/trim_sweep_seeds.log
 
-# one comparator's IB cut at a steady VRECT, from a header written here for
-# each corner in the form the sign-off writes
-KIT := $(PDK_ROOT)/sky130A/libs.tech/combined
-BIAS_LOSS_CORNERS := tt ss_0C
+# one comparator's IB cut at a steady VRECT, at tt and ss_0C
+OUTSIDE := runs/outside.toml
 
-.PHONY: run-bias-loss
-
-run-bias-loss:
+run-bias-loss: $(VENV)/ready
 	mkdir -p $(RUNS)
-	for corner in $(BIAS_LOSS_CORNERS); do \
-		case $$corner in \
-			tt)    fet=tt; res=nom;  cap=nom;  rescap=res_typical__cap_typical; temp=27 ;; \
-			ss_0C) fet=ss; res=high; cap=high; rescap=res_high__cap_high; temp=0 ;; \
-		esac; \
-		folder=$(RUNS)/bias_loss_$$corner; rm -rf $$folder && mkdir -p $$folder; \
-		{ echo "* $$corner, 1.8 V, $$temp C"; \
-		  echo ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"; \
-		  for file in continuous/parameters_fet_$$fet continuous/parameters_res_$$res continuous/parameters_cap_$$cap \
-			continuous/models_global continuous/models_fet continuous/models_bjt continuous/models_diodes \
-			continuous/models_resistors continuous/models_capacitors corners/$$fet corners/$$fet/specialized_cells \
-			rescap/$$rescap rescap/$${rescap}__lin; do echo ".include $(KIT)/$$file.spice"; done; \
-		  echo ".temp $$temp"; echo ".param vdd=1.8 vref=0.6"; } > $$folder/header.spice; \
-		( cd $$folder && ngspice -b $(CURDIR)/benches/bias_loss.sp ) 2>&1 | tee $$folder.log; \
-		grep -q "^bias_loss = PASS" $$folder.log || exit 1; \
-	done
+	signoff sim $(OUTSIDE) bias_loss --corner tt,ss_0C --samples 0 -j 2 --out $(RUNS)/bias_loss 2>&1 | tee $(RUNS)/bias_loss.log
+
+# the rectifier with five seeds at the slow and fast corners, 1.9 V
+run-rectifier-seeds: $(VENV)/ready
+	mkdir -p $(RUNS)
+	$(SIM) rectifier --corner ss_0C,ff_70C --at vdd=1.9 --samples 5 -j 5 --out $(RUNS)/rectifier_seeds 2>&1 \
+		| tee $(RUNS)/rectifier_seeds.log
 
 # each block's shortest testbench at the crossings of the specification's ranges
 CROSS   := runs/crossings.toml

@@ -375,7 +375,8 @@ def fine_run(bench, amplitude, codes, vdd, vref, load, held=False):
     sources = operating_sources(amplitude, codes, vref, load)
     if held:
         sources += circuit.tester_supply(vdd)
-    table = bench.transient("held" if held else "measure", sources, stop, OPERATING_VECTORS,
+    gates = [bench.circuit.gate(channel) for channel in (1, 2)]
+    table = bench.transient("held" if held else "measure", sources, stop, OPERATING_VECTORS + gates,
                             ic=operating_ic(bench, vdd), fine=True)
     start, end = measure.window(table["time"], stop, PERIOD, FINE_CYCLES)
     vrect = measure.mean(table["time"], table["v(vrect)"], start, end)
@@ -541,6 +542,13 @@ def bench_rectifier(conditions):
         reference = measure.mean(t, table["i(vm_bias)"], start, end)
         print(f"current from VRECT over the measured cycles: comparators {comparators * 1e6:.3f} uA, "
               f"reference {reference * 1e6:.3f} uA")
+        closings = {channel: measure.turn_on_counts(t, table[bench.circuit.gate(channel)], 0.5 * conditions.vdd,
+                                                     start, PERIOD, FINE_CYCLES) for channel in (1, 2)}
+        for channel in (1, 2):
+            print(f"comparator {channel}: closings per cycle over the measured cycles: "
+                  + " ".join(str(count) for count in closings[channel]))
+        if any(count != 1 for channel in (1, 2) for count in closings[channel]):
+            raise SimulationError("a switch does not close exactly once a half-cycle over the measured cycles")
 
         for channel in (1, 2):
             trip = trip_near(bench, channel, codes, conditions.vdd, conditions.vref, conditions.temp, 0.0,
