@@ -9,7 +9,7 @@ Horvel comparator bias-loss testbench
 * ----------------------------------------------------------------------------
 * IB1 is cut at tcut, after the trim current has settled. The switch must
 * be open and stay open from tcut + settle to the end.
-.param level     = 1.8
+.param level     = {vdd}
 .param amplitude = {2.40 + (level - 1.6) * 0.34 / 0.3}
 .param tcut      = 8u
 .param settle    = 3u
