@@ -139,10 +139,9 @@ XKC3     KC     T3    DC     VSS  sky130_fd_pr__nfet_01v8 w=4    l=20    nf=1 ad
 * ----------------------------------------------------------------------------
 * With T4 high the half unit and the segments of the inverted pins pull on
 * SREF, so the same units give the same steps on both sides and the mid-code
-* carry moves only the half unit. SREF stays within 50 mV of VRECT, so these
-* units need no keepers. The cascodes on T4 take the 1.2 V pin as the input
-* side's switches do. Every segment has its own cascode, because a select
-* node shared by two segments joins their unit drains while T4 is low.
+* carry moves only the half unit. The cascodes on T4 take the 1.2 V pin as
+* the input side's switches do. Every segment has its own cascode, because a
+* select node shared by two segments joins their unit drains while T4 is low.
 XHR      SREF   T4    HD     VSS  sky130_fd_pr__nfet_01v8 w=2    l=1     nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ cascode of the half unit, on with T4 high
 XR0      SREF   T0B   Q0     VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ select
 XT0      Q0     T4    D0     VSS  sky130_fd_pr__nfet_01v8 w=2    l=1     nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ cascode, as XS0
@@ -156,6 +155,25 @@ XTB      QB     T4    DB     VSS  sky130_fd_pr__nfet_01v8 w=8    l=1     nf=1 ad
 XRC2     SREF   T2B   RC     VSS  sky130_fd_pr__nfet_01v8 w=4    l=0.5   nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ select, AND pair at twice the width
 XRC3     RC     T3B   QC     VSS  sky130_fd_pr__nfet_01v8 w=4    l=0.5   nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ select, AND pair at twice the width
 XTC      QC     T4    DC     VSS  sky130_fd_pr__nfet_01v8 w=8    l=1     nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ cascode, as XSB
+
+* SREF stays near VRECT and needs no keepers to hold the unit drains, but
+* the input side's keepers take about 3 % of each unit. The same keepers on
+* this side, on T4 beside each cascode and fed only while their segment is
+* selected, give both sides the same step.
+XKRH     VRECT  T4    HD     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=20    nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as XKH
+XKGR0    VRECT  T0B   KR0    VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ keeper supply, on with the segment selected
+XKR0     KR0    T4    D0     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=20    nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as XK0
+XKGR1    VRECT  T1B   KR1    VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ keeper supply
+XKR1     KR1    T4    D1     VSS  sky130_fd_pr__nfet_01v8 w=1    l=20    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ as XK1
+XKGRA2   VRECT  T2B   KRA    VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.5   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ keeper supply, OR pair
+XKGRA3   VRECT  T3B   KRA    VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.5   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ keeper supply, OR pair
+XKRA     KRA    T4    DA     VSS  sky130_fd_pr__nfet_01v8 w=2    l=20    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ as one of XKA2 and XKA3, against one cascode here
+XKGRB    VRECT  T3B   KRB    VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.5   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ keeper supply
+XKRB     KRB    T4    DB     VSS  sky130_fd_pr__nfet_01v8 w=2    l=20    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ as XKB
+XKGRC2   VRECT  T2B   KRC1   VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.5   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ keeper supply, AND pair
+XKGRC3   KRC1   T3B   KRCS   VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.5   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ keeper supply, AND pair
+XKRC2    KRCS   T4    KRC    VSS  sky130_fd_pr__nfet_01v8 w=4    l=20    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ as XKC2
+XKRC3    KRC    T4    DC     VSS  sky130_fd_pr__nfet_01v8 w=4    l=20    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ as XKC3
 
 * ----------------------------------------------------------------------------
 * Wire loads, estimated
