@@ -69,8 +69,8 @@ run-load-drop: $(VENV)/ready
 
 run-offset: $(VENV)/ready
 	mkdir -p $(RUNS)
-	HORVEL_VARIANT=offset_plus40 $(SIM) rectifier --corner ss_0C --at vdd=1.9 --out $(RUNS)/offset_plus40 2>&1 | tee $(RUNS)/offset_plus40.log
-	HORVEL_VARIANT=offset_minus40 $(SIM) rectifier --corner ss_0C --at vdd=1.9 --out $(RUNS)/offset_minus40 2>&1 | tee $(RUNS)/offset_minus40.log
+	HORVEL_VARIANT=offset_plus40 $(SIM) rectifier --corner ss_0C --at vdd=1.9 --samples 5 -j 6 --out $(RUNS)/offset_plus40 2>&1 | tee $(RUNS)/offset_plus40.log
+	HORVEL_VARIANT=offset_minus40 $(SIM) rectifier --corner ss_0C --at vdd=1.9 --samples 5 -j 6 --out $(RUNS)/offset_minus40 2>&1 | tee $(RUNS)/offset_minus40.log
 
 run-trim-seeds: $(VENV)/ready
 	mkdir -p $(RUNS)

@@ -394,6 +394,27 @@ three, and the comparators of commits 5b62a92 and a3fcfb4, with the turn-on
 blank and the latch set from ED, give two in the uncapped run. The cause
 is not isolated yet. The command testbenches cap the step at 5 ns or less.
 
+1.30 Larger steps on the reference side
+---------------------------------------
+
+The trim sweep over 40 seeds at tt (make run-trim-seeds, circuit of commit
+ef5daeb) read a largest step above 3 mV on 19 of the 40 seeds, at most
+3.21 mV, although every sweep was monotonic and reached at least 41.6 mV.
+Of the steps above 3 mV, about four in five lay between negative codes.
+The DC testbench of the DAC (tests/cases/trim_dac_codes.sp, tt) showed
+why: the reference side stepped by 2.818 mV and the input side by about
+2.73 mV, because the input side's keepers take about 3 % of each unit
+from VRECT and the reference side had none. Halving the input-side
+keepers brought the input side only to 0.983 of the reference side in the
+same testbench, and note 1.14 had found weaker keepers too slow with SIN
+low. The reference side now has the same keepers, on T4 beside each
+cascode and fed only while their segment is selected, and both sides step
+by 2.73 mV. Over the same 40 seeds the DAC alone went from 5 of 80 DACs
+above 3 mV (at most 3.083 mV) to none (at most 2.991 mV), with the reach
+at least 39.6 mV (DC testbench, the DAC alone). The comparator reads a
+largest step of 2.874 mV and a reach of 43.27 mV at tt (trim_sweep,
+nominal), and the delay is unchanged (19.49 ns at ss_0C and 1.6 V).
+
 2. LDO and OTA
 ==============
 

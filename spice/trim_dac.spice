@@ -92,7 +92,7 @@ XIN4     T4B    T4    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5   nf=1 ad
 * holds the unit drains up, so no unit leaves saturation. Units in triode, or
 * open units with their drains on SIN, moved ITR by several mV through their
 * channel charge, and ITR settles only over microseconds. Every keeper takes
-* about 2.5 % of its units, which is a common gain of the input side. With T4
+* about 3 % of its units, and the reference side has the same keepers. With T4
 * high the keepers of segments whose pins are high would feed their units
 * from VRECT, so each keeper has its own supply device on T4B. A supply rail
 * shared by the keepers joins the unit drains of those segments. The sign
