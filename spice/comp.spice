@@ -112,16 +112,21 @@ XSQ1N   CB C  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 a
 XSQ2P   CC CB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ drives the NOR input
 XSQ2N   CC CB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ minimum
 
-* D = NOR(CC and Z, BLK, KK). Z is low for the blank after each closing, so
+* D = NOR(CC and Z, BLK, KK, ACB). Z is low for the blank after each closing, so
 * CC cannot end the pulse there.
-XND1P   D1 CC VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ three in series, turn-on edge only, regular Vt as it is off while the switch is open
-XNDZP   D1 Z  VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ holds D high through the blank, regular Vt as it is off outside it
+* ACB holds D low through the opposite half-cycle. The second-stage tail is
+* off there, and below about 0.9 V at ff 70 C the pull-up on C lost to
+* leakage, so the switch closed with AC low and held VRECT at 0.87 V.
+XNDAP   DA ACB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ off with ACB high, on with ACB near VSS from the pair
+XND1P   D1 CC DA VRECT sky130_fd_pr__pfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ four in series, turn-on edge only, regular Vt as it is off while the switch is open
+XNDZP   D1 Z  DA VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ holds D high through the blank, regular Vt as it is off outside it
 XND2P   D2 BLK D1 VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ series stack
 XND3P   D  KK D2 VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ series stack
 XND1N   D  CC DZ VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.52 ps=2.52       $ turn-off edge, twice the width for the series XNDZN
 XNDZN   DZ Z  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.52 ps=2.52       $ matches XND1N
 XND2N   D  BLK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ minimum
 XND3N   D  KK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ minimum
+XNDAN   D  ACB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ minimum, regular Vt for low leakage while AC is high
 
 * One closing a half-cycle. W records that the switch has closed, and BLK
 * blocks a second closing once the comparator has turned off after it. W is
@@ -148,6 +153,7 @@ CWIREW   W    VSS 5f
 CWIREWB  WB   VSS 2f
 CWIREBK  BLK  VSS 5f
 CWIREDZ  DZ   VSS 1f
+CWIREDA  DA   VSS 1f
 
 * ----------------------------------------------------------------------------
 * Turn-on blank
