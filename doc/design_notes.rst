@@ -415,6 +415,24 @@ at least 39.6 mV (DC testbench, the DAC alone). The comparator reads a
 largest step of 2.874 mV and a reach of 43.27 mV at tt (trim_sweep,
 nominal), and the delay is unchanged (19.49 ns at ss_0C and 1.6 V).
 
+1.31 Switch closed with AC low during start-up
+-----------------------------------------------
+
+The chain at ff_70C with every trim pin low (make run-trim-low) and the
+load-drop chain at ff_70C, both on the circuit of commit f216eaa, stalled
+with VRECT at 0.87 to 0.90 V, and no switch turned on and off in the last
+cycles. A replay of the first 30 us with the comparator's nodes saved
+showed comparator 1 holding its switch on with AC1 at 6 mV, in the
+opposite half-cycle. The second-stage tail is off there (note 1.26), and
+at VRECT below about 0.9 V the long regular-Vt pull-up on C passes less
+than the leakage that pulls C down at 70 C, so C fell, D rose and the
+switch shorted VRECT to the grounded AC node in every cycle. ACB is now a
+fourth input of the NOR that drives D, a series PMOS in its pull-up and an
+NMOS to VSS, so D is held low whenever the opposite AC node is high. ACB
+is near VSS through the pair whenever the own AC node is above VRECT, so
+the turn-on is not delayed. The same replay with the fourth input brings
+VRECT to 1.39 V at 10 us and 1.91 V at 20 us.
+
 2. LDO and OTA
 ==============
 
