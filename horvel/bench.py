@@ -334,13 +334,16 @@ def amplitude_slope(loaded):
 
 
 def operating_ic(bench, vdd):
-    """Initial state of a run in operation: storage and output charged, both switches open.
+    """Initial state of a run in operation: storage and output charged, both switches open and armed.
 
     The operating point holds the comparator latches in either state, and a
-    switch that starts closed dumps the storage into the AC node at once.
+    switch that starts closed dumps the storage into the AC node at once. A
+    latch left set blocks the first closing, and VRECT then starts its
+    measured run tens of mV low.
     """
     gates = " ".join(f"{bench.circuit.gate(channel)}={vdd:g}" for channel in (1, 2))
-    return [f".ic v(vrect)={vdd:g} v(vout)=1.2 {gates}"]
+    latches = " ".join(f"{node}=0" for channel in (1, 2) for node in bench.circuit.latches(channel))
+    return [f".ic v(vrect)={vdd:g} v(vout)=1.2 {gates} {latches}"]
 
 
 OPERATING_VECTORS = ["v(ac1)", "v(ac2)", "v(vrect)", "i(vm_in)", "i(vm_sw1)", "i(vm_sw2)", "i(vm_cmp)",

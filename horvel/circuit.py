@@ -176,6 +176,12 @@ class Instance:
     def pad(self, channel):
         return f"v({self.pads[channel - 1]})"
 
+    def latches(self, channel):
+        """The one-pulse latch nodes W and BLK of the channel's comparator."""
+        core = self.gates[channel - 1].rsplit(".", 1)[0]
+        comparator = f"{core}.xcmp{'ab'[channel - 1]}"
+        return [f"v({comparator}.w)", f"v({comparator}.blk)"]
+
 
 # Switch gates inside rect_core as each instance names them, channel 1 then 2
 BLOCKS_GATES = ("xmacro.xcore.gs1", "xmacro.xcore.gs2")

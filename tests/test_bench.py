@@ -302,3 +302,9 @@ def test_fine_run_holds_vrect_only_when_asked(held):
 def test_fine_run_refuses_vrect_off_target(vrect):
     with pytest.raises(SimulationError, match="more than 2% off"):
         bench.fine_run(Recorder(vrect), 1.87, [0, 0], 1.6, 0.6, False)
+
+
+def test_latch_nodes_follow_the_instance():
+    assert circuit.blocks_instance().latches(1) == ["v(xmacro.xcore.xcmpa.w)", "v(xmacro.xcore.xcmpa.blk)"]
+    assert circuit.top_instance().latches(2) == ["v(xmacro.xblocks.xcore.xcmpb.w)",
+                                                 "v(xmacro.xblocks.xcore.xcmpb.blk)"]
