@@ -990,3 +990,20 @@ seed's folder spanned 44 s for a run of 22 s, because its files are written
 before its turn. The script now takes a command testbench's own printed run
 time and keeps the file span for the plain decks, and it prints the sum
 over all testbenches, fault reruns included.
+
+5.17 Operating runs with a latch left set
+-----------------------------------------
+
+In the rectifier at ss_0C and 1.9 V, mismatch seed 5 (codes 3 and -1), the
+amplitude search settled with VRECT heading for 1.903 V, but the measured
+run at 1 ns read 1.859 V and the testbench gave no figure (make
+run-rectifier-seeds, circuit of commit 603bd0a). The same seed failed the
++40 and -40 mV offset runs in the same way. In the measured run the first
+comparator did not close in the first cycle, VRECT lost 45 mV there, and it
+recovered by only 3.5 mV a cycle over the next nine. The operating point
+had left that comparator's one-pulse latch set. Every operating run now
+starts with W and BLK of both comparators at VSS, as it starts with the
+switch gates high, and seeds 1 to 5 at ss_0C and 1.9 V then read
+efficiency 82.2 to 88.7% and reverse charge 1.09 to 1.68%, with VRECT
+1.870 to 1.921 V over the measured cycles (signoff sim of the rectifier,
+commit 022c763).
