@@ -497,23 +497,26 @@ def inject(bench, millivolts):
 
 
 def injected_offset(bench, total_mv):
-    """Bring the mean untrimmed offset of the two comparators to total_mv, and read it back.
+    """Bring the comparator farther out towards total_mv to exactly that offset, and read it back.
 
     The comparator trips with AC at VCMP plus its own offset, so lowering
     VCMP by x moves the trip point by -x. Both comparators share Vm_cmp, so
-    the two totals differ by the difference of their own offsets.
+    the other one ends nearer zero by the difference of their own offsets,
+    and neither passes the range that the trim must cover.
     """
     own = untrimmed_offsets(bench)
-    injected = 0.5 * sum(own) - total_mv
+    outer = max(own) if total_mv > 0 else min(own)
+    injected = outer - total_mv
     inject(bench, injected)
     totals = untrimmed_offsets(bench)
     for channel in (1, 2):
         print(f"comparator {channel}: own untrimmed offset {own[channel - 1]:.3f} mV, "
               f"with {injected:.3f} mV injected {totals[channel - 1]:.3f} mV")
-    mean_total = 0.5 * sum(totals)
-    print(f"injected {injected:.3f} mV for a total offset of {total_mv:+.1f} mV, read back {mean_total:.3f} mV")
-    if abs(mean_total - total_mv) > INJECTION_TOLERANCE_MV:
-        raise SimulationError(f"total offset {mean_total:.3f} mV after injection, aimed at {total_mv:+.1f} mV")
+    outer_total = max(totals) if total_mv > 0 else min(totals)
+    print(f"injected {injected:.3f} mV for a total offset of {total_mv:+.1f} mV on the outer comparator, "
+          f"read back {outer_total:.3f} mV")
+    if abs(outer_total - total_mv) > INJECTION_TOLERANCE_MV:
+        raise SimulationError(f"total offset {outer_total:.3f} mV after injection, aimed at {total_mv:+.1f} mV")
 
 
 # ----------------------------------------------------------------------------

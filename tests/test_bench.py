@@ -146,14 +146,16 @@ class Injected(FakeTester):
         return self.own[channel - 1] + self.sign * injected + (codes[channel - 1] + 0.5) * trim.NOMINAL_STEP_MV
 
 
-@pytest.mark.parametrize("total", [40.0, -40.0])
-def test_injection_brings_the_offset_to_its_total(total, capsys):
-    tester = Injected([-9.0, 5.0])
+@pytest.mark.parametrize("own", [[-9.0, 5.0], [5.0, -9.0]])
+@pytest.mark.parametrize("total, outer", [(40.0, 5.0), (-40.0, -9.0)])
+def test_injection_brings_the_outer_comparator_to_its_total(own, total, outer, capsys):
+    tester = Injected(own)
     bench.injected_offset(tester, total)
     line = next(line for line in tester.instance if line.startswith("Vm_cmp"))
-    # mean own offset -2 mV, so -2 - x = total
-    assert float(line.split()[3]) * 1e3 == pytest.approx(-2.0 - total, abs=0.02)
-    assert f"read back {total:.3f} mV" in capsys.readouterr().out
+    # the outer comparator's own offset less x is the total
+    assert float(line.split()[3]) * 1e3 == pytest.approx(outer - total, abs=0.02)
+    read_back = re.search(r"read back (\S+) mV", capsys.readouterr().out)
+    assert float(read_back.group(1)) == pytest.approx(total, abs=0.02)
 
 
 def test_injection_of_the_wrong_sign_fails():
