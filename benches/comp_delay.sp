@@ -107,7 +107,8 @@ Bpaceq  paceq  0      V = 3 + (time > {tknee} ? cos(2 * pi * 0.085 / {pace_step}
 Cpaceq  paceq  0      1p
 
 * The delay is read to a fraction of a nanosecond, so the fast ramp is paced
-* at 1 ns with trtol = 1. The slow ramp moves 8 mV/us and is paced at 3 ns.
+* at 1 ns with trtol = 1. The slow ramp moves 8 mV/us and is paced at 2.8 ns,
+* because a 3 ns pace let one step reach 3.03 ns at ff_70C and 1.6 V.
 .option method=gear trtol=1
 
 .control
@@ -177,7 +178,7 @@ foreach channel 1
     alterparam hi = $window_high
     alterparam lo = $window_low
     alterparam rate = 8e3
-    alterparam pace_step = 3n
+    alterparam pace_step = 2.8n
     reset
     save v(xmacro.xcore.gs$channel) v(vrect) v(ts$channel)
     tran 1n $stop 0 1u
