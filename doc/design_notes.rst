@@ -413,7 +413,11 @@ by 2.73 mV. Over the same 40 seeds the DAC alone went from 5 of 80 DACs
 above 3 mV (at most 3.083 mV) to none (at most 2.991 mV), with the reach
 at least 39.6 mV (DC testbench, the DAC alone). The comparator reads a
 largest step of 2.874 mV and a reach of 43.27 mV at tt (trim_sweep,
-nominal), and the delay is unchanged (19.49 ns at ss_0C and 1.6 V).
+nominal), and the delay is unchanged (19.49 ns at ss_0C and 1.6 V). Over
+the 40 seeds of make run-trim-seeds the largest step is above 3 mV on 9
+seeds, at most 3.138 mV, and 10 of the 19 steps above 3 mV now lie at the
+carry from code 11 to 12, where segment C replaces segments 0 and 1 and
+seven units change place.
 
 1.31 Switch closed with AC low during start-up
 -----------------------------------------------
@@ -1007,3 +1011,13 @@ switch gates high, and seeds 1 to 5 at ss_0C and 1.9 V then read
 efficiency 82.2 to 88.7% and reverse charge 1.09 to 1.68%, with VRECT
 1.870 to 1.921 V over the measured cycles (signoff sim of the rectifier,
 commit 022c763).
+
+5.18 Slow-ramp step at ff_70C
+-----------------------------
+
+The comparator-delay testbench checks that no step of its slow ramp is
+longer than 3 ns, and paced that ramp at 3 ns. In the CI run of commit
+022c763 one step at ff_70C and 1.6 V (code 0) reached 3.03 ns, and the
+testbench gave no figure. The slow ramp is paced at 2.8 ns now, with the
+check unchanged. The same corner then read 15.58 ns, and ss_0C at 1.6 V
+read 19.51 ns and tt at 1.9 V 16.94 ns (single runs of the testbench).

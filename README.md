@@ -86,8 +86,10 @@ Runs outside CI are make targets, and their results go into doc/runs.rst. They a
 | `make run-trim-low` | chain with every trim pin low at ss_0C and ff_70C |
 | `make run-vref-late` | chain with VREF 50 us late |
 | `make run-load-drop` | chain whose load opens at 200 us, VRECT held at or below 1.95 V |
-| `make run-offset` | rectifier at ss_0C and 1.9 V with 40 mV of injected offset of each sign |
+| `make run-offset` | rectifier at ss_0C and 1.9 V, nominal and five seeds, with the comparator farther out brought to an untrimmed offset of +40 and of -40 mV |
 | `make run-trim-seeds` | trim sweep over 40 mismatch seeds |
+| `make run-rectifier-seeds` | rectifier at ss_0C and ff_70C, 1.9 V, nominal and five seeds |
+| `make run-bias-loss` | one comparator's bias cut at a steady VRECT at tt and ss_0C, whose switch must stay open |
 | `make crossings` | the short testbenches at the crossings of the specification's ranges (runs/crossings.toml) |
 | `make slow` | the chain against a copy with one comparator unbiased |
 
@@ -113,7 +115,7 @@ The macro ports are listed in the following table. Logic inputs are 1.2 V CMOS l
 | VOUT | supply out | 1.2 V, 0 to 100 uA | regulated output, 100 pF inside the macro |
 | VREF | analog in | 0.6 V | LDO and trim reference |
 | TRIM1[4:0], TRIM2[4:0] | logic in | 0 or VOUT | static trim codes, two's complement with a half-step offset |
-| G1, G2 | analog out | 0 to VRECT | switch gates, for trim and test |
+| G1, G2 | open-drain out | pulled up by the tester, at most VRECT | comparator test outputs, low while the switch is on, for trim and test |
 | VSS | ground | | substrate and ground |
 
 ## 6. Repository
@@ -121,9 +123,9 @@ The macro ports are listed in the following table. Logic inputs are 1.2 V CMOS l
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block: trim_dac, comp, rect_core, bias_ref, ota, ldo, clamp, horvel |
-| benches/ | plain ngspice testbench decks: ldo, bias (with the converter loop), clamp_dc, clamp_loop (the clamp loop gain), comp_delay, and comp_race (the latch against the time step, outside CI), with refload.spice, the reference and its loads for both clamp decks |
-| runs/ | the crossing corners for runs outside CI |
-| horvel/ | Python package: production trim, command testbenches (chain, unloaded, rectifier, trim, trim_sweep, iq), measurements |
+| benches/ | plain ngspice testbench decks: ldo, bias (with the converter loop), clamp_dc, clamp_loop (the clamp loop gain), comp_delay, bias_loss (outside CI) and comp_race (the latch against the time step, outside CI), with refload.spice, the reference and its loads for both clamp decks |
+| runs/ | configurations for runs outside CI: the crossing corners and the bias-loss testbench |
+| horvel/ | Python package: production trim, command testbenches (chain, unloaded, rectifier, trim, trim_sweep, iq), measurements, and the rectifier loss model (model.py, not yet fed by block simulations) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest, with own inputs in tests/cases (among them the passive start-up patch) and planted test bugs in tests/faults |
 | doc/ | design review record, design notes, the runs record and the datasheet plots (made by doc/plots.py with `make plots`) |
