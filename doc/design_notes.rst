@@ -975,18 +975,15 @@ names set to the internal nodes.
      - not run
      - 188
 
-Each testbench's minutes in the CI run of commit 475538a, scaled by its
-ratio of after to before, sum to about 300 bench-minutes with the fault
-reruns, so the budget is not met. The trim over 40 seeds (about 56 minutes) and the 16 rectifier
-runs (about 105 minutes) set the sum. A trim seed is sixteen tester runs of
-about 500 time steps each, and a rectifier run spends about 40% of its time
-in the 5 ns operating runs of the amplitude search, whose run count follows
-the spread of note 5.15 at ss_0C. The iq testbench grew, because it now
-trims and measures the end codes. The chain at ss_0C ends at 120 us, where
-VOUT still moved by 0.38 mV between the halves of the last 10 cycles at
-110 us. The unloaded start-up at ss_0C peaks at 42 us and runs to 60 us as
-before, and its amplitude search took three runs where the earlier one
-took two.
+Scaled by these ratios, the minutes of the CI run of commit 475538a gave
+an estimate of about 300 bench-minutes. That estimate carried the queue
+time of the old sums (below). The CI run of commit 022c763 measured 119.2
+bench-minutes with the fault reruns and took 16.9 minutes on 8 cores. The
+rectifier (42.6 minutes over 16 runs) and the trim over 40 seeds (23.2
+minutes) still take most of it. A rectifier run spends about 40% of its
+time in the 5 ns operating runs of the amplitude search, whose run count
+follows the spread of note 5.15 at ss_0C, and the iq testbench grew,
+because it now trims and measures the end codes.
 
 The CI script summed each run's minutes from the first to the last file of
 its folder. In a run of three trim seeds one after the other, the first

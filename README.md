@@ -2,7 +2,7 @@
 
 Horvel is a trimmed power-recovery hard macro for a millimetre-scale implant powered by ultrasound, built on SKY130 with the 1.8 V MOS devices. A piezoelectric receiver (a 1 MHz sine behind 2.3 kOhm) drives AC1 and AC2. An active full-wave rectifier charges a 2 nF storage capacitor to VRECT (1.6 to 1.9 V, set by the source amplitude), and a PMOS-pass LDO regulates VOUT to 1.2 V for loads from 0 to 100 uA.
 
-The rectifier is a cross-coupled NMOS pair to ground and two PMOS switches to VRECT. Each switch is driven by its own common-gate comparator, which compares its AC node with VRECT and holds the switch on only while current flows forward. The comparator's offset is trimmed at production test by a 5-bit DAC whose step is VREF times a poly resistor ratio, so the step holds over temperature. A latch lets each switch close at most once per half-cycle. A self-biased reference biases the comparators and the LDO and holds the LDO off until VRECT passes about 1.45 V. A shunt clamp, referred to VREF, holds VRECT below its 1.95 V absolute maximum when the load drops faster than the source amplitude can follow.
+The rectifier is a cross-coupled NMOS pair to ground and two PMOS switches to VRECT. Each switch is driven by its own common-gate comparator, which compares its AC node with VRECT and holds the switch on only while current flows forward. The comparator's offset is trimmed at production test by a 5-bit DAC whose step is VREF times a poly resistor ratio, so the step holds over temperature. A latch lets each switch close at most once per half-cycle, a blank of 23 to 44 ns after each closing keeps the kick at turn-on from opening the switch again, and the driver is held off while the opposite AC node is high. The DAC is sign-magnitude behind its two's-complement pins, so its current hardly depends on the code. Each comparator gives an open-drain test output for the production trim, and the switch gates stay inside the core. A self-biased reference biases the comparators and the LDO and holds the LDO off until VRECT passes about 1.45 V. A shunt clamp, referred to VREF, holds VRECT below its 1.95 V absolute maximum when the load drops faster than the source amplitude can follow.
 
 ## 1. Block diagram
 
@@ -25,39 +25,40 @@ The rectifier is a cross-coupled NMOS pair to ground and two PMOS switches to VR
 
 ## 2. Results
 
-The table below gives every row of the sign-off with its worst figure over the corners, supplies and seeds that the row names. Every figure comes from the schematic with estimated wire loads (no layout is extracted yet) and from the `.ci/run` of commit 7800bc8 on 2026-12-21 on a fresh clone (SIGNOFF OPEN, 41.6 minutes). Rows that are not met stand in signoff/pending with their reasons, and the model row waits for the loss model.
+The table below gives every row of the sign-off with its worst figure over the corners, supplies and seeds that the row names. Every figure comes from the schematic with estimated wire loads (no layout is extracted yet) and from the `.ci/run` of commit 022c763 on 2026-12-22 on a fresh clone (16.9 minutes on 8 cores), except where the row says otherwise. Rows that are not met stand in signoff/pending with their reasons, and the model row waits for the model testbench.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_typical (chain.vout_v) | 1.164 to 1.236 V | 1.1985 V | tt | met |
-| function (chain.vout_v) | 1.164 to 1.236 V | 1.1940 V | ff_70C | met |
-| startup (chain.tstart_us) | at most 200 us | 59.3 us | ss_0C | met |
-| vrect_peak_loaded (chain.vrect_peak_v, own row) | at most 1.95 V | 1.933 V | ff_70C | met |
-| vrect_peak_unloaded (unloaded.vrect_peak_v, own row) | at most 1.95 V | 1.942 V | ff_70C | met |
-| efficiency (rectifier.eff_pct) | at least 70% | 78.7% (84.3% at best) | ff_70C, 1.9 V | met |
-| efficiency_mismatch, 5 seeds | at least 70% | 83.1% | tt, 1.9 V | met |
-| efficiency_stretch | at least 80% at tt | 82.5% | tt, 1.6 V | met (stretch) |
-| reverse_charge (rectifier.qrev_pct) | at most 3% | 1.51% (from 0.79%) | ss_0C, 1.9 V | met |
-| reverse_charge_mismatch, 5 seeds | at most 3% | 1.54% (from 0.67%) | tt, 1.9 V | met |
-| offset_residual (trim.residual_mv), 40 seeds | within 2 mV | -1.61 to +1.37 mV (80 comparators) | tt | met |
-| offset_untrimmed (reported) | within 40 mV | -19.7 to +22.7 mV | tt | met (stretch) |
-| trim_step (trim_sweep.step_mv) | at most 3 mV | 2.87 mV | ff_70C | met |
-| trim_range (trim_sweep.range_mv) | at least 40 mV | 43.1 mV | ss_0C | met |
-| comparator_delay (comp_delay.delay_ns, own row) | at most 20 ns | 20.9 ns (from 16.2 ns) | ss_0C, 1.6 V | not met |
-| ldo_vout_low and high, with the 20-seed rows | 1.164 to 1.236 V | 1.1852 and 1.2174 V | tt seeds | met |
-| ldo_phase_margin | at least 45 deg | 62.7 deg | tt, 1.9 V | met |
+| function_typical (chain.vout_v) | 1.164 to 1.236 V | 1.1981 V | tt | met |
+| function (chain.vout_v) | 1.164 to 1.236 V | 1.1939 V | ff_70C | met |
+| startup (chain.tstart_us) | at most 200 us | 60.3 us | ss_0C | met |
+| vrect_peak_loaded (chain.vrect_peak_v, own row) | at most 1.95 V | 1.9226 V | ff_70C | met |
+| vrect_peak_unloaded (unloaded.vrect_peak_v, own row) | at most 1.95 V | 1.9413 V | ff_70C | met |
+| efficiency (rectifier.eff_pct) | at least 70% | 82.7% (87.9% at best) | ff_70C, 1.9 V | met |
+| efficiency_mismatch, 5 seeds | at least 70% | 83.9% | tt, 1.9 V | met |
+| efficiency_stretch | at least 80% at tt | 86.3% | tt, 1.9 V | met (stretch) |
+| reverse_charge (rectifier.qrev_pct) | at most 3% | 1.87% (from 1.09%) | ss_0C, 1.9 V | met |
+| reverse_charge_mismatch, 5 seeds | at most 3% | 1.93% (from 0.79%) | tt, 1.9 V | met |
+| offset_residual (trim.residual_mv), 40 seeds | within 2 mV | -1.50 to +1.37 mV (80 comparators) | tt | met |
+| offset_untrimmed (reported) | within 40 mV | -21.3 to +28.8 mV | tt | met (stretch) |
+| trim_step (trim_sweep.step_mv) | at most 3 mV | 2.90 mV | ff_70C | met |
+| trim_range (trim_sweep.range_mv) | at least 40 mV | 42.8 mV | ss_0C | met |
+| comparator_delay (comp_delay.delay_ns, own row) | at most 20 ns | 19.50 ns (from 15.36 ns) | ss_0C, 1.6 V | met |
+| ldo_vout_low and high, with the 20-seed rows | 1.164 to 1.236 V | 1.1854 and 1.2172 V | tt seeds | met |
+| ldo_phase_margin | at least 45 deg | 52.6 deg | tt, 1.9 V | met |
 | bias_startup | at most 30 us | 6.97 us | tt | met |
 | converter_phase_margin (own row) | at least 45 deg | 53.2 deg | ff_70C | met |
-| quiescent (iq.iq_ua) | at most 20 uA | 18.2 uA (17.3 uA at 1.6 V) | tt, 1.9 V | met |
-| clamp_surplus_peak and _large (own rows) | at most 1.95 V | 1.935 and 1.939 V | ss_0C | met |
+| quiescent (iq.iq_ua), at the stored codes | at most 20 uA | 15.88 uA (14.67 uA at 1.6 V) | tt, 1.9 V | met |
+| quiescent_worst_code (iq.iq_worst_ua, own row), codes -16 and 15 | at most 20 uA | 17.69 uA (16.58 uA at 1.6 V) | tt, 1.9 V | met |
+| clamp_surplus_peak and _large (own rows) | at most 1.95 V | 1.9351 and 1.9391 V | ss_0C | met |
 | clamp_phase_margin (own row) | at least 45 deg | 51.3 deg | tt | met |
-| model_agreement | within 3 points | none | | open, model not written yet |
+| model_agreement | within 3 points | none | | open, model testbench not written yet |
 
-Both planted faults are caught in the same run: the LDO Miller capacitor moved to VSS (ldo_phase_margin reads 25.5 degrees) and the reference without its start-up injector (bias_startup gives no figure).
+In that CI run the comparator-delay testbench gave no figure at ff_70C and 1.6 V, because one step of its slow ramp reached 3.03 ns against its own 3 ns check (design note 5.18). With the ramp paced at 2.8 ns (commit 25c852c) that point reads 15.58 ns, ss_0C at 1.6 V 19.51 ns and tt at 1.9 V 16.94 ns in single runs, and the other five points of the CI run read 15.36 to 19.50 ns. The delay leaves about 0.5 ns for the wiring of node B when the core is drawn.
 
-The comparator delay misses its own 20 ns budget by 0.9 ns at ss_0C and 1.6 V. A wider clamp of B met it, but let a switch reopen just after closing under mismatch (design note 1.24). Reverse charge, which the budget is there to hold, stays at or below 1.54% at every corner and seed. In the same run the two comparators drew 11.2 and 11.8 uA at tt with 100 uA of load (1.6 and 1.9 V) and 14.6 and 15.7 uA at ff_70C, and the trip point at the stored code moved by -1.6 to -0.3 mV at ff_70C and -1.1 to -0.3 mV at ss_0C from its 27 C, 1.8 V trim.
+Both planted faults are caught in the same run: the LDO Miller capacitor moved to VSS and the reference without its start-up injector. The production trim stored codes -1 and -1 for the nominal part at every corner. With 100 uA of load the two comparators drew 6.07 and 7.00 uA together at tt (1.6 and 1.9 V), within their budget of 3.5 uA each, and 10.16 uA at ff_70C and 1.9 V.
 
-The quiescent figure is taken with the source on and no load, at the amplitude that gives the corner's VRECT, and counts the comparators, the reference with the clamp, and the LDO over 10 whole cycles. Efficiency counts the whole reference current as rectifier loss, because the comparators' bias comes through it.
+The quiescent figure is taken with the source on and no load, at the amplitude that gives the corner's VRECT, at the codes that the production trim stores, and counts the comparators, the reference with the clamp, and the LDO over the measured cycles. The own row at the end codes holds VRECT at its level with the tester's supply, because the trip point then moves by up to 45 mV. Efficiency counts the whole reference current as rectifier loss, because the comparators' bias comes through it.
 
 The start-up of the whole macro at tt is plotted below (doc/startup_tt.png, made by doc/plots.py from the chain testbench of the CI run of commit 7800bc8, schematic).
 
@@ -76,7 +77,7 @@ Two commands set up a fresh machine and run the work. Each installs the Python p
 | `make sim` | the whole macro at typical: production trim, amplitude search and a 150 us start-up from empty storage (chain testbench) |
 | `make test` | pytest on the trim search and the measurements, then `signoff run` on every configuration in signoff/ |
 
-`bash .ci/run` does the same from a fresh clone, then prints each testbench's run minutes, the open items of signoff/pending and its own wall time. The CI run of commit 7800bc8 took 41.6 minutes on 8 cores, against the 30-minute aim. Its testbench minutes (summed over runs) were: rectifier 97.3, trim 89.6, chain 34.4, trim_sweep 26.7, unloaded 17.2, comp_delay 11.6, ldo 11.0, iq 9.2, bias 4.5, clamp 3.8 and clamp_loop 1.9.
+`bash .ci/run` does the same from a fresh clone, then prints each testbench's run minutes with their sum, the open items of signoff/pending and its own wall time. A command testbench's minutes are its own printed run time, and a plain deck's are the span of its run folder. The CI run of commit 022c763 took 16.9 minutes on 8 cores and summed 119.2 testbench minutes: rectifier 42.6, trim 23.2, chain 13.0, iq 10.0, unloaded 9.0, trim_sweep 7.2, comp_delay 5.8, ldo 3.3, bias 1.4, clamp 1.2, clamp_loop 0.7, and 1.9 for the fault reruns.
 
 Runs outside CI are make targets, and their results go into doc/runs.rst. They are listed in the following table.
 
