@@ -11,7 +11,8 @@ limits. They worked concrete cases
 through it by hand, with no simulation. A second reading of the plan added
 three cases (R11 to R13), which were then run on the first-cut circuits where
 a short run could show them. A review of the first-cut netlists, testbenches
-and runs added R14 to R25. The table below holds each finding, its
+and runs added R14 to R25, and a review of the netlists and CI run of
+commit 475538a added R26 to R32. The table below holds each finding, its
 severity, the fix taken into the plan or the design, and the test or run that
 covers it. "Not run yet" marks a check whose part or run comes later, with
 the reason.
@@ -256,3 +257,55 @@ following table.
        against its 27 C trim.
      - The standing current was lvt PMOS leakage in the gate, squaring and bias-detect inverters (0.2 to 0.7 uA a device when hot). Those devices and the set devices of the latch nodes are regular Vt now (design note 1.20). The larger loss at ff_70C was the switches themselves: the lvt switches leaked 4.3 uA each while open, which read as 5.6% of reverse charge, and the regular-Vt switches of note 1.22 leak 1 nA. With the faster first stage of notes 1.23 and 1.24 the comparators draw 11.8 uA at tt and 15.7 uA at ff_70C and 1.9 V with load (1 uA input branches and a resistor tail of about 2.4 uA at tt), and efficiency reads 78.7% at ff_70C, in the CI run of commit 7800bc8. The trip point at the stored code moves by -1.6 to -0.3 mV at ff_70C and -1.1 to -0.3 mV at ss_0C from its 27 C, 1.8 V trim in the same run.
      - The rectifier testbench prints the trip point at the stored code at the run's temperature and the comparators' current over the measured cycles. comparator_current_hot stands in signoff/pending.
+   * - R26
+     - high
+     - The quiescent row was measured at code 0, but the production trim
+       stores -1 and -1 for the nominal part at every corner. At those
+       codes, tt and 1.9 V, the macro drew 21.67 uA against 20 uA
+       (comparators 12.08, reference 5.79, LDO 3.80), because at any
+       negative code T4 put sixteen units on SREF, fed from VRECT for the
+       whole cycle, and the input-side keepers fed their units while AC was
+       low.
+     - The iq testbench runs the production trim and measures at the stored codes, which it prints, and measures the end codes -16 and +15 with VRECT held (design note 5.14). The trim DAC is sign-magnitude behind the unchanged two's-complement pins: T4 steers the half unit and up to fifteen units between SIN and SREF, so code c shifts the trip point by c + 0.5 units and no carry moves more than seven units besides the half unit. The second-stage tail conducts only in the comparator's own half-cycle, with a long pull-up on C in the other (design note 1.26), and the LDO divider is 2 x 450 kOhm (design note 2.4).
+     - quiescent at the stored codes and the own row quiescent_worst_code at the end codes, both at most 20 uA at tt: 14.67 uA at 1.6 V and 15.88 uA at 1.9 V at the stored codes -1 and -1, and 16.58 and 17.69 uA at the end codes, in the CI run of commit 022c763, against 21.67 uA before. trim_step, trim_range and offset_residual over 40 seeds in CI. make run-trim-seeds over 40 seeds: largest step above 3 mV on 9 of the 40 seeds (at most 3.138 mV) with the reference-side keepers of design note 1.30, against 19 seeds (at most 3.215 mV) before them, reach at least 41.36 mV and every sweep monotonic; trim_step_seeds stands in signoff/pending.
+   * - R27
+     - high
+     - A kick on C just after closing could set BLK and hold the switch
+       open for the rest of the half-cycle (design note 1.24), so the 4 um
+       clamp of B was backed out and the delay row read 20.86 ns at ss_0C
+       and 1.6 V.
+     - A turn-on blank holds off the turn-off and the set of W, and with it BLK, for 23 ns (ff_70C) to 44 ns (ss_0C) after closing, timed by a copy of IB into 20 fF (design note 1.27). The trim DAC's sign switches are minimum devices, which removed a slow code 15 (design note 1.25). The 4 um clamp of B was tried again behind the blank, read 17.6 ns, and was backed out a second time, because it left C near the squaring threshold while the switch conducted and lowered the gain at B, so that one seed's offset went beyond the trim reach (design note 1.28).
+     - comparator_delay at every corner and supply in CI: 15.36 to 19.50 ns in the CI run of commit 022c763, whose run at ff_70C and 1.6 V gave no figure because one step of the slow ramp reached 3.03 ns against the testbench's own 3 ns check; the slow ramp is paced at 2.8 ns since, single runs of commit 25c852c read 15.58 ns at ff_70C and 1.6 V, 19.51 ns at ss_0C and 1.6 V and 16.94 ns at tt and 1.9 V. make crossings: 15.58 to 18.84 ns at the five crossings (runs record). make run-rectifier-seeds (five seeds at ss_0C and ff_70C, 1.9 V), with the rectifier testbench failing unless each switch closes exactly once a half-cycle over the measured cycles: every switch closed once in each measured cycle, reverse charge 0.92 to 2.21% at ff_70C (circuit of commit 603bd0a) and 1.09 to 1.87% at ss_0C (commit 022c763, after the latch arming of design note 5.17), efficiency at least 82.2%. The delay leaves about 0.5 ns for the wiring of node B, which the layout must keep short.
+   * - R28
+     - medium
+     - The bias detect rose only on the leakage of XLEAK, about 1 pA when
+       cold against a 25 nA sink, so with IB lost at a steady VRECT below
+       27 C the unbiased comparator held its switch on into the reverse
+       half-cycle for milliseconds.
+     - K is pulled up by a few nA mirrored from ITR, which bias_ref delivers on its own line, against the 25 nA copy of IB.
+     - make run-bias-loss (IB1 cut at 8 us with VRECT held at the corner's level): K high 1.11 us and the last closing 1.18 us after the cut at tt, 1.22 and 1.27 us at ss_0C, with the switch open to the end (met).
+   * - R29
+     - high
+     - CI summed 391 bench-minutes and took 51.4 minutes on 8 cores,
+       beyond what a two-core machine finishes within CI's 120 minutes.
+     - Tester runs end once the test output shows the switch open, decisions and trip windows are shorter, the trim and the trim sweep run on the reference and core alone, the measured run is 10 cycles at 1 ns measured over its last 4, and the start-ups end once settled (design notes 5.13 and 5.16). .ci/run sums the minutes, fault reruns included, from each command testbench's own run time, because the file span of a sample's folder counted the time it waited for its turn.
+     - The CI run of commit 022c763 on 8 cores took 16.9 minutes and summed 119.2 bench-minutes (rectifier 42.6, trim 23.2, chain 13.0, iq 10.0, unloaded 9.0, trim_sweep 7.2, comp_delay 5.8, ldo 3.3, bias 1.4, clamp 1.2, clamp_loop 0.7, fault reruns 1.9), against 180. The earlier 391 counted queue time, so the two sums are not measured alike.
+   * - R30
+     - low
+     - The +40 mV injected-offset run added the seed's own offset to
+       40 mV, beyond the plus and minus 40 mV that the trim must cover.
+     - The run measures both comparators' untrimmed offsets first and injects the offset that brings the comparator farther out in that direction to exactly +40 or -40 mV, read back before the trim. Both comparators share the injection, so the other one ends nearer zero. A first version brought the mean of the two to the total, which left one comparator of a seed at -51 mV and reverse charge at 4.17% (runs record).
+     - make run-offset (ss_0C, 1.9 V, five seeds each sign): {OFFSET}.
+   * - R31
+     - medium
+     - G1 and G2 left the macro straight from the switch gates, so a pad
+       route of about 1 pF would cost about 1.9 uA a comparator and 1 to
+       2 ns of turn-off.
+     - The switch gates GS1 and GS2 stay inside rect_core. G1 and G2 are open-drain test outputs, low while the switch is on, driven from the driver chain.
+     - Every testbench loads G1 and G2 with 1 pF. The production trim reads G1 and G2 through the tester's 10 kOhm pull-up, and comp_delay prints the test output's edge beside the gate's.
+   * - R32
+     - low
+     - The OTA's XDP comment said strong inversion and the clamp's XINT
+       comment said weak inversion at 0.5 uA.
+     - Both comments give the simulated operating point. XDP carries 0.47 uA at gm/Id 15.4 at tt (moderate inversion), and XINT 0.62 uA at gm/Id 15.2 from a 1.24 uA tail.
+     - An operating-point run of each block at tt and ss_0C (and ff_70C for the OTA), not kept as a testbench.

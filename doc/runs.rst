@@ -24,6 +24,123 @@ The runs are listed in the following table.
      - Command
      - Date
      - Result
+   * - Rectifier with a total offset of +40 and -40 mV (R13, R30), final core schematic
+     - ``make run-offset`` (ss_0C, 1.9 V, nominal and seeds 1 to 5 of
+       each sign), circuit of commit 603bd0a
+     - 2026-12-22
+     - OFFSET2
+   * - Rectifier with the mean untrimmed offset at +40 and -40 mV (R13,
+       R30), first definition
+     - ``make run-offset`` (ss_0C, 1.9 V, nominal and seeds 1 to 5 of
+       each sign), commit 022c763
+     - 2026-12-22
+     - +40 mV: reverse charge 1.18% nominal and 0.74 to 1.28% over the
+       seeds, efficiency at least 81.79% (met). -40 mV: 1.11% nominal, but
+       seeds 3 and 4 read 4.17% and 3.24% (missed), because the shared
+       injection put their first comparator at -51.0 and -49.8 mV, beyond
+       the trim's reach, and left -7.5 and -6.2 mV at code 15. The run now
+       brings the comparator farther out to exactly the total.
+   * - Rectifier with five seeds at the slow corner (R27), final core
+       schematic with the latches armed
+     - ``signoff sim signoff/horvel.toml rectifier --corner ss_0C --at
+       vdd=1.9 --samples 5``, commit 022c763
+     - 2026-12-22
+     - Nominal: efficiency 87.64%, reverse charge 1.87%. Seeds 1 to 5:
+       efficiency 82.18 to 88.72%, reverse charge 1.09 to 1.68%, VRECT
+       1.870 to 1.921 V over the measured cycles. Every switch closed once
+       in each measured cycle (met).
+   * - Rectifier with five seeds at the slow and fast corners (R27), before
+       the latch arming
+     - ``make run-rectifier-seeds`` (ss_0C and ff_70C, 1.9 V, nominal and
+       seeds 1 to 5), circuit of commit 603bd0a
+     - 2026-12-22
+     - ff_70C: efficiency 82.46% nominal and 82.45 to 83.98% over the
+       seeds, reverse charge 1.72% and 0.92 to 2.21% (met). ss_0C:
+       efficiency 87.99% and 83.57 to 88.89% over seeds 1 to 4, reverse
+       charge 1.83% and 1.50 to 1.72% (met). Seed 5 at ss_0C gave no
+       figure, because its measured run started with a latch set (design
+       note 5.17). Every switch closed once in each measured cycle of the
+       runs that gave figures.
+   * - Chain at ff_70C with every trim pin low (R3) and with the load
+       opening at 200 us (R4, R11), final core schematic
+     - ``HORVEL_VARIANT=trim_low`` and ``load_drop`` chain at ff_70C, the
+       commands of ``make run-trim-low`` and ``make run-load-drop``,
+       circuit of commit 603bd0a
+     - 2026-12-22
+     - Trim pins low: VOUT 1.19414 V, start-up 27.31 us, VRECT peak
+       1.9319 V (met). Load opening: VRECT peak 1.9423 V after the load
+       opens against 1.95 V (met). The chain as specified at ff_70C on the
+       same circuit read VOUT 1.19411 V, start-up 27.27 us and VRECT peak
+       1.9227 V.
+   * - Chain at ff_70C with every trim pin low (R3) and with the load
+       opening at 200 us (R4, R11), before the ACB input of the driver
+     - ``make run-trim-low`` and ``make run-load-drop``, circuit of commit
+       f216eaa
+     - 2026-12-21
+     - Both failed at ff_70C. VRECT stalled at 0.879 V (trim pins low) and
+       at 0.90 V (load opening), because a comparator closed its switch
+       with its AC node low (design note 1.31). Trim pins low at ss_0C:
+       VOUT 1.19828 V, start-up 60.24 us, VRECT peak 1.8158 V (met).
+   * - Chain with VREF 50 us late (R9), sign-magnitude trim
+     - ``make run-vref-late`` (tt), circuit of commit f216eaa
+     - 2026-12-21
+     - VOUT 1.19805 V, start-up 80.80 us, VRECT peak 1.8835 V (met).
+   * - Rectifier with the mean untrimmed offset at +40 and -40 mV (R13,
+       R30), before the ACB input of the driver
+     - ``make run-offset`` (ss_0C, 1.9 V), circuit of commit f216eaa
+     - 2026-12-21
+     - Nominal: +40 mV gave codes -15 and reverse charge 1.15% at 86.64%
+       efficiency, -40 mV gave 1.10% at 86.94% (met). Seed 5 gave no
+       figure at either sign, because the measured run ended at VRECT
+       1.832 V after the amplitude search had settled near 1.897 V, which
+       design note 5.17 traced to a latch left set by the operating point.
+   * - Trim sweep over 40 seeds (R7, R18, R26), reference-side keepers
+     - ``make run-trim-seeds`` (tt, eight cores), circuit of commit
+       f216eaa
+     - 2026-12-21
+     - Largest step above 3 mV on 9 of the 40 seeds (3.006 to 3.138 mV),
+       10 of the 19 such steps at the carry from code 11 to 12. Reach at
+       least 41.36 mV and every sweep monotonic. The ACB input added
+       later is held off throughout the tester's ramps.
+   * - Trim sweep over 40 seeds (R7, R18, R26), sign-magnitude trim
+     - ``make run-trim-seeds`` (tt, eight cores), circuit of commit
+       ef5daeb
+     - 2026-12-21
+     - Largest step above 3 mV on 19 of the 40 seeds, at most 3.215 mV,
+       most of them between negative codes, where the reference side
+       stepped 3% more than the input side (design note 1.30). Reach at
+       least 41.63 mV and every sweep monotonic.
+   * - Rectifier with five seeds at the slow and fast corners (R27), before
+       the reference-side keepers
+     - ``make run-rectifier-seeds`` (ss_0C and ff_70C, 1.9 V), circuit of
+       commit ef5daeb
+     - 2026-12-21
+     - Every switch closed once in each measured cycle. ss_0C: efficiency
+       85.42 to 88.57%, reverse charge 1.36 to 2.54% (seed 1). ff_70C:
+       efficiency 81.78 to 82.76%, reverse charge 1.00 to 2.31% (met).
+   * - Bias lost at a steady VRECT (R28)
+     - ``make run-bias-loss`` (tt at 1.8 V and ss_0C at 1.6 V),
+       circuit of commit 603bd0a
+     - 2026-12-22
+     - IB1 cut at 8 us. K rose 1.11 us after the cut at tt and 1.22 us at
+       ss_0C, switch 1 closed last 1.18 and 1.27 us after the cut and
+       stayed open to the end, and switch 2 kept closing (met).
+   * - Range crossings (section 3 of the runs), final core schematic
+     - ``make crossings`` (ss_70C, ff_0C, ff_70C_1v6, ss_lowrc and
+       ff_highrc), circuit of commit ef5daeb, and its comparator-delay
+       testbench again on the circuit of commit f216eaa
+     - 2026-12-21
+     - Comparator delay 15.58 to 18.84 ns (f216eaa; 15.60 to 18.84 ns on
+       ef5daeb). LDO VOUT 1.1921 to 1.2029 V and phase margin 51.9 to
+       56.2 degrees, reference start-up at most 7.11 us, converter loop
+       52.7 to 53.9 degrees, clamp loop 49.2 to 56.4 degrees and surplus
+       peaks at most 1.9361 and 1.9408 V (met).
+   * - Start-up with both comparators passive (R2), final core schematic
+     - ``make run-passive`` (ss_0C), circuit of commit ef5daeb
+     - 2026-12-21
+     - VRECT highest 1.4440 V against the 1.457 V power-good release, so
+       power-good never asserted (missed, as before the quiescent cuts at
+       1.4401 V).
    * - Range crossings (section 3 of the runs), final comparator
      - ``make crossings`` (ss_70C, ff_0C, ff_70C_1v6, ss_lowrc and
        ff_highrc), commit 5ff35ef (circuit of commit 7800bc8)

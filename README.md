@@ -2,7 +2,7 @@
 
 Horvel is a trimmed power-recovery hard macro for a millimetre-scale implant powered by ultrasound, built on SKY130 with the 1.8 V MOS devices. A piezoelectric receiver (a 1 MHz sine behind 2.3 kOhm) drives AC1 and AC2. An active full-wave rectifier charges a 2 nF storage capacitor to VRECT (1.6 to 1.9 V, set by the source amplitude), and a PMOS-pass LDO regulates VOUT to 1.2 V for loads from 0 to 100 uA.
 
-The rectifier is a cross-coupled NMOS pair to ground and two PMOS switches to VRECT. Each switch is driven by its own common-gate comparator, which compares its AC node with VRECT and holds the switch on only while current flows forward. The comparator's offset is trimmed at production test by a 5-bit DAC whose step is VREF times a poly resistor ratio, so the step holds over temperature. A latch lets each switch close at most once per half-cycle, a blank of 23 to 44 ns after each closing keeps the kick at turn-on from opening the switch again, and the driver is held off while the opposite AC node is high. The DAC is sign-magnitude behind its two's-complement pins, so its current hardly depends on the code. Each comparator gives an open-drain test output for the production trim, and the switch gates stay inside the core. A self-biased reference biases the comparators and the LDO and holds the LDO off until VRECT passes about 1.45 V. A shunt clamp, referred to VREF, holds VRECT below its 1.95 V absolute maximum when the load drops faster than the source amplitude can follow.
+The rectifier is a cross-coupled NMOS pair to ground and two PMOS switches to VRECT. Each switch is driven by its own common-gate comparator, which compares its AC node with VRECT and holds the switch on only while current flows forward. The comparator's offset is trimmed at production test by a 5-bit DAC whose step is VREF times a poly resistor ratio, so the step holds over temperature. A latch lets each switch close at most once per half-cycle, a blank of 23 to 44 ns after each closing keeps the kick at turn-on from opening the switch again, and the driver is held off while the opposite AC node is high. The DAC is sign-magnitude behind its two's-complement pins, so no code draws more than fifteen and a half units. Each comparator gives an open-drain test output for the production trim, and the switch gates stay inside the core. A self-biased reference biases the comparators and the LDO and holds the LDO off until VRECT passes about 1.45 V. A shunt clamp, referred to VREF, holds VRECT below its 1.95 V absolute maximum when the load drops faster than the source amplitude can follow.
 
 ## 1. Block diagram
 
