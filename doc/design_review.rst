@@ -256,7 +256,7 @@ following table.
        read 77.7%. The trip point at the stored code was +8.6 mV at 70 C
        against its 27 C trim.
      - The standing current was lvt PMOS leakage in the gate, squaring and bias-detect inverters (0.2 to 0.7 uA a device when hot). Those devices and the set devices of the latch nodes are regular Vt now (design note 1.20). The larger loss at ff_70C was the switches themselves: the lvt switches leaked 4.3 uA each while open, which read as 5.6% of reverse charge, and the regular-Vt switches of note 1.22 leak 1 nA. With the faster first stage of notes 1.23 and 1.24 the comparators draw 11.8 uA at tt and 15.7 uA at ff_70C and 1.9 V with load (1 uA input branches and a resistor tail of about 2.4 uA at tt), and efficiency reads 78.7% at ff_70C, in the CI run of commit 7800bc8. The trip point at the stored code moves by -1.6 to -0.3 mV at ff_70C and -1.1 to -0.3 mV at ss_0C from its 27 C, 1.8 V trim in the same run.
-     - The rectifier testbench prints the trip point at the stored code at the run's temperature and the comparators' current over the measured cycles. comparator_current_hot stands in signoff/pending.
+     - The rectifier testbench prints the trip point at the stored code at the run's temperature and the comparators' current over the measured cycles. comparator_current_hot stood in signoff/pending until the cuts of R26 brought the pair to 6.07 and 7.00 uA at tt with load (1.6 and 1.9 V, within 3.5 uA each) and 10.16 uA at ff_70C and 1.9 V, in the CI run of commit 022c763.
    * - R26
      - high
      - The quiescent row was measured at code 0, but the production trim
@@ -295,7 +295,7 @@ following table.
      - The +40 mV injected-offset run added the seed's own offset to
        40 mV, beyond the plus and minus 40 mV that the trim must cover.
      - The run measures both comparators' untrimmed offsets first and injects the offset that brings the comparator farther out in that direction to exactly +40 or -40 mV, read back before the trim. Both comparators share the injection, so the other one ends nearer zero. A first version brought the mean of the two to the total, which left one comparator of a seed at -51 mV and reverse charge at 4.17% (runs record).
-     - make run-offset (ss_0C, 1.9 V, five seeds each sign): {OFFSET}.
+     - make run-offset (ss_0C, 1.9 V, five seeds each sign): reverse charge 1.06 to 1.83% at +40 mV and 1.11 to 1.70% at -40 mV, efficiency at least 80.96% (commit ae11030, met).
    * - R31
      - medium
      - G1 and G2 left the macro straight from the switch gates, so a pad

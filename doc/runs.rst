@@ -24,11 +24,16 @@ The runs are listed in the following table.
      - Command
      - Date
      - Result
-   * - Rectifier with a total offset of +40 and -40 mV (R13, R30), final core schematic
+   * - Rectifier with the outer comparator at +40 and -40 mV (R13, R30),
+       final core schematic
      - ``make run-offset`` (ss_0C, 1.9 V, nominal and seeds 1 to 5 of
-       each sign), circuit of commit 603bd0a
+       each sign), commit ae11030
      - 2026-12-22
-     - OFFSET2
+     - +40 mV on the outer comparator: codes -15 and -15 nominal and
+       down to -8 over the seeds, reverse charge 1.18% nominal and 1.06 to
+       1.83% over seeds 1 to 5, efficiency at least 80.96%. -40 mV: codes
+       14 and 14 nominal, reverse charge 1.11% and 1.18 to 1.70%, efficiency
+       at least 81.69% (met).
    * - Rectifier with the mean untrimmed offset at +40 and -40 mV (R13,
        R30), first definition
      - ``make run-offset`` (ss_0C, 1.9 V, nominal and seeds 1 to 5 of
