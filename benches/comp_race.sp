@@ -44,6 +44,7 @@ Xmacro  ac1 ac2 vrect vsw1 vsw2 vcmp vbias vldo vout vref
 +       g1 g2 0 horvel_blocks
 
 .ic v(vrect)={vdd} v(vout)=1.2 v(xmacro.xcore.gs1)={vdd} v(xmacro.xcore.gs2)={vdd}
++ v(xmacro.xcore.xcmpa.w)=0 v(xmacro.xcore.xcmpa.blk)=0 v(xmacro.xcore.xcmpb.w)=0 v(xmacro.xcore.xcmpb.blk)=0
 .option method=gear
 
 .control

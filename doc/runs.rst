@@ -24,6 +24,17 @@ The runs are listed in the following table.
      - Command
      - Date
      - Result
+   * - Latch against the time step (R16), final core schematic
+     - ``signoff sim runs/outside.toml comp_race --corner ss_0C --at
+       vdd=1.9`` with both latches armed at the start, closings counted
+       from race_capped.txt and race_free.txt, commit 9ae1d4a with the
+       arming of the deck's initial state
+     - 2026-12-22
+     - 1 ns cap: one closing a half-cycle in all 10 cycles, VRECT ends at
+       1.905 V (met). ngspice's own step control: two closings of one
+       comparator in 6 of the 10 cycles, VRECT ends at 1.897 V (missed,
+       design note 1.29). Without the armed start the capped run also
+       missed the first closing of comparator 1.
    * - Rectifier with the outer comparator at +40 and -40 mV (R13, R30),
        final core schematic
      - ``make run-offset`` (ss_0C, 1.9 V, nominal and seeds 1 to 5 of
