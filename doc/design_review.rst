@@ -275,7 +275,7 @@ following table.
        clamp of B was backed out and the delay row read 20.86 ns at ss_0C
        and 1.6 V.
      - A turn-on blank holds off the turn-off and the set of W, and with it BLK, for 23 ns (ff_70C) to 44 ns (ss_0C) after closing, timed by a copy of IB into 20 fF (design note 1.27). The trim DAC's sign switches are minimum devices, which removed a slow code 15 (design note 1.25). The 4 um clamp of B was tried again behind the blank, read 17.6 ns, and was backed out a second time, because it left C near the squaring threshold while the switch conducted and lowered the gain at B, so that one seed's offset went beyond the trim reach (design note 1.28).
-     - comparator_delay at every corner and supply in CI: 15.36 to 19.50 ns in the CI run of commit 022c763, whose run at ff_70C and 1.6 V gave no figure because one step of the slow ramp reached 3.03 ns against the testbench's own 3 ns check; the slow ramp is paced at 2.8 ns since, single runs of commit 25c852c read 15.58 ns at ff_70C and 1.6 V, 19.51 ns at ss_0C and 1.6 V and 16.94 ns at tt and 1.9 V. make crossings: 15.58 to 18.84 ns at the five crossings (runs record). make run-rectifier-seeds (five seeds at ss_0C and ff_70C, 1.9 V), with the rectifier testbench failing unless each switch closes exactly once a half-cycle over the measured cycles: every switch closed once in each measured cycle, reverse charge 0.92 to 2.21% at ff_70C (circuit of commit 603bd0a) and 1.09 to 1.87% at ss_0C (commit 022c763, after the latch arming of design note 5.17), efficiency at least 82.2%. The delay leaves about 0.5 ns for the wiring of node B, which the layout must keep short.
+     - comparator_delay at every corner and supply in CI: 15.36 to 19.50 ns in the CI run of commit 022c763, whose run at ff_70C and 1.6 V gave no figure because one step of the slow ramp reached 3.03 ns against the testbench's own 3 ns check; the slow ramp is paced at 2.8 ns since, the CI run of commit ff53786 reads 15.58 to 19.51 ns at every corner and supply. make crossings: 15.58 to 18.84 ns at the five crossings (runs record). make run-rectifier-seeds (five seeds at ss_0C and ff_70C, 1.9 V), with the rectifier testbench failing unless each switch closes exactly once a half-cycle over the measured cycles: every switch closed once in each measured cycle, reverse charge 0.92 to 2.21% at ff_70C (circuit of commit 603bd0a) and 1.09 to 1.87% at ss_0C (commit 022c763, after the latch arming of design note 5.17), efficiency at least 82.2%. The delay leaves about 0.5 ns for the wiring of node B, which the layout must keep short.
    * - R28
      - medium
      - The bias detect rose only on the leakage of XLEAK, about 1 pA when
@@ -289,7 +289,7 @@ following table.
      - CI summed 391 bench-minutes and took 51.4 minutes on 8 cores,
        beyond what a two-core machine finishes within CI's 120 minutes.
      - Tester runs end once the test output shows the switch open, decisions and trip windows are shorter, the trim and the trim sweep run on the reference and core alone, the measured run is 10 cycles at 1 ns measured over its last 4, and the start-ups end once settled (design notes 5.13 and 5.16). .ci/run sums the minutes, fault reruns included, from each command testbench's own run time, because the file span of a sample's folder counted the time it waited for its turn.
-     - The CI run of commit 022c763 on 8 cores took 16.9 minutes and summed 119.2 bench-minutes (rectifier 42.6, trim 23.2, chain 13.0, iq 10.0, unloaded 9.0, trim_sweep 7.2, comp_delay 5.8, ldo 3.3, bias 1.4, clamp 1.2, clamp_loop 0.7, fault reruns 1.9), against 180. The earlier 391 counted queue time, so the two sums are not measured alike.
+     - The CI run of commit 022c763 on 8 cores took 16.9 minutes and summed 119.2 bench-minutes (rectifier 42.6, trim 23.2, chain 13.0, iq 10.0, unloaded 9.0, trim_sweep 7.2, comp_delay 5.8, ldo 3.3, bias 1.4, clamp 1.2, clamp_loop 0.7, fault reruns 1.9), against 180, and the CI run of commit ff53786 took 15.8 minutes and summed 113.3. The earlier 391 counted queue time, so the sums are not measured alike.
    * - R30
      - low
      - The +40 mV injected-offset run added the seed's own offset to

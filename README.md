@@ -43,7 +43,7 @@ The table below gives every row of the sign-off with its worst figure over the c
 | offset_untrimmed (reported) | within 40 mV | -21.3 to +28.8 mV | tt | met (stretch) |
 | trim_step (trim_sweep.step_mv) | at most 3 mV | 2.90 mV | ff_70C | met |
 | trim_range (trim_sweep.range_mv) | at least 40 mV | 42.8 mV | ss_0C | met |
-| comparator_delay (comp_delay.delay_ns, own row) | at most 20 ns | 19.50 ns (from 15.36 ns) | ss_0C, 1.6 V | met |
+| comparator_delay (comp_delay.delay_ns, own row) | at most 20 ns | 19.51 ns (from 15.58 ns), CI run of commit ff53786 | ss_0C, 1.6 V | met |
 | ldo_vout_low and high, with the 20-seed rows | 1.164 to 1.236 V | 1.1854 and 1.2172 V | tt seeds | met |
 | ldo_phase_margin | at least 45 deg | 52.6 deg | tt, 1.9 V | met |
 | bias_startup | at most 30 us | 6.97 us | tt | met |
@@ -54,7 +54,7 @@ The table below gives every row of the sign-off with its worst figure over the c
 | clamp_phase_margin (own row) | at least 45 deg | 51.3 deg | tt | met |
 | model_agreement | within 3 points | none | | open, model testbench not written yet |
 
-In that CI run the comparator-delay testbench gave no figure at ff_70C and 1.6 V, because one step of its slow ramp reached 3.03 ns against its own 3 ns check (design note 5.18). With the ramp paced at 2.8 ns (commit 25c852c) that point reads 15.58 ns, ss_0C at 1.6 V 19.51 ns and tt at 1.9 V 16.94 ns in single runs, and the other five points of the CI run read 15.36 to 19.50 ns. The delay leaves about 0.5 ns for the wiring of node B when the core is drawn.
+In that CI run the comparator-delay testbench gave no figure at ff_70C and 1.6 V, because one step of its slow ramp reached 3.03 ns against its own 3 ns check (design note 5.18). With the ramp paced at 2.8 ns, the `.ci/run` of commit ff53786 on 2026-12-22 (15.8 minutes, SIGNOFF OPEN with only model_agreement open) reads 15.58 to 19.51 ns over all six points, and repeats the other rows of the table. The delay leaves about 0.5 ns for the wiring of node B when the core is drawn.
 
 Both planted faults are caught in the same run: the LDO Miller capacitor moved to VSS and the reference without its start-up injector. The production trim stored codes -1 and -1 for the nominal part at every corner. With 100 uA of load the two comparators drew 6.07 and 7.00 uA together at tt (1.6 and 1.9 V), within their budget of 3.5 uA each, and 10.16 uA at ff_70C and 1.9 V.
 
@@ -75,9 +75,9 @@ Two commands set up a fresh machine and run the work. Each installs the Python p
 | Command | What it does |
 |---|---|
 | `make sim` | the whole macro at typical: production trim, amplitude search and a 150 us start-up from empty storage (chain testbench) |
-| `make test` | pytest on the trim search and the measurements, then `signoff run` on every configuration in signoff/ |
+| `make test` | pytest on the trim search, the measurements and the loss model, then `signoff run` on every configuration in signoff/ |
 
-`bash .ci/run` does the same from a fresh clone, then prints each testbench's run minutes with their sum, the open items of signoff/pending and its own wall time. A command testbench's minutes are its own printed run time, and a plain deck's are the span of its run folder. The CI run of commit 022c763 took 16.9 minutes on 8 cores and summed 119.2 testbench minutes: rectifier 42.6, trim 23.2, chain 13.0, iq 10.0, unloaded 9.0, trim_sweep 7.2, comp_delay 5.8, ldo 3.3, bias 1.4, clamp 1.2, clamp_loop 0.7, and 1.9 for the fault reruns.
+`bash .ci/run` does the same from a fresh clone, then prints each testbench's run minutes with their sum, the open items of signoff/pending and its own wall time. A command testbench's minutes are its own printed run time, and a plain deck's are the span of its run folder. The CI run of commit ff53786 took 15.8 minutes on 8 cores and summed 113.3 testbench minutes against a budget of 180: rectifier 40.6, trim 21.6, chain 12.6, iq 9.6, unloaded 7.9, trim_sweep 7.1, comp_delay 5.6, ldo 3.1, bias 1.4, clamp 1.4, clamp_loop 0.6, and 1.6 for the fault reruns.
 
 Runs outside CI are make targets, and their results go into doc/runs.rst. They are listed in the following table.
 
