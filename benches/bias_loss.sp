@@ -46,17 +46,22 @@ Vt2_4   t2_4   0      0
 * Reference and rectifier core
 * ----------------------------------------------------------------------------
 * The cut sits at the reference output, so the IB1 route stays on the
-* comparator side and discharges with its gates.
+* comparator side and discharges with its gates. A kit NMOS stands in for
+* the broken route: its gate falls from 1.8 V to VSS at tcut.
 Xref    vrect  vref   ibr1 ib2 itr1 itr2 ibo ibc pg 0 bias_ref
-Scut    ibr1   ib1    cut    0      opener
-Vcut    cut    0      PWL(0 1 {tcut} 1 {tcut + 1n} 0)
-.model  opener sw vt=0.5 vh=0.1 ron=1 roff=1e14
+XCUT    ibr1   cut    ib1    0      sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ kOhm when on, far below the route's MOhm
+Vcut    cut    0      PWL(0 1.8 {tcut} 1.8 {tcut + 1n} 0)
 Xcore   ac1 ac2 vrect vrect vrect g1 g2 ib1 ib2 itr1 itr2
 +       t1_0 t1_1 t1_2 t1_3 t1_4 t2_0 t2_1 t2_2 t2_3 t2_4 0 rect_core
 
-* Loads the reference outputs see in the macro
-Vibo    ibo    vrect  -0.9
-Vibc    ibc    vrect  -0.9
+* Pad routes of the test outputs
+Cpad1   g1     0      1p
+Cpad2   g2     0      1p
+
+* Loads the reference outputs see in the macro: the bias diodes of the
+* LDO's OTA and of the clamp
+XLBO    ibo    ibo    vrect  vrect  sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XBIAS of the OTA
+XLBC    ibc    ibc    vrect  vrect  sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XBIAS of the clamp
 Cw_ib1  ib1    0      20f
 Cw_ib2  ib2    0      20f
 Cw_itr1 itr1   0      20f

@@ -43,6 +43,10 @@ Xmacro  ac1 ac2 vrect vsw1 vsw2 vcmp vbias vldo vout vref
 +       trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4
 +       g1 g2 0 horvel_blocks
 
+* Pad routes of the test outputs
+Cpad1   g1     0      1p
+Cpad2   g2     0      1p
+
 .ic v(vrect)={vdd} v(vout)=1.2 v(xmacro.xcore.gs1)={vdd} v(xmacro.xcore.gs2)={vdd}
 + v(xmacro.xcore.xcmpa.w)=0 v(xmacro.xcore.xcmpa.blk)=0 v(xmacro.xcore.xcmpb.w)=0 v(xmacro.xcore.xcmpb.blk)=0
 .option method=gear

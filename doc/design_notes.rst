@@ -395,7 +395,8 @@ blank and the latch set from ED, give two in the uncapped run. The cause
 is not isolated yet. The command testbenches cap the step at 5 ns or less.
 With the ACB input of note 1.31 and both latches armed at the start, the
 uncapped run closes twice in 6 of its 10 cycles and VRECT ends at
-1.897 V, while the 1 ns run closes once in every cycle.
+1.897 V, while the 1 ns run closes once in every cycle. With 1 pF on each
+test output it closes twice in 7 of 10 cycles.
 
 1.30 Larger steps on the reference side
 ---------------------------------------

@@ -26,15 +26,24 @@ The runs are listed in the following table.
      - Result
    * - Latch against the time step (R16), final core schematic
      - ``signoff sim runs/outside.toml comp_race --corner ss_0C --at
-       vdd=1.9`` with both latches armed at the start, closings counted
-       from race_capped.txt and race_free.txt, commit 9ae1d4a with the
-       arming of the deck's initial state
+       vdd=1.9`` with both latches armed at the start and 1 pF on each
+       test output, closings counted from race_capped.txt and
+       race_free.txt, commit of this entry
      - 2026-12-22
      - 1 ns cap: one closing a half-cycle in all 10 cycles, VRECT ends at
-       1.905 V (met). ngspice's own step control: two closings of one
-       comparator in 6 of the 10 cycles, VRECT ends at 1.897 V (missed,
-       design note 1.29). Without the armed start the capped run also
-       missed the first closing of comparator 1.
+       1.905 V (met). ngspice's own step control: two closings of one or
+       both comparators in 7 of the 10 cycles, VRECT ends at 1.899 V
+       (missed, design note 1.29). Without the pad loads the same run read
+       6 of 10 cycles (commit 9ae1d4a), and without the armed start the
+       capped run also missed the first closing of comparator 1.
+   * - Bias lost at a steady VRECT (R28), final core schematic
+     - ``make run-bias-loss`` (tt at 1.8 V and ss_0C at 1.6 V), commit of
+       this entry, with the cut made by a kit NMOS, the OTA and clamp bias
+       diodes as the reference's loads and 1 pF on each test output
+     - 2026-12-22
+     - K rose 1.11 us after the cut at tt and 1.21 us at ss_0C, switch 1
+       closed last 1.18 and 1.27 us after the cut and stayed open to the
+       end, and switch 2 kept closing (met).
    * - Rectifier with the outer comparator at +40 and -40 mV (R13, R30),
        final core schematic
      - ``make run-offset`` (ss_0C, 1.9 V, nominal and seeds 1 to 5 of
@@ -134,9 +143,10 @@ The runs are listed in the following table.
      - Every switch closed once in each measured cycle. ss_0C: efficiency
        85.42 to 88.57%, reverse charge 1.36 to 2.54% (seed 1). ff_70C:
        efficiency 81.78 to 82.76%, reverse charge 1.00 to 2.31% (met).
-   * - Bias lost at a steady VRECT (R28)
-     - ``make run-bias-loss`` (tt at 1.8 V and ss_0C at 1.6 V),
-       circuit of commit 603bd0a
+   * - Bias lost at a steady VRECT (R28), ideal cut and loads
+     - ``make run-bias-loss`` (tt at 1.8 V and ss_0C at 1.6 V), with an
+       ideal switch for the cut and ideal sources at the reference's
+       outputs, circuit of commit 603bd0a
      - 2026-12-22
      - IB1 cut at 8 us. K rose 1.11 us after the cut at tt and 1.22 us at
        ss_0C, switch 1 closed last 1.18 and 1.27 us after the cut and
