@@ -28,7 +28,7 @@ The runs are listed in the following table.
      - ``signoff sim runs/outside.toml comp_race --corner ss_0C --at
        vdd=1.9`` with both latches armed at the start and 1 pF on each
        test output, closings counted from race_capped.txt and
-       race_free.txt, commit of this entry
+       race_free.txt, commit ea383dc
      - 2026-12-22
      - 1 ns cap: one closing a half-cycle in all 10 cycles, VRECT ends at
        1.905 V (met). ngspice's own step control: two closings of one or
@@ -37,8 +37,8 @@ The runs are listed in the following table.
        6 of 10 cycles (commit 9ae1d4a), and without the armed start the
        capped run also missed the first closing of comparator 1.
    * - Bias lost at a steady VRECT (R28), final core schematic
-     - ``make run-bias-loss`` (tt at 1.8 V and ss_0C at 1.6 V), commit of
-       this entry, with the cut made by a kit NMOS, the OTA and clamp bias
+     - ``make run-bias-loss`` (tt at 1.8 V and ss_0C at 1.6 V), commit
+       ea383dc, with the cut made by a kit NMOS, the OTA and clamp bias
        diodes as the reference's loads and 1 pF on each test output
      - 2026-12-22
      - K rose 1.11 us after the cut at tt and 1.21 us at ss_0C, switch 1
