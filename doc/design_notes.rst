@@ -1022,3 +1022,15 @@ longer than 3 ns, and paced that ramp at 3 ns. In the CI run of commit
 testbench gave no figure. The slow ramp is paced at 2.8 ns now, with the
 check unchanged. The same corner then read 15.58 ns, and ss_0C at 1.6 V
 read 19.51 ns and tt at 1.9 V 16.94 ns (single runs of the testbench).
+
+5.19 Injected offset shared by both comparators
+-----------------------------------------------
+
+The injected-offset runs first brought the mean untrimmed offset of the two
+comparators to +40 or -40 mV. Both comparators share the injection, so at
+-40 mV seeds 3 and 4 at ss_0C and 1.9 V put their first comparator at
+-51.0 and -49.8 mV, beyond the trim's reach, left -7.5 and -6.2 mV at code
+15 and read 4.17% and 3.24% of reverse charge (make run-offset, commit
+022c763). The runs now bring the comparator farther out in the run's
+direction to exactly the total, so neither passes the range that the trim
+must cover, and they read at most 1.83% (commit ae11030).

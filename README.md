@@ -77,7 +77,7 @@ Two commands set up a fresh machine and run the work. Each installs the Python p
 | `make sim` | the whole macro at typical: production trim, amplitude search and a 150 us start-up from empty storage (chain testbench) |
 | `make test` | pytest on the trim search, the measurements and the loss model, then `signoff run` on every configuration in signoff/ |
 
-`bash .ci/run` does the same from a fresh clone, then prints each testbench's run minutes with their sum, the open items of signoff/pending and its own wall time. A command testbench's minutes are its own printed run time, and a plain deck's are the span of its run folder. The CI run of commit ff53786 took 15.8 minutes on 8 cores and summed 113.3 testbench minutes against a budget of 180: rectifier 40.6, trim 21.6, chain 12.6, iq 9.6, unloaded 7.9, trim_sweep 7.1, comp_delay 5.6, ldo 3.1, bias 1.4, clamp 1.4, clamp_loop 0.6, and 1.6 for the fault reruns.
+`bash .ci/run` does the same from a fresh clone, then prints each testbench's run minutes with their sum, the open items of signoff/pending and its own wall time. A command testbench's minutes are its own printed run time, and a plain deck's are the span of its run folder. The CI run of commit b277921 (2026-12-22, a fresh clone, SIGNOFF OPEN with only model_agreement open) took 17.2 minutes on 8 cores and summed 122.7 testbench minutes against a budget of 180, with rectifier 46.4 and trim 23.7 the largest. The CI run of commit ff53786 took 15.8 minutes and summed 113.3: rectifier 40.6, trim 21.6, chain 12.6, iq 9.6, unloaded 7.9, trim_sweep 7.1, comp_delay 5.6, ldo 3.1, bias 1.4, clamp 1.4, clamp_loop 0.6, and 1.6 for the fault reruns.
 
 Runs outside CI are make targets, and their results go into doc/runs.rst. They are listed in the following table.
 
