@@ -59,10 +59,14 @@ set wr_vecnames
 option numdgt=9
 
 * ----------------------------------------------------------------------------
-* 1 ns step cap with tight truncation control, then ngspice's own control
+* 1 ns step cap, then ngspice's own control at three tolerances
 * ----------------------------------------------------------------------------
-* The second run's 100 ns print step is far above every edge, so the step
-* is set by the truncation check alone.
+* The uncapped runs' 100 ns print step is far above every edge, so the step
+* is set by the truncation check alone. The blank holds D high through Z once
+* F has risen, so D, F and Z form a loop with two stable states until ED
+* falls. A long step at the default tolerances can land on the closed state
+* with no rise of C, and the two tighter runs show whether a second closing
+* stays as the error control is tightened.
 save v(xmacro.xcore.gs1) v(xmacro.xcore.gs2) v(vrect) i(vm_sw1) i(vm_sw2) i(vm_cmp)
 option trtol=1
 rusage time
@@ -76,6 +80,20 @@ option trtol=7
 tran 100n 10u
 rusage time
 wrdata race_free.txt v(xmacro.xcore.gs1) v(xmacro.xcore.gs2) v(vrect) i(vm_sw1) i(vm_sw2) i(vm_cmp)
+
+reset
+save v(xmacro.xcore.gs1) v(xmacro.xcore.gs2) v(vrect) i(vm_sw1) i(vm_sw2) i(vm_cmp)
+option trtol=1
+tran 100n 10u
+rusage time
+wrdata race_free_trtol1.txt v(xmacro.xcore.gs1) v(xmacro.xcore.gs2) v(vrect) i(vm_sw1) i(vm_sw2) i(vm_cmp)
+
+reset
+save v(xmacro.xcore.gs1) v(xmacro.xcore.gs2) v(vrect) i(vm_sw1) i(vm_sw2) i(vm_cmp)
+option trtol=7 reltol=1e-4
+tran 100n 10u
+rusage time
+wrdata race_free_reltol.txt v(xmacro.xcore.gs1) v(xmacro.xcore.gs2) v(vrect) i(vm_sw1) i(vm_sw2) i(vm_cmp)
 quit
 .endc
 

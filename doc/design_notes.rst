@@ -398,6 +398,26 @@ uncapped run closes twice in 6 of its 10 cycles and VRECT ends at
 1.897 V, while the 1 ns run closes once in every cycle. With 1 pF on each
 test output it closes twice in 7 of 10 cycles.
 
+The cause is the blank itself. Once F rises, Z falls, the series XNDZN
+opens the pull-down of D and XNDZP holds D high, so D, E, F and Z form a
+loop with two stable states for as long as ED is high. A replay of the
+uncapped run with the comparator's nodes saved shows one step of 7.5 ns
+(1.113 to 1.120 us) in which D, F and Z all change state while C and CC
+stay high and AC1 is still 0.12 V below VRECT at the start of the step.
+Nothing in the circuit set the loop. The step's equations have a second
+solution with the switch closed, and Newton's method landed on it. The
+same deck with ngspice's own step control and trtol = 1, or with trtol = 7
+and reltol = 1e-4, closes once in every half-cycle at the same instant as
+the 1 ns run (1.143 us against 1.142 us), and a 20 ns cap at the default
+tolerances closes twice in 8 of 10 cycles, so the second closing goes away
+as the error control is tightened and is not a property of the circuit.
+The pull-down of D while the comparator is on is XND1N and XNDZN in series
+(0.84 um each, lvt), so a physical disturbance must lift D past the
+threshold of the first driver inverter against that pair to set the loop.
+The command testbenches cap the step at 5 ns, where the deck closes once,
+and benches/comp_race.sp now carries the two tighter uncapped runs beside
+the default one.
+
 1.30 Larger steps on the reference side
 ---------------------------------------
 
@@ -561,6 +581,21 @@ about four times, and the converter loop fell to 44.9 degrees at tt and
 resistor in series with the 0.25 pF Miller capacitor puts its zero in the
 left half-plane near the crossover and gives 53.2 to 55.0 degrees at the
 three corners (bias testbench).
+
+3.10 Power-good release above the passive supply
+------------------------------------------------
+
+With both comparators held passive (make run-passive, ss_0C, the paper
+amplitude of 2.40 V), VRECT stopped at 1.440 V with the regular-Vt
+switches of note 1.22 and at 1.444 V after the quiescent cuts of notes 1.26
+and 2.4, short of the release at VREF * 17/7 = 1.457 V, so power-good never
+asserted. The divider is now fourteen units with the tap six units up, and
+PG rises at VREF * 14/6 = 1.400 V and falls at VREF * 13/6 = 1.300 V. The
+passive start-up then asserts PG at 97.3 us with VRECT at 1.403 V, and
+the chain at ss_0C with the comparators active still starts in 57.8 us
+with VOUT at 1.1982 V and a VRECT peak of 1.788 V (single runs on the
+schematic). The divider current rises by a fifth, from seventeen units to
+fourteen.
 
 4. Shunt clamp
 ==============

@@ -50,11 +50,11 @@ following table.
        pass device on as soon as bias appears, the load takes its current
        from the start and VRECT stalls near 1.0 V on the passive path.
      - Power-good in bias_ref holds the pass gate at VRECT until VRECT
-       passes about 1.45 V, with about 100 mV of hysteresis. Comparators
-       work from 0.9 V.
-     - chain bench at ss_0C from empty storage. Not run yet: the run with
-       the comparators held passive, which must still reach the power-good
-       release, needs a bench variant that is not written.
+       passes 1.400 V and releases it at 1.300 V (design note 3.10).
+       Comparators work from 0.9 V.
+     - chain bench at ss_0C from empty storage, and ``make run-passive``
+       (the comparators without bias at ss_0C), where power-good asserts
+       at 97.3 us with VRECT at 1.403 V (runs record).
    * - R3
      - high
      - All trim pins low at every power-up gave a +40 mV trip under the
@@ -189,7 +189,7 @@ following table.
        on 3 fF nodes, so the time step changed the trim decisions and every
        deck ran at a 1 ns cap with trtol = 1.
      - The one-pulse latch is two dynamic nodes with no regeneration (design notes 1.18 and 1.19). W records the closing and BLK blocks a second one once the comparator is off again. Both are set from the driver and cleared by ACB, which is high only in the opposite half-cycle, so set and clear never fight. A cross-coupled NOR version with the same logic still flipped under ngspice's own step control. Every command testbench now runs at a 5 ns cap with the default trtol, and only runs that integrate switch currents keep 1 ns and trtol = 1, for accuracy (horvel/circuit.py).
-     - benches/comp_race.sp gives one closing per half-cycle at tt, ss_0C and ff_70C with a 1, 2 and 5 ns cap and with no cap (runs record). The production trim at tt gives the same codes for seeds 1 to 3 at 1 ns and 5 ns (trip points within 0.03 mV). The chain at ss_0C gives VOUT 1.19815 V at 5 ns against the 1 ns run listed in the runs record.
+     - benches/comp_race.sp gave one closing per half-cycle at tt, ss_0C and ff_70C with a 1, 2 and 5 ns cap and with no cap before the turn-on blank (runs record). With the blank, the uncapped run at the default tolerances closes twice in most cycles at ss_0C and 1.9 V, and the same run at trtol = 1 or reltol = 1e-4 closes once in every half-cycle, because the blank's loop has two solutions within one long step (design note 1.29). The production trim at tt gives the same codes for seeds 1 to 3 at 1 ns and 5 ns (trip points within 0.03 mV). The chain at ss_0C gives VOUT 1.19815 V at 5 ns against the 1 ns run listed in the runs record.
    * - R17
      - high
      - The trim step was 3.29 to 3.38 mV against 3 mV. A w = 1, l = 16 unit

@@ -24,6 +24,29 @@ The runs are listed in the following table.
      - Command
      - Date
      - Result
+   * - Latch against the time step (R16), tolerances of the uncapped run
+     - ``signoff sim runs/outside.toml comp_race --corner ss_0C --at
+       vdd=1.9``, with the uncapped run repeated at trtol = 1 and at
+       reltol = 1e-4, closings counted from the four data files,
+       circuit with the power-good divider of design note 3.10
+     - 2026-12-22
+     - 1 ns cap: one closing a half-cycle in all 10 cycles, VRECT ends at
+       1.905 V. Uncapped at the default tolerances: two closings of one or
+       both comparators in 8 of 10 cycles (missed, as before). Uncapped at
+       trtol = 1 and at reltol = 1e-4: one closing a half-cycle in all 10
+       cycles, VRECT ends at 1.896 and 1.897 V (met). A replay of the
+       default run with the comparator's nodes saved, and a run capped at
+       20 ns (two closings in 8 of 10 cycles), traced the second closings to
+       the two solutions of the blank's loop within one long step (design
+       note 1.29).
+   * - Start-up with both comparators passive (R2), power-good at 1.400 V
+     - ``make run-passive`` (ss_0C), circuit with the divider of design
+       note 3.10
+     - 2026-12-22
+     - Power-good asserted at 97.34 us with VRECT at 1.4026 V (met). The
+       chain at ss_0C with the comparators active
+       (``signoff sim signoff/horvel.toml chain --corner ss_0C``) read
+       VOUT 1.19822 V, start-up 57.789 us and a VRECT peak of 1.7882 V.
    * - Latch against the time step (R16), final core schematic
      - ``signoff sim runs/outside.toml comp_race --corner ss_0C --at
        vdd=1.9`` with both latches armed at the start and 1 pF on each

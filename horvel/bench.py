@@ -42,7 +42,7 @@ VARIANTS = {
     "offset_minus40": "rectifier whose comparators' untrimmed offset is brought to -40 mV at their VRECT sense",
     "passive": "chain start-up at the paper amplitude with no trim search, for a copy whose comparators are held passive",
 }
-POWER_GOOD_RISE = 17 / 7 * 0.6
+POWER_GOOD_RISE = 14 / 6 * 0.6
 PASSIVE_STOP = 150e-6
 ABSOLUTE_MAXIMUM = 1.95
 PAIR_AVERAGE_POINTS = 0.3

@@ -103,26 +103,24 @@ XIC4   NIC   NBO   VSS   VSS   sky130_fd_pr__nfet_01v8     w=1     l=8    nf=1 a
 * ----------------------------------------------------------------------------
 * Power-good divider
 * ----------------------------------------------------------------------------
-* Seventeen equal units with the tap seven units up, so PG rises at
-* VREF * 17/7 = 1.457 V. XHY shorts the top unit while PG is high, which
-* moves the falling trip to VREF * 16/7 = 1.371 V.
-XRD1   VRECT ND1   VSS         sky130_fd_pr__res_high_po   w=0.35  l=500                                             $ 0.5 MOhm units, 0.21 uA at 1.8 V
+* Fourteen equal units with the tap six units up, so PG rises at
+* VREF * 14/6 = 1.400 V. XHY shorts the top unit while PG is high, which
+* moves the falling trip to VREF * 13/6 = 1.300 V. The rise sits below the
+* 1.444 V that the passive path reaches at ss 0 C with the comparators idle.
+XRD1   VRECT ND1   VSS         sky130_fd_pr__res_high_po   w=0.35  l=500                                             $ 0.5 MOhm units, about 0.26 uA at 1.8 V
 XRD2   ND1   ND2   VSS         sky130_fd_pr__res_high_po   w=0.35  l=500                                             $ unit
 XRD3   ND2   ND3   VSS         sky130_fd_pr__res_high_po   w=0.35  l=500                                             $ unit
 XRD4   ND3   ND4   VSS         sky130_fd_pr__res_high_po   w=0.35  l=500                                             $ unit
 XRD5   ND4   ND5   VSS         sky130_fd_pr__res_high_po   w=0.35  l=500                                             $ unit
 XRD6   ND5   ND6   VSS         sky130_fd_pr__res_high_po   w=0.35  l=500                                             $ unit
 XRD7   ND6   ND7   VSS         sky130_fd_pr__res_high_po   w=0.35  l=500                                             $ unit
-XRD8   ND7   ND8   VSS         sky130_fd_pr__res_high_po   w=0.35  l=500                                             $ unit
-XRD9   ND8   ND9   VSS         sky130_fd_pr__res_high_po   w=0.35  l=500                                             $ unit
-XRD10  ND9   VDIV  VSS         sky130_fd_pr__res_high_po   w=0.35  l=500                                             $ unit
-XRD11  VDIV  ND11  VSS         sky130_fd_pr__res_high_po   w=0.35  l=500                                             $ unit
+XRD8   ND7   VDIV  VSS         sky130_fd_pr__res_high_po   w=0.35  l=500                                             $ unit
+XRD9   VDIV  ND9   VSS         sky130_fd_pr__res_high_po   w=0.35  l=500                                             $ unit
+XRD10  ND9   ND10  VSS         sky130_fd_pr__res_high_po   w=0.35  l=500                                             $ unit
+XRD11  ND10  ND11  VSS         sky130_fd_pr__res_high_po   w=0.35  l=500                                             $ unit
 XRD12  ND11  ND12  VSS         sky130_fd_pr__res_high_po   w=0.35  l=500                                             $ unit
 XRD13  ND12  ND13  VSS         sky130_fd_pr__res_high_po   w=0.35  l=500                                             $ unit
-XRD14  ND13  ND14  VSS         sky130_fd_pr__res_high_po   w=0.35  l=500                                             $ unit
-XRD15  ND14  ND15  VSS         sky130_fd_pr__res_high_po   w=0.35  l=500                                             $ unit
-XRD16  ND15  ND16  VSS         sky130_fd_pr__res_high_po   w=0.35  l=500                                             $ unit
-XRD17  ND16  VSS   VSS         sky130_fd_pr__res_high_po   w=0.35  l=500                                             $ unit
+XRD14  ND13  VSS   VSS         sky130_fd_pr__res_high_po   w=0.35  l=500                                             $ unit
 XHY    ND1   PGB   VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1     l=0.5  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ kOhm switch across a 0.5 MOhm unit
 
 * ----------------------------------------------------------------------------
