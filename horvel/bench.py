@@ -1,5 +1,5 @@
 # ============================================================================
-# bench.py          Command testbenches: trim, rectifier, chain, iq
+# bench.py          Command testbenches: trim, rectifier, chain, iq, model
 # ============================================================================
 
 import argparse
@@ -13,8 +13,6 @@ from . import circuit, measure, trim
 from .circuit import PERIOD, Conditions
 from .spice import Session, SimulationError, read_table
 
-TRIM_TEMP = 27.0
-TRIM_VDD = 1.8
 STORE_LOAD_OHMS = 12e3
 MAX_AMPLITUDE_RUNS = 4
 # The amplitude search aims at the mean VRECT over the measured cycles plus
@@ -138,150 +136,6 @@ class Bench:
         session.run(commands, data.stem)
         self.paused = (session, name, vectors) if pause_at is not None else None
         return read_table(data, vectors)
-
-
-# ----------------------------------------------------------------------------
-# Comparator tests on the tester
-# ----------------------------------------------------------------------------
-
-def tester_sources(bench, channel, codes, points, vdd, vref):
-    # AC1 comes first whichever pin is tested, so both channels share a session
-    ramps = {channel: points, 3 - channel: ARM_PULSE}
-    sources = circuit.tester_supply(vdd) + circuit.vref_fixed(vref) + circuit.tester_pull_up()
-    sources += circuit.trim_sources(codes)
-    for pin in (1, 2):
-        sources += circuit.tester_ac(pin, ramps[pin])
-    return sources
-
-
-# The other AC pin rises to 1.2 V and falls before the tested pin moves, as
-# in the opposite half-cycle, so that the one-pulse latch is armed.
-ARM_PULSE = [(0, 0), (0.03e-6, 0), (0.08e-6, 1.2), (0.16e-6, 1.2), (0.2e-6, 0)]
-TURN_ON_MV = 150.0
-FAST_MV_PER_US = 300.0
-APPROACH_MV = 10.0
-APPROACH_MV_PER_US = 30.0
-RESIDUAL_MV_PER_US = 4.0
-DECISION_APPROACH_MV = 2.5
-
-# The tester reads the test outputs against half its pull-up, and a run ends
-# once the output has passed 0.6 of it after the switch has closed.
-PAD_LEVEL = 0.5 * circuit.TESTER_PULL_UP_V
-PAD_STOP = 0.6 * circuit.TESTER_PULL_UP_V
-
-
-def opened(bench, channel, closed_by):
-    """Stop conditions for a tester run: the test output high again after closed_by."""
-    return [f"time > {closed_by:.6g}", f"{bench.circuit.pad(channel)} > {PAD_STOP:g}"]
-
-
-def ramp_points(vdd, high_mv, low_mv, rate_mv_per_us, hold_us=0.3):
-    """AC from ground to 150 mV above VRECT, held, then down to high_mv and slowly on to low_mv.
-
-    The comparator turns on with hysteresis, so the switch is closed well above
-    the trip point before the slow ramp starts. The fall from 150 mV slows down
-    over its last 10 mV, because a fast fall that stops a few mV above the trip
-    point makes the comparator open early.
-    """
-    start = 0.25e-6
-    top = max(TURN_ON_MV, high_mv)
-    points = [(0, 0), (start, 0), (start + 0.2e-6, vdd + top * 1e-3)]
-    hold_end = start + 0.2e-6 + hold_us * 1e-6
-    points.append((hold_end, vdd + top * 1e-3))
-    time = hold_end
-    knee = min(top, high_mv + APPROACH_MV)
-    if knee < top:
-        time += (top - knee) / FAST_MV_PER_US * 1e-6
-        points.append((time, vdd + knee * 1e-3))
-    if high_mv < knee:
-        time += (knee - high_mv) / APPROACH_MV_PER_US * 1e-6
-        points.append((time, vdd + high_mv * 1e-3))
-    slow_start = time
-    ramp_end = slow_start + (high_mv - low_mv) / rate_mv_per_us * 1e-6
-    points.append((ramp_end, vdd + low_mv * 1e-3))
-    return points, hold_end, slow_start, ramp_end
-
-
-def decision(bench, channel, codes, vdd, vref, temp):
-    """True when the switch has opened by the time AC has fallen to the tester offset.
-
-    AC ramps onto the offset at the same rate as the residual measurement, so
-    a decision agrees with the trip point that the trim bench then reads. The
-    run ends as soon as the test output shows the switch open.
-    """
-    offset = trim.TEST_OFFSET_MV
-    points, hold_end, _, ramp_end = ramp_points(vdd, offset + DECISION_APPROACH_MV, offset, RESIDUAL_MV_PER_US,
-                                                hold_us=0.2)
-    pad = bench.circuit.pad(channel)
-    table = bench.transient(f"decide{channel}", tester_sources(bench, channel, codes, points, vdd, vref),
-                            ramp_end, [pad], temp=temp, stop_when=opened(bench, channel, hold_end))
-    t, output = table["time"], table[pad]
-    if t[-1] < hold_end or np.interp(hold_end, t, output) >= PAD_LEVEL:
-        raise SimulationError(f"comparator {channel} did not turn its switch on at +150 mV")
-    return bool(output[-1] > PAD_LEVEL)
-
-
-def production_trim(bench, vref):
-    """Trim both comparators at 27 C and 1.8 V, one after the other."""
-    codes = [0, 0]
-    for channel in (1, 2):
-        def test(code, channel=channel):
-            trial = list(codes)
-            trial[channel - 1] = code
-            return decision(bench, channel, trial, TRIM_VDD, vref, TRIM_TEMP)
-        codes[channel - 1], _ = trim.search(test)
-    return codes
-
-
-def trip_mv(bench, channel, codes, vdd, vref, temp, high_mv, low_mv, rate_mv_per_us):
-    """Trip point with AC ramping slowly from high_mv to low_mv, read at the test output.
-
-    Returns (trip, where): where is "in" for a trip inside the slow ramp,
-    "above" when the switch opened before 1 mV of slow ramp had passed (the
-    comparator still settling from the fast fall), or "below" when it stayed
-    closed to the end. The run ends once the switch has opened.
-    """
-    points, hold_end, slow_start, ramp_end = ramp_points(vdd, high_mv, low_mv, rate_mv_per_us)
-    pad = bench.circuit.pad(channel)
-    after = hold_end - 0.1e-6
-    table = bench.transient(f"trip{channel}", tester_sources(bench, channel, codes, points, vdd, vref),
-                            ramp_end, [pad], temp=temp, stop_when=opened(bench, channel, after))
-    t = table["time"]
-    # The tester's setting, not the AC node: the gate edge kicks the AC node
-    # through the switch by about 0.6 mV just as the switch opens.
-    sense = np.interp(t, [point[0] for point in points], [point[1] for point in points]) - vdd
-    output = table[pad]
-    try:
-        trip = 1e3 * measure.trip_point(t, sense, output, PAD_LEVEL, after)
-    except measure.MeasurementError as error:
-        if "never turned off" in str(error) and t[-1] >= ramp_end * (1 - 1e-9):
-            return None, "below"
-        raise
-    closed = t[(t >= after) & (output < PAD_LEVEL)][0]
-    rises = measure.crossings(t, output, PAD_LEVEL, +1)
-    if rises[rises > closed][0] < slow_start or trip > high_mv - 1.0:
-        return None, "above"
-    return trip, "in"
-
-
-def trip_near(bench, channel, codes, vdd, vref, temp, centre_mv, half_mv=6.0, rate_mv_per_us=6.0, above_mv=None):
-    """Trip point in a window around an expected value, moved up to three times to find it.
-
-    The window reaches half_mv below the expected value and above_mv (half_mv
-    if not given) above it. A run ends at the trip, so only the part above
-    costs time.
-    """
-    above_mv = half_mv if above_mv is None else above_mv
-    for _ in range(4):
-        trip, where = trip_mv(bench, channel, codes, vdd, vref, temp, centre_mv + above_mv, centre_mv - half_mv,
-                              rate_mv_per_us)
-        if where == "in":
-            return trip
-        centre_mv += 1.5 * half_mv if where == "above" else -1.5 * half_mv
-        if centre_mv + above_mv > TURN_ON_MV - 10:
-            break
-    raise SimulationError(f"comparator {channel} trip point at codes {codes} not found near "
-                          f"{centre_mv:.1f} mV")
 
 
 # ----------------------------------------------------------------------------
@@ -414,8 +268,8 @@ def untrimmed_trips(bench, channel, codes, centre_mv):
         trial = list(codes)
         trial[channel - 1] = code
         expected = centre_mv + (code + 0.5) * trim.NOMINAL_STEP_MV
-        trips.append(trip_near(bench, channel, trial, TRIM_VDD, bench.conditions.vref, TRIM_TEMP, expected,
-                               half_mv=6.0, rate_mv_per_us=RESIDUAL_MV_PER_US))
+        trips.append(trim.trip_near(bench, channel, trial, trim.TRIM_VDD, bench.conditions.vref, trim.TRIM_TEMP,
+                                    expected, half_mv=6.0, rate_mv_per_us=trim.RESIDUAL_MV_PER_US))
     return trips
 
 
@@ -423,10 +277,10 @@ def bench_trim(conditions):
     # The trim and its readings run on the tester deck alone, so every deck of
     # a seed holds the same devices in the same order.
     with Bench(conditions, circuit.tester_instance()) as bench:
-        codes = production_trim(bench, conditions.vref)
+        codes = trim.production_trim(bench, conditions.vref)
         for channel in (1, 2):
-            residual = trip_near(bench, channel, codes, TRIM_VDD, conditions.vref, TRIM_TEMP, 0.0,
-                                 half_mv=6.0, rate_mv_per_us=RESIDUAL_MV_PER_US, above_mv=4.0)
+            residual = trim.trip_near(bench, channel, codes, trim.TRIM_VDD, conditions.vref, trim.TRIM_TEMP, 0.0,
+                                      half_mv=6.0, rate_mv_per_us=trim.RESIDUAL_MV_PER_US, above_mv=4.0)
             centre = residual - (codes[channel - 1] + 0.5) * trim.NOMINAL_STEP_MV
             trips = untrimmed_trips(bench, channel, codes, centre)
             untrimmed = 0.5 * sum(trips)
@@ -449,13 +303,13 @@ def bench_trim_sweep(conditions):
                     # first code: a coarse ramp finds the trip, a fine one reads it at the
                     # same rate as every other code
                     centre = (code + 0.5) * trim.NOMINAL_STEP_MV
-                    coarse = trip_near(bench, channel, codes, conditions.vdd, conditions.vref,
-                                       conditions.temp, centre, half_mv=50.0, rate_mv_per_us=40.0)
-                    trips[code] = trip_near(bench, channel, codes, conditions.vdd, conditions.vref,
-                                            conditions.temp, coarse)
+                    coarse = trim.trip_near(bench, channel, codes, conditions.vdd, conditions.vref,
+                                            conditions.temp, centre, half_mv=50.0, rate_mv_per_us=40.0)
+                    trips[code] = trim.trip_near(bench, channel, codes, conditions.vdd, conditions.vref,
+                                                 conditions.temp, coarse)
                 else:
-                    trips[code] = trip_near(bench, channel, codes, conditions.vdd, conditions.vref,
-                                            conditions.temp, expected, above_mv=4.0)
+                    trips[code] = trim.trip_near(bench, channel, codes, conditions.vdd, conditions.vref,
+                                                 conditions.temp, expected, above_mv=4.0)
                 expected = trips[code] + trim.NOMINAL_STEP_MV
             step, reach, monotonic = measure.step_and_range(trips)
             print(f"comparator {channel}: largest step {step:.3f} mV, reach {reach:.2f} mV, "
@@ -483,8 +337,8 @@ def untrimmed_offsets(bench):
     """
     offsets = []
     for channel in (1, 2):
-        coarse = trip_near(bench, channel, [0, 0], TRIM_VDD, bench.conditions.vref, TRIM_TEMP,
-                           0.5 * trim.NOMINAL_STEP_MV, half_mv=50.0, rate_mv_per_us=40.0)
+        coarse = trim.trip_near(bench, channel, [0, 0], trim.TRIM_VDD, bench.conditions.vref, trim.TRIM_TEMP,
+                                0.5 * trim.NOMINAL_STEP_MV, half_mv=50.0, rate_mv_per_us=40.0)
         trips = untrimmed_trips(bench, channel, [0, 0], coarse - 0.5 * trim.NOMINAL_STEP_MV)
         offsets.append(0.5 * sum(trips))
     return offsets
@@ -528,7 +382,7 @@ def bench_rectifier(conditions):
     with Bench(conditions, circuit.blocks_instance()) as bench:
         if total is not None:
             injected_offset(bench, total)
-        codes = production_trim(bench, conditions.vref)
+        codes = trim.production_trim(bench, conditions.vref)
         print(f"stored codes: {codes[0]} and {codes[1]}")
 
         amplitude, vrect, table, start, end = amplitude_search(bench, codes, conditions.vdd, conditions.vref, True)
@@ -557,8 +411,8 @@ def bench_rectifier(conditions):
             raise SimulationError("a switch does not close exactly once a half-cycle over the measured cycles")
 
         for channel in (1, 2):
-            trip = trip_near(bench, channel, codes, conditions.vdd, conditions.vref, conditions.temp, 0.0,
-                             half_mv=10.0, rate_mv_per_us=5.0)
+            trip = trim.trip_near(bench, channel, codes, conditions.vdd, conditions.vref, conditions.temp, 0.0,
+                                  half_mv=10.0, rate_mv_per_us=5.0)
             print(f"comparator {channel}: trip point at stored code {codes[channel - 1]}: {trip:.3f} mV "
                   f"at {conditions.temp:g} C and {conditions.vdd:g} V")
         print(f"eff_pct = {efficiency:.4f}")
@@ -585,7 +439,7 @@ def bench_iq(conditions):
     """
     vdd = conditions.vdd
     with Bench(conditions, circuit.blocks_instance()) as bench:
-        codes = production_trim(bench, conditions.vref)
+        codes = trim.production_trim(bench, conditions.vref)
         print(f"stored codes: {codes[0]} and {codes[1]}")
         amplitude, vrect, table, start, end = amplitude_search(bench, codes, vdd, conditions.vref, False)
         parts = quiescent_ua(table, start, end)
@@ -709,7 +563,7 @@ def bench_chain(conditions):
         if name == "passive":
             passive_startup(bench, conditions)
             return
-        codes = [0, 0] if name == "trim_low" else production_trim(bench, conditions.vref)
+        codes = [0, 0] if name == "trim_low" else trim.production_trim(bench, conditions.vref)
         print(f"stored codes: {codes[0]} and {codes[1]}")
         vdd = conditions.vdd
         amplitude = loaded_amplitude(bench, conditions, codes)
@@ -778,7 +632,7 @@ def unloaded_settled(table, end):
 def bench_unloaded(conditions):
     """Start-up from empty storage with no load, at the amplitude found for 100 uA."""
     with Bench(conditions, circuit.top_instance()) as bench:
-        codes = production_trim(bench, conditions.vref)
+        codes = trim.production_trim(bench, conditions.vref)
         print(f"stored codes: {codes[0]} and {codes[1]}")
         amplitude = loaded_amplitude(bench, conditions, codes)
 

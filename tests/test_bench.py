@@ -64,15 +64,15 @@ def linear_trips(offset_mv, step_mv=trim.NOMINAL_STEP_MV):
 @pytest.mark.parametrize("trip", [-3.3, 0.4, 4.9])
 def test_trip_read_at_the_test_output(trip):
     tester = FakeTester(lambda channel, codes: trip)
-    value, where = bench.trip_mv(tester, 1, [0, 0], VDD, 0.6, 27, 6.0, -6.0, 4.0)
+    value, where = trim.trip_mv(tester, 1, [0, 0], VDD, 0.6, 27, 6.0, -6.0, 4.0)
     assert where == "in"
     assert value == pytest.approx(trip, abs=0.01)
 
 
 def test_trip_run_ends_at_the_opening():
     tester = FakeTester(lambda channel, codes: 2.0)
-    points, _, slow_start, ramp_end = bench.ramp_points(VDD, 6.0, -6.0, 4.0)
-    bench.trip_mv(tester, 1, [0, 0], VDD, 0.6, 27, 6.0, -6.0, 4.0)
+    points, _, slow_start, ramp_end = trim.ramp_points(VDD, 6.0, -6.0, 4.0)
+    trim.trip_mv(tester, 1, [0, 0], VDD, 0.6, 27, 6.0, -6.0, 4.0)
     # 4 mV of a 12 mV ramp at 4 mV/us
     assert tester.runs[-1] == pytest.approx(slow_start + 1e-6, abs=2e-9)
     assert tester.runs[-1] < ramp_end - 1.9e-6
@@ -81,18 +81,18 @@ def test_trip_run_ends_at_the_opening():
 @pytest.mark.parametrize("trip, where", [(-9.0, "below"), (5.8, "above")])
 def test_trip_outside_window(trip, where):
     tester = FakeTester(lambda channel, codes: trip)
-    assert bench.trip_mv(tester, 2, [0, 0], VDD, 0.6, 27, 6.0, -6.0, 4.0) == (None, where)
+    assert trim.trip_mv(tester, 2, [0, 0], VDD, 0.6, 27, 6.0, -6.0, 4.0) == (None, where)
 
 
 def test_trip_near_moves_its_window():
     tester = FakeTester(lambda channel, codes: -14.0)
-    assert bench.trip_near(tester, 1, [0, 0], VDD, 0.6, 27, 0.0) == pytest.approx(-14.0, abs=0.01)
+    assert trim.trip_near(tester, 1, [0, 0], VDD, 0.6, 27, 0.0) == pytest.approx(-14.0, abs=0.01)
 
 
 @pytest.mark.parametrize("trip, runs", [(-5.5, 1), (2.5, 1), (3.5, 2)])
 def test_trip_window_reaches_less_far_above(trip, runs):
     tester = FakeTester(lambda channel, codes: trip)
-    value = bench.trip_near(tester, 1, [0, 0], VDD, 0.6, 27, 0.0, half_mv=6.0, rate_mv_per_us=4.0, above_mv=4.0)
+    value = trim.trip_near(tester, 1, [0, 0], VDD, 0.6, 27, 0.0, half_mv=6.0, rate_mv_per_us=4.0, above_mv=4.0)
     assert value == pytest.approx(trip, abs=0.01)
     assert len(tester.runs) == runs
 
@@ -100,14 +100,14 @@ def test_trip_window_reaches_less_far_above(trip, runs):
 def test_inverted_test_output_fails():
     tester = FakeTester(lambda channel, codes: 0.4, inverted=True)
     with pytest.raises((SimulationError, MeasurementError)):
-        bench.trip_near(tester, 1, [0, 0], VDD, 0.6, 27, 0.0)
+        trim.trip_near(tester, 1, [0, 0], VDD, 0.6, 27, 0.0)
 
 
 def test_decision_of_either_side():
     high = FakeTester(lambda channel, codes: trim.TEST_OFFSET_MV + 0.3)
     low = FakeTester(lambda channel, codes: trim.TEST_OFFSET_MV - 0.3)
-    assert bench.decision(high, 1, [0, 0], VDD, 0.6, 27) is True
-    assert bench.decision(low, 1, [0, 0], VDD, 0.6, 27) is False
+    assert trim.decision(high, 1, [0, 0], VDD, 0.6, 27) is True
+    assert trim.decision(low, 1, [0, 0], VDD, 0.6, 27) is False
     # a switch that opens above the offset ends its run early
     assert high.runs[-1] < low.runs[-1] - 50e-9
 
@@ -115,13 +115,13 @@ def test_decision_of_either_side():
 def test_decision_needs_the_switch_on():
     tester = FakeTester(lambda channel, codes: 0.4, inverted=True)
     with pytest.raises(SimulationError, match="did not turn its switch on"):
-        bench.decision(tester, 1, [0, 0], VDD, 0.6, 27)
+        trim.decision(tester, 1, [0, 0], VDD, 0.6, 27)
 
 
 @pytest.mark.parametrize("offsets", [(-20.3, 7.7), (7.7, -20.3)])
 def test_production_trim_lands_each_channel(offsets):
     tester = FakeTester(linear_trips(offsets))
-    codes = bench.production_trim(tester, 0.6)
+    codes = trim.production_trim(tester, 0.6)
     for channel in (1, 2):
         residual = linear_trips(offsets)(channel, codes)
         assert -trim.TEST_OFFSET_MV < residual <= trim.TEST_OFFSET_MV
@@ -267,8 +267,8 @@ def test_every_deck_loads_the_test_outputs(instance):
 
 
 def test_only_tester_decks_pull_the_test_outputs_up():
-    points, *_ = bench.ramp_points(VDD, 6.0, -6.0, 4.0)
-    tester = bench.tester_sources(None, 1, [0, 0], points, VDD, 0.6)
+    points, *_ = trim.ramp_points(VDD, 6.0, -6.0, 4.0)
+    tester = trim.tester_sources(None, 1, [0, 0], points, VDD, 0.6)
     assert "Rpull1 vpull g1 10000" in tester and "Rpull2 vpull g2 10000" in tester
     assert "Vpull vpull 0 1.8" in tester
 
