@@ -9,7 +9,7 @@ import time
 
 import numpy as np
 
-from . import circuit, measure, trim
+from . import circuit, measure, model, trim
 from .circuit import PERIOD, Conditions
 from .spice import Session, SimulationError, read_table
 
@@ -650,6 +650,202 @@ def bench_unloaded(conditions):
         print(f"vrect_peak_v = {peak:.4f}")
 
 
+# ----------------------------------------------------------------------------
+# Loss model against the transistors
+# ----------------------------------------------------------------------------
+
+# The closed switches carry a steady loop current, first through P1 and N2,
+# then through P2 and N1, with VRECT held by the tester. 200 uA is about the
+# RMS current of a half-cycle at 100 uA of load. The loop starts after 30 us,
+# because the LDO starts from VOUT = 1.2 V with its inner nodes off their
+# level and its current settles within 0.1% only by then (tt, 1.6 V).
+LOOP_CURRENT = 200e-6
+LOOP_SETTLE = 30e-6
+LOOP_POINTS = [(0, 0), (LOOP_SETTLE, 0), (LOOP_SETTLE + 0.05e-6, 1), (LOOP_SETTLE + 2.05e-6, 1),
+               (LOOP_SETTLE + 2.25e-6, -1), (LOOP_SETTLE + 4.25e-6, -1)]
+LOOP_WINDOWS = ((LOOP_SETTLE + 1.05e-6, LOOP_SETTLE + 2.05e-6), (LOOP_SETTLE + 3.25e-6, LOOP_SETTLE + 4.25e-6))
+LOOP_VECTORS = ["v(ac1)", "v(ac2)", "v(vrect)", "i(vm_sw1)", "i(vm_sw2)", "i(vm_cmp)", "i(vm_bias)", "i(vm_ldo)"]
+
+# The delay run holds AC 150 mV above VRECT for 7 us, as the comparator-delay
+# testbench does, because the trim DAC's unit current settles for 3 to 5 us
+# after AC first rises. Its slow trip read holds as long.
+DELAY_HOLD_US = 7.0
+DELAY_LOW_MV = -60.0
+DELAY_WINDOW_MV = 6.0
+DELAY_SLOW_MV_PER_US = 8.0
+
+# Gate charge is the comparator supply charge over the turn-off edge above
+# the level just before it.
+EDGE_BEFORE = 20e-9
+EDGE_AFTER = 80e-9
+EDGE_BASELINE = 100e-9
+
+
+def loop_sources(codes, vdd, vref):
+    pwl = " ".join(f"{time:.6g} {LOOP_CURRENT * level:.6g}" for time, level in LOOP_POINTS)
+    sources = circuit.tester_supply(vdd) + circuit.vref_fixed(vref) + circuit.trim_sources(codes)
+    sources += circuit.load_resistor(STORE_LOAD_OHMS)
+    return sources + [f"Iloop ac2 ac1 PWL({pwl})"]
+
+
+def switch_figures(table, gates, vdd, loop_current, windows=LOOP_WINDOWS):
+    """Switch and pair resistances and block supply currents from the loop run.
+
+    In the first window the loop current enters AC1 through the source and
+    leaves AC2, so P1 and N2 conduct. Ron,p is the drop from AC to VRECT over
+    the switch's own metered current, and Ron,n the drop from VSS to the other
+    AC node over the loop current. Currents are means over both windows.
+    """
+    t = table["time"]
+    ron_p, ron_n = [], []
+    for channel, (start, end) in zip((1, 2), windows):
+        node, other = f"v(ac{channel})", f"v(ac{3 - channel})"
+        gate = table[gates[channel - 1]][(t >= start) & (t <= end)]
+        if gate.size == 0 or np.max(gate) > 0.5 * vdd:
+            raise SimulationError(f"switch {channel} is not closed throughout its loop window")
+        switch = measure.mean(t, table[f"i(vm_sw{channel})"], start, end)
+        if switch <= 0.5 * loop_current:
+            raise SimulationError(f"switch {channel} carries {switch * 1e6:.1f} uA of the "
+                                  f"{loop_current * 1e6:.0f} uA loop current")
+        ron_p.append(measure.mean(t, table[node] - table["v(vrect)"], start, end) / switch)
+        ron_n.append(-measure.mean(t, table[other], start, end) / loop_current)
+    if min(ron_p + ron_n) <= 0:
+        raise SimulationError("a switch drop has the wrong sign")
+
+    def both(vector):
+        return 0.5 * sum(measure.mean(t, table[vector], start, end) for start, end in windows)
+    return {"ron_p": ron_p, "ron_n": ron_n, "comparators": both("i(vm_cmp)"),
+            "reference": both("i(vm_bias)"), "ldo": both("i(vm_ldo)")}
+
+
+def ramp_crossing(points, level, after):
+    """First time after 'after' at which a PWL setting falls through level."""
+    times = np.array([point[0] for point in points])
+    volts = np.array([point[1] for point in points])
+    falls = measure.crossings(times, volts, level, -1)
+    falls = falls[falls > after]
+    if falls.size == 0:
+        raise measure.MeasurementError(f"the setting never falls through {level:.4f} V")
+    return float(falls[0])
+
+
+def gate_opening(t, gate, level, after):
+    """First rise of the gate through level after 'after', once it has been below level after 'after'."""
+    t, (gate,) = measure._check(t, gate)
+    low = np.nonzero((t >= after) & (gate < level))[0]
+    if low.size == 0:
+        raise measure.MeasurementError("switch never turned on")
+    rises = measure.crossings(t, gate, level, +1)
+    rises = rises[rises > t[low[0]]]
+    if rises.size == 0:
+        raise measure.MeasurementError("switch never turned off")
+    return float(rises[0])
+
+
+def edge_charge(t, current, edge, before=EDGE_BEFORE, after=EDGE_AFTER, baseline=EDGE_BASELINE):
+    """Charge of current over [edge - before, edge + after] above its mean over the baseline before that."""
+    start = edge - before
+    level = measure.mean(t, current, start - baseline, start)
+    return measure.integrate(t, current, start, edge + after) - level * (before + after)
+
+
+def delay_run(bench, channel, codes, conditions, rate_mv_per_us):
+    """Turn-off delay and gate charge of one comparator under a straight fall at rate_mv_per_us.
+
+    The delay runs from the time the setting passes the slow trip point to
+    the gate's rise through half of VRECT. The slow trip is read from a
+    window placed by the opening of the fast run, with the same hold.
+    """
+    vdd, vref, temp = conditions.vdd, conditions.vref, conditions.temp
+    points, hold_end, _, ramp_end = trim.ramp_points(vdd, trim.TURN_ON_MV, DELAY_LOW_MV, rate_mv_per_us,
+                                                     DELAY_HOLD_US)
+    gate = bench.circuit.gate(channel)
+    table = bench.transient(f"delay{channel}", trim.tester_sources(bench, channel, codes, points, vdd, vref),
+                            ramp_end, [gate, "i(vm_cmp)"], temp=temp, fine=True)
+    t = table["time"]
+    opening = gate_opening(t, table[gate], 0.5 * vdd, hold_end - 0.1e-6)
+    fast_mv = 1e3 * (np.interp(opening, [point[0] for point in points], [point[1] for point in points]) - vdd)
+    expected = fast_mv + rate_mv_per_us * 15e-3
+    trip = trim.trip_near(bench, channel, codes, vdd, vref, temp, expected, half_mv=DELAY_WINDOW_MV,
+                          rate_mv_per_us=DELAY_SLOW_MV_PER_US, hold_us=DELAY_HOLD_US)
+    crossing = ramp_crossing(points, vdd + trip * 1e-3, hold_end)
+    charge = edge_charge(t, table["i(vm_cmp)"], opening)
+    return opening - crossing, trip, charge
+
+
+def model_parameters(figures, trips_mv, delays, charges, conditions):
+    return model.Parameters(
+        ron_p=float(np.mean(figures["ron_p"])),
+        ron_n=float(np.mean(figures["ron_n"])),
+        source_resistance=circuit.SOURCE_OHMS,
+        frequency=circuit.FREQUENCY,
+        offset=1e-3 * float(np.mean(trips_mv)),
+        delay=max(0.0, float(np.mean(delays))),
+        bias_current=0.5 * figures["comparators"],
+        reference_current=figures["reference"],
+        gate_charge=max(0.0, float(np.mean(charges))),
+        vrect=conditions.vdd,
+        load_current=figures["ldo"],
+    )
+
+
+def bench_model(conditions):
+    """Model parameters from block runs, the model, then the transistor rectifier at the same point."""
+    vdd, vref = conditions.vdd, conditions.vref
+    with Bench(conditions, circuit.blocks_instance()) as bench:
+        codes = trim.production_trim(bench, vref)
+        print(f"stored codes: {codes[0]} and {codes[1]}")
+        trips = [trim.trip_near(bench, channel, codes, vdd, vref, conditions.temp, 0.0, half_mv=10.0,
+                                rate_mv_per_us=5.0) for channel in (1, 2)]
+
+        gates = [bench.circuit.gate(channel) for channel in (1, 2)]
+        table = bench.transient("loop", loop_sources(codes, vdd, vref), LOOP_POINTS[-1][0],
+                                LOOP_VECTORS + gates, ic=operating_ic(bench, vdd))
+        figures = switch_figures(table, gates, vdd, LOOP_CURRENT)
+
+        # The sensed ramp at turn-off comes from the model at zero delay.
+        draft = model_parameters(figures, trips, [0.0, 0.0], [0.0, 0.0], conditions)
+        point = model.operating_point(draft)
+        rate = draft.ron_p * point.turn_off_slope * 1e-3
+        runs = [delay_run(bench, channel, codes, conditions, rate) for channel in (1, 2)]
+        delays = [run[0] for run in runs]
+        charges = [run[2] for run in runs]
+
+        params = model_parameters(figures, trips, delays, charges, conditions)
+        point = model.operating_point(params)
+        print(f"sensed ramp at turn-off {rate * 1e-3:.4f} mV/ns")
+        for channel in (1, 2):
+            delay, slow_trip, charge = runs[channel - 1]
+            print(f"comparator {channel}: trip point {trips[channel - 1]:.3f} mV, Ron,p "
+                  f"{figures['ron_p'][channel - 1]:.2f} Ohm, Ron,n {figures['ron_n'][channel - 1]:.2f} Ohm, "
+                  f"delay {delay * 1e9:.2f} ns from a slow trip of {slow_trip:.3f} mV, gate charge "
+                  f"{charge * 1e12:.4f} pC")
+        print(f"current from VRECT with the switches closed: comparators {figures['comparators'] * 1e6:.3f} uA, "
+              f"reference {figures['reference'] * 1e6:.3f} uA, LDO {figures['ldo'] * 1e6:.3f} uA")
+        print(f"model amplitude {point.amplitude:.4f} V, efficiency {point.efficiency_pct:.3f}%, reverse charge "
+              f"{point.reverse_charge_pct:.3f}%, conduction angle {point.conduction_angle_deg:.1f} deg")
+
+        amplitude, vrect, table, start, end = amplitude_search(bench, codes, vdd, vref, True)
+        t = table["time"]
+        switches = table["i(vm_sw1)"] + table["i(vm_sw2)"]
+        delivered = switches - table["i(vm_cmp)"] - table["i(vm_bias)"]
+        efficiency = measure.efficiency_pct(t, table["v(ac1)"] - table["v(ac2)"], table["i(vm_in)"],
+                                            table["v(vrect)"], delivered, start, end)
+        reverse, _ = measure.reverse_charge_cross_checked(
+            t, [table["i(vm_sw1)"], table["i(vm_sw2)"]], start, end, PAIR_AVERAGE_POINTS)
+        print(f"transistors: source amplitude {amplitude:.4f} V, VRECT {vrect:.4f} V, efficiency "
+              f"{efficiency:.3f}%, reverse charge {reverse:.3f}%")
+        for name in ("cmp", "bias", "ldo"):
+            print(f"transistors: current from VRECT into {name} {measure.mean(t, table[f'i(vm_{name})'], start, end) * 1e6:.3f} uA")
+
+        print(f"model_eff_pct = {point.efficiency_pct:.4f}")
+        print(f"model_qrev_pct = {point.reverse_charge_pct:.4f}")
+        print(f"delay_ns = {max(delays) * 1e9:.4f}")
+        print(f"eff_pct = {efficiency:.4f}")
+        print(f"qrev_pct = {reverse:.4f}")
+        print(f"error_pts = {abs(point.efficiency_pct - efficiency):.4f}")
+
+
 BENCHES = {
     "trim": bench_trim,
     "trim_sweep": bench_trim_sweep,
@@ -657,6 +853,7 @@ BENCHES = {
     "iq": bench_iq,
     "chain": bench_chain,
     "unloaded": bench_unloaded,
+    "model": bench_model,
 }
 
 

@@ -48,6 +48,7 @@ RANGES = {
     "offset":            (-0.5,   0.5),      # Vos, trip point AC - VRECT, V
     "delay":             (0.0,    1e-6),     # t_d, turn-off delay, s
     "bias_current":      (0.0,    1e-3),     # I_bias per comparator, A
+    "reference_current": (0.0,    1e-3),     # I_ref, reference and clamp, A
     "gate_charge":       (0.0,    1e-9),     # Q_g per switch and cycle, C
     "vrect":             (0.01,   5.0),      # VRECT, V
     "load_current":      (0.0,    0.1),      # I_load delivered, A
@@ -60,7 +61,10 @@ class Parameters:
 
     bias_current is the supply current of one comparator, and gate_charge
     the charge that one switch driver takes from VRECT each cycle (C_g VRECT
-    for a gate swung rail to rail). load_current excludes both.
+    for a gate swung rail to rail). reference_current is what the reference
+    and the clamp draw from VRECT. It counts as rectifier loss, because the
+    comparators' bias comes through the reference. load_current excludes all
+    three.
     """
 
     ron_p: float = None
@@ -70,6 +74,7 @@ class Parameters:
     offset: float = None
     delay: float = None
     bias_current: float = None
+    reference_current: float = None
     gate_charge: float = None
     vrect: float = None
     load_current: float = None
@@ -112,8 +117,9 @@ class Parameters:
 
     @property
     def drawn_current(self):
-        """Net switch current that holds VRECT: I_load + 2 I_bias + 2 Q_g f."""
-        return self.load_current + 2 * self.bias_current + 2 * self.gate_charge * self.frequency
+        """Net switch current that holds VRECT: I_load + 2 I_bias + I_ref + 2 Q_g f."""
+        return (self.load_current + 2 * self.bias_current + self.reference_current
+                + 2 * self.gate_charge * self.frequency)
 
 
 # ----------------------------------------------------------------------------
@@ -246,11 +252,12 @@ def square_charge(params, amplitude):
 
 @dataclass(frozen=True)
 class Losses:
-    """Power terms in W. input = delivered + conduction + bias + gate."""
+    """Power terms in W. input = delivered + conduction + bias + reference + gate."""
 
     delivered: float    # VRECT I_load
     conduction: float   # (Ron,p + Ron,n) I_rms^2
     bias: float         # 2 I_bias VRECT
+    reference: float    # I_ref VRECT
     gate: float         # 2 Q_g VRECT f
     reverse: float      # VRECT Qrev f, returned to the source, not in input
     input: float        # f times the integral of v_AC i over a cycle
@@ -270,6 +277,7 @@ def losses(params, amplitude):
         delivered=v * params.load_current,
         conduction=f * (params.ron_p + params.ron_n) * square_charge(params, amplitude),
         bias=2 * params.bias_current * v,
+        reference=params.reference_current * v,
         gate=2 * params.gate_charge * v * f,
         reverse=v * reverse * f,
         input=input_power(params, amplitude),
@@ -281,7 +289,7 @@ def losses(params, amplitude):
 # ----------------------------------------------------------------------------
 
 def _surplus(params, amplitude):
-    """f (Qfwd - Qrev) - (I_load + 2 I_bias + 2 Q_g f)."""
+    """f (Qfwd - Qrev) - (I_load + 2 I_bias + I_ref + 2 Q_g f)."""
     forward, reverse = charges(params, amplitude)
     return (forward - reverse) * params.frequency - params.drawn_current
 
@@ -289,7 +297,7 @@ def _surplus(params, amplitude):
 def amplitude_for(params, tolerance=1e-9, span=10.0):
     """Source amplitude A that holds VRECT at the drawn current.
 
-    Solves f (Qfwd - Qrev) = I_load + 2 I_bias + 2 Q_g f by bisection. Below
+    Solves f (Qfwd - Qrev) = I_load + 2 I_bias + I_ref + 2 Q_g f by bisection. Below
     the lowest amplitude whose trip point is reached the switch never holds,
     so that range counts as too low.
     """
@@ -353,6 +361,11 @@ def operating_point(params):
 def efficiency_pct(params):
     """delivered / input in percent at the amplitude that holds VRECT."""
     return operating_point(params).efficiency_pct
+
+
+def reverse_pct(params):
+    """Qrev / Qfwd in percent at the amplitude that holds VRECT."""
+    return operating_point(params).reverse_charge_pct
 
 
 def delay_for_reverse_pct(params, target_pct, tolerance=1e-12):

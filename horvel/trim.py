@@ -94,7 +94,8 @@ def pad_level():
 
 def opened(bench, channel, closed_by):
     """Stop conditions for a tester run: the test output high again after closed_by."""
-    return [f"time > {closed_by:.6g}", f"{bench.circuit.pad(channel)} > {STOP_FRACTION * circuit.TESTER_PULL_UP_V:g}"]
+    level = STOP_FRACTION * circuit.TESTER_PULL_UP_V
+    return [f"time > {closed_by:.6g}", f"{bench.circuit.pad(channel)} > {level:g}"]
 
 
 def ramp_points(vdd, high_mv, low_mv, rate_mv_per_us, hold_us=0.3):
@@ -155,7 +156,7 @@ def production_trim(bench, vref):
     return codes
 
 
-def trip_mv(bench, channel, codes, vdd, vref, temp, high_mv, low_mv, rate_mv_per_us):
+def trip_mv(bench, channel, codes, vdd, vref, temp, high_mv, low_mv, rate_mv_per_us, hold_us=0.3):
     """Trip point with AC ramping slowly from high_mv to low_mv, read at the test output.
 
     Returns (trip, where): where is "in" for a trip inside the slow ramp,
@@ -163,7 +164,7 @@ def trip_mv(bench, channel, codes, vdd, vref, temp, high_mv, low_mv, rate_mv_per
     comparator still settling from the fast fall), or "below" when it stayed
     closed to the end. The run ends once the switch has opened.
     """
-    points, hold_end, slow_start, ramp_end = ramp_points(vdd, high_mv, low_mv, rate_mv_per_us)
+    points, hold_end, slow_start, ramp_end = ramp_points(vdd, high_mv, low_mv, rate_mv_per_us, hold_us)
     pad = bench.circuit.pad(channel)
     after = hold_end - 0.1e-6
     table = bench.transient(f"trip{channel}", tester_sources(bench, channel, codes, points, vdd, vref),
@@ -186,7 +187,8 @@ def trip_mv(bench, channel, codes, vdd, vref, temp, high_mv, low_mv, rate_mv_per
     return trip, "in"
 
 
-def trip_near(bench, channel, codes, vdd, vref, temp, centre_mv, half_mv=6.0, rate_mv_per_us=6.0, above_mv=None):
+def trip_near(bench, channel, codes, vdd, vref, temp, centre_mv, half_mv=6.0, rate_mv_per_us=6.0, above_mv=None,
+              hold_us=0.3):
     """Trip point in a window around an expected value, moved up to three times to find it.
 
     The window reaches half_mv below the expected value and above_mv (half_mv
@@ -196,7 +198,7 @@ def trip_near(bench, channel, codes, vdd, vref, temp, centre_mv, half_mv=6.0, ra
     above_mv = half_mv if above_mv is None else above_mv
     for _ in range(4):
         trip, where = trip_mv(bench, channel, codes, vdd, vref, temp, centre_mv + above_mv, centre_mv - half_mv,
-                              rate_mv_per_us)
+                              rate_mv_per_us, hold_us)
         if where == "in":
             return trip
         centre_mv += 1.5 * half_mv if where == "above" else -1.5 * half_mv

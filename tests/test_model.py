@@ -26,6 +26,7 @@ def typical(**changes):
         offset=0.0,
         delay=17e-9,
         bias_current=6e-6,
+        reference_current=0.0,
         gate_charge=0.48e-12,
         vrect=1.6,
         load_current=100e-6,
@@ -176,7 +177,7 @@ def test_losses_add_up_to_input():
     params = typical(offset=-1e-3)
     point = model.operating_point(params)
     power = point.losses
-    total = power.delivered + power.conduction + power.bias + power.gate
+    total = power.delivered + power.conduction + power.bias + power.reference + power.gate
     assert power.input == pytest.approx(total, rel=1e-6)
     assert (point.forward_charge - point.reverse_charge) * 1e6 == pytest.approx(params.drawn_current, rel=1e-6)
     assert point.efficiency_pct == pytest.approx(100 * power.delivered / power.input, rel=1e-12)
@@ -189,6 +190,25 @@ def test_bias_and_gate_terms():
     assert power.gate == pytest.approx(2 * 0.48e-12 * 1.6 * 1e6, rel=1e-12)
     _, reverse = model.charges(typical(), model.amplitude_for(typical()))
     assert power.reverse == pytest.approx(1.6 * reverse * 1e6, rel=1e-12)
+
+
+def test_reference_current_is_a_loss_of_its_own():
+    alone = model.operating_point(typical())
+    point = model.operating_point(typical(reference_current=5.6e-6))
+    assert point.losses.reference == pytest.approx(5.6e-6 * 1.6, rel=1e-12)
+    assert alone.losses.reference == 0.0
+    assert point.losses.bias == pytest.approx(alone.losses.bias, rel=1e-12)
+    assert (point.forward_charge - point.reverse_charge) * 1e6 == pytest.approx(105.6e-6 + 2 * 6e-6 + 0.96e-6,
+                                                                                rel=1e-6)
+    # 9 uW on about 190 uW of input costs about 4.5 points, not half or twice that
+    assert alone.efficiency_pct - point.efficiency_pct == pytest.approx(100 * 9e-6 / 190e-6, rel=0.15)
+
+
+def test_reference_current_counts_like_comparator_bias():
+    shared = model.operating_point(typical(bias_current=3e-6, reference_current=6e-6))
+    comparators = model.operating_point(typical(bias_current=6e-6))
+    assert shared.amplitude == pytest.approx(comparators.amplitude, rel=1e-9)
+    assert shared.efficiency_pct == pytest.approx(comparators.efficiency_pct, rel=1e-9)
 
 
 def test_more_bias_needs_more_amplitude_and_loses_efficiency():
@@ -280,6 +300,7 @@ def test_missing_parameter_fails():
     ("delay", -1e-9),
     ("delay", 300e-9),
     ("bias_current", True),
+    ("reference_current", -1e-6),
     ("gate_charge", [0.48e-12]),
     ("vrect", None),
     ("load_current", -100e-6),
