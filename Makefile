@@ -7,7 +7,8 @@ PYTHON  := $(VENV)/bin/python
 CONFIG  := signoff/horvel.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all sim test pytest signoff slow runs crossings plots clean run-bias-loss run-rectifier-seeds
+.PHONY: all sim test pytest signoff slow runs crossings plots clean run-bias-loss run-rectifier-seeds \
+	run-model-sweeps run-model-vrect run-model-load run-model-offset run-model-delay
 
 all: test
 
@@ -42,7 +43,8 @@ plots: $(VENV)/ready
 RUNS := build/runs
 SIM  := signoff sim $(CONFIG)
 
-runs: run-passive run-trim-low run-vref-late run-load-drop run-offset run-trim-seeds run-rectifier-seeds run-bias-loss crossings
+runs: run-passive run-trim-low run-vref-late run-load-drop run-offset run-trim-seeds run-rectifier-seeds run-bias-loss crossings \
+	run-model-sweeps
 
 # a copy of the project whose comparators have no bias, run from empty storage
 PASSIVE := build/passive
@@ -88,6 +90,40 @@ run-rectifier-seeds: $(VENV)/ready
 	mkdir -p $(RUNS)
 	$(SIM) rectifier --corner ss_0C,ff_70C --at vdd=1.9 --samples 5 -j 5 --out $(RUNS)/rectifier_seeds 2>&1 \
 		| tee $(RUNS)/rectifier_seeds.log
+
+# model sweeps at tt from the block runs of the model testbench at 1.6 V, each
+# compared with the transistors at two points; results in model_*.txt
+MODEL      := $(SIM) model --corner tt --samples 0
+MODEL_BASE := $(RUNS)/model/spec/model/tt_vdd_1.6/model.json
+SWEEP      := $(PYTHON) -m horvel.model $(MODEL_BASE)
+
+run-model-sweeps: run-model-vrect run-model-load run-model-offset run-model-delay
+
+$(MODEL_BASE): $(VENV)/ready
+	mkdir -p $(RUNS)
+	$(MODEL) --at vdd=1.6,1.9 --out $(RUNS)/model 2>&1 | tee $(RUNS)/model.log
+
+run-model-vrect: $(MODEL_BASE)
+	$(SWEEP) vrect --against $(RUNS)/model/spec/model/tt_vdd_1.9/model.json | tee $(RUNS)/model_vrect.txt
+
+run-model-load: $(MODEL_BASE)
+	HORVEL_VARIANT=model_load10 $(MODEL) --at vdd=1.6 --out $(RUNS)/model_load10 2>&1 | tee $(RUNS)/model_load10.log
+	$(SWEEP) load --against $(RUNS)/model_load10/spec/model/tt_vdd_1.6/model.json | tee $(RUNS)/model_load.txt
+
+run-model-offset: $(MODEL_BASE)
+	HORVEL_VARIANT=model_offset_plus10 $(MODEL) --at vdd=1.6 --out $(RUNS)/model_plus10 2>&1 | tee $(RUNS)/model_plus10.log
+	HORVEL_VARIANT=model_offset_minus10 $(MODEL) --at vdd=1.6 --out $(RUNS)/model_minus10 2>&1 | tee $(RUNS)/model_minus10.log
+	$(SWEEP) offset --against $(RUNS)/model_plus10/spec/model/tt_vdd_1.6/model.json \
+		--against $(RUNS)/model_minus10/spec/model/tt_vdd_1.6/model.json | tee $(RUNS)/model_offset.txt
+
+# a copy whose comparators turn off several ns later
+SLOW := build/slow_driver
+run-model-delay: $(MODEL_BASE)
+	rm -rf $(SLOW) && mkdir -p $(SLOW)
+	git ls-files | tar cf - -T - | tar xf - -C $(SLOW)
+	cd $(SLOW) && patch -p1 -i tests/cases/comparator_slow_driver.patch
+	cd $(SLOW) && $(MODEL) --at vdd=1.6 --out $(CURDIR)/$(RUNS)/model_slow 2>&1 | tee $(CURDIR)/$(RUNS)/model_slow.log
+	$(SWEEP) delay --against $(RUNS)/model_slow/spec/model/tt_vdd_1.6/model.json | tee $(RUNS)/model_delay.txt
 
 # each block's shortest testbench at the crossings of the specification's ranges
 CROSS   := runs/crossings.toml

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import argparse
+import json
 import os
 import sys
 import time
@@ -39,6 +40,9 @@ VARIANTS = {
     "offset_plus40": "rectifier whose comparators' untrimmed offset is brought to +40 mV at their VRECT sense",
     "offset_minus40": "rectifier whose comparators' untrimmed offset is brought to -40 mV at their VRECT sense",
     "passive": "chain start-up at the paper amplitude with no trim search, for a copy whose comparators are held passive",
+    "model_load10": "model with a 10 uA load (120 kOhm) in place of 100 uA",
+    "model_offset_plus10": "model whose comparators' trimmed trip points are brought 10 mV higher at their VRECT sense",
+    "model_offset_minus10": "model whose comparators' trimmed trip points are brought 10 mV lower at their VRECT sense",
 }
 POWER_GOOD_RISE = 17 / 7 * 0.6
 PASSIVE_STOP = 150e-6
@@ -681,10 +685,11 @@ EDGE_AFTER = 80e-9
 EDGE_BASELINE = 100e-9
 
 
-def loop_sources(codes, vdd, vref):
+def loop_sources(codes, vdd, vref, load):
     pwl = " ".join(f"{time:.6g} {LOOP_CURRENT * level:.6g}" for time, level in LOOP_POINTS)
     sources = circuit.tester_supply(vdd) + circuit.vref_fixed(vref) + circuit.trim_sources(codes)
-    sources += circuit.load_resistor(STORE_LOAD_OHMS)
+    if load:
+        sources += circuit.load_resistor(STORE_LOAD_OHMS)
     return sources + [f"Iloop ac2 ac1 PWL({pwl})"]
 
 
@@ -789,17 +794,53 @@ def model_parameters(figures, trips_mv, delays, charges, conditions):
     )
 
 
+def transistor_figures(bench, codes, vdd, vref, loaded):
+    """Efficiency and reverse charge of the rectifier in operation, as the rectifier testbench takes them."""
+    amplitude, vrect, table, start, end = amplitude_search(bench, codes, vdd, vref, loaded)
+    t = table["time"]
+    switches = table["i(vm_sw1)"] + table["i(vm_sw2)"]
+    delivered = switches - table["i(vm_cmp)"] - table["i(vm_bias)"]
+    efficiency = measure.efficiency_pct(t, table["v(ac1)"] - table["v(ac2)"], table["i(vm_in)"],
+                                        table["v(vrect)"], delivered, start, end)
+    reverse, _ = measure.reverse_charge_cross_checked(
+        t, [table["i(vm_sw1)"], table["i(vm_sw2)"]], start, end, PAIR_AVERAGE_POINTS)
+    currents = {name: measure.mean(t, table[f"i(vm_{name})"], start, end) for name in ("cmp", "bias", "ldo")}
+    print(f"transistors: source amplitude {amplitude:.4f} V, VRECT {vrect:.4f} V, efficiency {efficiency:.3f}%, "
+          f"reverse charge {reverse:.3f}%")
+    print(f"transistors: current from VRECT over the measured cycles: comparators {currents['cmp'] * 1e6:.3f} uA, "
+          f"reference {currents['bias'] * 1e6:.3f} uA, LDO {currents['ldo'] * 1e6:.3f} uA")
+    return {"amplitude": amplitude, "vrect": vrect, "efficiency_pct": efficiency, "reverse_charge_pct": reverse}
+
+
+# Variants of the model testbench for the sweeps: load in place of 12 kOhm,
+# and offset added to both comparators' trimmed trip points
+MODEL_LOADS = {"model_load10": 120e3}
+MODEL_OFFSETS_MV = {"model_offset_plus10": 10.0, "model_offset_minus10": -10.0}
+
+
 def bench_model(conditions):
-    """Model parameters from block runs, the model, then the transistor rectifier at the same point."""
+    """Model parameters from block runs, the model, then the transistor rectifier at the same point.
+
+    The parameters and both results go to model.json in the run folder, for
+    the model sweeps.
+    """
+    name = variant()
     vdd, vref = conditions.vdd, conditions.vref
     with Bench(conditions, circuit.blocks_instance()) as bench:
         codes = trim.production_trim(bench, vref)
         print(f"stored codes: {codes[0]} and {codes[1]}")
-        trips = [trim.trip_near(bench, channel, codes, vdd, vref, conditions.temp, 0.0, half_mv=10.0,
+        shift = MODEL_OFFSETS_MV.get(name, 0.0)
+        if shift:
+            inject(bench, -shift)
+        # A lighter load sits in the instance, so the operating runs take no load of their own.
+        loaded = name not in MODEL_LOADS
+        if not loaded:
+            bench.instance.append(f"Rlight vout 0 {MODEL_LOADS[name]:g}")
+        trips = [trim.trip_near(bench, channel, codes, vdd, vref, conditions.temp, shift, half_mv=10.0,
                                 rate_mv_per_us=5.0) for channel in (1, 2)]
 
         gates = [bench.circuit.gate(channel) for channel in (1, 2)]
-        table = bench.transient("loop", loop_sources(codes, vdd, vref), LOOP_POINTS[-1][0],
+        table = bench.transient("loop", loop_sources(codes, vdd, vref, loaded), LOOP_POINTS[-1][0],
                                 LOOP_VECTORS + gates, ic=operating_ic(bench, vdd))
         figures = switch_figures(table, gates, vdd, LOOP_CURRENT)
 
@@ -822,28 +863,23 @@ def bench_model(conditions):
                   f"{charge * 1e12:.4f} pC")
         print(f"current from VRECT with the switches closed: comparators {figures['comparators'] * 1e6:.3f} uA, "
               f"reference {figures['reference'] * 1e6:.3f} uA, LDO {figures['ldo'] * 1e6:.3f} uA")
-        print(f"model amplitude {point.amplitude:.4f} V, efficiency {point.efficiency_pct:.3f}%, reverse charge "
-              f"{point.reverse_charge_pct:.3f}%, conduction angle {point.conduction_angle_deg:.1f} deg")
+        print(f"model: source amplitude {point.amplitude:.4f} V, efficiency {point.efficiency_pct:.3f}%, "
+              f"reverse charge {point.reverse_charge_pct:.3f}%, conduction angle {point.conduction_angle_deg:.1f} deg")
 
-        amplitude, vrect, table, start, end = amplitude_search(bench, codes, vdd, vref, True)
-        t = table["time"]
-        switches = table["i(vm_sw1)"] + table["i(vm_sw2)"]
-        delivered = switches - table["i(vm_cmp)"] - table["i(vm_bias)"]
-        efficiency = measure.efficiency_pct(t, table["v(ac1)"] - table["v(ac2)"], table["i(vm_in)"],
-                                            table["v(vrect)"], delivered, start, end)
-        reverse, _ = measure.reverse_charge_cross_checked(
-            t, [table["i(vm_sw1)"], table["i(vm_sw2)"]], start, end, PAIR_AVERAGE_POINTS)
-        print(f"transistors: source amplitude {amplitude:.4f} V, VRECT {vrect:.4f} V, efficiency "
-              f"{efficiency:.3f}%, reverse charge {reverse:.3f}%")
-        for name in ("cmp", "bias", "ldo"):
-            print(f"transistors: current from VRECT into {name} {measure.mean(t, table[f'i(vm_{name})'], start, end) * 1e6:.3f} uA")
+        transistors = transistor_figures(bench, codes, vdd, vref, loaded)
+        record = {"corner": conditions.corner, "variant": name, "codes": codes,
+                  "parameters": params.as_mapping(),
+                  "model": {"amplitude": point.amplitude, "efficiency_pct": point.efficiency_pct,
+                            "reverse_charge_pct": point.reverse_charge_pct},
+                  "transistors": transistors}
+        (conditions.workdir / "model.json").write_text(json.dumps(record, indent=2) + "\n")
 
         print(f"model_eff_pct = {point.efficiency_pct:.4f}")
         print(f"model_qrev_pct = {point.reverse_charge_pct:.4f}")
         print(f"delay_ns = {max(delays) * 1e9:.4f}")
-        print(f"eff_pct = {efficiency:.4f}")
-        print(f"qrev_pct = {reverse:.4f}")
-        print(f"error_pts = {abs(point.efficiency_pct - efficiency):.4f}")
+        print(f"eff_pct = {transistors['efficiency_pct']:.4f}")
+        print(f"qrev_pct = {transistors['reverse_charge_pct']:.4f}")
+        print(f"error_pts = {abs(point.efficiency_pct - transistors['efficiency_pct']):.4f}")
 
 
 BENCHES = {

@@ -21,7 +21,10 @@ those pins, so it costs the pin efficiency only the extra conduction loss.
 The energy VRECT Qrev f that it takes from the storage is given apart.
 """
 
+import argparse
+import json
 import math
+import sys
 from dataclasses import dataclass, fields, replace
 
 import numpy as np
@@ -105,6 +108,9 @@ class Parameters:
         if unknown:
             raise ValueError(f"unknown parameters: {', '.join(sorted(unknown))}")
         return cls(**values)
+
+    def as_mapping(self):
+        return {field.name: getattr(self, field.name) for field in fields(self)}
 
     @property
     def resistance(self):
@@ -390,3 +396,73 @@ def delay_for_reverse_pct(params, target_pct, tolerance=1e-12):
             high = middle
     return 0.5 * (low + high)
 
+
+
+# ----------------------------------------------------------------------------
+# Sweeps
+# ----------------------------------------------------------------------------
+
+# Swept parameter, its values and the unit factor of the printed column
+SWEEPS = {
+    "load": ("load_current", [k * 10e-6 for k in range(1, 11)], 1e6, "uA"),
+    "vrect": ("vrect", [1.6 + k * 0.05 for k in range(7)], 1.0, "V"),
+    "offset": ("offset", [k * 2.5e-3 for k in range(-4, 5)], 1e3, "mV"),
+    "delay": ("delay", [k * 5e-9 for k in range(7)], 1e9, "ns"),
+}
+
+
+def sweep(params, name):
+    """(value, operating point) over one swept parameter, the others held."""
+    field, values, _, _ = SWEEPS[name]
+    return [(value, operating_point(replace(params, **{field: value}))) for value in values]
+
+
+def read_record(path):
+    """Parameters and the whole record from a model.json that the model testbench wrote."""
+    with open(path) as handle:
+        record = json.load(handle)
+    return Parameters.from_mapping(record["parameters"]), record
+
+
+def against(params, other, name):
+    """Operating point of params with the swept parameter taken from another record's parameters."""
+    field = SWEEPS[name][0]
+    return getattr(other, field), operating_point(replace(params, **{field: getattr(other, field)}))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m horvel.model")
+    parser.add_argument("record", help="model.json written by the model testbench")
+    parser.add_argument("sweeps", nargs="+", choices=sorted(SWEEPS))
+    parser.add_argument("--against", action="append", default=[],
+                        help="model.json of another run, whose swept value the model takes and whose "
+                             "transistor figures it is compared with")
+    args = parser.parse_args(argv)
+    paths = [args.record] + args.against
+    try:
+        runs = [read_record(path) for path in paths]
+        for _, record in runs:
+            for figure in ("efficiency_pct", "reverse_charge_pct"):
+                float(record["transistors"][figure])
+    except (OSError, KeyError, TypeError, ValueError) as error:
+        print(f"model record unreadable: {error}", file=sys.stderr)
+        return 1
+
+    params = runs[0][0]
+    for name in args.sweeps:
+        _, _, scale, unit = SWEEPS[name]
+        print(f"{name} ({unit})  amplitude (V)  efficiency (%)  reverse charge (%)")
+        for value, point in sweep(params, name):
+            print(f"{value * scale:10.3f}  {point.amplitude:13.4f}  {point.efficiency_pct:14.3f}  "
+                  f"{point.reverse_charge_pct:18.3f}")
+        for (other, record), path in zip(runs, paths):
+            value, point = against(params, other, name)
+            transistors = record["transistors"]
+            print(f"{name} {value * scale:.3f} {unit}: model {point.efficiency_pct:.3f}% and "
+                  f"{point.reverse_charge_pct:.3f}%, transistors {transistors['efficiency_pct']:.3f}% and "
+                  f"{transistors['reverse_charge_pct']:.3f}% ({path})")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -2,6 +2,7 @@
 # test_model.py       Rectifier loss model against known answers
 # ============================================================================
 
+import json
 import math
 from dataclasses import replace
 
@@ -348,3 +349,68 @@ def test_offset_above_peak_fails():
 def test_unreachable_vrect_fails():
     with pytest.raises(ModelError, match="no amplitude"):
         model.amplitude_for(typical(load_current=0.05))
+
+
+# ----------------------------------------------------------------------------
+# Sweeps
+# ----------------------------------------------------------------------------
+
+def test_sweep_holds_every_other_parameter():
+    params = typical()
+    points = model.sweep(params, "load")
+    assert [value for value, _ in points] == pytest.approx([k * 10e-6 for k in range(1, 11)])
+    value, point = points[4]
+    assert point.efficiency_pct == pytest.approx(model.efficiency_pct(replace(params, load_current=50e-6)))
+    # less load, same bias: lower efficiency
+    assert points[0][1].efficiency_pct < points[-1][1].efficiency_pct
+
+
+def test_sweeps_of_delay_and_offset_move_reverse_charge_the_right_way():
+    delay = [point.reverse_charge_pct for _, point in model.sweep(typical(), "delay")]
+    assert delay[0] == 0.0 and all(b > a for a, b in zip(delay[1:], delay[2:]))
+    offset = [point.reverse_charge_pct for _, point in model.sweep(typical(), "offset")]
+    # the first point is -10 mV, which opens late
+    assert offset[0] > offset[4] > offset[-1]
+
+
+def write_record(path, params, efficiency=86.7, reverse=1.25):
+    path.write_text(json.dumps({"parameters": params.as_mapping(),
+                                "transistors": {"efficiency_pct": efficiency, "reverse_charge_pct": reverse}}))
+    return str(path)
+
+
+def test_sweep_command_reads_the_record(tmp_path, capsys):
+    record = write_record(tmp_path / "model.json", typical())
+    assert model.main([record, "vrect", "delay"]) == 0
+    printed = capsys.readouterr().out.strip().splitlines()
+    assert printed[0].startswith("vrect (V)") and printed[9].startswith("delay (ns)")
+    assert len(printed) == 2 * (1 + 7 + 1)
+
+
+def test_sweep_command_takes_the_other_value(tmp_path, capsys):
+    base = write_record(tmp_path / "base.json", typical())
+    other = write_record(tmp_path / "other.json", typical(delay=25e-9, ron_p=120.0), reverse=2.9)
+    assert model.main([base, "delay", "--against", other]) == 0
+    last = capsys.readouterr().out.strip().splitlines()[-1]
+    expected = model.operating_point(typical(delay=25e-9))
+    assert last.startswith("delay 25.000 ns: model ")
+    assert f"{expected.reverse_charge_pct:.3f}%, transistors 86.700% and 2.900%" in last
+
+
+@pytest.mark.parametrize("text", ["", "{}", '{"parameters": {"ron_p": 83.0}}', "not json"])
+def test_sweep_command_refuses_a_garbled_record(tmp_path, text):
+    record = tmp_path / "model.json"
+    record.write_text(text)
+    assert model.main([str(record), "load"]) == 1
+
+
+def test_sweep_command_refuses_a_record_without_transistors(tmp_path):
+    record = tmp_path / "model.json"
+    record.write_text(json.dumps({"parameters": typical().as_mapping()}))
+    assert model.main([str(record), "load"]) == 1
+    good = write_record(tmp_path / "good.json", typical())
+    assert model.main([good, "load", "--against", str(record)]) == 1
+
+
+def test_sweep_command_refuses_a_missing_record(tmp_path):
+    assert model.main([str(tmp_path / "none.json"), "load"]) == 1
