@@ -1034,3 +1034,31 @@ comparators to +40 or -40 mV. Both comparators share the injection, so at
 022c763). The runs now bring the comparator farther out in the run's
 direction to exactly the total, so neither passes the range that the trim
 must cover, and they read at most 1.83% (commit ae11030).
+
+6. Model
+========
+
+6.1 Reference current left out of the model
+-------------------------------------------
+
+The first model testbench run at tt and 1.6 V read a model efficiency of
+92.56% against 86.73% on the transistors, 5.83 points apart against the
+3-point limit. The transistor figure counts the whole current of the
+reference and the clamp (5.6 uA) as rectifier loss, because the
+comparators' bias comes through the reference, but the model drew only the
+load, the comparator bias and the gate charge from VRECT. The model now
+holds the reference current as a loss of its own, taken from the same
+block run as the comparator current. The model amplitude then rose from
+2.354 V to 2.405 V against 2.412 V on the transistors, and the error fell
+to 1.35 points at 1.6 V and 1.66 points at 1.9 V (commit 1ff2d66).
+
+6.2 LDO current read before the LDO had settled
+-----------------------------------------------
+
+The loop run that gives the switch resistances and the block currents
+first lasted 4.35 us. The LDO starts it from VOUT = 1.2 V with its inner
+nodes off their level, and its current was still rising by about 1 uA/us,
+so the model's load read 99.4 uA against 102.4 uA in operation. A run of
+the same deck with no loop current showed the LDO current within 0.1% of
+its final 103.55 uA only after 20 to 30 us, and the loop now starts after
+30 us.

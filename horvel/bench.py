@@ -677,6 +677,8 @@ DELAY_HOLD_US = 7.0
 DELAY_LOW_MV = -60.0
 DELAY_WINDOW_MV = 6.0
 DELAY_SLOW_MV_PER_US = 8.0
+# The slow trip is looked for this delay's worth of fast ramp above the opening.
+DELAY_GUESS = 15e-9
 
 # Gate charge is the comparator supply charge over the turn-off edge above
 # the level just before it.
@@ -736,11 +738,11 @@ def ramp_crossing(points, level, after):
 
 def gate_opening(t, gate, level, after):
     """First rise of the gate through level after 'after', once it has been below level after 'after'."""
-    t, (gate,) = measure._check(t, gate)
+    rises = measure.crossings(t, gate, level, +1)
+    t, gate = np.asarray(t, dtype=float), np.asarray(gate, dtype=float)
     low = np.nonzero((t >= after) & (gate < level))[0]
     if low.size == 0:
         raise measure.MeasurementError("switch never turned on")
-    rises = measure.crossings(t, gate, level, +1)
     rises = rises[rises > t[low[0]]]
     if rises.size == 0:
         raise measure.MeasurementError("switch never turned off")
@@ -770,7 +772,7 @@ def delay_run(bench, channel, codes, conditions, rate_mv_per_us):
     t = table["time"]
     opening = gate_opening(t, table[gate], 0.5 * vdd, hold_end - 0.1e-6)
     fast_mv = 1e3 * (np.interp(opening, [point[0] for point in points], [point[1] for point in points]) - vdd)
-    expected = fast_mv + rate_mv_per_us * 15e-3
+    expected = fast_mv + rate_mv_per_us * DELAY_GUESS * 1e6
     trip = trim.trip_near(bench, channel, codes, vdd, vref, temp, expected, half_mv=DELAY_WINDOW_MV,
                           rate_mv_per_us=DELAY_SLOW_MV_PER_US, hold_us=DELAY_HOLD_US)
     crossing = ramp_crossing(points, vdd + trip * 1e-3, hold_end)
@@ -785,10 +787,10 @@ def model_parameters(figures, trips_mv, delays, charges, conditions):
         source_resistance=circuit.SOURCE_OHMS,
         frequency=circuit.FREQUENCY,
         offset=1e-3 * float(np.mean(trips_mv)),
-        delay=max(0.0, float(np.mean(delays))),
+        delay=float(np.mean(delays)),
         bias_current=0.5 * figures["comparators"],
         reference_current=figures["reference"],
-        gate_charge=max(0.0, float(np.mean(charges))),
+        gate_charge=float(np.mean(charges)),
         vrect=conditions.vdd,
         load_current=figures["ldo"],
     )

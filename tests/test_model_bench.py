@@ -199,3 +199,20 @@ def test_reverse_pct_follows_the_operating_point():
     assert model.reverse_pct(params) == pytest.approx(point.reverse_charge_pct, rel=1e-12)
     assert model.efficiency_pct(params) == pytest.approx(point.efficiency_pct, rel=1e-12)
     assert 0.5 < point.reverse_charge_pct < 3.0
+
+
+def test_negative_delay_or_charge_fails():
+    figures = {"ron_p": [96.0, 100.0], "ron_n": [58.0, 60.0], "comparators": 4.9e-6, "reference": 5.6e-6,
+               "ldo": 103.5e-6}
+    with pytest.raises(ValueError, match="delay"):
+        bench.model_parameters(figures, [0.0, 0.0], [-3e-9, -1e-9], [0.27e-12] * 2, SimpleNamespace(vdd=1.6))
+    with pytest.raises(ValueError, match="gate_charge"):
+        bench.model_parameters(figures, [0.0, 0.0], [15e-9] * 2, [-0.1e-12] * 2, SimpleNamespace(vdd=1.6))
+
+
+def test_gate_opening_refuses_a_garbled_gate():
+    t = np.linspace(0, 1e-6, 1001)
+    gate = np.where((t > 0.2e-6) & (t < 0.7e-6), 0.0, 1.6)
+    gate[300] = np.nan
+    with pytest.raises(MeasurementError):
+        bench.gate_opening(t, gate, 0.8, 0.0)
