@@ -510,3 +510,133 @@ The runs are listed in the following table.
        4.2 mV (-2.53 to +1.69 mV). With the new DAC, a DC testbench of the
        DAC alone over 40 seeds gives a largest step of 3.42 mV and a carry
        sigma of 0.21 mV (comparator not included).
+
+3. Model sweeps
+===============
+
+The model sweeps take every parameter from the block runs of one model
+testbench run at tt and 1.6 V (``make run-model-sweeps``, on 2026-12-22)
+and move one parameter at a time. Each sweep is compared with the
+transistors at two points. The first point is the base run itself, where
+the model reads 88.08% and 1.107% of reverse charge against 86.73% and
+1.252% on the transistors. The base runs at 1.6 and 1.9 V were made at
+commit 10a1389 and the other runs at commit 5b7a412, which differs from it
+only in refusing a negative delay or gate charge. The load is the current
+that the LDO draws from VRECT, and the sweep over VRECT holds the switch
+resistances, trip point and delay of 1.6 V. Figures are from the schematic
+with estimated wire loads.
+
+The sweeps give the following model figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Swept value
+     - 10 uA, 1.6 V, -10 mV, 0 ns
+     - 40 uA, 1.7 V, -5 mV, 10 ns
+     - 70 uA, 1.8 V, 0 mV, 20 ns
+     - 100 uA, 1.9 V, +5 mV, 30 ns
+   * - Efficiency against load
+     - 47.14%
+     - 77.24%
+     - 84.67%
+     - 87.83%
+   * - Efficiency against VRECT
+     - 88.08%
+     - 88.18%
+     - 88.27%
+     - 88.34%
+   * - Reverse charge against offset
+     - 5.45%
+     - 2.88%
+     - 1.02%
+     - 0.07%
+   * - Reverse charge against delay
+     - 0.00%
+     - 0.46%
+     - 1.75%
+     - 3.86%
+
+The second point of each sweep is compared in the following table. The
+base model takes the swept value of that point and holds every other
+parameter of the base run, and the own model takes every parameter from
+the block runs of that point's run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Second point (run)
+     - Base model
+     - Own model
+     - Transistors
+   * - VRECT 1.9 V (``make run-model-vrect``)
+     - 88.34%, 1.21%
+     - 88.01%, 1.53%
+     - 86.35%, 1.71%
+   * - Load 120 kOhm, 13.70 uA into the LDO (``make run-model-load``)
+     - 54.89%, 2.99%
+     - 54.86%, 3.21%
+     - 52.17%, 3.69%
+   * - Offset +9.87 mV (``make run-model-offset``)
+     - 88.12%, 0.00%
+     - 88.06%, 0.00%
+     - 86.74%, 0.12%
+   * - Offset -10.47 mV (``make run-model-offset``)
+     - 87.83%, 5.72%
+     - 87.86%, 5.64%
+     - 86.44%, 5.99%
+   * - Delay 27.34 ns, 2 pF on node E of each driver (``make run-model-delay``)
+     - 87.98%, 3.22%
+     - 83.05%, 3.12%
+     - 81.51%, 3.16%
+
+Every own model lies within 3 points of its transistors. The lightest load
+comes closest to the limit at 2.69 points, and the model reads its reverse
+charge 0.48 points low there. The base model misses the transistor
+efficiency by 6.5 points at the slowed driver, because the extra 3.3 pC
+that each driver then takes per cycle is held at the base value, while its
+reverse charge agrees within 0.06 points. The own row on the model's
+reverse charge (at most 3%) is missed at 3.12% on the slowed-driver copy,
+which is a test case and not the design. The offset points are set with
+the comparators' VRECT sense moved after the production trim, and read
+back by the same trip measurement that the model takes.
+
+The bias-mirror fault was run on copies at tt to find a figure of the
+model testbench that it moves past a limit (``signoff sim
+signoff/horvel.toml model --corner tt --samples 0`` in each copy, commit
+1ff2d66). The results are given in the following table, with the nominal
+part beside them (model efficiency, model reverse charge, transistor
+efficiency and reverse charge).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 42
+
+   * - Copy
+     - VRECT
+     - Delay
+     - Figures
+   * - Nominal
+     - 1.6 V
+     - 15.81 ns
+     - 88.08%, 1.107%, 86.73%, 1.252%
+   * - Both input-stage sinks at half width
+       (tests/faults/comp_bias_halved.patch)
+     - 1.6 V
+     - 16.91 ns
+     - 89.11%, 1.230%, 88.06%, 1.377%
+   * - Mirror diode XBIAS at w = 4 um and nf = 4, so every output of
+       the mirror carries half (copy edited for this run)
+     - 1.6 V
+     - 19.77 ns
+     - 89.33%, 1.875%, 88.32%, 2.025%
+   * - The same copy
+     - 1.9 V
+     - 19.25 ns
+     - 89.33%, 2.371%, 87.99%, 2.572%
+
+Neither copy reaches 20 ns of delay or 3% of predicted reverse charge at
+tt, and both raise the efficiency because the comparators draw less. The
+fault is therefore not yet caught by a row of the model testbench.
