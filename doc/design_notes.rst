@@ -1062,3 +1062,18 @@ so the model's load read 99.4 uA against 102.4 uA in operation. A run of
 the same deck with no loop current showed the LDO current within 0.1% of
 its final 103.55 uA only after 20 to 30 us, and the loop now starts after
 30 us.
+
+6.3 Bias-mirror fault not caught at tt
+--------------------------------------
+
+The planted fault that halves the comparator bias mirror was meant to push
+the model's predicted reverse charge past 3%. With both input-stage sinks
+at half width, the model testbench at tt and 1.6 V read a turn-off delay of
+16.91 ns against 15.81 ns and a predicted reverse charge of 1.23% against
+1.11%. A copy whose mirror diode is twice as wide, so that every mirror
+output carries half, read 19.77 ns and 1.88% at 1.6 V and 19.25 ns and
+2.37% at 1.9 V. The delay is set mostly by the second stage and by how far
+B moves from its clamp, not by the sink current, and the comparators then
+draw less, so the efficiency rises by about one point. No figure of the
+model testbench passes its limit at tt, and the fault has no entry in the
+sign-off configuration yet.
