@@ -592,7 +592,13 @@ the block runs of that point's run.
      - 83.05%, 3.12%
      - 81.51%, 3.16%
 
-Every own model lies within 3 points of its transistors. The lightest load
+Every own model lies within 3 points of its transistors. At the base point
+the comparators draw 6.07 uA over the measured cycles of the transistor
+run against 5.43 uA in the model (4.89 uA with the switch closed and
+0.54 uA of gate charge). Over the cycle they draw about 7.0 uA while both
+AC nodes are below about 0.7 V, because neither tail is cut then, and the
+block runs do not hold that state. This accounts for about 1 uW of the
+2.9 uW that the model leaves out there. The lightest load
 comes closest to the limit at 2.69 points, and the model reads its reverse
 charge 0.48 points low there. The base model misses the transistor
 efficiency by 6.5 points at the slowed driver, because the extra 3.3 pC
