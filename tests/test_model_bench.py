@@ -8,7 +8,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from horvel import bench, circuit, model, trim
+from horvel import bench, circuit, model
 from horvel.measure import MeasurementError
 from horvel.spice import SimulationError
 
