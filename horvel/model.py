@@ -21,7 +21,10 @@ those pins, so it costs the pin efficiency only the extra conduction loss.
 The energy VRECT Qrev f that it takes from the storage is given apart.
 """
 
+import argparse
+import json
 import math
+import sys
 from dataclasses import dataclass, fields, replace
 
 import numpy as np
@@ -48,6 +51,7 @@ RANGES = {
     "offset":            (-0.5,   0.5),      # Vos, trip point AC - VRECT, V
     "delay":             (0.0,    1e-6),     # t_d, turn-off delay, s
     "bias_current":      (0.0,    1e-3),     # I_bias per comparator, A
+    "reference_current": (0.0,    1e-3),     # I_ref, reference and clamp, A
     "gate_charge":       (0.0,    1e-9),     # Q_g per switch and cycle, C
     "vrect":             (0.01,   5.0),      # VRECT, V
     "load_current":      (0.0,    0.1),      # I_load delivered, A
@@ -60,7 +64,10 @@ class Parameters:
 
     bias_current is the supply current of one comparator, and gate_charge
     the charge that one switch driver takes from VRECT each cycle (C_g VRECT
-    for a gate swung rail to rail). load_current excludes both.
+    for a gate swung rail to rail). reference_current is what the reference
+    and the clamp draw from VRECT. It counts as rectifier loss, because the
+    comparators' bias comes through the reference. load_current excludes all
+    three.
     """
 
     ron_p: float = None
@@ -70,6 +77,7 @@ class Parameters:
     offset: float = None
     delay: float = None
     bias_current: float = None
+    reference_current: float = None
     gate_charge: float = None
     vrect: float = None
     load_current: float = None
@@ -101,6 +109,9 @@ class Parameters:
             raise ValueError(f"unknown parameters: {', '.join(sorted(unknown))}")
         return cls(**values)
 
+    def as_mapping(self):
+        return {field.name: getattr(self, field.name) for field in fields(self)}
+
     @property
     def resistance(self):
         """R = Rs + Ron,p + Ron,n, the loop resistance while a switch conducts."""
@@ -112,8 +123,9 @@ class Parameters:
 
     @property
     def drawn_current(self):
-        """Net switch current that holds VRECT: I_load + 2 I_bias + 2 Q_g f."""
-        return self.load_current + 2 * self.bias_current + 2 * self.gate_charge * self.frequency
+        """Net switch current that holds VRECT: I_load + 2 I_bias + I_ref + 2 Q_g f."""
+        return (self.load_current + 2 * self.bias_current + self.reference_current
+                + 2 * self.gate_charge * self.frequency)
 
 
 # ----------------------------------------------------------------------------
@@ -246,11 +258,12 @@ def square_charge(params, amplitude):
 
 @dataclass(frozen=True)
 class Losses:
-    """Power terms in W. input = delivered + conduction + bias + gate."""
+    """Power terms in W. input = delivered + conduction + bias + reference + gate."""
 
     delivered: float    # VRECT I_load
     conduction: float   # (Ron,p + Ron,n) I_rms^2
     bias: float         # 2 I_bias VRECT
+    reference: float    # I_ref VRECT
     gate: float         # 2 Q_g VRECT f
     reverse: float      # VRECT Qrev f, returned to the source, not in input
     input: float        # f times the integral of v_AC i over a cycle
@@ -270,6 +283,7 @@ def losses(params, amplitude):
         delivered=v * params.load_current,
         conduction=f * (params.ron_p + params.ron_n) * square_charge(params, amplitude),
         bias=2 * params.bias_current * v,
+        reference=params.reference_current * v,
         gate=2 * params.gate_charge * v * f,
         reverse=v * reverse * f,
         input=input_power(params, amplitude),
@@ -281,7 +295,7 @@ def losses(params, amplitude):
 # ----------------------------------------------------------------------------
 
 def _surplus(params, amplitude):
-    """f (Qfwd - Qrev) - (I_load + 2 I_bias + 2 Q_g f)."""
+    """f (Qfwd - Qrev) - (I_load + 2 I_bias + I_ref + 2 Q_g f)."""
     forward, reverse = charges(params, amplitude)
     return (forward - reverse) * params.frequency - params.drawn_current
 
@@ -289,7 +303,7 @@ def _surplus(params, amplitude):
 def amplitude_for(params, tolerance=1e-9, span=10.0):
     """Source amplitude A that holds VRECT at the drawn current.
 
-    Solves f (Qfwd - Qrev) = I_load + 2 I_bias + 2 Q_g f by bisection. Below
+    Solves f (Qfwd - Qrev) = I_load + 2 I_bias + I_ref + 2 Q_g f by bisection. Below
     the lowest amplitude whose trip point is reached the switch never holds,
     so that range counts as too low.
     """
@@ -355,6 +369,11 @@ def efficiency_pct(params):
     return operating_point(params).efficiency_pct
 
 
+def reverse_pct(params):
+    """Qrev / Qfwd in percent at the amplitude that holds VRECT."""
+    return operating_point(params).reverse_charge_pct
+
+
 def delay_for_reverse_pct(params, target_pct, tolerance=1e-12):
     """Turn-off delay at which the reverse charge reaches target_pct.
 
@@ -377,3 +396,73 @@ def delay_for_reverse_pct(params, target_pct, tolerance=1e-12):
             high = middle
     return 0.5 * (low + high)
 
+
+
+# ----------------------------------------------------------------------------
+# Sweeps
+# ----------------------------------------------------------------------------
+
+# Swept parameter, its values and the unit factor of the printed column
+SWEEPS = {
+    "load": ("load_current", [k * 10e-6 for k in range(1, 11)], 1e6, "uA"),
+    "vrect": ("vrect", [1.6 + k * 0.05 for k in range(7)], 1.0, "V"),
+    "offset": ("offset", [k * 2.5e-3 for k in range(-4, 5)], 1e3, "mV"),
+    "delay": ("delay", [k * 5e-9 for k in range(7)], 1e9, "ns"),
+}
+
+
+def sweep(params, name):
+    """(value, operating point) over one swept parameter, the others held."""
+    field, values, _, _ = SWEEPS[name]
+    return [(value, operating_point(replace(params, **{field: value}))) for value in values]
+
+
+def read_record(path):
+    """Parameters and the whole record from a model.json that the model testbench wrote."""
+    with open(path) as handle:
+        record = json.load(handle)
+    return Parameters.from_mapping(record["parameters"]), record
+
+
+def against(params, other, name):
+    """Operating point of params with the swept parameter taken from another record's parameters."""
+    field = SWEEPS[name][0]
+    return getattr(other, field), operating_point(replace(params, **{field: getattr(other, field)}))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m horvel.model")
+    parser.add_argument("record", help="model.json written by the model testbench")
+    parser.add_argument("sweeps", nargs="+", choices=sorted(SWEEPS))
+    parser.add_argument("--against", action="append", default=[],
+                        help="model.json of another run, whose swept value the model takes and whose "
+                             "transistor figures it is compared with")
+    args = parser.parse_args(argv)
+    paths = [args.record] + args.against
+    try:
+        runs = [read_record(path) for path in paths]
+        for _, record in runs:
+            for figure in ("efficiency_pct", "reverse_charge_pct"):
+                float(record["transistors"][figure])
+    except (OSError, KeyError, TypeError, ValueError) as error:
+        print(f"model record unreadable: {error}", file=sys.stderr)
+        return 1
+
+    params = runs[0][0]
+    for name in args.sweeps:
+        _, _, scale, unit = SWEEPS[name]
+        print(f"{name} ({unit})  amplitude (V)  efficiency (%)  reverse charge (%)")
+        for value, point in sweep(params, name):
+            print(f"{value * scale:10.3f}  {point.amplitude:13.4f}  {point.efficiency_pct:14.3f}  "
+                  f"{point.reverse_charge_pct:18.3f}")
+        for (other, record), path in zip(runs, paths):
+            value, point = against(params, other, name)
+            transistors = record["transistors"]
+            print(f"{name} {value * scale:.3f} {unit}: model {point.efficiency_pct:.3f}% and "
+                  f"{point.reverse_charge_pct:.3f}%, transistors {transistors['efficiency_pct']:.3f}% and "
+                  f"{transistors['reverse_charge_pct']:.3f}% ({path})")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

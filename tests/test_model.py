@@ -2,6 +2,7 @@
 # test_model.py       Rectifier loss model against known answers
 # ============================================================================
 
+import json
 import math
 from dataclasses import replace
 
@@ -26,6 +27,7 @@ def typical(**changes):
         offset=0.0,
         delay=17e-9,
         bias_current=6e-6,
+        reference_current=0.0,
         gate_charge=0.48e-12,
         vrect=1.6,
         load_current=100e-6,
@@ -176,7 +178,7 @@ def test_losses_add_up_to_input():
     params = typical(offset=-1e-3)
     point = model.operating_point(params)
     power = point.losses
-    total = power.delivered + power.conduction + power.bias + power.gate
+    total = power.delivered + power.conduction + power.bias + power.reference + power.gate
     assert power.input == pytest.approx(total, rel=1e-6)
     assert (point.forward_charge - point.reverse_charge) * 1e6 == pytest.approx(params.drawn_current, rel=1e-6)
     assert point.efficiency_pct == pytest.approx(100 * power.delivered / power.input, rel=1e-12)
@@ -189,6 +191,25 @@ def test_bias_and_gate_terms():
     assert power.gate == pytest.approx(2 * 0.48e-12 * 1.6 * 1e6, rel=1e-12)
     _, reverse = model.charges(typical(), model.amplitude_for(typical()))
     assert power.reverse == pytest.approx(1.6 * reverse * 1e6, rel=1e-12)
+
+
+def test_reference_current_is_a_loss_of_its_own():
+    alone = model.operating_point(typical())
+    point = model.operating_point(typical(reference_current=5.6e-6))
+    assert point.losses.reference == pytest.approx(5.6e-6 * 1.6, rel=1e-12)
+    assert alone.losses.reference == 0.0
+    assert point.losses.bias == pytest.approx(alone.losses.bias, rel=1e-12)
+    assert (point.forward_charge - point.reverse_charge) * 1e6 == pytest.approx(105.6e-6 + 2 * 6e-6 + 0.96e-6,
+                                                                                rel=1e-6)
+    # 9 uW on about 190 uW of input costs about 4.5 points, not half or twice that
+    assert alone.efficiency_pct - point.efficiency_pct == pytest.approx(100 * 9e-6 / 190e-6, rel=0.15)
+
+
+def test_reference_current_counts_like_comparator_bias():
+    shared = model.operating_point(typical(bias_current=3e-6, reference_current=6e-6))
+    comparators = model.operating_point(typical(bias_current=6e-6))
+    assert shared.amplitude == pytest.approx(comparators.amplitude, rel=1e-9)
+    assert shared.efficiency_pct == pytest.approx(comparators.efficiency_pct, rel=1e-9)
 
 
 def test_more_bias_needs_more_amplitude_and_loses_efficiency():
@@ -280,6 +301,7 @@ def test_missing_parameter_fails():
     ("delay", -1e-9),
     ("delay", 300e-9),
     ("bias_current", True),
+    ("reference_current", -1e-6),
     ("gate_charge", [0.48e-12]),
     ("vrect", None),
     ("load_current", -100e-6),
@@ -327,3 +349,68 @@ def test_offset_above_peak_fails():
 def test_unreachable_vrect_fails():
     with pytest.raises(ModelError, match="no amplitude"):
         model.amplitude_for(typical(load_current=0.05))
+
+
+# ----------------------------------------------------------------------------
+# Sweeps
+# ----------------------------------------------------------------------------
+
+def test_sweep_holds_every_other_parameter():
+    params = typical()
+    points = model.sweep(params, "load")
+    assert [value for value, _ in points] == pytest.approx([k * 10e-6 for k in range(1, 11)])
+    value, point = points[4]
+    assert point.efficiency_pct == pytest.approx(model.efficiency_pct(replace(params, load_current=50e-6)))
+    # less load, same bias: lower efficiency
+    assert points[0][1].efficiency_pct < points[-1][1].efficiency_pct
+
+
+def test_sweeps_of_delay_and_offset_move_reverse_charge_the_right_way():
+    delay = [point.reverse_charge_pct for _, point in model.sweep(typical(), "delay")]
+    assert delay[0] == 0.0 and all(b > a for a, b in zip(delay[1:], delay[2:]))
+    offset = [point.reverse_charge_pct for _, point in model.sweep(typical(), "offset")]
+    # the first point is -10 mV, which opens late
+    assert offset[0] > offset[4] > offset[-1]
+
+
+def write_record(path, params, efficiency=86.7, reverse=1.25):
+    path.write_text(json.dumps({"parameters": params.as_mapping(),
+                                "transistors": {"efficiency_pct": efficiency, "reverse_charge_pct": reverse}}))
+    return str(path)
+
+
+def test_sweep_command_reads_the_record(tmp_path, capsys):
+    record = write_record(tmp_path / "model.json", typical())
+    assert model.main([record, "vrect", "delay"]) == 0
+    printed = capsys.readouterr().out.strip().splitlines()
+    assert printed[0].startswith("vrect (V)") and printed[9].startswith("delay (ns)")
+    assert len(printed) == 2 * (1 + 7 + 1)
+
+
+def test_sweep_command_takes_the_other_value(tmp_path, capsys):
+    base = write_record(tmp_path / "base.json", typical())
+    other = write_record(tmp_path / "other.json", typical(delay=25e-9, ron_p=120.0), reverse=2.9)
+    assert model.main([base, "delay", "--against", other]) == 0
+    last = capsys.readouterr().out.strip().splitlines()[-1]
+    expected = model.operating_point(typical(delay=25e-9))
+    assert last.startswith("delay 25.000 ns: model ")
+    assert f"{expected.reverse_charge_pct:.3f}%, transistors 86.700% and 2.900%" in last
+
+
+@pytest.mark.parametrize("text", ["", "{}", '{"parameters": {"ron_p": 83.0}}', "not json"])
+def test_sweep_command_refuses_a_garbled_record(tmp_path, text):
+    record = tmp_path / "model.json"
+    record.write_text(text)
+    assert model.main([str(record), "load"]) == 1
+
+
+def test_sweep_command_refuses_a_record_without_transistors(tmp_path):
+    record = tmp_path / "model.json"
+    record.write_text(json.dumps({"parameters": typical().as_mapping()}))
+    assert model.main([str(record), "load"]) == 1
+    good = write_record(tmp_path / "good.json", typical())
+    assert model.main([good, "load", "--against", str(record)]) == 1
+
+
+def test_sweep_command_refuses_a_missing_record(tmp_path):
+    assert model.main([str(tmp_path / "none.json"), "load"]) == 1
