@@ -461,6 +461,31 @@ is near VSS through the pair whenever the own AC node is above VRECT, so
 the turn-on is not delayed. The same replay with the fourth input brings
 VRECT to 1.39 V at 10 us and 1.91 V at 20 us.
 
+1.32 Comparator delay against drawn wiring
+------------------------------------------
+
+The drawn comparator first read 45.7 ns in the delay testbench at ss_0C and
+1.6 V (section 7). To see what the circuit can carry, the schematic was run
+with its estimated wire loads raised to what a compact drawing can reach:
+B 3 fF, C, SX, DR and AL 4 fF each, A 10 fF, SIN and SREF 20 fF (comp_delay,
+ss_0C, 1.6 V, circuit of commit dc93018, one change at a time). The delay
+went from 19.5 ns to 24.42 ns. Putting A back to 2 fF left it at 24.42 ns,
+and SIN and SREF at 15 fF gave 24.25 ns. B back to 1 fF gave 22.19 ns, and
+C, SX, DR and AL back to 1 fF gave 21.83 ns, so the delay rises with the
+capacitance on B and on the second stage, roughly as its square root. A
+probe of the fast ramp showed why. B starts 36 mV above A when AC crosses
+the trip point, and C then climbs from 0.2 V to the squarer's threshold
+near 0.7 V over about 14 ns, because B approaches A only as fast as the
+ramp drives the input stage. Against the raised loads, a tail of two
+resistor units gave 23.15 ns, the clamp of B at 1.5 um 23.03 ns, AL at
+twice its current (L = 2 um) 22.64 ns, and the second-stage pair at twice
+its width 23.91 ns. The tail, clamp and AL changes together gave 20.23 ns
+and moved the trip point at code 0 by 5 mV. A squarer with a lower
+threshold (NMOS at 2 um, PMOS at L = 1 um) gave 26.77 ns, because its
+larger gate slows C. None of these meets 20 ns with margin for the drawn
+wiring, and the faster variants cost up to 1.6 uA of quiescent current
+against about 2 uA of room at tt and 1.9 V.
+
 2. LDO and OTA
 ==============
 
