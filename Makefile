@@ -33,10 +33,12 @@ test: pytest signoff
 slow: $(VENV)/ready
 	$(PYTHON) -m pytest -q -m slow tests
 
-# datasheet plots from the newest run folders
+# datasheet plots from the newest run folders under PLOT_RUNS
+PLOT_RUNS ?= build
+
 plots: $(VENV)/ready
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
-	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/plots.py --runs $(PLOT_RUNS) $(PLOTS)
 
 # runs outside CI, each logged and kept in its own folder under build/runs, so
 # they can run side by side; results go into doc/runs.rst

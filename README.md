@@ -4,6 +4,8 @@ Horvel is a trimmed power-recovery hard macro for a millimetre-scale implant pow
 
 The rectifier is a cross-coupled NMOS pair to ground and two PMOS switches to VRECT. Each switch is driven by its own common-gate comparator, which compares its AC node with VRECT and holds the switch on only while current flows forward. The comparator's offset is trimmed at production test by a 5-bit DAC whose step is VREF times a poly resistor ratio, so the step holds over temperature. A latch lets each switch close at most once per half-cycle, a blank of 23 to 44 ns after each closing keeps the kick at turn-on from opening the switch again, and the driver is held off while the opposite AC node is high. The DAC is sign-magnitude behind its two's-complement pins, so no code draws more than fifteen and a half units. Each comparator gives an open-drain test output for the production trim, and the switch gates stay inside the core. A self-biased reference biases the comparators and the LDO and holds the LDO off until VRECT passes about 1.45 V. A shunt clamp, referred to VREF, holds VRECT below its 1.95 V absolute maximum when the load drops faster than the source amplitude can follow.
 
+The datasheet, with the pins, the electrical characteristics, the production trim and typical curves, is [doc/datasheet.rst](doc/datasheet.rst).
+
 ## 1. Block diagram
 
 ```
