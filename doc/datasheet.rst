@@ -19,11 +19,11 @@ flows forward. A latch lets each switch close at most once per half-cycle,
 a blank after each closing keeps the kick at turn-on from opening the
 switch again, and the driver is held off while the opposite AC node is
 high. Each comparator gives an open-drain test output (G1, G2) for the
-production trim, and the switch gates stay inside the core. The comparator's offset sets the efficiency and the reverse
-charge, so each comparator carries a 5-bit offset trim whose step is VREF
-times a poly resistor ratio. The code is found at production test by a
-binary search on the trip point (section 4) and is then held on static
-pins.
+production trim, and the switch gates stay inside the core. The
+comparator's offset sets the efficiency and the reverse charge, so each
+comparator carries a 5-bit offset trim whose step is VREF times a poly
+resistor ratio. The code is found at production test by a binary search
+on the trip point (section 4) and is then held on static pins.
 
 A self-biased reference (bias_ref) biases the comparators and the LDO,
 turns VREF into the trim unit current and gives a power-good signal that
@@ -38,11 +38,11 @@ The block diagram is shown below.
                  +------------- rect_core -----------------------+
       2.3 kOhm   |                                               |
     ~ --/\/-- AC1 ---+---[P1]---+                                |
-    1 MHz        |   |   G1 = comp A, TRIM1[4:0]                 |
+    1 MHz        |   |   comp A, TRIM1[4:0], test output G1      |
                  | [MN1]        |                                |
                  |   X          +---------------------------- VRECT --+-- 2 nF MIM
                  | [MN2]        |                                |     |
-                 |   |   G2 = comp B, TRIM2[4:0]                 |     +-- [clamp] shunt to VSS above 1.92 V
+                 |   |   comp B, TRIM2[4:0], test output G2      |     +-- [clamp] shunt to VSS above 1.92 V
     ~ -------- AC2 ---+---[P2]---+                               |     |
                  |                                               |   [ldo] -- VOUT 1.2 V, 100 pF
                  +----------------------^------------------------+     |
@@ -74,8 +74,8 @@ Logic levels are referred to VSS.
      - Function
    * - AC1, AC2
      - analog in
-     - source peak about 2.45 V (1.6 V point) to 2.8 V (1.9 V point) at
-       100 uA, behind 2.3 kOhm
+     - source peak set for the VRECT point behind 2.3 kOhm, 2.41 V at
+       1.6 V and 2.76 V at 1.9 V at tt and 100 uA (run G, section 5)
      - piezoelectric receiver terminals
    * - VRECT
      - supply out
@@ -467,7 +467,9 @@ later run A.
 .. image:: startup_tt.png
 
 The trip point of both comparators over the 32 trim codes at tt is plotted
-below (trim_sweep testbench of the same run of commit 7800bc8, schematic).
+below (run I, schematic). The largest step is 2.862 mV and the reach
+43.27 mV, and both sweeps are monotonic. The two comparators' trip points
+agree within 0.01 mV, because the run has no mismatch.
 
 .. image:: trim_sweep_tt.png
 
@@ -545,6 +547,9 @@ The runs that made the plots in this section are the following.
    * - H
      - ``make run-model-delay`` (the slowed-driver copy at tt, 1.6 V),
        commit a2b7c6d, 2026-12-22
+   * - I
+     - ``signoff sim signoff/horvel.toml trim_sweep --corner tt --samples
+       0``, commit a2b7c6d, 2026-12-22
 
 6. Application notes
 ====================
