@@ -116,8 +116,8 @@ characterised.
 Operating conditions are VRECT 1.6 to 1.9 V, 0 to 70 C and VREF 0.6 V, at
 the three sign-off corners: tt (27 C, 1.8 V), ss_0C (slow process, 0 C,
 1.6 V, high resistance and capacitance) and ff_70C (fast process, 70 C,
-1.9 V, low resistance and capacitance). Rows with a supply run at 1.6 and
-1.9 V. Each figure is the worst over the corners, supplies and seeds that
+1.9 V, low resistance and capacitance). Rows that name a supply are run at
+VRECT = 1.6 and 1.9 V. Each figure is the worst over the corners, supplies and seeds that
 its row names. Its run is named by a letter, and the runs are listed
 below the table with their commits and dates. The last column names the
 sign-off row that holds the figure, where there is one.
@@ -360,9 +360,10 @@ The runs named in the table are the following.
 
 In run C the model reads 88.08% efficiency and 1.107% reverse charge at
 1.6 V against 86.73% and 1.252% on the transistors, and 88.01% and 1.529%
-at 1.9 V against 86.35% and 1.711%. Run E repeats the LDO rows of run A
-at its supplies: VOUT 1.1983 to 1.2019 V over 0 to 100 uA and a phase
-margin of 52.57 degrees at 1.9 V (53.31 degrees at 1.6 V).
+at 1.9 V against 86.35% and 1.711%. Run E reads VOUT 1.1983 to 1.2019 V
+over 0 to 100 uA and a phase margin of 52.57 degrees at 1.9 V
+(53.31 degrees at 1.6 V) with no mismatch, and its phase margin agrees
+with run A.
 
 The largest trim step over 40 mismatch seeds is not met (run D). Ten of
 the nineteen steps above 3 mV lie at the carry from code 11 to 12, every
@@ -419,11 +420,13 @@ Each decision is one sequence on the tested AC pin, as follows.
    1.08 V.
 
 Trip points rise with the code. The search runs five decisions from the
-most significant bit in offset binary. Each decision sets the next bit
-trially and keeps it when the switch is still on at the tester offset, so
-the search ends on the highest code whose trip point lies at or below the
-offset. Because the offset is half a step, that is the code nearest to
-zero shift, and the residual stays within half a step. Comparator 1 is
+most significant bit in offset binary. Each decision tries the next bit
+set and keeps it when the switch is still on at the tester offset, so the
+search ends on the highest code whose trip point lies at or below the
+offset. Because the offset is half a step, that is the code whose trip
+point lies nearest to 0 mV, and the residual stays within half a step.
+The decision ramp runs at the rate at which the trim testbench reads the
+residual, so the two agree. Comparator 1 is
 searched first with comparator 2 at code 0, and comparator 2 then with
 comparator 1 at its found code. The two codes are recorded and are
 applied on TRIM1 and TRIM2 in operation.
