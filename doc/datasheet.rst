@@ -463,9 +463,12 @@ folder named with it, and every curve comes from the schematic or the
 model as its title says.
 
 Start-up of the whole macro from empty storage at tt with 100 uA of load
-is plotted below (chain testbench of the CI run of commit 7800bc8,
-2026-12-21, schematic). The start-up figures of section 3 are from the
-later run A.
+is plotted below (run J, schematic). The production trim stored codes -1
+and -1, VOUT entered the 3% band for the last time at 38.27 us and settled
+at 1.19814 V, and VRECT peaked at 1.8711 V. Each comparator closed its
+switch once a half-cycle over the last 10 cycles. The testbench ends the
+record at the first pause at which VOUT and VRECT have settled, here
+90 us.
 
 .. image:: startup_tt.png
 
@@ -553,6 +556,9 @@ The runs that made the plots in this section are the following.
    * - I
      - ``signoff sim signoff/horvel.toml trim_sweep --corner tt --samples
        0``, commit a2b7c6d, 2026-12-22
+   * - J
+     - ``signoff sim signoff/horvel.toml chain --corner tt --samples 0``,
+       commit a2b7c6d, 2026-12-22
 
 6. Application notes
 ====================

@@ -58,7 +58,9 @@ def model_record(path):
 # ----------------------------------------------------------------------------
 
 def startup(base):
-    path = newest(base, "**/spec/chain/tt/*_startup.txt")
+    # A start-up that pauses and resumes rewrites the whole record each time,
+    # so the newest file holds all of it.
+    path = newest(base, "**/spec/chain/tt/*_startup*.txt")
     table = read_table(path, ["v(vrect)", "v(vout)"])
     figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
     axis.plot(table["time"] * 1e6, table["v(vrect)"], label="VRECT", linewidth=0.6)
