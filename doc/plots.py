@@ -25,11 +25,18 @@ SIZE = (6, 3.2)
 DPI = 100
 
 
-def newest(base, pattern):
-    matches = sorted(glob.glob(str(Path(base) / pattern), recursive=True), key=lambda path: Path(path).stat().st_mtime)
+def newest(base, pattern, accept=None):
+    matches = [Path(path) for path in glob.glob(str(Path(base) / pattern), recursive=True)]
+    matches = sorted((path for path in matches if accept is None or accept(path)), key=lambda path: path.stat().st_mtime)
     if not matches:
         raise SystemExit(f"no file matches {pattern} under {base}; run the testbench first")
-    return Path(matches[-1])
+    return matches[-1]
+
+
+def as_specified(path):
+    """A run folder of a command testbench without a HORVEL_VARIANT stimulus."""
+    log = path.parent / "command.log"
+    return log.is_file() and "variant: as specified" in log.read_text()
 
 
 def shown(path):
@@ -60,7 +67,7 @@ def model_record(path):
 def startup(base):
     # A start-up that pauses and resumes rewrites the whole record each time,
     # so the newest file holds all of it.
-    path = newest(base, "**/spec/chain/tt/*_startup*.txt")
+    path = newest(base, "**/spec/chain/tt/*_startup*.txt", as_specified)
     table = read_table(path, ["v(vrect)", "v(vout)"])
     figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
     axis.plot(table["time"] * 1e6, table["v(vrect)"], label="VRECT", linewidth=0.6)
@@ -75,7 +82,7 @@ def startup(base):
 
 
 def trim_sweep(base):
-    path = newest(base, "**/spec/trim_sweep/tt/command.log")
+    path = newest(base, "**/spec/trim_sweep/tt/command.log", as_specified)
     lines = re.findall(r"comparator (\d) trip points \(mV, codes -16 to 15\): (.*)", path.read_text())
     if len(lines) != 2:
         raise SystemExit(f"{path}: trip point lines missing")
@@ -132,8 +139,10 @@ def ldo_loop(base):
 # ----------------------------------------------------------------------------
 
 def efficiency_vrect(base):
-    low = newest(base, "**/model/spec/model/tt_vdd_1.6/model.json")
+    low = newest(base, "**/model/spec/model/tt_vdd_1.6/model.json", as_specified)
     high = low.parent.parent / "tt_vdd_1.9" / "model.json"
+    if not as_specified(high):
+        raise SystemExit(f"{high}: no run as specified beside {low}")
     params, transistors_low = model_record(low)
     params_high, transistors_high = model_record(high)
 
@@ -158,8 +167,8 @@ def efficiency_vrect(base):
 
 
 def reverse_delay(base):
-    nominal = newest(base, "**/model/spec/model/tt_vdd_1.6/model.json")
-    slowed = newest(base, "**/model_slow/spec/model/tt_vdd_1.6/model.json")
+    nominal = newest(base, "**/model/spec/model/tt_vdd_1.6/model.json", as_specified)
+    slowed = newest(base, "**/model_slow/spec/model/tt_vdd_1.6/model.json", as_specified)
     params, transistors = model_record(nominal)
     params_slow, transistors_slow = model_record(slowed)
 
