@@ -495,8 +495,8 @@ model and schematic).
 The reverse charge against the comparator turn-off delay at tt, 1.6 V and
 100 uA is plotted below. The line is the model with the block figures of
 the nominal 1.6 V run and the delay swept. The dots are the transistor
-rectifier of that run and of a copy whose drivers turn off several ns later
-(2 pF on node E of each driver), and the square is the model with that
+rectifier of that run and of a copy whose comparators turn off 11.5 ns
+later (2 pF on node E of each driver), and the square is the model with that
 copy's own block figures (runs G and H, model and schematic).
 
 .. image:: reverse_delay_tt.png
