@@ -5,9 +5,12 @@
 VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 CONFIG  := signoff/horvel.toml
+CONFIGS := signoff/horvel.toml signoff/rect_core.toml
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all sim test pytest signoff slow runs crossings plots clean run-bias-loss run-rectifier-seeds
+.PHONY: all sim test pytest signoff layout slow runs crossings plots clean run-bias-loss run-rectifier-seeds
 
 all: test
 
@@ -17,14 +20,23 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 # whole macro at typical
-sim: $(VENV)/ready
+sim: $(VENV)/ready layout
 	signoff sim $(CONFIG) chain --corner tt
 
 pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q -m "not slow" tests
 
-signoff: $(VENV)/ready
-	signoff run $(CONFIG)
+# drawn rectifier core, from the Magic script in a clean folder
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/rect_core.tcl > rect_core.log 2>&1 \
+		|| { tail -n 40 rect_core.log; exit 1; }
+	@test -s build/layout/rect_core.gds || { tail -n 40 build/layout/rect_core.log; echo "layout: no GDS written" >&2; exit 1; }
+	@grep "^DRC_COUNT" build/layout/rect_core.log
+
+# every configuration, each run to its end so the log shows all verdicts
+signoff: $(VENV)/ready layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff
 
@@ -46,45 +58,46 @@ runs: run-passive run-trim-low run-vref-late run-load-drop run-offset run-trim-s
 
 # a copy of the project whose comparators have no bias, run from empty storage
 PASSIVE := build/passive
-run-passive: $(VENV)/ready
+run-passive: $(VENV)/ready layout
 	mkdir -p $(RUNS)
 	rm -rf $(PASSIVE) && mkdir -p $(PASSIVE)
 	git ls-files | tar cf - -T - | tar xf - -C $(PASSIVE)
+	mkdir -p $(PASSIVE)/build && cp -r build/layout $(PASSIVE)/build/
 	cd $(PASSIVE) && patch -p1 -i tests/cases/comparators_passive.patch
 	cd $(PASSIVE) && HORVEL_VARIANT=passive $(SIM) chain --corner ss_0C --samples 0 --out $(CURDIR)/$(RUNS)/passive_ss_0C 2>&1 \
 		| tee $(CURDIR)/$(RUNS)/passive_ss_0C.log
 
-run-trim-low: $(VENV)/ready
+run-trim-low: $(VENV)/ready layout
 	mkdir -p $(RUNS)
 	HORVEL_VARIANT=trim_low $(SIM) chain --corner ss_0C --out $(RUNS)/trim_low_ss_0C 2>&1 | tee $(RUNS)/trim_low_ss_0C.log
 	HORVEL_VARIANT=trim_low $(SIM) chain --corner ff_70C --out $(RUNS)/trim_low_ff_70C 2>&1 | tee $(RUNS)/trim_low_ff_70C.log
 
-run-vref-late: $(VENV)/ready
+run-vref-late: $(VENV)/ready layout
 	mkdir -p $(RUNS)
 	HORVEL_VARIANT=vref_late $(SIM) chain --corner tt --out $(RUNS)/vref_late_tt 2>&1 | tee $(RUNS)/vref_late_tt.log
 
-run-load-drop: $(VENV)/ready
+run-load-drop: $(VENV)/ready layout
 	mkdir -p $(RUNS)
 	HORVEL_VARIANT=load_drop $(SIM) chain --corner ff_70C --out $(RUNS)/load_drop_ff_70C 2>&1 | tee $(RUNS)/load_drop_ff_70C.log
 
-run-offset: $(VENV)/ready
+run-offset: $(VENV)/ready layout
 	mkdir -p $(RUNS)
 	HORVEL_VARIANT=offset_plus40 $(SIM) rectifier --corner ss_0C --at vdd=1.9 --samples 5 -j 6 --out $(RUNS)/offset_plus40 2>&1 | tee $(RUNS)/offset_plus40.log
 	HORVEL_VARIANT=offset_minus40 $(SIM) rectifier --corner ss_0C --at vdd=1.9 --samples 5 -j 6 --out $(RUNS)/offset_minus40 2>&1 | tee $(RUNS)/offset_minus40.log
 
-run-trim-seeds: $(VENV)/ready
+run-trim-seeds: $(VENV)/ready layout
 	mkdir -p $(RUNS)
 	$(SIM) trim_sweep --corner tt --samples 40 -j 8 --out $(RUNS)/trim_sweep_seeds 2>&1 | tee $(RUNS)/trim_sweep_seeds.log
 
 # one comparator's IB cut at a steady VRECT, at tt and ss_0C
 OUTSIDE := runs/outside.toml
 
-run-bias-loss: $(VENV)/ready
+run-bias-loss: $(VENV)/ready layout
 	mkdir -p $(RUNS)
 	signoff sim $(OUTSIDE) bias_loss --corner tt,ss_0C --samples 0 -j 2 --out $(RUNS)/bias_loss 2>&1 | tee $(RUNS)/bias_loss.log
 
 # the rectifier with five seeds at the slow and fast corners, 1.9 V
-run-rectifier-seeds: $(VENV)/ready
+run-rectifier-seeds: $(VENV)/ready layout
 	mkdir -p $(RUNS)
 	$(SIM) rectifier --corner ss_0C,ff_70C --at vdd=1.9 --samples 5 -j 5 --out $(RUNS)/rectifier_seeds 2>&1 \
 		| tee $(RUNS)/rectifier_seeds.log
@@ -93,7 +106,7 @@ run-rectifier-seeds: $(VENV)/ready
 CROSS   := runs/crossings.toml
 CORNERS := ss_70C,ff_0C,ff_70C_1v6,ss_lowrc,ff_highrc
 
-crossings: $(VENV)/ready
+crossings: $(VENV)/ready layout
 	mkdir -p $(RUNS)
 	signoff sim $(CROSS) comp_delay bias ldo clamp clamp_loop --corner $(CORNERS) --samples 0 -j 2 --out build/signoff/crossings 2>&1 \
 		| tee $(RUNS)/crossings.log
