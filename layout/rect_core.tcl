@@ -4,6 +4,7 @@
 
 set layout_dir [file dirname [file normalize [info script]]]
 source [file join $layout_dir common.tcl]
+source [file join $layout_dir comp.tcl]
 
 # ----------------------------------------------------------------------------
 # Vias and taps
@@ -151,4 +152,171 @@ core_via2 2.3 $yac
 rect metal3 2.1 -0.925 2.5 1.7
 rect metal3 -1.4 1.3 2.5 1.7
 core_via2 -1.2 1.5
+save core_power
 
+# ----------------------------------------------------------------------------
+# Core
+# ----------------------------------------------------------------------------
+# The comparators sit side by side as mirror images, each with its switch
+# gate output next to the centre line, and the power stage above them in a
+# guard ring of its own. The AC nodes swing a junction drop beyond the rails
+# at every edge, so the ring collects what they inject before it reaches
+# the comparators.
+draw_comp
+
+set comp_width 181.86
+set comp_top   22.93
+set comp_bottom -125.07
+set gap        7.1
+set yp         37.0
+
+load rect_core
+place_mirrored comp XCMPA 0 $comp_width [expr {-$gap / 2.0}]
+place comp XCMPB $gap 0
+place core_power XPOWER 0 $yp
+
+# guard ring round the power stage
+set ring_x 22.0
+set ring_bottom [expr {$yp - 7.4}]
+set ring_top    [expr {$yp + 8.0}]
+tap_ring p [expr {-$ring_x}] $ring_bottom $ring_x $ring_top 0.6
+
+# switch gates: metal3 down from the power stage, metal2 through the band
+foreach side {-1 1} gs {GS1 GS2} {
+    set x [expr {$side * 7.8}]
+    rect metal2 [expr {$x - 0.2}] [expr {$comp_top - 0.4}] [expr {$x + 0.2}] [expr {$yp - 4.3}]
+    box values [expr {$x - 0.2}]um [expr {$yp - 6.0}]um [expr {$x + 0.2}]um [expr {$yp - 5.8}]um
+    label $gs c metal2
+}
+
+# VSS: both halves of the pair and the ring to metal4, then a metal2 trunk down the centre
+set yvss [expr {$ring_bottom + 0.3}]
+foreach side {-1 1} {
+    set x [expr {$side * 3.8}]
+    core_via2 $x [expr {$yp + 0.725}]
+    rect via3   [expr {$x - 0.16}] [expr {$yp + 0.565}] [expr {$x + 0.16}] [expr {$yp + 0.885}]
+    rect metal4 [expr {$x - 0.3}] $yvss [expr {$x + 0.3}] [expr {$yp + 1.0}]
+    core_via1 $x $yvss
+    core_via2 $x $yvss
+    rect via3   [expr {$x - 0.16}] [expr {$yvss - 0.16}] [expr {$x + 0.16}] [expr {$yvss + 0.16}]
+}
+rect metal4 -4.1 [expr {$yvss - 0.3}] 4.1 [expr {$yvss + 0.3}]
+core_via2 0 $yvss
+rect via3 -0.16 [expr {$yvss - 0.16}] 0.16 [expr {$yvss + 0.16}]
+rect metal2 -1.0 [expr {$comp_bottom}] 1.0 [expr {$yvss + 0.2}]
+foreach side {-1 1} {
+    set x [expr {$side * ($gap + 0.25)}]
+    core_via1 $x -6.43
+    if {$side < 0} {
+        rect metal2 $x -6.73 -1.0 -6.13
+    } else {
+        rect metal2 1.0 -6.73 $x -6.13
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Band above the comparators
+# ----------------------------------------------------------------------------
+# Comparator pins, in the cell's own coordinates
+set pin_ac    62.55
+set pin_acb   61.05
+set pin_gt    8.85
+set pin_y     22.73
+set rail_y    21.73
+set tap_x     100.0
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.3}] [expr {$x + 0.2}] [expr {$y + 0.3}]
+    rect via3   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+}
+set y_ac1  24.3
+set y_ac2  25.8
+set y_vcmp 27.6
+set y_top  [expr {$ring_top + 1.0}]
+
+# AC1 to comparator A's AC and comparator B's ACB, AC2 the other way round.
+# Only the drop from A's ACB crosses the AC1 bus, on metal4.
+set a_ac  [expr {-$gap - $pin_ac}]
+set a_acb [expr {-$gap - $pin_acb}]
+set b_ac  [expr {$gap + $pin_ac}]
+set b_acb [expr {$gap + $pin_acb}]
+rect metal3 [expr {$a_ac - 0.2}] [expr {$y_ac1 - 0.3}] [expr {$b_acb + 0.2}] [expr {$y_ac1 + 0.3}]
+rect metal3 [expr {$a_acb - 0.2}] [expr {$y_ac2 - 0.3}] [expr {$b_ac + 0.2}] [expr {$y_ac2 + 0.3}]
+foreach x [list $a_ac $b_acb] {
+    core_via2 $x $pin_y
+    rect metal3 [expr {$x - 0.2}] $pin_y [expr {$x + 0.2}] $y_ac1
+}
+core_via2 $b_ac $pin_y
+rect metal3 [expr {$b_ac - 0.2}] $pin_y [expr {$b_ac + 0.2}] $y_ac2
+core_via2 $a_acb $pin_y
+via3 $a_acb $pin_y
+rect metal4 [expr {$a_acb - 0.3}] $pin_y [expr {$a_acb + 0.3}] $y_ac2
+via3 $a_acb $y_ac2
+
+# power stage AC and VSW rows out past the well devices; AC on metal4 down
+# to its bus and up to the top edge, VSW on metal3 up to the top edge
+foreach side {-1 1} ybus [list $y_ac1 $y_ac2] {
+    set xa [expr {$side * 20.3}]
+    set xv [expr {$side * 21.3}]
+    rect metal2 [expr {min($side * 19.0, $side * 20.6)}] [expr {$yp - 1.0}] [expr {max($side * 19.0, $side * 20.6)}] [expr {$yp - 0.45}]
+    rect metal2 [expr {min($side * 19.0, $side * 21.6)}] [expr {$yp + 0.45}] [expr {max($side * 19.0, $side * 21.6)}] [expr {$yp + 1.0}]
+    core_via2 $xa [expr {$yp - 0.725}]
+    via3 $xa [expr {$yp - 0.725}]
+    rect metal4 [expr {$xa - 0.3}] $ybus [expr {$xa + 0.3}] $y_top
+    via3 $xa $ybus
+    core_via2 $xv [expr {$yp + 0.725}]
+    rect metal3 [expr {$xv - 0.2}] [expr {$yp + 0.725}] [expr {$xv + 0.2}] $y_top
+}
+
+# VCMP: the comparator rails to a metal3 bus and up the left-hand side
+set x_vcmp -27.0
+rect metal3 [expr {-$tap_x - 0.2}] [expr {$y_vcmp - 0.3}] [expr {$tap_x + 0.2}] [expr {$y_vcmp + 0.3}]
+foreach x [list [expr {-$tap_x}] $tap_x] {
+    core_via1 $x $rail_y
+    core_via2 $x $rail_y
+    rect metal3 [expr {$x - 0.2}] $rail_y [expr {$x + 0.2}] $y_vcmp
+}
+rect metal3 [expr {$x_vcmp - 0.3}] $y_vcmp [expr {$x_vcmp + 0.3}] $y_top
+
+# test outputs on metal2, out past the guard ring and up
+foreach side {-1 1} {
+    set xg [expr {$side * ($gap + $pin_gt)}]
+    set xo [expr {$side * 25.0}]
+    rect metal2 [expr {$xg - 0.16}] [expr {$pin_y - 0.2}] [expr {$xg + 0.16}] 29.2
+    rect metal2 [expr {min($xg, $xo) - 0.16}] 28.8 [expr {max($xg, $xo) + 0.16}] 29.2
+    rect metal2 [expr {$xo - 0.2}] 28.8 [expr {$xo + 0.2}] $y_top
+}
+
+# ----------------------------------------------------------------------------
+# Ports
+# ----------------------------------------------------------------------------
+# each port on top-cell metal over the wire it names
+proc port_pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    pin $name $layer $x1 $y1 $x2 $y2
+}
+
+set yt1 [expr {$y_top - 0.4}]
+port_pin AC1  metal4 -20.6 $yt1 -20.0 $y_top
+port_pin AC2  metal4  20.0 $yt1  20.6 $y_top
+port_pin VSW1 metal3 -21.5 $yt1 -21.1 $y_top
+port_pin VSW2 metal3  21.1 $yt1  21.5 $y_top
+port_pin VCMP metal3 [expr {$x_vcmp - 0.3}] $yt1 [expr {$x_vcmp + 0.3}] $y_top
+port_pin G1   metal2 -25.2 $yt1 -24.8 $y_top
+port_pin G2   metal2  24.8 $yt1  25.2 $y_top
+port_pin VSS  metal2 -1.0 $comp_bottom 1.0 [expr {$comp_bottom + 0.6}]
+
+# bias inputs on the outer sides, trim pins on the bottom edge
+set xedge [expr {$gap + $comp_width}]
+foreach side {-1 1} channel {1 2} {
+    set x1 [expr {$side > 0 ? $xedge - 0.4 : -$xedge}]
+    set x2 [expr {$side > 0 ? $xedge : -$xedge + 0.4}]
+    port_pin IB$channel  metal2 $x1 4.84 $x2 5.10
+    port_pin ITR$channel metal2 $x1 6.22 $x2 6.48
+    foreach bit {4 3 2 1 0} index {0 1 2 3 4} {
+        set xc [expr {$side * ($gap + 168.26 + 0.42 * $index)}]
+        port_pin T${channel}_$bit metal2 [expr {$xc - 0.14}] $comp_bottom [expr {$xc + 0.14}] [expr {$comp_bottom + 0.6}]
+    }
+}
+
+save rect_core
