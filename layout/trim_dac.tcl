@@ -1,0 +1,467 @@
+# ============================================================================
+# trim_dac.tcl        Layout of the five-bit offset trim DAC
+# ============================================================================
+# Devices sit in rows of shared guard rings. Every source, drain and resistor
+# end drops a metal1 leg into the channel below its row, every gate a leg into
+# the channel above. A channel holds one metal2 track a net, and nets that
+# leave a channel run on metal1 trunks in the left margin.
+
+set trim_dir [file dirname [file normalize [info script]]]
+source [file join $trim_dir common.tcl]
+
+# ----------------------------------------------------------------------------
+# Grid
+# ----------------------------------------------------------------------------
+set trim_pitch      0.42  ;# track and trunk pitch
+set trim_wire       0.26  ;# track and trunk width
+set trim_leg        0.23  ;# leg width, as the generator strips
+set trim_margin     0.50  ;# outline to first trunk
+set trim_clear      0.40  ;# row extent to first track
+set trim_pin_depth  0.60
+
+# ----------------------------------------------------------------------------
+# Device geometry
+# ----------------------------------------------------------------------------
+# Offsets from the generator origin, read back from the GDS of each device
+# kind with botc 0, topc 1 and no metal on the rings.
+proc trim_geometry {kind w l} {
+    switch $kind {
+        n {
+            return [dict create ringx [expr {$l / 2.0 + 0.8}] ringy [expr {$w / 2.0 + 0.715}] \
+                sdx [expr {$l / 2.0 + 0.145}] sdy [expr {-0.155 - $w / 2.0}] \
+                gy [expr {-0.155 + $w / 2.0 + 0.39}] halo 0.125]
+        }
+        p {
+            return [dict create ringx [expr {$l / 2.0 + 0.8}] ringy [expr {$w / 2.0 + 0.74}] \
+                sdx [expr {$l / 2.0 + 0.145}] sdy [expr {-0.18 - $w / 2.0}] \
+                gy [expr {-0.18 + $w / 2.0 + 0.435}] halo 0.18]
+        }
+        r  { return [dict create ringx 5.09 ringy 13.68 sdx 4.095 sdy -12.3 halo 0.125] }
+        rd { return [dict create ringx 0.995 ringy 14.42 sdx 0 sdy -12.0 halo 0.125] }
+    }
+    error "trim_geometry: unknown device kind $kind"
+}
+
+proc trim_cell {kind w l} {
+    switch $kind {
+        n  { return trim_n_[string map {. p} $w]_[string map {. p} $l] }
+        p  { return trim_p_[string map {. p} $w]_[string map {. p} $l] }
+        r  { return trim_res_snake }
+        rd { return trim_res_dummy }
+    }
+}
+
+proc trim_make_cell {kind w l} {
+    set cell [trim_cell $kind $w $l]
+    set rings {viagb 0 viagt 0 viagl 0 viagr 0}
+    switch $kind {
+        n  { mkdev $cell sky130_fd_pr__nfet_01v8 [concat [list w $w l $l nf 1 botc 0 topc 1] $rings] }
+        p  { mkdev $cell sky130_fd_pr__pfet_01v8 [concat [list w $w l $l nf 1 botc 0 topc 1] $rings] }
+        r  { mkdev $cell sky130_fd_pr__res_high_po_0p69 [concat {w 0.69 l 23.375 nx 8 snake 1} $rings] }
+        rd { mkdev $cell sky130_fd_pr__res_high_po_0p69 [concat {w 0.69 l 23.375 nx 1} $rings] }
+    }
+}
+
+proc trim_fmt {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc trim_box {layer x1 y1 x2 y2} {
+    rect $layer [trim_fmt $x1] [trim_fmt $y1] [trim_fmt $x2] [trim_fmt $y2]
+}
+
+# Via1 with the metal1 landing that its directional enclosure needs
+proc trim_via {x y} {
+    trim_box metal1 [expr {$x - 0.14}] [expr {$y - 0.18}] [expr {$x + 0.14}] [expr {$y + 0.18}]
+    trim_box via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# ----------------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------------
+# Rows from the bottom edge up. A MOS entry is {name kind w l left gate right},
+# with the drain on the left. {tie NET} ties the ring of the next device, and
+# {gap D} leaves D um between two separate rings.
+
+proc trim_rows {} {
+    set rows {}
+
+    # Pin inverters and switches
+    lappend rows {
+        {tie VRECT}
+        {XIP0 p 0.5 4 T0B T0 VRECT} {XIP1 p 0.5 4 T1B T1 VRECT} {XIP2 p 0.5 4 T2B T2 VRECT}
+        {XIP3 p 0.5 4 T3B T3 VRECT} {XIP4 p 0.5 4 T4B T4 VRECT}
+        {gap 1.5}
+        {tie VSS}
+        {XIN0 n 0.5 0.5 T0B T0 VSS} {XIN1 n 0.5 0.5 T1B T1 VSS} {XIN2 n 0.5 0.5 T2B T2 VSS}
+        {XIN3 n 0.5 0.5 T3B T3 VSS} {XIN4 n 0.5 0.5 T4B T4 VSS}
+        {XBH n 1 0.15 SIN SIN XH}   {XHS n 0.5 0.15 XH T4B HD}
+        {XB0 n 1 0.15 SIN SIN X0}   {XG0 n 0.5 0.15 X0 T4B P0}  {XS0 n 2 1 P0 T0 D0}
+        {XB1 n 2 0.15 SIN SIN X1}   {XG1 n 0.5 0.15 X1 T4B P1}  {XS1 n 4 1 P1 T1 D1}
+        {XBA n 4 0.15 SIN SIN XA}   {XGA n 0.5 0.15 XA T4B PA}  {XSA2 n 8 1 PA T2 DA} {XSA3 n 8 1 PA T3 DA}
+        {XBB n 4 0.15 SIN SIN XB}   {XGB n 0.5 0.15 XB T4B PB}  {XSB n 8 1 PB T3 DB}
+        {XBC n 4 0.15 SIN SIN XC}   {XGC n 0.5 0.15 XC T4B PC}  {XSC2 n 16 1 PC T2 DCM} {XSC3 n 16 1 DCM T3 DC}
+        {XHR n 2 1 SREF T4 HD}
+        {XR0 n 1 0.5 SREF T0B Q0}   {XT0 n 2 1 Q0 T4 D0}
+        {XR1 n 2 0.5 SREF T1B Q1}   {XT1 n 4 1 Q1 T4 D1}
+        {XRA2 n 2 0.5 SREF T2B QA}  {XRA3 n 2 0.5 SREF T3B QA}  {XTA n 8 1 QA T4 DA}
+        {XRB n 2 0.5 SREF T3B QB}   {XTB n 8 1 QB T4 DB}
+        {XRC2 n 4 0.5 SREF T2B RC}  {XRC3 n 4 0.5 RC T3B QC}    {XTC n 8 1 QC T4 DC}
+    }
+
+    # Keepers, each beside its supply device
+    lappend rows {
+        {tie VSS}
+        {XKH n 0.5 20 VRECT T4B HD}
+        {XKG0 n 1 0.5 VRECT T4B K0}     {XK0 n 0.5 20 K0 T0 D0}
+        {XKG1 n 1 0.5 VRECT T4B K1}     {XK1 n 1 20 K1 T1 D1}
+        {XKRH n 0.5 20 VRECT T4 HD}
+        {XKGR0 n 1 0.5 VRECT T0B KR0}   {XKR0 n 0.5 20 KR0 T4 D0}
+    }
+    lappend rows {
+        {tie VSS}
+        {XKGR1 n 1 0.5 VRECT T1B KR1}   {XKR1 n 1 20 KR1 T4 D1}
+        {XKGA2 n 2 0.5 VRECT T4B KA2}   {XKA2 n 2 20 KA2 T2 DA}
+        {XKGA3 n 2 0.5 VRECT T4B KA3}   {XKA3 n 2 20 KA3 T3 DA}
+        {XKGB n 2 0.5 VRECT T4B KB}     {XKB n 2 20 KB T3 DB}
+        {XKGRB n 2 0.5 VRECT T3B KRB}   {XKRB n 2 20 KRB T4 DB}
+    }
+    lappend rows {
+        {tie VSS}
+        {XKGC n 2 0.5 VRECT T4B KCS}    {XKC2 n 4 20 KCS T2 KC}     {XKC3 n 4 20 KC T3 DC}
+        {XKGRA2 n 2 0.5 VRECT T2B KRA}  {XKGRA3 n 2 0.5 VRECT T3B KRA} {XKRA n 2 20 KRA T4 DA}
+        {XKGRC2 n 2 0.5 VRECT T2B KRC1} {XKGRC3 n 2 0.5 KRC1 T3B KRCS}
+        {XKRC2 n 4 20 KRCS T4 KRC}      {XKRC3 n 4 20 KRC T4 DC}
+    }
+
+    # Unit array, four by five with a ring of dummies. Segments A, B and C
+    # each take two pairs of places mirrored through the array centre, and
+    # the pairs (XH1, XH2), (XU1_1, XU1_2), (XD1, XD3) and (XD2, XU0_1) do
+    # the same. Every unit has its drain on the left.
+    set units {
+        {XH1 HD H}  {XUA_1 DA VSS} {XUB_1 DB VSS} {XD1 ITR VSS}
+        {XUB_2 DB VSS} {XUC_1 DC VSS} {XU1_1 D1 VSS} {XUA_2 DA VSS}
+        {XUC_2 DC VSS} {XD2 ITR VSS} {XU0_1 D0 VSS} {XUC_3 DC VSS}
+        {XUA_3 DA VSS} {XU1_2 D1 VSS} {XUC_4 DC VSS} {XUB_3 DB VSS}
+        {XD3 ITR VSS} {XUB_4 DB VSS} {XUA_4 DA VSS} {XH2 H VSS}
+    }
+    set dummy {n 2 20 VSS VSS VSS}
+    set row [list {tie VSS}]
+    for {set column 0} {$column < 6} {incr column} {
+        lappend row [concat DUMB$column $dummy]
+    }
+    lappend rows $row
+    for {set line 0} {$line < 5} {incr line} {
+        set row [list {tie VSS} [concat DUML$line $dummy]]
+        for {set column 0} {$column < 4} {incr column} {
+            lassign [lindex $units [expr {$line * 4 + $column}]] name drain source
+            lappend row [list $name n 2 20 $drain ITR $source]
+        }
+        lappend row [concat DUMR$line $dummy]
+        lappend rows $row
+    }
+    set row [list {tie VSS}]
+    for {set column 0} {$column < 6} {incr column} {
+        lappend row [concat DUMT$column $dummy]
+    }
+    lappend rows $row
+
+    # Input and reference resistors, interleaved between two dummies
+    lappend rows {
+        {tie VSS}
+        {RDUM0 rd 0.69 23.375 VSS - VSS}
+        {XRIN1 r 0.69 23.375 AC - SIN}   {XRREF1 r 0.69 23.375 VRECT - SREF}
+        {XRREF2 r 0.69 23.375 SREF - VRECT} {XRIN2 r 0.69 23.375 SIN - AC}
+        {RDUM1 rd 0.69 23.375 VSS - VSS}
+    }
+    return $rows
+}
+
+# ----------------------------------------------------------------------------
+# Cell
+# ----------------------------------------------------------------------------
+proc draw_trim_dac {} {
+    global trim_pitch trim_wire trim_leg trim_margin trim_clear trim_pin_depth
+
+    # Stale cells from an earlier run would be loaded and drawn over
+    foreach file [glob -nocomplain trim_*.mag] { file delete $file }
+
+    set rows [trim_rows]
+    set top_pins    {AC SIN SREF VRECT ITR VSS}
+    set bottom_pins {T0 T1 T2 T3 T4 VSS}
+
+    # Device cells
+    set made {}
+    foreach row $rows {
+        foreach entry $row {
+            if {[llength $entry] < 7} { continue }
+            lassign $entry name kind w l
+            set cell [trim_cell $kind $w $l]
+            if {$cell ni $made} {
+                trim_make_cell $kind $w $l
+                lappend made $cell
+            }
+        }
+    }
+
+    # Row contents, relative to the row's left ring edge and ring bottom
+    set row_data {}
+    foreach row $rows {
+        set places {}
+        set legs {}
+        set extras {}
+        set tie ""
+        set gap -1
+        set previous ""
+        set top 0
+        set right 0
+        foreach entry $row {
+            switch [lindex $entry 0] {
+                tie { set tie [lindex $entry 1]; set group_tie $tie; continue }
+                gap { set gap [lindex $entry 1]; continue }
+            }
+            lassign $entry name kind w l left gate rightnet
+            set geometry [trim_geometry $kind $w $l]
+            dict with geometry {}
+
+            # Rings of unequal height may not share a side, so each such
+            # device starts a ring group of its own with its own tie
+            if {$previous ne "" && $gap < 0 && $ringy != [lindex $previous 2]} {
+                set gap 0.4
+                set tie $group_tie
+            }
+            if {$previous eq ""} {
+                set ox $ringx
+            } elseif {$gap >= 0} {
+                set ox [expr {[lindex $previous 0] + [lindex $previous 1] + $gap + $ringx}]
+            } else {
+                # Neighbouring rings share their side strip
+                set ox [expr {[lindex $previous 0] + [lindex $previous 1] + $ringx - 0.17}]
+            }
+            set oy $ringy
+            set previous [list $ox $ringx $ringy]
+            set gap -1
+            lappend places [list $name [trim_cell $kind $w $l] $ox $oy]
+
+            switch $kind {
+                n - p {
+                    lappend legs [list [expr {$ox - $sdx}] $left down [expr {$oy + $sdy + 0.1}]]
+                    lappend legs [list [expr {$ox + $sdx}] $rightnet down [expr {$oy + $sdy + 0.1}]]
+                    # Long gates take their leg off centre, clear of the
+                    # drain legs of the row above
+                    set gx [expr {$l >= 4 ? $ox + 1.5 : $ox}]
+                    lappend legs [list $gx $gate up [expr {$oy + $gy - 0.1}]]
+                }
+                r {
+                    foreach side {-1 1} net [list $left $rightnet] {
+                        set x [expr {$ox + $side * $sdx}]
+                        lappend extras [list metal1 [expr {$x - 0.115}] [expr {$oy - 12.895}] [expr {$x + 0.115}] [expr {$oy - 12.205}]]
+                        foreach y {-12.75 -12.35} {
+                            lappend extras [list viali [expr {$x - 0.085}] [expr {$oy + $y - 0.085}] [expr {$x + 0.085}] [expr {$oy + $y + 0.085}]]
+                        }
+                        lappend legs [list $x $net down [expr {$oy + $sdy}]]
+                    }
+                }
+                rd {
+                    # Dummy shorted end to end
+                    lappend extras [list metal1 [expr {$ox - 0.115}] [expr {$oy - 11.7}] [expr {$ox + 0.115}] [expr {$oy + 11.7}]]
+                    lappend legs [list $ox VSS down [expr {$oy + $sdy}]]
+                }
+            }
+            if {$tie ne ""} {
+                set x [expr {$ox - $ringx + 0.085}]
+                lappend extras [list viali [expr {$x - 0.085}] 0 [expr {$x + 0.085}] 0.17]
+                lappend extras [list metal1 [expr {$x - 0.115}] -0.06 [expr {$x + 0.115}] 0.23]
+                lappend legs [list $x $tie down 0.1]
+                set tie ""
+            }
+            set top [expr {max($top, 2 * $ringy)}]
+            set right [expr {$ox + $ringx}]
+        }
+        lappend row_data [dict create places $places legs $legs extras $extras top $top right $right]
+    }
+    set row_count [llength $rows]
+
+    # Channel tracks: nets from the row below, shared nets, nets from above
+    set tracks {}
+    for {set channel 0} {$channel <= $row_count} {incr channel} {
+        set below {}
+        set above {}
+        if {$channel > 0} {
+            foreach leg [dict get [lindex $row_data [expr {$channel - 1}]] legs] {
+                if {[lindex $leg 2] eq "up" && [lindex $leg 1] ni $below} { lappend below [lindex $leg 1] }
+            }
+        }
+        if {$channel < $row_count} {
+            foreach leg [dict get [lindex $row_data $channel] legs] {
+                if {[lindex $leg 2] eq "down" && [lindex $leg 1] ni $above} { lappend above [lindex $leg 1] }
+            }
+        }
+        set order {}
+        foreach net $below { if {$net ni $above} { lappend order $net } }
+        foreach net $below { if {$net in $above} { lappend order $net } }
+        foreach net $above { if {$net ni $below} { lappend order $net } }
+        lappend tracks $order
+    }
+
+    # Trunks: pin nets first, then nets seen in more than one channel
+    set trunk_nets {}
+    foreach net [concat $top_pins $bottom_pins] {
+        if {$net ni $trunk_nets} { lappend trunk_nets $net }
+    }
+    set seen {}
+    foreach order $tracks {
+        foreach net $order { dict incr seen $net }
+    }
+    dict for {net count} $seen {
+        if {$count > 1 && $net ni $trunk_nets} { lappend trunk_nets $net }
+    }
+    set trunk_x {}
+    set index 0
+    foreach net $trunk_nets {
+        dict set trunk_x $net [expr {$index * $trim_pitch + $trim_wire / 2.0}]
+        incr index
+    }
+    set device_x [expr {$index * $trim_pitch + 0.8}]
+
+    # Vertical stack
+    set y [expr {$trim_pin_depth + 0.3}]
+    set channel_y {}
+    set row_y {}
+    for {set channel 0} {$channel <= $row_count} {incr channel} {
+        set count [llength [lindex $tracks $channel]]
+        lappend channel_y [expr {$y + $trim_clear + $trim_wire / 2.0}]
+        set y [expr {$y + 2 * $trim_clear + max(0, $count - 1) * $trim_pitch + $trim_wire}]
+        if {$channel < $row_count} {
+            set y [expr {$y + 0.18}]
+            lappend row_y $y
+            set y [expr {$y + [dict get [lindex $row_data $channel] top] + 0.18}]
+        }
+    }
+    set height [expr {$y + $trim_pin_depth + 0.3}]
+
+    load trim_dac
+
+    # Devices and their extra paint
+    set width 0
+    for {set index 0} {$index < $row_count} {incr index} {
+        set data [lindex $row_data $index]
+        set base [lindex $row_y $index]
+        foreach place [dict get $data places] {
+            lassign $place name cell ox oy
+            place $cell $name [trim_fmt [expr {$device_x + $ox}]] [trim_fmt [expr {$base + $oy}]]
+        }
+        foreach extra [dict get $data extras] {
+            lassign $extra layer x1 y1 x2 y2
+            trim_box $layer [expr {$device_x + $x1}] [expr {$base + $y1}] [expr {$device_x + $x2}] [expr {$base + $y2}]
+        }
+        set width [expr {max($width, $device_x + [dict get $data right] + 0.5)}]
+    }
+
+    # Legs and their track vias
+    set via_x {}
+    set conflicts 0
+    for {set index 0} {$index < $row_count} {incr index} {
+        set base [lindex $row_y $index]
+        foreach leg [dict get [lindex $row_data $index] legs] {
+            lassign $leg x net direction end
+            set x [expr {$device_x + $x}]
+            set channel [expr {$direction eq "up" ? $index + 1 : $index}]
+            set track [lsearch -exact [lindex $tracks $channel] $net]
+            set ty [expr {[lindex $channel_y $channel] + $track * $trim_pitch}]
+            if {$direction eq "up"} {
+                trim_box metal1 [expr {$x - $trim_leg / 2}] [expr {$base + $end}] [expr {$x + $trim_leg / 2}] $ty
+            } else {
+                trim_box metal1 [expr {$x - $trim_leg / 2}] $ty [expr {$x + $trim_leg / 2}] [expr {$base + $end}]
+            }
+            trim_via $x $ty
+            dict lappend via_x $channel,$net $x
+            lappend spans($channel) [list $x $net $direction $ty]
+        }
+    }
+
+    # Legs entering one channel from both sides must not meet
+    foreach channel [array names spans] {
+        foreach first $spans($channel) {
+            lassign $first x1 net1 direction1 y1
+            if {$direction1 ne "up"} { continue }
+            foreach second $spans($channel) {
+                lassign $second x2 net2 direction2 y2
+                if {$direction2 ne "down" || $net1 eq $net2} { continue }
+                if {abs($x1 - $x2) < 0.45 && $y2 - $y1 < 0.55} {
+                    puts "TRIM_LEG_CONFLICT channel $channel $net1 at $x1 and $net2 at $x2"
+                    incr conflicts
+                }
+            }
+        }
+    }
+
+    # Tracks, trunks and their vias
+    set trunk_span {}
+    for {set channel 0} {$channel <= $row_count} {incr channel} {
+        set track 0
+        foreach net [lindex $tracks $channel] {
+            set ty [expr {[lindex $channel_y $channel] + $track * $trim_pitch}]
+            set xs [dict get $via_x $channel,$net]
+            if {[dict exists $trunk_x $net]} {
+                set tx [dict get $trunk_x $net]
+                lappend xs $tx
+                trim_via $tx $ty
+                dict lappend trunk_span $net $ty
+            } elseif {[llength $xs] < 2} {
+                puts "TRIM_OPEN $net has one connection in channel $channel"
+                incr conflicts
+            }
+            set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+            set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+            trim_box metal2 $x1 [expr {$ty - $trim_wire / 2}] $x2 [expr {$ty + $trim_wire / 2}]
+            incr track
+        }
+    }
+    foreach net $trunk_nets {
+        set tx [dict get $trunk_x $net]
+        set ys [expr {[dict exists $trunk_span $net] ? [dict get $trunk_span $net] : {}}]
+        if {$net in $top_pins} {
+            set py [expr {$height - $trim_pin_depth / 2}]
+            trim_via $tx $py
+            lappend ys $py
+            trim_box metal2 [expr {$tx - 0.14}] [expr {$height - $trim_pin_depth}] [expr {$tx + 0.14}] $height
+            pin $net metal2 [trim_fmt [expr {$tx - 0.14}]] [trim_fmt [expr {$height - $trim_pin_depth}]] \
+                [trim_fmt [expr {$tx + 0.14}]] [trim_fmt $height]
+        }
+        if {$net in $bottom_pins} {
+            set py [expr {$trim_pin_depth / 2}]
+            trim_via $tx $py
+            lappend ys $py
+            trim_box metal2 [expr {$tx - 0.14}] 0 [expr {$tx + 0.14}] $trim_pin_depth
+            pin $net metal2 [trim_fmt [expr {$tx - 0.14}]] 0 [trim_fmt [expr {$tx + 0.14}]] [trim_fmt $trim_pin_depth]
+        }
+        if {[llength $ys] < 2} {
+            puts "TRIM_OPEN trunk $net reaches one channel"
+            incr conflicts
+            continue
+        }
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
+        set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+        trim_box metal1 [expr {$tx - $trim_wire / 2}] $y1 [expr {$tx + $trim_wire / 2}] $y2
+    }
+
+    save trim_dac
+    puts [format "TRIM_OUTLINE 0 0 %.3f %.3f" $width $height]
+    if {$conflicts > 0} {
+        error "trim_dac: $conflicts wiring conflicts"
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Stand-alone run
+# ----------------------------------------------------------------------------
+if {[file tail [info script]] eq [file tail [lindex $argv end]]} {
+    # GDS before DRC, because a gds write after the full DRC style has run
+    # leaves the resistor implant (RPM) out of the resistor cells
+    draw_trim_dac
+    load trim_dac
+    gds write trim_dac
+    drc_report trim_dac
+    quit -noprompt
+}
