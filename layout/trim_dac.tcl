@@ -23,42 +23,67 @@ set trim_pin_depth  0.60
 # Device geometry
 # ----------------------------------------------------------------------------
 # Offsets from the generator origin, read back from the GDS of each device
-# kind with botc 0, topc 1 and no metal on the rings.
+# kind with botc 0, topc 1 and no metal on the rings. Channels wider than
+# 4 um are folded into 4 um fingers, so the switch row is no taller than its
+# 4 um devices. The strips list gives the x of every source and drain.
+proc trim_fingers {w} {
+    return [expr {$w > 4 ? int(round($w / 4.0)) : 1}]
+}
+
 proc trim_geometry {kind w l} {
     switch $kind {
-        n {
-            return [dict create ringx [expr {$l / 2.0 + 0.8}] ringy [expr {$w / 2.0 + 0.715}] \
-                sdx [expr {$l / 2.0 + 0.145}] sdy [expr {-0.155 - $w / 2.0}] \
-                gy [expr {-0.155 + $w / 2.0 + 0.39}] halo 0.125]
+        n - p {
+            set fingers [trim_fingers $w]
+            set finger_w [expr {double($w) / $fingers}]
+            set span [expr {$fingers * $l + ($fingers - 1) * 0.29}]
+            set strips {}
+            for {set index 0} {$index <= $fingers} {incr index} {
+                lappend strips [expr {-$span / 2.0 - 0.145 + $index * ($l + 0.29)}]
+            }
+            if {$kind eq "n"} {
+                set ringy [expr {$finger_w / 2.0 + 0.715}]
+                set centre -0.155
+                set pad 0.39
+                set halo 0.125
+            } else {
+                set ringy [expr {$finger_w / 2.0 + 0.74}]
+                set centre -0.18
+                set pad 0.435
+                set halo 0.18
+            }
+            return [dict create fingers $fingers finger_w $finger_w span $span strips $strips \
+                ringx [expr {$span / 2.0 + 0.8}] ringy $ringy \
+                sdy [expr {$centre - $finger_w / 2.0}] gy [expr {$centre + $finger_w / 2.0 + $pad}] halo $halo]
         }
-        p {
-            return [dict create ringx [expr {$l / 2.0 + 0.8}] ringy [expr {$w / 2.0 + 0.74}] \
-                sdx [expr {$l / 2.0 + 0.145}] sdy [expr {-0.18 - $w / 2.0}] \
-                gy [expr {-0.18 + $w / 2.0 + 0.435}] halo 0.18]
-        }
-        r  { return [dict create ringx 5.09 ringy 13.68 sdx 4.095 sdy -12.3 halo 0.125] }
-        rd { return [dict create ringx 0.995 ringy 14.42 sdx 0 sdy -12.0 halo 0.125] }
+        r  { return [dict create ringx 9.77 ringy 7.895 sdx 8.775 sdy -6.515 pad -7.245 halo 0.125] }
+        rd { return [dict create ringx 0.995 ringy 8.635 sdx 0 sdy -6.5 strap 5.9 halo 0.125] }
     }
     error "trim_geometry: unknown device kind $kind"
 }
 
 proc trim_cell {kind w l} {
+    set size [string map {. p} [expr {double($w) / [trim_fingers $w]}]]_[string map {. p} $l]
+    if {[trim_fingers $w] > 1} { append size _x[trim_fingers $w] }
     switch $kind {
-        n  { return trim_n_[string map {. p} $w]_[string map {. p} $l] }
-        p  { return trim_p_[string map {. p} $w]_[string map {. p} $l] }
+        n  { return trim_n_$size }
+        p  { return trim_p_$size }
         r  { return trim_res_snake }
         rd { return trim_res_dummy }
     }
 }
 
+# Sixteen fingers of 11.81 um extract as l = 187.01, because Magic takes
+# about 0.13 um off the length at each bend.
 proc trim_make_cell {kind w l} {
     set cell [trim_cell $kind $w $l]
     set rings {viagb 0 viagt 0 viagl 0 viagr 0}
+    set fingers [trim_fingers $w]
+    set mos [list w [expr {double($w) / $fingers}] l $l nf $fingers botc 0 topc 1]
     switch $kind {
-        n  { mkdev $cell sky130_fd_pr__nfet_01v8 [concat [list w $w l $l nf 1 botc 0 topc 1] $rings] }
-        p  { mkdev $cell sky130_fd_pr__pfet_01v8 [concat [list w $w l $l nf 1 botc 0 topc 1] $rings] }
-        r  { mkdev $cell sky130_fd_pr__res_high_po_0p69 [concat {w 0.69 l 23.375 nx 8 snake 1} $rings] }
-        rd { mkdev $cell sky130_fd_pr__res_high_po_0p69 [concat {w 0.69 l 23.375 nx 1} $rings] }
+        n  { mkdev $cell sky130_fd_pr__nfet_01v8 [concat $mos $rings] }
+        p  { mkdev $cell sky130_fd_pr__pfet_01v8 [concat $mos $rings] }
+        r  { mkdev $cell sky130_fd_pr__res_high_po_0p69 [concat {w 0.69 l 11.81 nx 16 snake 1} $rings] }
+        rd { mkdev $cell sky130_fd_pr__res_high_po_0p69 [concat {w 0.69 l 11.81 nx 1} $rings] }
     }
 }
 
@@ -169,10 +194,10 @@ proc trim_rows {} {
     # Input and reference resistors, interleaved between two dummies
     lappend rows {
         {tie VSS}
-        {RDUM0 rd 0.69 23.375 VSS - VSS}
-        {XRIN1 r 0.69 23.375 AC - SIN}   {XRREF1 r 0.69 23.375 VRECT - SREF}
-        {XRREF2 r 0.69 23.375 SREF - VRECT} {XRIN2 r 0.69 23.375 SIN - AC}
-        {RDUM1 rd 0.69 23.375 VSS - VSS}
+        {RDUM0 rd 0.69 11.81 VSS - VSS}
+        {XRIN1 r 0.69 11.81 AC - SIN}   {XRREF1 r 0.69 11.81 VRECT - SREF}
+        {XRREF2 r 0.69 11.81 SREF - VRECT} {XRIN2 r 0.69 11.81 SIN - AC}
+        {RDUM1 rd 0.69 11.81 VSS - VSS}
     }
     return $rows
 }
@@ -245,8 +270,17 @@ proc draw_trim_dac {} {
 
             switch $kind {
                 n - p {
-                    lappend legs [list [expr {$ox - $sdx}] $left down [expr {$oy + $sdy + 0.1}]]
-                    lappend legs [list [expr {$ox + $sdx}] $rightnet down [expr {$oy + $sdy + 0.1}]]
+                    set index 0
+                    foreach strip $strips {
+                        set net [expr {$index % 2 ? $rightnet : $left}]
+                        lappend legs [list [expr {$ox + $strip}] $net down [expr {$oy + $sdy + 0.1}]]
+                        incr index
+                    }
+                    if {$fingers > 1} {
+                        # Gate pads of the fingers joined
+                        lappend extras [list metal1 [expr {$ox - $span / 2.0 + 0.02}] [expr {$oy + $gy - 0.23}] \
+                            [expr {$ox + $span / 2.0 - 0.02}] [expr {$oy + $gy}]]
+                    }
                     # Long gates take their leg off centre, clear of the
                     # drain legs of the row above
                     set gx [expr {$l >= 4 ? $ox + 1.5 : $ox}]
@@ -255,16 +289,17 @@ proc draw_trim_dac {} {
                 r {
                     foreach side {-1 1} net [list $left $rightnet] {
                         set x [expr {$ox + $side * $sdx}]
-                        lappend extras [list metal1 [expr {$x - 0.115}] [expr {$oy - 12.895}] [expr {$x + 0.115}] [expr {$oy - 12.205}]]
-                        foreach y {-12.75 -12.35} {
-                            lappend extras [list viali [expr {$x - 0.085}] [expr {$oy + $y - 0.085}] [expr {$x + 0.085}] [expr {$oy + $y + 0.085}]]
+                        set y [expr {$oy + $pad}]
+                        lappend extras [list metal1 [expr {$x - 0.115}] [expr {$y + 0.135}] [expr {$x + 0.115}] [expr {$y + 0.825}]]
+                        foreach step {0.28 0.68} {
+                            lappend extras [list viali [expr {$x - 0.085}] [expr {$y + $step - 0.085}] [expr {$x + 0.085}] [expr {$y + $step + 0.085}]]
                         }
                         lappend legs [list $x $net down [expr {$oy + $sdy}]]
                     }
                 }
                 rd {
                     # Dummy shorted end to end
-                    lappend extras [list metal1 [expr {$ox - 0.115}] [expr {$oy - 11.7}] [expr {$ox + 0.115}] [expr {$oy + 11.7}]]
+                    lappend extras [list metal1 [expr {$ox - 0.115}] [expr {$oy - $strap}] [expr {$ox + 0.115}] [expr {$oy + $strap}]]
                     lappend legs [list $ox VSS down [expr {$oy + $sdy}]]
                 }
             }
@@ -302,6 +337,7 @@ proc draw_trim_dac {} {
         foreach net $below { if {$net in $above} { lappend order $net } }
         foreach net $above { if {$net ni $below} { lappend order $net } }
         lappend tracks $order
+        puts "TRIM_CHANNEL $channel [llength $order] $order"
     }
 
     # Trunks: pin nets first, then nets seen in more than one channel
