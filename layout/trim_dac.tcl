@@ -202,6 +202,24 @@ proc trim_rows {} {
     return $rows
 }
 
+# Legs that enter a channel from below and from above and end in adjacent
+# lanes at the same x
+proc trim_crossings {legs lane_of} {
+    set count 0
+    foreach first $legs {
+        lassign $first x1 net1 direction1
+        if {$direction1 ne "up"} { continue }
+        foreach second $legs {
+            lassign $second x2 net2 direction2
+            if {$direction2 ne "down" || $net1 eq $net2} { continue }
+            if {abs($x1 - $x2) < 0.45 && [dict get $lane_of $net2] - [dict get $lane_of $net1] < 2} {
+                incr count
+            }
+        }
+    }
+    return $count
+}
+
 # ----------------------------------------------------------------------------
 # Cell
 # ----------------------------------------------------------------------------
@@ -332,12 +350,10 @@ proc draw_trim_dac {} {
                 if {[lindex $leg 2] eq "down" && [lindex $leg 1] ni $above} { lappend above [lindex $leg 1] }
             }
         }
-        set order {}
-        foreach net $below { if {$net ni $above} { lappend order $net } }
-        foreach net $below { if {$net in $above} { lappend order $net } }
-        foreach net $above { if {$net ni $below} { lappend order $net } }
-        lappend tracks $order
-        puts "TRIM_CHANNEL $channel [llength $order] $order"
+        set bands [list {} {} {}]
+        foreach net $below { lset bands [expr {$net in $above ? 1 : 0}] end+1 $net }
+        foreach net $above { if {$net ni $below} { lset bands 2 end+1 $net } }
+        lappend tracks $bands
     }
 
     # Trunks: pin nets first, then nets seen in more than one channel
@@ -346,8 +362,8 @@ proc draw_trim_dac {} {
         if {$net ni $trunk_nets} { lappend trunk_nets $net }
     }
     set seen {}
-    foreach order $tracks {
-        foreach net $order { dict incr seen $net }
+    foreach bands $tracks {
+        foreach net [concat {*}$bands] { dict incr seen $net }
     }
     dict for {net count} $seen {
         if {$count > 1 && $net ni $trunk_nets} { lappend trunk_nets $net }
@@ -360,12 +376,78 @@ proc draw_trim_dac {} {
     }
     set device_x [expr {$index * $trim_pitch + 0.8}]
 
+    # Extent of each net in each channel
+    set extent {}
+    set legs_in {}
+    for {set index 0} {$index < $row_count} {incr index} {
+        foreach leg [dict get [lindex $row_data $index] legs] {
+            lassign $leg x net direction
+            set channel [expr {$direction eq "up" ? $index + 1 : $index}]
+            dict lappend extent $channel,$net [expr {$device_x + $x}]
+            dict lappend legs_in $channel [list [expr {$device_x + $x}] $net $direction]
+        }
+    }
+    dict for {key xs} $extent {
+        set net [lindex [split $key ,] 1]
+        if {[dict exists $trunk_x $net]} { lappend xs [dict get $trunk_x $net] }
+        dict set extent $key [list [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]]
+    }
+
+    # Lanes: nets of one band share a lane where their extents are apart.
+    # The bands keep their order. An empty lane goes between two bands only
+    # where a leg from below would end next to a leg from above.
+    set lanes {}
+    set lane_of {}
+    for {set channel 0} {$channel <= $row_count} {incr channel} {
+        set packed {}
+        foreach band [lindex $tracks $channel] {
+            set band_lanes {}
+            set ends {}
+            set order {}
+            foreach net $band {
+                lappend order [list [lindex [dict get $extent $channel,$net] 0] $net]
+            }
+            foreach item [lsort -real -index 0 $order] {
+                set net [lindex $item 1]
+                lassign [dict get $extent $channel,$net] x1 x2
+                set placed -1
+                for {set lane 0} {$lane < [llength $ends]} {incr lane} {
+                    if {[lindex $ends $lane] + 0.3 < $x1} { set placed $lane; break }
+                }
+                if {$placed < 0} {
+                    lappend band_lanes {}
+                    lappend ends 0
+                    set placed [expr {[llength $ends] - 1}]
+                }
+                lset band_lanes $placed end+1 $net
+                lset ends $placed $x2
+            }
+            lappend packed $band_lanes
+        }
+        set channel_legs [expr {[dict exists $legs_in $channel] ? [dict get $legs_in $channel] : {}}]
+        foreach separators {{0 0} {1 0} {0 1} {1 1}} {
+            set channel_lanes {}
+            set candidate {}
+            foreach band_lanes $packed gap [concat $separators 0] {
+                foreach lane $band_lanes {
+                    foreach net $lane { dict set candidate $net [llength $channel_lanes] }
+                    lappend channel_lanes $lane
+                }
+                if {$gap && [llength $band_lanes] > 0} { lappend channel_lanes {} }
+            }
+            if {[trim_crossings $channel_legs $candidate] == 0} { break }
+        }
+        dict for {net lane} $candidate { dict set lane_of $channel,$net $lane }
+        lappend lanes $channel_lanes
+        puts "TRIM_CHANNEL $channel [llength $channel_lanes] lanes for [llength [concat {*}[lindex $tracks $channel]]] nets"
+    }
+
     # Vertical stack
     set y [expr {$trim_pin_depth + 0.3}]
     set channel_y {}
     set row_y {}
     for {set channel 0} {$channel <= $row_count} {incr channel} {
-        set count [llength [lindex $tracks $channel]]
+        set count [llength [lindex $lanes $channel]]
         lappend channel_y [expr {$y + $trim_clear + $trim_wire / 2.0}]
         set y [expr {$y + 2 * $trim_clear + max(0, $count - 1) * $trim_pitch + $trim_wire}]
         if {$channel < $row_count} {
@@ -403,7 +485,7 @@ proc draw_trim_dac {} {
             lassign $leg x net direction end
             set x [expr {$device_x + $x}]
             set channel [expr {$direction eq "up" ? $index + 1 : $index}]
-            set track [lsearch -exact [lindex $tracks $channel] $net]
+            set track [dict get $lane_of $channel,$net]
             set ty [expr {[lindex $channel_y $channel] + $track * $trim_pitch}]
             if {$direction eq "up"} {
                 trim_box metal1 [expr {$x - $trim_leg / 2}] [expr {$base + $end}] [expr {$x + $trim_leg / 2}] $ty
@@ -435,9 +517,8 @@ proc draw_trim_dac {} {
     # Tracks, trunks and their vias
     set trunk_span {}
     for {set channel 0} {$channel <= $row_count} {incr channel} {
-        set track 0
-        foreach net [lindex $tracks $channel] {
-            set ty [expr {[lindex $channel_y $channel] + $track * $trim_pitch}]
+        foreach net [concat {*}[lindex $tracks $channel]] {
+            set ty [expr {[lindex $channel_y $channel] + [dict get $lane_of $channel,$net] * $trim_pitch}]
             set xs [dict get $via_x $channel,$net]
             if {[dict exists $trunk_x $net]} {
                 set tx [dict get $trunk_x $net]
@@ -451,7 +532,6 @@ proc draw_trim_dac {} {
             set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
             set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
             trim_box metal2 $x1 [expr {$ty - $trim_wire / 2}] $x2 [expr {$ty + $trim_wire / 2}]
-            incr track
         }
     }
     foreach net $trunk_nets {
