@@ -2,9 +2,9 @@
 # trim_dac.tcl        Layout of the five-bit offset trim DAC
 # ============================================================================
 # Devices sit in rows of shared guard rings. Every source, drain and resistor
-# end drops a metal1 leg into the channel below its row, every gate a leg into
-# the channel above. A channel holds one metal2 track a net, and nets that
-# leave a channel run on metal1 trunks in the left margin.
+# end drops a metal1 leg into the channel below its row, and every gate a leg
+# into the channel above. Each net has one metal2 track in a channel, and nets
+# that leave a channel run on metal1 trunks in the left margin.
 
 set trim_dir [file dirname [file normalize [info script]]]
 source [file join $trim_dir common.tcl]
@@ -15,7 +15,6 @@ source [file join $trim_dir common.tcl]
 set trim_pitch      0.42  ;# track and trunk pitch
 set trim_wire       0.26  ;# track and trunk width
 set trim_leg        0.23  ;# leg width, as the generator strips
-set trim_margin     0.50  ;# outline to first trunk
 set trim_clear      0.40  ;# row extent to first track
 set trim_pin_depth  0.60
 
@@ -44,19 +43,17 @@ proc trim_geometry {kind w l} {
                 set ringy [expr {$finger_w / 2.0 + 0.715}]
                 set centre -0.155
                 set pad 0.39
-                set halo 0.125
             } else {
                 set ringy [expr {$finger_w / 2.0 + 0.74}]
                 set centre -0.18
                 set pad 0.435
-                set halo 0.18
             }
             return [dict create fingers $fingers finger_w $finger_w span $span strips $strips \
                 ringx [expr {$span / 2.0 + 0.8}] ringy $ringy \
-                sdy [expr {$centre - $finger_w / 2.0}] gy [expr {$centre + $finger_w / 2.0 + $pad}] halo $halo]
+                sdy [expr {$centre - $finger_w / 2.0}] gy [expr {$centre + $finger_w / 2.0 + $pad}]]
         }
-        r  { return [dict create ringx 9.77 ringy 7.895 sdx 8.775 sdy -6.515 pad -7.245 halo 0.125] }
-        rd { return [dict create ringx 0.995 ringy 8.635 sdx 0 sdy -6.5 strap 5.9 halo 0.125] }
+        r  { return [dict create ringx 9.77 ringy 7.895 sdx 8.775 sdy -6.515 pad -7.245] }
+        rd { return [dict create ringx 0.995 ringy 8.635 sdx 0 sdy -6.5 strap 5.9] }
     }
     error "trim_geometry: unknown device kind $kind"
 }
@@ -224,7 +221,7 @@ proc trim_crossings {legs lane_of} {
 # Cell
 # ----------------------------------------------------------------------------
 proc draw_trim_dac {} {
-    global trim_pitch trim_wire trim_leg trim_margin trim_clear trim_pin_depth
+    global trim_pitch trim_wire trim_leg trim_clear trim_pin_depth
 
     # Stale cells from an earlier run would be loaded and drawn over
     foreach file [glob -nocomplain trim_*.mag] { file delete $file }
@@ -257,7 +254,6 @@ proc draw_trim_dac {} {
         set gap -1
         set previous ""
         set top 0
-        set right 0
         foreach entry $row {
             switch [lindex $entry 0] {
                 tie { set tie [lindex $entry 1]; set group_tie $tie; continue }
@@ -329,9 +325,8 @@ proc draw_trim_dac {} {
                 set tie ""
             }
             set top [expr {max($top, 2 * $ringy)}]
-            set right [expr {$ox + $ringx}]
         }
-        lappend row_data [dict create places $places legs $legs extras $extras top $top right $right]
+        lappend row_data [dict create places $places legs $legs extras $extras top $top]
     }
     set row_count [llength $rows]
 
@@ -371,7 +366,7 @@ proc draw_trim_dac {} {
     set trunk_x {}
     set index 0
     foreach net $trunk_nets {
-        dict set trunk_x $net [expr {$index * $trim_pitch + $trim_wire / 2.0}]
+        dict set trunk_x $net [expr {$index * $trim_pitch + 0.2}]
         incr index
     }
     set device_x [expr {$index * $trim_pitch + 0.8}]
@@ -461,7 +456,6 @@ proc draw_trim_dac {} {
     load trim_dac
 
     # Devices and their extra paint
-    set width 0
     for {set index 0} {$index < $row_count} {incr index} {
         set data [lindex $row_data $index]
         set base [lindex $row_y $index]
@@ -473,7 +467,6 @@ proc draw_trim_dac {} {
             lassign $extra layer x1 y1 x2 y2
             trim_box $layer [expr {$device_x + $x1}] [expr {$base + $y1}] [expr {$device_x + $x2}] [expr {$base + $y2}]
         }
-        set width [expr {max($width, $device_x + [dict get $data right] + 0.5)}]
     }
 
     # Legs and their track vias
@@ -563,7 +556,8 @@ proc draw_trim_dac {} {
     }
 
     save trim_dac
-    puts [format "TRIM_OUTLINE 0 0 %.3f %.3f" $width $height]
+    select top cell
+    puts "TRIM_OUTLINE [lmap value [box values] { format %.3f [expr {$value / 200.0}] }]"
     if {$conflicts > 0} {
         error "trim_dac: $conflicts wiring conflicts"
     }
