@@ -1069,3 +1069,41 @@ comparators to +40 or -40 mV. Both comparators share the injection, so at
 022c763). The runs now bring the comparator farther out in the run's
 direction to exactly the total, so neither passes the range that the trim
 must cover, and they read at most 1.83% (commit ae11030).
+
+7. Layout
+=========
+
+7.1 Guard rings of unequal height in one row
+--------------------------------------------
+
+The trim DAC rows first placed every device so that its guard ring shared a
+side with its neighbour's. Where the two devices had different widths, the
+shorter ring covered only part of the taller ring's side, and Magic's full
+DRC reported 37 errors of the kind "This layer can't abut or partially
+overlap between subcells". A device whose ring differs in height from the
+one before it now starts a ring group of its own, 0.4 um away, with its own
+tie to the row's ground or supply. The layout script then reported no DRC
+error.
+
+7.2 Gate and drain legs meeting in a channel
+--------------------------------------------
+
+Gates leave a row upwards and sources and drains downwards, so a channel
+takes legs from both sides. The gate legs of the 20 um keepers sat at the
+same x as drain legs of the dummy units above, and would have joined T4 to
+VSS. The script counts such meetings before it draws and stops on any. Long
+gates (l of 4 um and more) now take their leg 1.5 um off centre. When
+tracks were later packed into shared lanes, T4B and VRECT met in the same
+way, so an empty lane is put between the nets from below and those from
+above in the channels where a meeting would occur.
+
+7.3 Trim resistors extracted as generic poly
+--------------------------------------------
+
+The first LVS run of trim_dac found the four high-resistance resistors as
+res_generic_po. The GDS had been written after the full DRC run in the same
+Magic session, and it held no resistor implant (RPM) in the resistor cells.
+The same cells written from a fresh session, or before the DRC run, held
+it. The script now writes the GDS before it runs DRC, and the resistors
+extract as res_high_po_0p69 with l = 187.01. A script that places trim_dac
+must also write its GDS before its own DRC run.

@@ -59,7 +59,7 @@ proc trim_geometry {kind w l} {
 }
 
 proc trim_cell {kind w l} {
-    set size [string map {. p} [expr {double($w) / [trim_fingers $w]}]]_[string map {. p} $l]
+    set size [string map {. p} [format %g [expr {double($w) / [trim_fingers $w]}]]]_[string map {. p} $l]
     if {[trim_fingers $w] > 1} { append size _x[trim_fingers $w] }
     switch $kind {
         n  { return trim_n_$size }
