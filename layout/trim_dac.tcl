@@ -106,10 +106,10 @@ proc trim_via {x y} {
 # {gap D} leaves D um between two separate rings.
 
 proc trim_rows {} {
-    set rows {}
+    set keepers {}
 
     # Pin inverters and switches
-    lappend rows {
+    set switches {
         {tie VRECT}
         {XIP0 p 0.5 4 T0B T0 VRECT} {XIP1 p 0.5 4 T1B T1 VRECT} {XIP2 p 0.5 4 T2B T2 VRECT}
         {XIP3 p 0.5 4 T3B T3 VRECT} {XIP4 p 0.5 4 T4B T4 VRECT}
@@ -132,7 +132,7 @@ proc trim_rows {} {
     }
 
     # Keepers, each beside its supply device
-    lappend rows {
+    lappend keepers {
         {tie VSS}
         {XKH n 0.5 20 VRECT T4B HD}
         {XKG0 n 1 0.5 VRECT T4B K0}     {XK0 n 0.5 20 K0 T0 D0}
@@ -140,7 +140,7 @@ proc trim_rows {} {
         {XKRH n 0.5 20 VRECT T4 HD}
         {XKGR0 n 1 0.5 VRECT T0B KR0}   {XKR0 n 0.5 20 KR0 T4 D0}
     }
-    lappend rows {
+    lappend keepers {
         {tie VSS}
         {XKGR1 n 1 0.5 VRECT T1B KR1}   {XKR1 n 1 20 KR1 T4 D1}
         {XKGA2 n 2 0.5 VRECT T4B KA2}   {XKA2 n 2 20 KA2 T2 DA}
@@ -148,7 +148,7 @@ proc trim_rows {} {
         {XKGB n 2 0.5 VRECT T4B KB}     {XKB n 2 20 KB T3 DB}
         {XKGRB n 2 0.5 VRECT T3B KRB}   {XKRB n 2 20 KRB T4 DB}
     }
-    lappend rows {
+    lappend keepers {
         {tie VSS}
         {XKGC n 2 0.5 VRECT T4B KCS}    {XKC2 n 4 20 KCS T2 KC}     {XKC3 n 4 20 KC T3 DC}
         {XKGRA2 n 2 0.5 VRECT T2B KRA}  {XKGRA3 n 2 0.5 VRECT T3B KRA} {XKRA n 2 20 KRA T4 DA}
@@ -160,7 +160,7 @@ proc trim_rows {} {
     # each take two pairs of places mirrored through the array centre, and
     # the pairs (XH1, XH2), (XU1_1, XU1_2), (XD1, XD3) and (XD2, XU0_1) do
     # the same. Every unit has its drain on the left.
-    set units {
+    set order {
         {XH1 HD H}  {XUA_1 DA VSS} {XUB_1 DB VSS} {XD1 ITR VSS}
         {XUB_2 DB VSS} {XUC_1 DC VSS} {XU1_1 D1 VSS} {XUA_2 DA VSS}
         {XUC_2 DC VSS} {XD2 ITR VSS} {XU0_1 D0 VSS} {XUC_3 DC VSS}
@@ -168,35 +168,38 @@ proc trim_rows {} {
         {XD3 ITR VSS} {XUB_4 DB VSS} {XUA_4 DA VSS} {XH2 H VSS}
     }
     set dummy {n 2 20 VSS VSS VSS}
+    set units {}
     set row [list {tie VSS}]
     for {set column 0} {$column < 6} {incr column} {
         lappend row [concat DUMB$column $dummy]
     }
-    lappend rows $row
+    lappend units $row
     for {set line 0} {$line < 5} {incr line} {
         set row [list {tie VSS} [concat DUML$line $dummy]]
         for {set column 0} {$column < 4} {incr column} {
-            lassign [lindex $units [expr {$line * 4 + $column}]] name drain source
+            lassign [lindex $order [expr {$line * 4 + $column}]] name drain source
             lappend row [list $name n 2 20 $drain ITR $source]
         }
         lappend row [concat DUMR$line $dummy]
-        lappend rows $row
+        lappend units $row
     }
     set row [list {tie VSS}]
     for {set column 0} {$column < 6} {incr column} {
         lappend row [concat DUMT$column $dummy]
     }
-    lappend rows $row
+    lappend units $row
 
     # Input and reference resistors, interleaved between two dummies
-    lappend rows {
+    set resistors {
         {tie VSS}
         {RDUM0 rd 0.69 11.81 VSS - VSS}
         {XRIN1 r 0.69 11.81 AC - SIN}   {XRREF1 r 0.69 11.81 VRECT - SREF}
         {XRREF2 r 0.69 11.81 SREF - VRECT} {XRIN2 r 0.69 11.81 SIN - AC}
         {RDUM1 rd 0.69 11.81 VSS - VSS}
     }
-    return $rows
+
+    # Switches and resistors next to the top edge, so SIN and SREF stay short
+    return [concat $units $keepers [list $switches $resistors]]
 }
 
 # Legs that enter a channel from below and from above and end in adjacent
@@ -227,7 +230,8 @@ proc draw_trim_dac {} {
     foreach file [glob -nocomplain trim_*.mag] { file delete $file }
 
     set rows [trim_rows]
-    set top_pins    {AC SIN SREF VRECT ITR VSS}
+    set top_pins    {AC SIN VSS SREF VRECT ITR}
+    set quiet       {SIN SREF}
     set bottom_pins {T0 T1 T2 T3 T4 VSS}
 
     # Device cells
@@ -406,8 +410,11 @@ proc draw_trim_dac {} {
                 set net [lindex $item 1]
                 lassign [dict get $extent $channel,$net] x1 x2
                 set placed -1
-                for {set lane 0} {$lane < [llength $ends]} {incr lane} {
-                    if {[lindex $ends $lane] + 0.3 < $x1} { set placed $lane; break }
+                for {set lane 0} {$lane < [llength $ends] && $net ni $quiet} {incr lane} {
+                    if {[lindex $ends $lane] + 0.3 < $x1 && [lindex $band_lanes $lane 0] ni $quiet} {
+                        set placed $lane
+                        break
+                    }
                 }
                 if {$placed < 0} {
                     lappend band_lanes {}
@@ -425,8 +432,14 @@ proc draw_trim_dac {} {
             set candidate {}
             foreach band_lanes $packed gap [concat $separators 0] {
                 foreach lane $band_lanes {
+                    # Comparator inputs keep an empty lane on either side
+                    set alone [expr {[lindex $lane 0] in $quiet}]
+                    if {$alone && [llength $channel_lanes] > 0 && [lindex $channel_lanes end] ne {}} {
+                        lappend channel_lanes {}
+                    }
                     foreach net $lane { dict set candidate $net [llength $channel_lanes] }
                     lappend channel_lanes $lane
+                    if {$alone} { lappend channel_lanes {} }
                 }
                 if {$gap && [llength $band_lanes] > 0} { lappend channel_lanes {} }
             }
