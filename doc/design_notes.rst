@@ -1113,12 +1113,13 @@ must also write its GDS before its own DRC run.
 
 The first complete trim_dac layout had its switch row at the bottom edge and
 the resistors at the top, so SIN and SREF ran on trunks along the whole
-block and on tracks next to other nets. The extracted netlist (Magic,
-capacitance only) held 79 fF on SIN and 76 fF on SREF, 14 fF of it between
-the two, against the 15 fF that the schematic estimates for each. The
-switch row and the resistors now sit next to the top edge, and SIN and SREF
-keep an empty lane on either side in every channel. The extraction then
-gave 54 fF on SIN and 46 fF on SREF, with 0.4 fF between them. Both are
+block. The extracted netlist (Magic, capacitance only) held 79 fF on SIN
+and 76 fF on SREF, against the 15 fF that the schematic estimates for each.
+With the switch row and the resistors next to the top edge, the extraction
+gave 68 fF on SIN and 59 fF on SREF, 14 fF of it between the two on
+adjacent tracks. SIN and SREF now keep an empty lane on either side in
+every channel, and the extraction gives 54 fF on SIN and 46 fF on SREF,
+with 0.4 fF between them. Both are
 still above the estimate, because the resistor ends of RIN1 and RIN2 lie
 60 um apart in the interleaved row. The unit drains also carry more than
 estimated (DA 138 fF, DB 113 fF, DC 116 fF, D1 86 fF, D0 66 fF), because
