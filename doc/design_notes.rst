@@ -1119,8 +1119,8 @@ With the switch row and the resistors next to the top edge, the extraction
 gave 68 fF on SIN and 59 fF on SREF, 14 fF of it between the two on
 adjacent tracks. SIN and SREF now keep an empty lane on either side in
 every channel, and the extraction gives 54 fF on SIN and 46 fF on SREF,
-with 0.4 fF between them. Both are
-still above the estimate, because the resistor ends of RIN1 and RIN2 lie
-60 um apart in the interleaved row. The unit drains also carry more than
-estimated (DA 138 fF, DB 113 fF, DC 116 fF, D1 86 fF, D0 66 fF), because
-the units of a segment are spread over the array.
+with 0.4 fF between them. Both are still above the estimate, because the
+SIN ends of RIN1 and RIN2 lie 41 um apart in the interleaved row. The unit
+drains also carry more than estimated (DA 138 fF, DB 113 fF, DC 116 fF,
+D1 86 fF, D0 66 fF), because the units of a segment are spread over the
+array.
