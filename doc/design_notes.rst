@@ -1091,11 +1091,12 @@ error.
 Gates leave a row upwards and sources and drains downwards, so a channel
 takes legs from both sides. The gate legs of the 20 um keepers sat at the
 same x as drain legs of the dummy units above, and would have joined T4 to
-VSS. The script counts such meetings before it draws and stops on any. Long
-gates (l of 4 um and more) now take their leg 1.5 um off centre. When
-tracks were later packed into shared lanes, T4B and VRECT met in the same
-way, so an empty lane is put between the nets from below and those from
-above in the channels where a meeting would occur.
+VSS. The script checks the legs of every channel for such meetings and
+stops on any. Long gates (l of 4 um and more) now take their leg 1.5 um off
+centre. When tracks were later shared between nets, T4B and VRECT met in
+the same way and were kept apart by an empty lane. The lanes are now given
+in tables in the script, and the present floorplan needs no such empty
+lane.
 
 7.3 Trim resistors extracted as generic poly
 --------------------------------------------

@@ -3,7 +3,7 @@
 # ============================================================================
 # Devices sit in rows of shared guard rings. Every source, drain and resistor
 # end drops a metal1 leg into the channel below its row, and every gate a leg
-# into the channel above. Each net has one metal2 track in a channel, and nets
+# into the channel above. Each net has one metal2 lane in a channel, and nets
 # that leave a channel run on metal1 trunks in the left margin.
 
 set trim_dir [file dirname [file normalize [info script]]]
@@ -202,37 +202,57 @@ proc trim_rows {} {
     return [concat $units $keepers [list $switches $resistors]]
 }
 
-# Legs that enter a channel from below and from above and end in adjacent
-# lanes at the same x
-proc trim_crossings {legs lane_of} {
-    set count 0
-    foreach first $legs {
-        lassign $first x1 net1 direction1
-        if {$direction1 ne "up"} { continue }
-        foreach second $legs {
-            lassign $second x2 net2 direction2
-            if {$direction2 ne "down" || $net1 eq $net2} { continue }
-            if {abs($x1 - $x2) < 0.45 && [dict get $lane_of $net2] - [dict get $lane_of $net1] < 2} {
-                incr count
-            }
-        }
+# ----------------------------------------------------------------------------
+# Wiring
+# ----------------------------------------------------------------------------
+# Metal2 lanes of each channel, lowest lane first. Channel N lies below row
+# N of the floorplan, and lane K sits K track pitches above the channel's
+# first lane. Nets that share a lane are apart along x. An empty lane ({})
+# keeps SIN and SREF away from their neighbours.
+set trim_channels {
+    0   {VSS}
+    1   {VSS ITR HD H DA DB}
+    2   {ITR VSS DA DB DC D1}
+    3   {VSS ITR DC D0}
+    4   {ITR VSS DA DB DC D1}
+    5   {VSS ITR H DA DB}
+    6   {ITR VSS}
+    7   {VSS {VRECT KR0} HD D1 D0 {K0 K1}}
+    8   {T0 T1 T4 T4B T0B {VSS KA2 KA3 KB KRB} VRECT DA DB D1 KR1}
+    9   {T2 T3 T4 T4B T1B T3B {VSS KRC} {VRECT KRC1 KRCS} DA DC {KCS KC KRA}}
+    10  {
+        T2 T3 T4 T4B T3B T2B {} SIN {} {VSS RC QC} {} SREF {}
+        {VRECT XH X0 X1 XA XB XC DCM Q0 Q1 QA QB}
+        HD DA DB DC D1 D0 {T0B P0 P1 PA PB PC} T1B
     }
-    return $count
+    11  {T0 T1 T2 T3 T4 T4B T0B T1B T3B T2B {} SIN {} AC VSS {} SREF {} VRECT}
+    12  {}
 }
+
+# Metal1 trunks in the left margin, x of each
+set trim_trunks {
+    AC    0.20    SIN   0.62    VSS   1.04    SREF  1.46    VRECT 1.88
+    ITR   2.30    T0    2.72    T1    3.14    T2    3.56    T3    3.98
+    T4    4.40    HD    4.82    H     5.24    DA    5.66    DB    6.08
+    DC    6.50    D1    6.92    D0    7.34    T4B   7.76    T0B   8.18
+    T1B   8.60    T3B   9.02    T2B   9.44
+}
+set trim_device_x 10.46  ;# left edge of the device rows
 
 # ----------------------------------------------------------------------------
 # Cell
 # ----------------------------------------------------------------------------
 proc draw_trim_dac {} {
     global trim_pitch trim_wire trim_leg trim_clear trim_pin_depth
+    global trim_channels trim_trunks trim_device_x
 
     # Stale cells from an earlier run would be loaded and drawn over
     foreach file [glob -nocomplain trim_*.mag] { file delete $file }
 
     set rows [trim_rows]
     set top_pins    {AC SIN VSS SREF VRECT ITR}
-    set quiet       {SIN SREF}
     set bottom_pins {T0 T1 T2 T3 T4 VSS}
+    set device_x    $trim_device_x
 
     # Device cells
     set made {}
@@ -333,121 +353,18 @@ proc draw_trim_dac {} {
         lappend row_data [dict create places $places legs $legs extras $extras top $top]
     }
     set row_count [llength $rows]
-
-    # Channel tracks: nets from the row below, shared nets, nets from above
-    set tracks {}
-    for {set channel 0} {$channel <= $row_count} {incr channel} {
-        set below {}
-        set above {}
-        if {$channel > 0} {
-            foreach leg [dict get [lindex $row_data [expr {$channel - 1}]] legs] {
-                if {[lindex $leg 2] eq "up" && [lindex $leg 1] ni $below} { lappend below [lindex $leg 1] }
-            }
-        }
-        if {$channel < $row_count} {
-            foreach leg [dict get [lindex $row_data $channel] legs] {
-                if {[lindex $leg 2] eq "down" && [lindex $leg 1] ni $above} { lappend above [lindex $leg 1] }
-            }
-        }
-        set bands [list {} {} {}]
-        foreach net $below { lset bands [expr {$net in $above ? 1 : 0}] end+1 $net }
-        foreach net $above { if {$net ni $below} { lset bands 2 end+1 $net } }
-        lappend tracks $bands
+    if {[dict size $trim_channels] != $row_count + 1} {
+        error "trim_dac: [dict size $trim_channels] channels for $row_count rows"
     }
 
-    # Trunks: pin nets first, then nets seen in more than one channel
-    set trunk_nets {}
-    foreach net [concat $top_pins $bottom_pins] {
-        if {$net ni $trunk_nets} { lappend trunk_nets $net }
-    }
-    set seen {}
-    foreach bands $tracks {
-        foreach net [concat {*}$bands] { dict incr seen $net }
-    }
-    dict for {net count} $seen {
-        if {$count > 1 && $net ni $trunk_nets} { lappend trunk_nets $net }
-    }
-    set trunk_x {}
-    set index 0
-    foreach net $trunk_nets {
-        dict set trunk_x $net [expr {$index * $trim_pitch + 0.2}]
-        incr index
-    }
-    set device_x [expr {$index * $trim_pitch + 0.8}]
-
-    # Extent of each net in each channel
-    set extent {}
-    set legs_in {}
-    for {set index 0} {$index < $row_count} {incr index} {
-        foreach leg [dict get [lindex $row_data $index] legs] {
-            lassign $leg x net direction
-            set channel [expr {$direction eq "up" ? $index + 1 : $index}]
-            dict lappend extent $channel,$net [expr {$device_x + $x}]
-            dict lappend legs_in $channel [list [expr {$device_x + $x}] $net $direction]
-        }
-    }
-    dict for {key xs} $extent {
-        set net [lindex [split $key ,] 1]
-        if {[dict exists $trunk_x $net]} { lappend xs [dict get $trunk_x $net] }
-        dict set extent $key [list [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]]
-    }
-
-    # Lanes: nets of one band share a lane where their extents are apart.
-    # The bands keep their order. An empty lane goes between two bands only
-    # where a leg from below would end next to a leg from above.
-    set lanes {}
+    # Lane of each net in each channel
     set lane_of {}
-    for {set channel 0} {$channel <= $row_count} {incr channel} {
-        set packed {}
-        foreach band [lindex $tracks $channel] {
-            set band_lanes {}
-            set ends {}
-            set order {}
-            foreach net $band {
-                lappend order [list [lindex [dict get $extent $channel,$net] 0] $net]
-            }
-            foreach item [lsort -real -index 0 $order] {
-                set net [lindex $item 1]
-                lassign [dict get $extent $channel,$net] x1 x2
-                set placed -1
-                for {set lane 0} {$lane < [llength $ends] && $net ni $quiet} {incr lane} {
-                    if {[lindex $ends $lane] + 0.3 < $x1 && [lindex $band_lanes $lane 0] ni $quiet} {
-                        set placed $lane
-                        break
-                    }
-                }
-                if {$placed < 0} {
-                    lappend band_lanes {}
-                    lappend ends 0
-                    set placed [expr {[llength $ends] - 1}]
-                }
-                lset band_lanes $placed end+1 $net
-                lset ends $placed $x2
-            }
-            lappend packed $band_lanes
+    dict for {channel lanes} $trim_channels {
+        set lane 0
+        foreach nets $lanes {
+            foreach net $nets { dict set lane_of $channel,$net $lane }
+            incr lane
         }
-        set channel_legs [expr {[dict exists $legs_in $channel] ? [dict get $legs_in $channel] : {}}]
-        foreach separators {{0 0} {1 0} {0 1} {1 1}} {
-            set channel_lanes {}
-            set candidate {}
-            foreach band_lanes $packed gap [concat $separators 0] {
-                foreach lane $band_lanes {
-                    # Comparator inputs keep an empty lane on either side
-                    set alone [expr {[lindex $lane 0] in $quiet}]
-                    if {$alone && [llength $channel_lanes] > 0 && [lindex $channel_lanes end] ne {}} {
-                        lappend channel_lanes {}
-                    }
-                    foreach net $lane { dict set candidate $net [llength $channel_lanes] }
-                    lappend channel_lanes $lane
-                    if {$alone} { lappend channel_lanes {} }
-                }
-                if {$gap && [llength $band_lanes] > 0} { lappend channel_lanes {} }
-            }
-            if {[trim_crossings $channel_legs $candidate] == 0} { break }
-        }
-        dict for {net lane} $candidate { dict set lane_of $channel,$net $lane }
-        lappend lanes $channel_lanes
-        puts "TRIM_CHANNEL $channel [llength $channel_lanes] lanes for [llength [concat {*}[lindex $tracks $channel]]] nets"
     }
 
     # Vertical stack
@@ -455,7 +372,7 @@ proc draw_trim_dac {} {
     set channel_y {}
     set row_y {}
     for {set channel 0} {$channel <= $row_count} {incr channel} {
-        set count [llength [lindex $lanes $channel]]
+        set count [llength [dict get $trim_channels $channel]]
         lappend channel_y [expr {$y + $trim_clear + $trim_wire / 2.0}]
         set y [expr {$y + 2 * $trim_clear + max(0, $count - 1) * $trim_pitch + $trim_wire}]
         if {$channel < $row_count} {
@@ -482,7 +399,7 @@ proc draw_trim_dac {} {
         }
     }
 
-    # Legs and their track vias
+    # Legs and their lane vias
     set via_x {}
     set conflicts 0
     for {set index 0} {$index < $row_count} {incr index} {
@@ -491,8 +408,10 @@ proc draw_trim_dac {} {
             lassign $leg x net direction end
             set x [expr {$device_x + $x}]
             set channel [expr {$direction eq "up" ? $index + 1 : $index}]
-            set track [dict get $lane_of $channel,$net]
-            set ty [expr {[lindex $channel_y $channel] + $track * $trim_pitch}]
+            if {![dict exists $lane_of $channel,$net]} {
+                error "trim_dac: $net has no lane in channel $channel"
+            }
+            set ty [expr {[lindex $channel_y $channel] + [dict get $lane_of $channel,$net] * $trim_pitch}]
             if {$direction eq "up"} {
                 trim_box metal1 [expr {$x - $trim_leg / 2}] [expr {$base + $end}] [expr {$x + $trim_leg / 2}] $ty
             } else {
@@ -520,28 +439,31 @@ proc draw_trim_dac {} {
         }
     }
 
-    # Tracks, trunks and their vias
+    # Lanes, trunks and their vias
     set trunk_span {}
-    for {set channel 0} {$channel <= $row_count} {incr channel} {
-        foreach net [concat {*}[lindex $tracks $channel]] {
-            set ty [expr {[lindex $channel_y $channel] + [dict get $lane_of $channel,$net] * $trim_pitch}]
-            set xs [dict get $via_x $channel,$net]
-            if {[dict exists $trunk_x $net]} {
-                set tx [dict get $trunk_x $net]
-                lappend xs $tx
-                trim_via $tx $ty
-                dict lappend trunk_span $net $ty
-            } elseif {[llength $xs] < 2} {
-                puts "TRIM_OPEN $net has one connection in channel $channel"
-                incr conflicts
-            }
-            set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
-            set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
-            trim_box metal2 $x1 [expr {$ty - $trim_wire / 2}] $x2 [expr {$ty + $trim_wire / 2}]
+    dict for {key lane} $lane_of {
+        lassign [split $key ,] channel net
+        set ty [expr {[lindex $channel_y $channel] + $lane * $trim_pitch}]
+        if {![dict exists $via_x $key]} {
+            puts "TRIM_OPEN $net has no leg in channel $channel"
+            incr conflicts
+            continue
         }
+        set xs [dict get $via_x $key]
+        if {[dict exists $trim_trunks $net]} {
+            set tx [dict get $trim_trunks $net]
+            lappend xs $tx
+            trim_via $tx $ty
+            dict lappend trunk_span $net $ty
+        } elseif {[llength $xs] < 2} {
+            puts "TRIM_OPEN $net has one connection in channel $channel"
+            incr conflicts
+        }
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+        trim_box metal2 $x1 [expr {$ty - $trim_wire / 2}] $x2 [expr {$ty + $trim_wire / 2}]
     }
-    foreach net $trunk_nets {
-        set tx [dict get $trunk_x $net]
+    dict for {net tx} $trim_trunks {
         set ys [expr {[dict exists $trunk_span $net] ? [dict get $trunk_span $net] : {}}]
         if {$net in $top_pins} {
             set py [expr {$height - $trim_pin_depth / 2}]
