@@ -108,27 +108,33 @@ proc trim_via {x y} {
 proc trim_rows {} {
     set keepers {}
 
-    # Pin inverters and switches
+    # Pin inverters and switches. The reference selects and the input
+    # diodes sit under the resistor ends they share, so SIN and SREF stay
+    # short. The leading gap keeps the row's right edge on the outline.
     set switches {
-        {tie VRECT}
+        {gap 4.0} {tie VSS}
+        {XT0 n 2 1 Q0 T4 D0}
+        {XT1 n 4 1 Q1 T4 D1}        {XTA n 8 1 QA T4 DA}        {XTB n 8 1 QB T4 DB}
+        {XTC n 8 1 QC T4 DC}
+        {XR0 n 1 0.5 SREF T0B Q0}
+        {gap 1.0} {tie VSS}
+        {XHR n 2 1 SREF T4 HD}      {XR1 n 2 0.5 SREF T1B Q1}   {XRA2 n 2 0.5 SREF T2B QA}
+        {XRA3 n 2 0.5 SREF T3B QA}  {XRB n 2 0.5 SREF T3B QB}
+        {XRC2 n 4 0.5 SREF T2B RC}  {XRC3 n 4 0.5 RC T3B QC}
+        {XBH n 1 0.15 SIN SIN XH}   {XB0 n 1 0.15 SIN SIN X0}
+        {XB1 n 2 0.15 SIN SIN X1}
+        {XBA n 4 0.15 SIN SIN XA}   {XBB n 4 0.15 SIN SIN XB}   {XBC n 4 0.15 SIN SIN XC}
+        {XHS n 0.5 0.15 XH T4B HD}  {XG0 n 0.5 0.15 X0 T4B P0}  {XG1 n 0.5 0.15 X1 T4B P1}
+        {XGA n 0.5 0.15 XA T4B PA}  {XGB n 0.5 0.15 XB T4B PB}  {XGC n 0.5 0.15 XC T4B PC}
+        {XS0 n 2 1 P0 T0 D0}
+        {XS1 n 4 1 P1 T1 D1}        {XSA2 n 8 1 PA T2 DA}       {XSA3 n 8 1 PA T3 DA}
+        {XSB n 8 1 PB T3 DB}        {XSC2 n 16 1 PC T2 DCM}     {XSC3 n 16 1 DCM T3 DC}
+        {gap 1.5} {tie VRECT}
         {XIP0 p 0.5 4 T0B T0 VRECT} {XIP1 p 0.5 4 T1B T1 VRECT} {XIP2 p 0.5 4 T2B T2 VRECT}
         {XIP3 p 0.5 4 T3B T3 VRECT} {XIP4 p 0.5 4 T4B T4 VRECT}
-        {gap 1.5}
-        {tie VSS}
+        {gap 1.5} {tie VSS}
         {XIN0 n 0.5 0.5 T0B T0 VSS} {XIN1 n 0.5 0.5 T1B T1 VSS} {XIN2 n 0.5 0.5 T2B T2 VSS}
         {XIN3 n 0.5 0.5 T3B T3 VSS} {XIN4 n 0.5 0.5 T4B T4 VSS}
-        {XBH n 1 0.15 SIN SIN XH}   {XHS n 0.5 0.15 XH T4B HD}
-        {XB0 n 1 0.15 SIN SIN X0}   {XG0 n 0.5 0.15 X0 T4B P0}  {XS0 n 2 1 P0 T0 D0}
-        {XB1 n 2 0.15 SIN SIN X1}   {XG1 n 0.5 0.15 X1 T4B P1}  {XS1 n 4 1 P1 T1 D1}
-        {XBA n 4 0.15 SIN SIN XA}   {XGA n 0.5 0.15 XA T4B PA}  {XSA2 n 8 1 PA T2 DA} {XSA3 n 8 1 PA T3 DA}
-        {XBB n 4 0.15 SIN SIN XB}   {XGB n 0.5 0.15 XB T4B PB}  {XSB n 8 1 PB T3 DB}
-        {XBC n 4 0.15 SIN SIN XC}   {XGC n 0.5 0.15 XC T4B PC}  {XSC2 n 16 1 PC T2 DCM} {XSC3 n 16 1 DCM T3 DC}
-        {XHR n 2 1 SREF T4 HD}
-        {XR0 n 1 0.5 SREF T0B Q0}   {XT0 n 2 1 Q0 T4 D0}
-        {XR1 n 2 0.5 SREF T1B Q1}   {XT1 n 4 1 Q1 T4 D1}
-        {XRA2 n 2 0.5 SREF T2B QA}  {XRA3 n 2 0.5 SREF T3B QA}  {XTA n 8 1 QA T4 DA}
-        {XRB n 2 0.5 SREF T3B QB}   {XTB n 8 1 QB T4 DB}
-        {XRC2 n 4 0.5 SREF T2B RC}  {XRC3 n 4 0.5 RC T3B QC}    {XTC n 8 1 QC T4 DC}
     }
 
     # Keepers, each beside its supply device
@@ -221,12 +227,11 @@ set trim_channels {
     8   {T0 T1 T4 T4B T0B {VSS KA2 KA3 KB KRB} VRECT DA DB D1 KR1}
     9   {T2 T3 T4 T4B T1B T3B {VSS KRC} {VRECT KRC1 KRCS} DA DC {KCS KC KRA}}
     10  {
-        T2 T3 T4 T4B T3B T2B {} SIN {} {VSS RC QC} {} SREF {}
-        {VRECT XH X0 X1 XA XB XC DCM Q0 Q1 QA QB}
-        HD DA DB DC D1 D0 {T0B P0 P1 PA PB PC} T1B
+        {T2 QC XH P0} {T3 X0 P1} T4 T4B T3B T2B T0B T1B VRECT VSS {HD PA DCM}
+        DA DB DC D1 D0 {Q0 X1 PB} {Q1 XA PC} {QA XB} {QB RC XC} {} {SREF SIN}
     }
-    11  {T0 T1 T2 T3 T4 T4B T0B T1B T3B T2B {} SIN {} AC VSS {} SREF {} VRECT}
-    12  {}
+    11  {SREF {} {} T0 T1 T2 T3 T4 T4B T0B T1B T3B T2B AC VRECT VSS {} {} SIN}
+    12  {SREF}
 }
 
 # Metal1 trunks in the left margin, x of each
@@ -239,12 +244,29 @@ set trim_trunks {
 }
 set trim_device_x 10.46  ;# left edge of the device rows
 
+# Lanes that stay clear of their net's trunk
+set trim_local {10,SIN 10,SREF 11,SIN 11,SREF 12,SREF}
+
+# Gates joined by a metal1 bar under the channel, with one leg at x to the
+# lane, so the diodes do not each carry a leg across the channel
+set trim_bars {11,SIN 58.205}
+
+# Risers joining the lanes of a net in two channels or a lane and its top
+# pin, {net low high x layer}
+set trim_risers {
+    {SREF 10 11  34.27 metal2}
+    {SREF 11 12  6.0   metal1}
+    {SREF 12 pin 1.46  metal2}
+    {SIN  10 11  55.55 metal2}
+    {SIN  11 pin 0.62  metal2}
+}
+
 # ----------------------------------------------------------------------------
 # Cell
 # ----------------------------------------------------------------------------
 proc draw_trim_dac {} {
     global trim_pitch trim_wire trim_leg trim_clear trim_pin_depth
-    global trim_channels trim_trunks trim_device_x
+    global trim_channels trim_trunks trim_device_x trim_local trim_risers trim_bars
 
     # Stale cells from an earlier run would be loaded and drawn over
     foreach file [glob -nocomplain trim_*.mag] { file delete $file }
@@ -294,7 +316,7 @@ proc draw_trim_dac {} {
                 set tie $group_tie
             }
             if {$previous eq ""} {
-                set ox $ringx
+                set ox [expr {max($gap, 0) + $ringx}]
             } elseif {$gap >= 0} {
                 set ox [expr {[lindex $previous 0] + [lindex $previous 1] + $gap + $ringx}]
             } else {
@@ -401,6 +423,8 @@ proc draw_trim_dac {} {
 
     # Legs and their lane vias
     set via_x {}
+    set bar_x {}
+    set bar_y {}
     set conflicts 0
     for {set index 0} {$index < $row_count} {incr index} {
         set base [lindex $row_y $index]
@@ -412,6 +436,14 @@ proc draw_trim_dac {} {
                 error "trim_dac: $net has no lane in channel $channel"
             }
             set ty [expr {[lindex $channel_y $channel] + [dict get $lane_of $channel,$net] * $trim_pitch}]
+            if {$direction eq "up" && [dict exists $trim_bars $channel,$net]} {
+                # Gate leg ending on the bar below the channel's lanes
+                set bar_top [expr {[lindex $channel_y $channel] - $trim_clear - $trim_wire / 2 + 0.11}]
+                trim_box metal1 [expr {$x - $trim_leg / 2}] [expr {$base + $end}] [expr {$x + $trim_leg / 2}] $bar_top
+                dict lappend bar_x $channel,$net $x
+                lappend spans($channel) [list $x $net $direction [expr {$bar_top - 0.18}]]
+                continue
+            }
             if {$direction eq "up"} {
                 trim_box metal1 [expr {$x - $trim_leg / 2}] [expr {$base + $end}] [expr {$x + $trim_leg / 2}] $ty
             } else {
@@ -439,8 +471,36 @@ proc draw_trim_dac {} {
         }
     }
 
+    # Bars and the one leg from each bar to its lane. A riser into a
+    # channel with a bar lands on the bar.
+    foreach riser $trim_risers {
+        lassign $riser net low high x
+        if {[dict exists $trim_bars $high,$net]} { dict lappend bar_x $high,$net $x }
+    }
+    dict for {key riser_x} $trim_bars {
+        lassign [split $key ,] channel net
+        set xs [dict get $bar_x $key]
+        set bar_top [expr {[lindex $channel_y $channel] - $trim_clear - $trim_wire / 2 + 0.11}]
+        set ty [expr {[lindex $channel_y $channel] + [dict get $lane_of $key] * $trim_pitch}]
+        trim_box metal1 [expr {[tcl::mathfunc::min {*}$xs] - $trim_leg / 2}] [expr {$bar_top - 0.23}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + $trim_leg / 2}] $bar_top
+        trim_box metal1 [expr {$riser_x - $trim_leg / 2}] [expr {$bar_top - 0.23}] [expr {$riser_x + $trim_leg / 2}] $ty
+        trim_via $riser_x $ty
+        dict lappend via_x $key $riser_x
+        lappend spans($channel) [list $riser_x $net up $ty]
+        dict set bar_y $key [expr {$bar_top - 0.115}]
+    }
+
+    # Risers count as connections of the lanes they join
+    foreach riser $trim_risers {
+        lassign $riser net low high x
+        dict lappend via_x $low,$net $x
+        if {$high ne "pin" && ![dict exists $trim_bars $high,$net]} { dict lappend via_x $high,$net $x }
+    }
+
     # Lanes, trunks and their vias
     set trunk_span {}
+    set lane_span {}
     dict for {key lane} $lane_of {
         lassign [split $key ,] channel net
         set ty [expr {[lindex $channel_y $channel] + $lane * $trim_pitch}]
@@ -450,7 +510,7 @@ proc draw_trim_dac {} {
             continue
         }
         set xs [dict get $via_x $key]
-        if {[dict exists $trim_trunks $net]} {
+        if {[dict exists $trim_trunks $net] && $key ni $trim_local} {
             set tx [dict get $trim_trunks $net]
             lappend xs $tx
             trim_via $tx $ty
@@ -462,9 +522,85 @@ proc draw_trim_dac {} {
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
         trim_box metal2 $x1 [expr {$ty - $trim_wire / 2}] $x2 [expr {$ty + $trim_wire / 2}]
+        dict set lane_span $key [list $channel $lane $x1 $x2 $ty]
     }
+
+    # Nets sharing a lane must stay apart along x
+    set by_lane {}
+    dict for {key span} $lane_span {
+        lassign $span channel lane x1 x2
+        dict lappend by_lane $channel,$lane [list $x1 $x2 [lindex [split $key ,] 1]]
+    }
+    dict for {place members} $by_lane {
+        set previous {}
+        foreach span [lsort -real -index 0 $members] {
+            if {$previous ne "" && [lindex $span 0] - [lindex $previous 1] < 0.14} {
+                puts "TRIM_SHORT lane $place [lindex $previous 2] and [lindex $span 2]"
+                incr conflicts
+            }
+            set previous $span
+        }
+    }
+
+    # Risers. A metal2 riser must cross no other lane between its ends, and
+    # a metal1 riser must keep clear of trunks and legs.
+    foreach riser $trim_risers {
+        lassign $riser net low high x layer
+        set y1 [lindex [dict get $lane_span $low,$net] 4]
+        set end 0
+        if {$high eq "pin"} {
+            set y2 $height
+        } elseif {[dict exists $bar_y $high,$net]} {
+            set y2 [dict get $bar_y $high,$net]
+            trim_via $x $y2
+            set end 0.2
+        } else {
+            set y2 [lindex [dict get $lane_span $high,$net] 4]
+        }
+        if {$layer eq "metal2"} {
+            dict for {key span} $lane_span {
+                lassign $span channel lane x1 x2 ty
+                if {[lindex [split $key ,] 1] eq $net || $ty <= $y1 || $ty >= $y2} { continue }
+                if {$x > $x1 - 0.27 && $x < $x2 + 0.27} {
+                    puts "TRIM_SHORT riser $net at $x crosses $key"
+                    incr conflicts
+                }
+            }
+        } else {
+            trim_via $x $y1
+            trim_via $x $y2
+            dict for {other tx} $trim_trunks {
+                set ys [expr {[dict exists $trunk_span $other] ? [dict get $trunk_span $other] : {}}]
+                if {$other in $top_pins} { lappend ys $height }
+                if {$other in $bottom_pins} { lappend ys 0 }
+                if {$ys eq {} || [tcl::mathfunc::max {*}$ys] < $y1 - 0.4 || [tcl::mathfunc::min {*}$ys] > $y2 + 0.4} { continue }
+                if {$other ne $net && abs($x - $tx) < 0.45} {
+                    puts "TRIM_SHORT riser $net at $x meets trunk $other"
+                    incr conflicts
+                }
+            }
+            for {set channel $low} {$channel <= $high} {incr channel} {
+                if {![info exists spans($channel)]} { continue }
+                foreach leg $spans($channel) {
+                    if {[lindex $leg 1] ne $net && abs($x - [lindex $leg 0]) < 0.45} {
+                        puts "TRIM_SHORT riser $net at $x meets a leg of [lindex $leg 1]"
+                        incr conflicts
+                    }
+                }
+            }
+        }
+        trim_box $layer [expr {$x - $trim_wire / 2}] $y1 [expr {$x + $trim_wire / 2}] [expr {$y2 + $end}]
+    }
+
     dict for {net tx} $trim_trunks {
         set ys [expr {[dict exists $trunk_span $net] ? [dict get $trunk_span $net] : {}}]
+        if {$ys eq {} && $net in $top_pins && $net ni $bottom_pins} {
+            # Pin fed by a riser, with no trunk
+            pin $net metal2 [trim_fmt [expr {$tx - 0.14}]] [trim_fmt [expr {$height - $trim_pin_depth}]] \
+                [trim_fmt [expr {$tx + 0.14}]] [trim_fmt $height]
+            trim_box metal2 [expr {$tx - 0.14}] [expr {$height - $trim_pin_depth}] [expr {$tx + 0.14}] $height
+            continue
+        }
         if {$net in $top_pins} {
             set py [expr {$height - $trim_pin_depth / 2}]
             trim_via $tx $py
