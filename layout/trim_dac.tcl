@@ -228,7 +228,7 @@ set trim_channels {
     9   {T2 T3 T4 T4B T1B T3B {VSS KRC} {VRECT KRC1 KRCS} DA DC {KCS KC KRA}}
     10  {
         {T2 QC XH P0} {T3 X0 P1} T4 T4B T3B T2B T0B T1B VRECT VSS {HD PA DCM}
-        DA DB DC D1 D0 {Q0 X1 PB} {Q1 XA PC} {QA XB} {QB RC XC} {} {SREF SIN}
+        DA DB DC D1 D0 {Q0 X1 PB} {Q1 XA PC} {QA XB} {QB RC XC} {} SREF
     }
     11  {SREF {} {} T0 T1 T2 T3 T4 T4B T0B T1B T3B T2B AC VRECT VSS {} {} SIN}
     12  {SREF}
@@ -245,7 +245,10 @@ set trim_trunks {
 set trim_device_x 10.46  ;# left edge of the device rows
 
 # Lanes that stay clear of their net's trunk
-set trim_local {10,SIN 10,SREF 11,SIN 11,SREF 12,SREF}
+set trim_local {10,SREF 11,SIN 11,SREF 12,SREF}
+
+# Single-finger diodes, drain and gate joined inside the device
+set trim_diodes {XBH XB0 XB1 XBA XBB XBC}
 
 # Gates joined by a metal1 bar under the channel, with one leg at x to the
 # lane, so the diodes do not each carry a leg across the channel
@@ -257,7 +260,6 @@ set trim_risers {
     {SREF 10 11  34.27 metal2}
     {SREF 11 12  6.0   metal1}
     {SREF 12 pin 1.46  metal2}
-    {SIN  10 11  55.55 metal2}
     {SIN  11 pin 0.62  metal2}
 }
 
@@ -266,7 +268,7 @@ set trim_risers {
 # ----------------------------------------------------------------------------
 proc draw_trim_dac {} {
     global trim_pitch trim_wire trim_leg trim_clear trim_pin_depth
-    global trim_channels trim_trunks trim_device_x trim_local trim_risers trim_bars
+    global trim_channels trim_trunks trim_device_x trim_local trim_risers trim_bars trim_diodes
 
     # Stale cells from an earlier run would be loaded and drawn over
     foreach file [glob -nocomplain trim_*.mag] { file delete $file }
@@ -333,7 +335,13 @@ proc draw_trim_dac {} {
                     set index 0
                     foreach strip $strips {
                         set net [expr {$index % 2 ? $rightnet : $left}]
-                        lappend legs [list [expr {$ox + $strip}] $net down [expr {$oy + $sdy + 0.1}]]
+                        if {$index == 0 && $name in $trim_diodes} {
+                            # Drain strip joined to the gate pad above it
+                            lappend extras [list metal1 [expr {$ox + $strip - 0.115}] [expr {$oy + $gy - 0.39}] \
+                                [expr {$ox + $strip + 0.115}] [expr {$oy + $gy}]]
+                        } else {
+                            lappend legs [list [expr {$ox + $strip}] $net down [expr {$oy + $sdy + 0.1}]]
+                        }
                         incr index
                     }
                     if {$fingers > 1} {
