@@ -102,17 +102,18 @@ proc trim_via {x y} {
 # Floorplan
 # ----------------------------------------------------------------------------
 # Rows from the bottom edge up. A MOS entry is {name kind w l left gate right},
-# with the drain on the left. {tie NET} ties the ring of the next device, and
-# {gap D} leaves D um between two separate rings.
+# with the drain on the left. {tie NET} ties the ring of the next device,
+# {gap D} leaves D um between two separate rings, and {start X} puts the
+# row's left ring edge at X.
 
 proc trim_rows {} {
     set keepers {}
 
     # Pin inverters and switches. The reference selects and the input
     # diodes sit under the resistor ends they share, so SIN and SREF stay
-    # short. The leading gap keeps the row's right edge on the outline.
+    # short. The row starts where its right edge meets the outline.
     set switches {
-        {gap 4.0} {tie VSS}
+        {start 14.46} {tie VSS}
         {XT0 n 2 1 Q0 T4 D0}
         {XT1 n 4 1 Q1 T4 D1}        {XTA n 8 1 QA T4 DA}        {XTB n 8 1 QB T4 DB}
         {XTC n 8 1 QC T4 DC}
@@ -197,7 +198,7 @@ proc trim_rows {} {
 
     # Input and reference resistors, interleaved between two dummies
     set resistors {
-        {tie VSS}
+        {start 5.3} {tie VSS}
         {RDUM0 rd 0.69 11.81 VSS - VSS}
         {XRIN1 r 0.69 11.81 AC - SIN}   {XRREF1 r 0.69 11.81 VRECT - SREF}
         {XRREF2 r 0.69 11.81 SREF - VRECT} {XRIN2 r 0.69 11.81 SIN - AC}
@@ -258,7 +259,7 @@ set trim_bars {11,SIN 58.205}
 # pin, {net low high x layer}
 set trim_risers {
     {SREF 10 11  34.27 metal2}
-    {SREF 11 12  6.0   metal1}
+    {SREF 11 12  4.86  metal1}
     {SREF 12 pin 1.46  metal2}
     {SIN  11 pin 0.62  metal2}
 }
@@ -300,12 +301,14 @@ proc draw_trim_dac {} {
         set extras {}
         set tie ""
         set gap -1
+        set row_start 0
         set previous ""
         set top 0
         foreach entry $row {
             switch [lindex $entry 0] {
-                tie { set tie [lindex $entry 1]; set group_tie $tie; continue }
-                gap { set gap [lindex $entry 1]; continue }
+                tie   { set tie [lindex $entry 1]; set group_tie $tie; continue }
+                gap   { set gap [lindex $entry 1]; continue }
+                start { set row_start [expr {[lindex $entry 1] - $device_x}]; continue }
             }
             lassign $entry name kind w l left gate rightnet
             set geometry [trim_geometry $kind $w $l]
@@ -318,7 +321,7 @@ proc draw_trim_dac {} {
                 set tie $group_tie
             }
             if {$previous eq ""} {
-                set ox [expr {max($gap, 0) + $ringx}]
+                set ox [expr {$row_start + $ringx}]
             } elseif {$gap >= 0} {
                 set ox [expr {[lindex $previous 0] + [lindex $previous 1] + $gap + $ringx}]
             } else {
