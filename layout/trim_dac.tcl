@@ -15,7 +15,7 @@ source [file join $trim_dir common.tcl]
 set trim_pitch      0.42  ;# track and trunk pitch
 set trim_wire       0.26  ;# track and trunk width
 set trim_leg        0.23  ;# leg width, as the generator strips
-set trim_clear      0.40  ;# row extent to first track
+set trim_clear      0.19  ;# row extent to first track
 set trim_pin_depth  0.60
 
 # ----------------------------------------------------------------------------
@@ -228,10 +228,13 @@ set trim_channels {
     8   {T0 T1 T4 T4B T0B {VSS KA2 KA3 KB KRB} VRECT DA DB D1 KR1}
     9   {T2 T3 T4 T4B T1B T3B {VSS KRC} {VRECT KRC1 KRCS} DA DC {KCS KC KRA}}
     10  {
-        {T2 QC XH P0} {T3 X0 P1} T4 T4B T3B T2B T0B T1B VRECT VSS {HD PA DCM}
-        DA DB DC D1 D0 {Q0 X1 PB} {Q1 XA PC} {QA XB} {QB RC XC} {} SREF
+        {T2 QC XH P0} {T3 X0 P1} T4 T4B T3B T2B T0B T1B VRECT VSS {HD PA DCM} {}
+        DA {} DB {} DC {} D1 {} D0 {Q0 X1 PB} {Q1 XA PC} {QA XB} {QB RC XC} {} {} {} SREF
     }
-    11  {SREF {} {} T0 T1 T2 T3 T4 T4B T0B T1B T3B T2B AC VRECT VSS {} {} SIN}
+    11  {
+        SREF {} {} {} {} T0 T1 T2 T3 T4 T4B T0B T1B T3B T2B AC VRECT VSS
+        {} {} {} {} {} {} SIN
+    }
     12  {SREF}
 }
 
@@ -449,7 +452,7 @@ proc draw_trim_dac {} {
             set ty [expr {[lindex $channel_y $channel] + [dict get $lane_of $channel,$net] * $trim_pitch}]
             if {$direction eq "up" && [dict exists $trim_bars $channel,$net]} {
                 # Gate leg ending on the bar below the channel's lanes
-                set bar_top [expr {[lindex $channel_y $channel] - $trim_clear - $trim_wire / 2 + 0.11}]
+                set bar_top [expr {[lindex $channel_y $channel] - $trim_clear - $trim_wire / 2 - 0.05}]
                 trim_box metal1 [expr {$x - $trim_leg / 2}] [expr {$base + $end}] [expr {$x + $trim_leg / 2}] $bar_top
                 dict lappend bar_x $channel,$net $x
                 lappend spans($channel) [list $x $net $direction [expr {$bar_top - 0.18}]]
@@ -491,7 +494,7 @@ proc draw_trim_dac {} {
     dict for {key riser_x} $trim_bars {
         lassign [split $key ,] channel net
         set xs [dict get $bar_x $key]
-        set bar_top [expr {[lindex $channel_y $channel] - $trim_clear - $trim_wire / 2 + 0.11}]
+        set bar_top [expr {[lindex $channel_y $channel] - $trim_clear - $trim_wire / 2 - 0.05}]
         set ty [expr {[lindex $channel_y $channel] + [dict get $lane_of $key] * $trim_pitch}]
         trim_box metal1 [expr {[tcl::mathfunc::min {*}$xs] - $trim_leg / 2}] [expr {$bar_top - 0.23}] \
             [expr {[tcl::mathfunc::max {*}$xs] + $trim_leg / 2}] $bar_top
