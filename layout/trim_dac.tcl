@@ -254,9 +254,13 @@ set trim_local {10,SREF 11,SIN 11,SREF 12,SREF}
 # Single-finger diodes, drain and gate joined inside the device
 set trim_diodes {XBH XB0 XB1 XBA XBB XBC}
 
-# Gates joined by a metal1 bar under the channel, with one leg at x to the
-# lane, so the diodes do not each carry a leg across the channel
-set trim_bars {11,SIN 58.205}
+# Legs of one net entering a channel from one side, joined by a metal1 bar
+# beside the channel, with one leg at x from the bar to the lane
+# (channel,net {side x})
+set trim_bars {
+    11,SIN  {up   58.205}
+    11,SREF {down 45.605}
+}
 
 # Risers joining the lanes of a net in two channels or a lane and its top
 # pin, {net low high x layer}
@@ -265,6 +269,19 @@ set trim_risers {
     {SREF 11 12  4.86  metal1}
     {SREF 12 pin 1.46  metal2}
     {SIN  11 pin 0.62  metal2}
+}
+
+# Metal1 bar 0.05 um outside a channel, below its lanes for gate legs and
+# above them for legs coming down
+proc trim_bar_span {channel_y channel direction} {
+    global trim_channels trim_clear trim_wire trim_pitch
+    if {$direction eq "up"} {
+        set top [expr {[lindex $channel_y $channel] - $trim_clear - $trim_wire / 2 - 0.05}]
+        return [list [expr {$top - 0.23}] $top]
+    }
+    set count [llength [dict get $trim_channels $channel]]
+    set bottom [expr {[lindex $channel_y $channel] + ($count - 1) * $trim_pitch + $trim_wire / 2 + $trim_clear + 0.05}]
+    return [list $bottom [expr {$bottom + 0.23}]]
 }
 
 # ----------------------------------------------------------------------------
@@ -439,6 +456,7 @@ proc draw_trim_dac {} {
     set via_x {}
     set bar_x {}
     set bar_y {}
+    set riser_bar {}
     set conflicts 0
     for {set index 0} {$index < $row_count} {incr index} {
         set base [lindex $row_y $index]
@@ -450,12 +468,19 @@ proc draw_trim_dac {} {
                 error "trim_dac: $net has no lane in channel $channel"
             }
             set ty [expr {[lindex $channel_y $channel] + [dict get $lane_of $channel,$net] * $trim_pitch}]
-            if {$direction eq "up" && [dict exists $trim_bars $channel,$net]} {
-                # Gate leg ending on the bar below the channel's lanes
-                set bar_top [expr {[lindex $channel_y $channel] - $trim_clear - $trim_wire / 2 - 0.05}]
-                trim_box metal1 [expr {$x - $trim_leg / 2}] [expr {$base + $end}] [expr {$x + $trim_leg / 2}] $bar_top
+            if {[dict exists $trim_bars $channel,$net] && [lindex [dict get $trim_bars $channel,$net] 0] eq $direction} {
+                # Leg ending on the bar beside the channel's lanes
+                set bar [trim_bar_span $channel_y $channel $direction]
+                if {$direction eq "up"} {
+                    set bar_end [lindex $bar 1]
+                    set check_y [expr {$bar_end - 0.18}]
+                } else {
+                    set bar_end [lindex $bar 0]
+                    set check_y [expr {$bar_end + 0.18}]
+                }
+                trim_box metal1 [expr {$x - $trim_leg / 2}] [expr {$base + $end}] [expr {$x + $trim_leg / 2}] $bar_end
                 dict lappend bar_x $channel,$net $x
-                lappend spans($channel) [list $x $net $direction [expr {$bar_top - 0.18}]]
+                lappend spans($channel) [list $x $net $direction $check_y]
                 continue
             }
             if {$direction eq "up"} {
@@ -489,27 +514,35 @@ proc draw_trim_dac {} {
     # channel with a bar lands on the bar.
     foreach riser $trim_risers {
         lassign $riser net low high x
-        if {[dict exists $trim_bars $high,$net]} { dict lappend bar_x $high,$net $x }
+        if {[dict exists $trim_bars $high,$net] && [lindex [dict get $trim_bars $high,$net] 0] eq "up"} {
+            dict lappend bar_x $high,$net $x
+            dict set riser_bar $high,$net 1
+        }
     }
-    dict for {key riser_x} $trim_bars {
+    dict for {key bar} $trim_bars {
         lassign [split $key ,] channel net
+        lassign $bar direction riser_x
         set xs [dict get $bar_x $key]
-        set bar_top [expr {[lindex $channel_y $channel] - $trim_clear - $trim_wire / 2 - 0.05}]
+        lassign [trim_bar_span $channel_y $channel $direction] y1 y2
         set ty [expr {[lindex $channel_y $channel] + [dict get $lane_of $key] * $trim_pitch}]
-        trim_box metal1 [expr {[tcl::mathfunc::min {*}$xs] - $trim_leg / 2}] [expr {$bar_top - 0.23}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + $trim_leg / 2}] $bar_top
-        trim_box metal1 [expr {$riser_x - $trim_leg / 2}] [expr {$bar_top - 0.23}] [expr {$riser_x + $trim_leg / 2}] $ty
+        trim_box metal1 [expr {[tcl::mathfunc::min {*}$xs] - $trim_leg / 2}] $y1 \
+            [expr {[tcl::mathfunc::max {*}$xs] + $trim_leg / 2}] $y2
+        if {$direction eq "up"} {
+            trim_box metal1 [expr {$riser_x - $trim_leg / 2}] $y1 [expr {$riser_x + $trim_leg / 2}] $ty
+        } else {
+            trim_box metal1 [expr {$riser_x - $trim_leg / 2}] $ty [expr {$riser_x + $trim_leg / 2}] $y2
+        }
         trim_via $riser_x $ty
         dict lappend via_x $key $riser_x
-        lappend spans($channel) [list $riser_x $net up $ty]
-        dict set bar_y $key [expr {$bar_top - 0.115}]
+        lappend spans($channel) [list $riser_x $net $direction $ty]
+        dict set bar_y $key [expr {($y1 + $y2) / 2}]
     }
 
     # Risers count as connections of the lanes they join
     foreach riser $trim_risers {
         lassign $riser net low high x
         dict lappend via_x $low,$net $x
-        if {$high ne "pin" && ![dict exists $trim_bars $high,$net]} { dict lappend via_x $high,$net $x }
+        if {$high ne "pin" && ![dict exists $riser_bar $high,$net]} { dict lappend via_x $high,$net $x }
     }
 
     # Lanes, trunks and their vias
@@ -564,7 +597,7 @@ proc draw_trim_dac {} {
         set end 0
         if {$high eq "pin"} {
             set y2 $height
-        } elseif {[dict exists $bar_y $high,$net]} {
+        } elseif {[dict exists $riser_bar $high,$net]} {
             set y2 [dict get $bar_y $high,$net]
             trim_via $x $y2
             set end 0.2
