@@ -643,9 +643,9 @@ proc draw_trim_dac {} {
         set ys [expr {[dict exists $trunk_span $net] ? [dict get $trunk_span $net] : {}}]
         if {$ys eq {} && $net in $top_pins && $net ni $bottom_pins} {
             # Pin fed by a riser, with no trunk
+            trim_box metal2 [expr {$tx - 0.14}] [expr {$height - $trim_pin_depth}] [expr {$tx + 0.14}] $height
             pin $net metal2 [trim_fmt [expr {$tx - 0.14}]] [trim_fmt [expr {$height - $trim_pin_depth}]] \
                 [trim_fmt [expr {$tx + 0.14}]] [trim_fmt $height]
-            trim_box metal2 [expr {$tx - 0.14}] [expr {$height - $trim_pin_depth}] [expr {$tx + 0.14}] $height
             continue
         }
         if {$net in $top_pins} {
