@@ -4,7 +4,8 @@
 # Devices sit in rows of shared guard rings. Every source, drain and resistor
 # end drops a metal1 leg into the channel below its row, and every gate a leg
 # into the channel above. Each net has one metal2 lane in a channel, and nets
-# that leave a channel run on metal1 trunks in the left margin.
+# that leave a channel run on metal1 trunks in the left margin. SIN and SREF
+# have no trunks and join their lanes and pins by short risers instead.
 
 set trim_dir [file dirname [file normalize [info script]]]
 source [file join $trim_dir common.tcl]
@@ -238,7 +239,7 @@ set trim_channels {
     12  {SREF}
 }
 
-# Metal1 trunks in the left margin, x of each
+# Metal1 trunks in the left margin, x of each and of its pins
 set trim_trunks {
     AC    0.20    SIN   0.62    VSS   1.04    SREF  1.46    VRECT 1.88
     ITR   2.30    T0    2.72    T1    3.14    T2    3.56    T3    3.98
@@ -455,8 +456,6 @@ proc draw_trim_dac {} {
     # Legs and their lane vias
     set via_x {}
     set bar_x {}
-    set bar_y {}
-    set riser_bar {}
     set conflicts 0
     for {set index 0} {$index < $row_count} {incr index} {
         set base [lindex $row_y $index]
@@ -510,15 +509,7 @@ proc draw_trim_dac {} {
         }
     }
 
-    # Bars and the one leg from each bar to its lane. A riser into a
-    # channel with a bar lands on the bar.
-    foreach riser $trim_risers {
-        lassign $riser net low high x
-        if {[dict exists $trim_bars $high,$net] && [lindex [dict get $trim_bars $high,$net] 0] eq "up"} {
-            dict lappend bar_x $high,$net $x
-            dict set riser_bar $high,$net 1
-        }
-    }
+    # Bars and the one leg from each bar to its lane
     dict for {key bar} $trim_bars {
         lassign [split $key ,] channel net
         lassign $bar direction riser_x
@@ -535,14 +526,13 @@ proc draw_trim_dac {} {
         trim_via $riser_x $ty
         dict lappend via_x $key $riser_x
         lappend spans($channel) [list $riser_x $net $direction $ty]
-        dict set bar_y $key [expr {($y1 + $y2) / 2}]
     }
 
     # Risers count as connections of the lanes they join
     foreach riser $trim_risers {
         lassign $riser net low high x
         dict lappend via_x $low,$net $x
-        if {$high ne "pin" && ![dict exists $riser_bar $high,$net]} { dict lappend via_x $high,$net $x }
+        if {$high ne "pin"} { dict lappend via_x $high,$net $x }
     }
 
     # Lanes, trunks and their vias
@@ -594,13 +584,8 @@ proc draw_trim_dac {} {
     foreach riser $trim_risers {
         lassign $riser net low high x layer
         set y1 [lindex [dict get $lane_span $low,$net] 4]
-        set end 0
         if {$high eq "pin"} {
             set y2 $height
-        } elseif {[dict exists $riser_bar $high,$net]} {
-            set y2 [dict get $bar_y $high,$net]
-            trim_via $x $y2
-            set end 0.2
         } else {
             set y2 [lindex [dict get $lane_span $high,$net] 4]
         }
@@ -636,7 +621,7 @@ proc draw_trim_dac {} {
                 }
             }
         }
-        trim_box $layer [expr {$x - $trim_wire / 2}] $y1 [expr {$x + $trim_wire / 2}] [expr {$y2 + $end}]
+        trim_box $layer [expr {$x - $trim_wire / 2}] $y1 [expr {$x + $trim_wire / 2}] $y2
     }
 
     dict for {net tx} $trim_trunks {
