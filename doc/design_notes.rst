@@ -1125,3 +1125,94 @@ SIN ends of RIN1 and RIN2 lie 41 um apart in the interleaved row. The unit
 drains also carry more than estimated (DA 138 fF, DB 113 fF, DC 116 fF,
 D1 86 fF, D0 66 fF), because the units of a segment are spread over the
 array.
+
+7.5 Long shared lanes on SIN and SREF
+-------------------------------------
+
+The layout of note 7.4 still loaded SIN with 54 fF and SREF with 46 fF. Both
+nets came down the left margin on metal1 trunks between other trunks, and
+their lanes crossed most of the switch row, because the input diodes and the
+reference selects were spread along it, each beside its own segment switches.
+Most of the load was coupling to the neighbouring trunks and lanes.
+
+The reference selects and the input diodes now form two groups at the left
+of the switch row, under the resistor ends and near the pins. The cascodes of
+the reference side sit to their left, and the sign switches and segment
+switches to their right. Each diode has its drain strip joined to its gate
+pad inside the device, and the six gates meet on a metal1 bar with one leg to
+the SIN lane. The two SREF resistor ends share one leg in the same way. SIN
+and SREF have no trunks. Each has one lane in the channel under the resistor
+row with four or six empty lanes beside it, SREF has a short lane under its
+selects, and short risers join these lanes to each other and to the pins. The
+resistor row was moved 5.2 um into the margin, where only the pin trunks
+pass, and the channel clearance was cut from 0.4 um to 0.19 um to give the
+height for the empty lanes. The outline and every pin are unchanged.
+
+Each load is the sum of the capacitors on the net in the netlist that
+``signoff extract`` writes (Magic, capacitance only), with a coupling
+capacitor counted on both of its nets. The loads after each step are given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - SIN (fF)
+     - SREF (fF)
+   * - Layout of note 7.4
+     - 53.7
+     - 45.9
+   * - Groups under the resistor ends, local lanes and risers
+     - 23.2
+     - 19.1
+   * - Diode drains joined to their gates
+     - 20.2
+     - 19.1
+   * - Resistor row moved into the margin
+     - 19.7
+     - 19.7
+   * - Clearance of 0.19 um and empty lanes beside SIN and SREF
+     - 18.9
+     - 19.5
+   * - One leg for both SREF resistor ends
+     - 18.9
+     - 18.1
+
+SIN and SREF now share 0.2 fF. The other nets that the comparator depends on
+changed as given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Before (fF)
+     - After (fF)
+   * - ITR
+     - 283.1
+     - 283.5
+   * - D0
+     - 65.9
+     - 54.1
+   * - D1
+     - 85.8
+     - 69.2
+   * - DA
+     - 137.7
+     - 121.0
+   * - DB
+     - 112.9
+     - 94.0
+   * - DC
+     - 116.3
+     - 98.5
+   * - HD
+     - 69.2
+     - 58.4
+
+The nodes between the groups grew, because they now run on lanes of 8 um to
+24 um. The diode sources (XH to XC) rose from 2.8 to 3.7 fF to 4.0 to 7.4 fF,
+the nodes between sign and segment switches (P0 to PC) from 1.6 to 6.0 fF to
+6.6 to 11.9 fF, and the select nodes of the reference side (Q0 to QC) from 2.6
+to 4.7 fF to 6.2 to 11.9 fF. The charge on the P and X nodes feeds the units
+while a diode turns off, so the comparator delay must be run again with this
+netlist before the change is taken as a gain.
