@@ -1213,6 +1213,6 @@ The nodes between the groups grew, because they now run on lanes of 8 um to
 24 um. The diode sources (XH to XC) rose from 2.8 to 3.7 fF to 4.0 to 7.4 fF,
 the nodes between sign and segment switches (P0 to PC) from 1.6 to 6.0 fF to
 6.6 to 11.9 fF, and the select nodes of the reference side (Q0 to QC) from 2.6
-to 4.7 fF to 6.2 to 11.9 fF. The charge on the P and X nodes feeds the units
+to 6.4 fF to 6.2 to 11.9 fF. The charge on the P and X nodes feeds the units
 while a diode turns off, so the comparator delay must be run again with this
 netlist before the change is taken as a gain.
