@@ -1,0 +1,520 @@
+# ============================================================================
+# comp.tcl            Comparator cell comp with one trim_dac
+# ============================================================================
+# The comparator is one double row: PMOS above a routing channel, NMOS below
+# it. Every device terminal reaches the channel on a metal1 stub, and each
+# channel net runs on its own metal2 track. Supply rails run along the outer
+# edges of the rows. trim_dac sits below the NMOS row.
+
+set comp_dir [file dirname [file normalize [info script]]]
+source [file join $comp_dir common.tcl]
+
+# ============================================================================
+# Grid
+# ============================================================================
+set comp_pitch    0.46   ;# channel track pitch
+set comp_edge     0.60   ;# channel edge to the first track centre
+set comp_gap      0.30   ;# between guard rings in a row
+set comp_wellgap  1.75   ;# between guard rings of separate n-wells
+set comp_feedw    1.20   ;# feed slot in a row
+set comp_stub     0.26   ;# stub and via1 width
+set comp_with_trim 0
+set comp_trimtop  -12.0  ;# top edge of the trim_dac region
+
+# ============================================================================
+# Device generators
+# ============================================================================
+# PMOS have the gate contact on top and the well tap metal on top, so the
+# drain and source strips run straight down into the channel. NMOS are the
+# mirror image. The gate leaves on a bar to the right-hand ring side and down
+# (or up) that side.
+proc comp_gen {type} {
+    switch $type {
+        n    { return sky130_fd_pr__nfet_01v8 }
+        nlvt { return sky130_fd_pr__nfet_01v8_lvt }
+        p    { return sky130_fd_pr__pfet_01v8 }
+        plvt { return sky130_fd_pr__pfet_01v8_lvt }
+    }
+}
+
+proc comp_mkmos {cell type w l nf tie} {
+    set params [list w $w l $l nf $nf]
+    if {[string index $type 0] eq "p"} {
+        lappend params topc 1 botc 0
+        if {$tie eq "VRECT"} { lappend params viagt 100 } else { lappend params viagl 100 }
+    } else {
+        lappend params topc 0 botc 1 viagb 100
+    }
+    mkdev $cell [comp_gen $type] $params
+}
+
+# Contact columns, gate contacts and ring of a device cell, read back from its
+# .mag in um
+proc comp_geom {cell} {
+    set file [open $cell.mag]
+    set text [read $file]
+    close $file
+    set layer ""
+    set columns [dict create]
+    set gate {}
+    set ring {}
+    set ends {}
+    set well {}
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
+        if {[lindex $line 0] ne "rect"} { continue }
+        lassign [lmap v [lrange $line 1 4] {expr {$v * 0.005}}] x1 y1 x2 y2
+        switch $layer {
+            ndiffc - pdiffc {
+                set xc [format %.3f [expr {($x1 + $x2) / 2.0}]]
+                if {[dict exists $columns $xc]} {
+                    lassign [dict get $columns $xc] lo hi
+                    dict set columns $xc [list [expr {min($lo, $y1)}] [expr {max($hi, $y2)}]]
+                } else {
+                    dict set columns $xc [list $y1 $y2]
+                }
+            }
+            polycont { set gate [comp_union $gate [list $x1 $y1 $x2 $y2]] }
+            nwell { set well [comp_union $well [list $x1 $y1 $x2 $y2]] }
+            psubdiff - nsubdiff - psubdiffcont - nsubdiffcont {
+                set ring [comp_union $ring [list $x1 $y1 $x2 $y2]]
+            }
+            xpolycontact { lappend ends [list $x1 $y1 $x2 $y2] }
+        }
+    }
+    set sorted {}
+    foreach xc [lsort -real [dict keys $columns]] {
+        lappend sorted [concat $xc [dict get $columns $xc]]
+    }
+    return [dict create columns $sorted gate $gate ring $ring ends $ends well $well]
+}
+
+proc comp_union {a b} {
+    if {$a eq ""} { return $b }
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    return [list [expr {min($ax1, $bx1)}] [expr {min($ay1, $by1)}] \
+                 [expr {max($ax2, $bx2)}] [expr {max($ay2, $by2)}]]
+}
+
+# ============================================================================
+# Drawing helpers
+# ============================================================================
+proc comp_via1 {x y} {
+    set h [expr {$::comp_stub / 2.0}]
+    rect metal1 [expr {$x - $h}] [expr {$y - $h - 0.03}] [expr {$x + $h}] [expr {$y + $h + 0.03}]
+    rect via1   [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    rect metal2 [expr {$x - $h - 0.03}] [expr {$y - $h}] [expr {$x + $h + 0.03}] [expr {$y + $h}]
+}
+
+# Vertical metal1 stub centred on x
+proc comp_vstub {x y1 y2} {
+    set h [expr {$::comp_stub / 2.0}]
+    rect metal1 [expr {$x - $h}] [expr {min($y1, $y2)}] [expr {$x + $h}] [expr {max($y1, $y2)}]
+}
+
+# Record a channel connection: net, x, side of the channel (top or bottom)
+proc comp_pin {net x side} {
+    lappend ::comp_pins [list $net [format %.3f $x] $side]
+}
+
+# ============================================================================
+# Rows
+# ============================================================================
+# Each entry: name type w l nf {nets} [body]. nets are left strip, gate, right
+# strip for one finger, and outer strips, gate, middle strip for two. FEED
+# reserves a slot for a net that leaves the channel through the row, SPACE
+# leaves room, WELLGAP separates n-wells of different bodies.
+proc comp_row {side entries x0 yedge} {
+    set x $x0
+    foreach entry $entries {
+        lassign $entry name type w l nf nets tie
+        switch $name {
+            FEED {
+                set xc [expr {$x + $::comp_feedw / 2.0}]
+                lappend ::comp_feeds [list $type $xc $side]
+                comp_pin $type $xc $side
+                set x [expr {$x + $::comp_feedw + $::comp_gap}]
+                continue
+            }
+            SPACE {
+                set x [expr {$x + $type}]
+                continue
+            }
+            WELLGAP {
+                set x [expr {$x + $::comp_wellgap - $::comp_gap}]
+                continue
+            }
+        }
+        if {$tie eq ""} { set tie [expr {$side eq "top" ? "VRECT" : "VSS"}] }
+        set cell comp_[string tolower [string range $name 1 end]]
+        comp_mkmos $cell $type $w $l $nf $tie
+        set geom [comp_geom $cell]
+        lassign [dict get $geom ring] rx1 ry1 rx2 ry2
+        set ox [expr {$x - $rx1}]
+        if {$side eq "top"} { set oy [expr {$yedge - $ry1}] } else { set oy [expr {$yedge - $ry2}] }
+        load comp
+        place $cell $name $ox $oy
+        dict set ::comp_dev $name [dict create geom $geom ox $ox oy $oy nets $nets \
+            side $side tie $tie]
+        set x [expr {$ox + $rx2 + $::comp_gap}]
+    }
+    return $x
+}
+
+# Stubs of one placed device into the channel
+proc comp_wire_device {name} {
+    set d [dict get $::comp_dev $name]
+    set geom [dict get $d geom]
+    set ox [dict get $d ox]
+    set oy [dict get $d oy]
+    set side [dict get $d side]
+    set tie [dict get $d tie]
+    lassign [dict get $d nets] left gatenet right
+    lassign [dict get $geom ring] rx1 ry1 rx2 ry2
+    set columns [dict get $geom columns]
+    set ncol [llength $columns]
+    set index 0
+    foreach column $columns {
+        lassign $column xc ylo yhi
+        if {$ncol == 2} {
+            set net [expr {$index == 0 ? $left : $right}]
+        } else {
+            set net [expr {$index % 2 == 0 ? $left : $right}]
+        }
+        set x [expr {$ox + $xc}]
+        if {$net eq "G"} {
+            # driver output straight onto the wide G bus
+            rect metal1 $::comp_gbus_x2 [expr {$oy + $ylo}] [expr {$x + 0.115}] [expr {$oy + $yhi}]
+        } else {
+            comp_stub $net $x [expr {$oy + ($ylo + $yhi) / 2.0}] $side
+        }
+        incr index
+    }
+
+    # gate bar to the right-hand ring side
+    lassign [dict get $geom gate] gx1 gy1 gx2 gy2
+    set xcol [expr {$ox + $rx2 - 0.085}]
+    set ybar1 [expr {$oy + $gy1 - 0.03}]
+    set ybar2 [expr {$oy + $gy2 + 0.03}]
+    rect metal1 [expr {$ox + $gx1 - 0.03}] $ybar1 [expr {$xcol + 0.13}] $ybar2
+    comp_stub $gatenet $xcol [expr {($ybar1 + $ybar2) / 2.0}] $side
+
+    # well tap of the input wells on the left-hand ring side
+    if {$tie eq "SI" || $tie eq "SR"} {
+        comp_stub $tie [expr {$ox + $rx1 + 0.085}] [expr {$oy + ($ry1 + $ry2) / 2.0}] $side
+    }
+}
+
+# Metal1 from a device terminal at (x, y) to its channel track
+proc comp_stub {net x y side} {
+    comp_pin $net $x $side
+    if {[info exists ::comp_dump] && ![dict exists $::comp_tracks $net]} { return }
+    set ty [comp_track_y $net]
+    comp_vstub $x $y $ty
+    comp_via1 $x $ty
+    comp_extend $net $x
+}
+
+proc comp_track_y {net} {
+    if {![dict exists $::comp_tracks $net]} { error "net $net has no channel track" }
+    set index [dict get $::comp_tracks $net]
+    switch $net {
+        VRECT   { set index 0.5 }
+        VSS     { set index [expr {$index + 1.5}] }
+        default { set index [expr {$index + 1}] }
+    }
+    return [expr {$::comp_ytop - $::comp_edge - $index * $::comp_pitch}]
+}
+
+# Track extent, widened by every connection
+proc comp_extend {net x} {
+    if {[dict exists $::comp_span $net]} {
+        lassign [dict get $::comp_span $net] lo hi
+        dict set ::comp_span $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+    } else {
+        dict set ::comp_span $net [list $x $x]
+    }
+}
+
+# ============================================================================
+# Device lists
+# ============================================================================
+# Matching: the input pair and its cascodes sit in two wells (bodies SI and
+# SR) mirrored about the gap between them. Each well holds a dummy on the gap
+# side, so both input devices see a dummy on one side and their own cascode
+# on the other. XCASI and XCL end next to XAMP to keep node B short.
+# The bias mirror devices share one row segment with a dummy at each end.
+set comp_prow {
+    {XDR3P   plvt 10   0.35 1 {G   F   VRECT}}
+    {XDR2P   p    3    0.35 1 {F   E   VRECT}}
+    {XDR1P   plvt 1    0.35 1 {E   D   VRECT}}
+    {FEED    GT}
+    {XNDAP   plvt 1    0.35 1 {VRECT ACB DA}}
+    {XND1P   p    1    0.35 1 {DA  CC  D1}}
+    {XNDZP   p    0.42 0.35 1 {D1  Z   DA}}
+    {XND2P   plvt 1    0.35 1 {D1  BLK D2}}
+    {XND3P   plvt 1    0.35 1 {D2  KK  D}}
+    {XBD1P   p    0.42 0.35 1 {VRECT F EN}}
+    {XBD2P   p    0.42 1    1 {VRECT EN EB}}
+    {XBD3P   p    0.42 0.35 1 {VRECT EB ED}}
+    {XZP1    p    0.42 0.35 1 {VRECT F Z}}
+    {XZP2    p    0.42 0.35 1 {Z   ED  VRECT}}
+    {XWSET   p    0.42 0.35 1 {VRECT ED W}}
+    {XWIP    plvt 0.42 0.35 1 {VRECT W WB}}
+    {XBSET1  p    0.42 0.35 1 {VRECT WB BS}}
+    {XBSET2  p    0.42 0.35 1 {BS  CB  BLK}}
+    {XSQ1P   p    0.42 0.35 1 {VRECT C CB}}
+    {XSQ2P   plvt 1    0.35 1 {VRECT CB CC}}
+    {XKB1P   plvt 0.42 0.35 1 {VRECT K KB}}
+    {XKB2P   p    0.42 0.35 1 {VRECT KB KK}}
+    {XKP1    plvt 0.42 4    1 {VRECT KP KP}}
+    {XKP2    plvt 0.42 4    1 {VRECT KP K}}
+    {FEED    ACB}
+    {XCUP1   p    0.42 15   1 {VRECT AC CU}}
+    {XCUP2   p    0.42 15   1 {CU  AC  C}}
+    {FEED    AC}
+    {SPACE   3.0}
+    {XTAIL   p    1    0.35 1 {VRECT ACB SV}}
+    {XCLR    plvt 1    0.35 1 {AL  AL  A}}
+    {XAMPR   plvt 0.84 0.35 1 {DR  A   SX}}
+    {XAMP    plvt 0.84 0.35 1 {SX  B   C}}
+    {XCLA    plvt 0.84 0.5  1 {A   AL  VSS}}
+    {XCL     plvt 0.84 0.5  1 {VSS AL  B}}
+    {WELLGAP}
+    {XCASI   plvt 2    0.35 2 {XI  A   B}  SI}
+    {XINPUT  plvt 2    2    1 {XI  A   SI} SI}
+    {XDUMI   plvt 2    2    1 {SI  SI  SI} SI}
+    {WELLGAP}
+    {XDUMR   plvt 2    2    1 {SR  SR  SR} SR}
+    {XINREF  plvt 2    2    1 {SR  A   XR} SR}
+    {XCASR   plvt 2    0.35 2 {XR  A   A}  SR}
+}
+
+set comp_nrow {
+    {XDR3N   nlvt 4    0.15 1 {G   F   VSS}}
+    {XDR2N   nlvt 1.5  0.15 1 {F   E   VSS}}
+    {XDR1N   nlvt 0.5  0.15 1 {E   D   VSS}}
+    {XGT     n    1    0.15 1 {GT  F   VSS}}
+    {XNDAN   n    0.42 0.15 1 {VSS ACB D}}
+    {XND3N   nlvt 0.42 0.15 1 {D   KK  VSS}}
+    {XND2N   nlvt 0.42 0.15 1 {VSS BLK D}}
+    {XND1N   nlvt 0.84 0.15 1 {D   CC  DZ}}
+    {XNDZN   nlvt 0.84 0.15 1 {DZ  Z   VSS}}
+    {XZN1    nlvt 0.42 0.15 1 {Z   F   ZN}}
+    {XZN2    nlvt 0.42 0.15 1 {ZN  ED  VSS}}
+    {XBD3N   n    0.42 0.15 1 {VSS EB  ED}}
+    {XBD2N   n    0.42 1    1 {VSS EN  EB}}
+    {XBD1N   n    0.42 0.15 1 {EN  F   ES}}
+    {XWCLR   n    0.42 0.15 1 {W   ACB VSS}}
+    {XWIN    n    0.42 1    1 {VSS W   WB}}
+    {XBCLR   n    0.42 0.15 1 {BLK ACB VSS}}
+    {XSQ1N   nlvt 0.42 0.15 1 {CB  C   VSS}}
+    {XSQ2N   nlvt 0.42 0.15 1 {VSS CB  CC}}
+    {XKB1N   n    0.42 1    1 {KB  K   VSS}}
+    {XKB2N   nlvt 0.42 0.15 1 {VSS KB  KK}}
+    {XKN1    n    0.5  20   1 {KP  ITR KN}}
+    {XKN2    n    0.5  20   1 {KN  ITR VSS}}
+    {XMD     n    1    1    1 {DR  DR  VSS}}
+    {XLOAD   n    1    1    1 {VSS DR  C}}
+    {FEED    SV}
+    {FEED    SX}
+    {XALS    n    0.42 4    1 {AL  IB  VSS}}
+    {XALI    n    0.42 4    1 {VSS IB  B}}
+    {XBLK    nlvt 0.42 1    1 {B   ACB VSS}}
+    {XDUMN1  n    2    2    1 {VSS VSS VSS}}
+    {XSINKI  n    2    2    2 {VSS IB  B}}
+    {XSINKR  n    2    2    2 {VSS IB  A}}
+    {XBIAS   n    2    2    2 {VSS IB  IB}}
+    {XBDS    n    2    2    2 {VSS IB  ES}}
+    {XDUMN2  n    2    2    1 {VSS VSS VSS}}
+    {XKSINK  n    0.5  20   1 {K   IB  VSS}}
+    {FEED    SI}
+    {FEED    SR}
+    {FEED    ITR}
+}
+
+# ============================================================================
+# Channel tracks
+# ============================================================================
+# Track numbers count down from the top of the channel. Where a top stub and a
+# bottom stub share a column, the top stub's net has the lower number.
+set comp_tracks {
+    VRECT  0
+    F      1  BS     1  K      1
+    E      2  DA     2  D2     2  CB     2  KN     2  CU     2  DR     2  SI     2
+    D1     3  C      3  XI     3  SR     3
+    KK     4  ITR    4
+    Z      5  KB     5  AC     5  AL     5  XR     5
+    D      6  EN     6  W      6  KP     6  SV     6  A      6
+    GT     7  ZN     7  EB     7  ES     7
+    ED     8  SX     8
+    ACB    9
+    WB    10  B     10
+    BLK   11  IB    11
+    CC    12
+    DZ    13
+    VSS   14
+}
+
+# ============================================================================
+# Cell
+# ============================================================================
+proc draw_comp {} {
+    global comp_pitch comp_edge comp_tracks comp_dev
+    set ::comp_pins {}
+    set ::comp_feeds {}
+    set ::comp_dev [dict create]
+    set ::comp_span [dict create]
+
+    # supply tracks are 0.72 um wide and take one and a half pitches
+    set last [tcl::mathfunc::max {*}[dict values $comp_tracks]]
+    set height [expr {2 * $comp_edge + ($last + 1.5) * $comp_pitch}]
+    set ::comp_ybot 0.0
+    set ::comp_ytop $height
+    set ::comp_gbus_x1 0.0
+    set ::comp_gbus_x2 1.0
+
+    # rows
+    load comp
+    set xp [comp_row top $::comp_prow 1.5 $::comp_ytop]
+    set xn [comp_row bottom $::comp_nrow 1.5 $::comp_ybot]
+    set xend [expr {max($xp, $xn) + 1.5}]
+    set ::comp_xend $xend
+    puts "ROWS pmos_end $xp nmos_end $xn"
+
+    load comp
+    dict for {name d} $comp_dev { comp_wire_device $name }
+    if {[info exists ::comp_dump]} {
+        set file [open comp_pins.txt w]
+        foreach pin $::comp_pins { puts $file $pin }
+        close $file
+        return
+    }
+
+    # rails, ring straps and merged wells
+    set ptop -1e9
+    set nbot 1e9
+    set wells [dict create]
+    dict for {name d} $comp_dev {
+        lassign [dict get $d geom ring] rx1 ry1 rx2 ry2
+        set oy [dict get $d oy]
+        if {[dict get $d side] eq "top"} {
+            set ptop [expr {max($ptop, $oy + $ry2)}]
+            set tie [dict get $d tie]
+            lassign [dict get $d geom well] wx1 wy1 wx2 wy2
+            set ox [dict get $d ox]
+            dict set wells $tie [comp_union [expr {[dict exists $wells $tie] ? [dict get $wells $tie] : ""}] \
+                [list [expr {$ox + $wx1}] [expr {$oy + $wy1}] [expr {$ox + $wx2}] [expr {$oy + $wy2}]]]
+        } else {
+            set nbot [expr {min($nbot, $oy + $ry1)}]
+        }
+    }
+    set ::comp_rail_p [list [expr {$ptop + 0.5}] [expr {$ptop + 1.5}]]
+    set ::comp_rail_n [list [expr {$nbot - 1.5}] [expr {$nbot - 0.5}]]
+    set ::comp_ytopedge [expr {$ptop + 2.2}]
+    lassign $::comp_rail_p yp1 yp2
+    lassign $::comp_rail_n yn1 yn2
+    rect metal1 1.5 $yp1 $xend $yp2
+    rect metal1 1.5 $yn1 $xn $yn2
+    dict for {tie box} $wells {
+        # one n-well for each body net
+        lassign $box x1 y1 x2 y2
+        rect nwell $x1 $y1 $x2 $y2
+    }
+    dict for {name d} $comp_dev {
+        lassign [dict get $d geom ring] rx1 ry1 rx2 ry2
+        set ox [dict get $d ox]
+        set oy [dict get $d oy]
+        set xc [expr {$ox + ($rx1 + $rx2) / 2.0}]
+        if {[dict get $d side] eq "top"} {
+            if {[dict get $d tie] eq "VRECT"} {
+                rect metal1 [expr {$xc - 0.25}] [expr {$oy + $ry2 - 0.1}] [expr {$xc + 0.25}] $yp1
+            }
+        } else {
+            rect metal1 [expr {$xc - 0.25}] $yn2 [expr {$xc + 0.25}] [expr {$oy + $ry1 + 0.1}]
+        }
+    }
+
+    # supply tracks to the rails past the row ends
+    set xv [expr {$xp + 0.5}]
+    comp_vstub $xv [comp_track_y VRECT] $yp1
+    comp_via1 $xv [comp_track_y VRECT]
+    comp_extend VRECT $xv
+    set xs [expr {$xn - 0.8}]
+    comp_vstub $xs [comp_track_y VSS] $yn2
+    comp_via1 $xs [comp_track_y VSS]
+    comp_extend VSS $xs
+    rect metal1 [expr {$xs - 0.13}] $yn1 $xn $yn2
+
+    # feeds through the rows, metal2 from the via to the block edge
+    foreach feed $::comp_feeds {
+        lassign $feed net x side
+        set ty [comp_track_y $net]
+        if {$side eq "top"} {
+            set yv [expr {$yp1 - 0.45}]
+            comp_vstub $x $ty $yv
+            comp_via1 $x $ty
+            comp_via1 $x $yv
+            rect metal2 [expr {$x - 0.16}] $yv [expr {$x + 0.16}] $::comp_ytopedge
+        } else {
+            set yv [expr {$yn2 + 0.45}]
+            comp_vstub $x $ty $yv
+            comp_via1 $x $ty
+            comp_via1 $x $yv
+            rect metal2 [expr {$x - 0.16}] $::comp_trimtop [expr {$x + 0.16}] $yv
+        }
+    }
+
+    # tracks
+    foreach net {IB ITR} { comp_extend $net $xend }
+    dict for {net span} $::comp_span {
+        lassign $span lo hi
+        set ty [comp_track_y $net]
+        set w [expr {$net eq "VRECT" || $net eq "VSS" ? 0.36 : 0.13}]
+        rect metal2 [expr {$lo - 0.2}] [expr {$ty - $w}] [expr {$hi + 0.2}] [expr {$ty + $w}]
+    }
+
+    # G bus, 1 um of metal1 up the left side
+    set gtop $::comp_ytopedge
+    rect metal1 $::comp_gbus_x1 [expr {$nbot + 0.2}] $::comp_gbus_x2 $gtop
+    rect via1 0.3 [expr {$gtop - 0.5}] 0.7 [expr {$gtop - 0.1}]
+    rect metal2 0.0 [expr {$gtop - 0.6}] 1.0 $gtop
+
+    comp_pins
+
+    set file [open comp_pins.txt w]
+    foreach pin $::comp_pins { puts $file $pin }
+    close $file
+    save comp
+}
+
+# Port labels on the outline
+proc comp_pins {} {
+    set top $::comp_ytopedge
+    pin G metal2 0.0 [expr {$top - 0.4}] 1.0 $top
+    foreach feed $::comp_feeds {
+        lassign $feed net x side
+        if {$side eq "top"} {
+            pin $net metal2 [expr {$x - 0.16}] [expr {$top - 0.4}] [expr {$x + 0.16}] $top
+        } elseif {$::comp_with_trim == 0} {
+            set y $::comp_trimtop
+            pin $net metal2 [expr {$x - 0.16}] $y [expr {$x + 0.16}] [expr {$y + 0.4}]
+        }
+    }
+    foreach net {IB ITR} {
+        set ty [comp_track_y $net]
+        pin $net metal2 [expr {$::comp_xend - 0.4}] [expr {$ty - 0.13}] [expr {$::comp_xend + 0.2}] [expr {$ty + 0.13}]
+    }
+    lassign $::comp_rail_p y1 y2
+    pin VRECT metal1 [expr {$::comp_xend - 0.5}] $y1 $::comp_xend $y2
+    lassign $::comp_rail_n y1 y2
+    pin VSS metal1 1.5 $y1 2.0 $y2
+}
+
+if {[file tail [info script]] eq [file tail [lindex $::argv end]]} {
+    draw_comp
+    drc_report comp
+    gds write comp
+    quit -noprompt
+}
