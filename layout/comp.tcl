@@ -121,7 +121,8 @@ proc comp_pin {net x side} {
 # ============================================================================
 # Rows
 # ============================================================================
-# Each entry: name type w l nf {nets} [body]. nets are left strip, gate, right
+# Each entry: name type w l nf {nets} [body], w per finger as the generator
+# takes it (the schematic gives the total). nets are left strip, gate, right
 # strip for one finger, and outer strips, gate, middle strip for two. FEED
 # reserves a slot for a net that leaves the channel through the row, SPACE
 # leaves room, WELLGAP separates n-wells of different bodies.
@@ -200,8 +201,8 @@ proc comp_wire_device {name} {
     rect metal1 [expr {$ox + $gx1 - 0.03}] $ybar1 [expr {$xcol + 0.13}] $ybar2
     comp_stub $gatenet $xcol [expr {($ybar1 + $ybar2) / 2.0}] $side
 
-    # well tap of the input wells on the left-hand ring side
-    if {$tie eq "SI" || $tie eq "SR"} {
+    # well tap of the source-tied wells on the left-hand ring side
+    if {$side eq "top" && $tie ne "VRECT"} {
         comp_stub $tie [expr {$ox + $rx1 + 0.085}] [expr {$oy + ($ry1 + $ry2) / 2.0}] $side
     }
 }
@@ -212,8 +213,20 @@ proc comp_stub {net x y side} {
     if {[info exists ::comp_dump] && ![dict exists $::comp_tracks $net]} { return }
     set ty [comp_track_y $net]
     comp_vstub $x $y $ty
-    comp_via1 $x $ty
     comp_extend $net $x
+
+    # a stub of the same net from the other side lands close by: share its via
+    if {[dict exists $::comp_vias $net]} {
+        foreach xv [dict get $::comp_vias $net] {
+            if {abs($x - $xv) < 0.45} {
+                rect metal1 [expr {min($x, $xv) - 0.13}] [expr {$ty - 0.16}] \
+                            [expr {max($x, $xv) + 0.13}] [expr {$ty + 0.16}]
+                return
+            }
+        }
+    }
+    comp_via1 $x $ty
+    dict lappend ::comp_vias $net $x
 }
 
 proc comp_track_y {net} {
@@ -238,12 +251,96 @@ proc comp_extend {net x} {
 }
 
 # ============================================================================
+# Tail resistor and blanking capacitor
+# ============================================================================
+# XRS1 to XRS3 stand below the NMOS row, left of trim_dac. SV enters at the
+# top of XRS1 and SX leaves at the foot of XRS3.
+proc comp_resistors {xleft ytop} {
+    mkdev comp_rs sky130_fd_pr__res_high_po_0p35 {w 0.35 l 44 viagb 100}
+    set geom [comp_geom comp_rs]
+    lassign [dict get $geom ring] rx1 ry1 rx2 ry2
+    set ends [lsort -real -index 1 [dict get $geom ends]]
+    lassign [lindex $ends 0] ex1 bot1 ex2 bot2
+    lassign [lindex $ends end] ex1 top1 ex2 top2
+    set ybot [expr {($bot1 + $bot2) / 2.0}]
+    set ytopend [expr {($top1 + $top2) / 2.0}]
+    set oy [expr {$ytop - $ry2}]
+    set pitch [expr {$rx2 - $rx1 + 0.4}]
+    load comp
+    set xs {}
+    foreach name {XRS1 XRS2 XRS3} index {0 1 2} {
+        set ox [expr {$xleft - $rx1 + $index * $pitch}]
+        place comp_rs $name $ox $oy
+        lappend xs $ox
+    }
+    lassign $xs x1 x2 x3
+    set yt [expr {$oy + $ytopend}]
+    set yb [expr {$oy + $ybot}]
+
+    # ST at the foot, SY at the head
+    rect metal1 [expr {$x1 - 0.125}] [expr {$yb - 0.4}] [expr {$x2 + 0.125}] [expr {$yb + 0.4}]
+    rect metal1 [expr {$x2 - 0.125}] [expr {$yt - 0.4}] [expr {$x3 + 0.125}] [expr {$yt + 0.4}]
+
+    # rings to VSS: foot bar and a strap up the left side
+    set yr [expr {$oy + $ry1}]
+    rect metal1 [expr {$x1 + $rx1 - 0.5}] [expr {$yr - 0.6}] [expr {$x3 + $rx2}] [expr {$yr + 0.1}]
+    rect metal1 [expr {$x1 + $rx1 - 0.5}] [expr {$yr - 0.6}] [expr {$x1 + $rx1 - 0.1}] [lindex $::comp_rail_n 1]
+
+    return [dict create sv [list $x1 $yt] sx [list $x3 $yb] right [expr {$x3 + $rx2}] bottom [expr {$yr - 0.6}]]
+}
+
+# SV drops onto the head of XRS1. SX turns left lower down and reaches the
+# foot of XRS3 on metal1 beside it, so the two never cross.
+proc comp_resistor_feed {net x yv res} {
+    if {$net eq "SV"} {
+        lassign [dict get $res sv] xr yr
+        set yj [expr {[lindex $::comp_rail_n 0] - 0.6}]
+        rect metal2 [expr {$x - 0.16}] [expr {$yj - 0.16}] [expr {$x + 0.16}] $yv
+        rect metal2 [expr {$xr - 0.16}] [expr {$yj - 0.16}] [expr {$x + 0.16}] [expr {$yj + 0.16}]
+        rect metal2 [expr {$xr - 0.16}] $yr [expr {$xr + 0.16}] [expr {$yj + 0.16}]
+        comp_via1 $xr $yr
+    } else {
+        lassign [dict get $res sx] xr yr
+        set xc [expr {[dict get $res right] + 0.5}]
+        set yj [expr {[lindex $::comp_rail_n 0] - 1.4}]
+        rect metal2 [expr {$x - 0.16}] [expr {$yj - 0.16}] [expr {$x + 0.16}] $yv
+        rect metal2 [expr {$xc - 0.16}] [expr {$yj - 0.16}] [expr {$x + 0.16}] [expr {$yj + 0.16}]
+        comp_via1 $xc $yj
+        comp_vstub $xc $yr $yj
+        rect metal1 [expr {$xr - 0.125}] [expr {$yr - 0.4}] [expr {$xc + 0.13}] [expr {$yr + 0.4}]
+    }
+}
+
+# MIM capacitor over the channel. The bottom plate lands on the VSS track,
+# the top plate reaches the EN track through a metal3 island on its left.
+proc comp_capacitor {xen} {
+    mkdev comp_cap sky130_fd_pr__cap_mim_m3_1 {w 3 l 3}
+    set yvss [comp_track_y VSS]
+    set yen [comp_track_y EN]
+    set cx [expr {$xen + 4.3}]
+    set cy [expr {$yvss + 1.45}]
+    load comp
+    place comp_cap XBDC [expr {$cx}] [expr {$cy}]
+    set geom [comp_geom comp_cap]
+    # the island keeps 1.34 um from the capacitor and 0.4 um from the plate
+    rect metal4 [expr {$cx - 4.6}] [expr {$cy - 0.3}] [expr {$cx - 1.9}] [expr {$cy + 0.3}]
+    rect metal3 [expr {$cx - 4.6}] [expr {$cy - 0.4}] [expr {$cx - 3.6}] [expr {$yen + 0.3}]
+    rect via3   [expr {$cx - 4.5}] [expr {$cy - 0.16}] [expr {$cx - 4.18}] [expr {$cy + 0.16}]
+    rect via2   [expr {$cx - 4.24}] [expr {$yen - 0.14}] [expr {$cx - 3.96}] [expr {$yen + 0.14}]
+    rect metal2 [expr {$cx - 4.4}] [expr {$yen - 0.18}] [expr {$cx - 3.8}] [expr {$yen + 0.18}]
+    rect via2   [expr {$cx + 1.16}] [expr {$yvss - 0.14}] [expr {$cx + 1.44}] [expr {$yvss + 0.14}]
+    comp_extend EN [expr {$cx - 4.1}]
+    set ::comp_keepout [list [expr {$cx - 4.6}] [expr {$cy - 1.7}] [expr {$cx + 2.43}] [expr {$cy + 1.7}]]
+}
+
+# ============================================================================
 # Device lists
 # ============================================================================
 # Matching: the input pair and its cascodes sit in two wells (bodies SI and
 # SR) mirrored about the gap between them. Each well holds a dummy on the gap
 # side, so both input devices see a dummy on one side and their own cascode
-# on the other. XCASI and XCL end next to XAMP to keep node B short.
+# on the other. The second-stage pair has a well of its own on SX, between
+# XCL and XCASI, so that node B stays short.
 # The bias mirror devices share one row segment with a dummy at each end.
 set comp_prow {
     {XDR3P   plvt 10   0.35 1 {G   F   VRECT}}
@@ -277,18 +374,19 @@ set comp_prow {
     {SPACE   3.0}
     {XTAIL   p    1    0.35 1 {VRECT ACB SV}}
     {XCLR    plvt 1    0.35 1 {AL  AL  A}}
-    {XAMPR   plvt 0.84 0.35 1 {DR  A   SX}}
-    {XAMP    plvt 0.84 0.35 1 {SX  B   C}}
     {XCLA    plvt 0.84 0.5  1 {A   AL  VSS}}
     {XCL     plvt 0.84 0.5  1 {VSS AL  B}}
     {WELLGAP}
-    {XCASI   plvt 2    0.35 2 {XI  A   B}  SI}
+    {XAMPR   plvt 0.84 0.35 1 {DR  A   SX} SX}
+    {XAMP    plvt 0.84 0.35 1 {SX  B   C}  SX}
+    {WELLGAP}
+    {XCASI   plvt 1    0.35 2 {XI  A   B}  SI}
     {XINPUT  plvt 2    2    1 {XI  A   SI} SI}
     {XDUMI   plvt 2    2    1 {SI  SI  SI} SI}
     {WELLGAP}
     {XDUMR   plvt 2    2    1 {SR  SR  SR} SR}
     {XINREF  plvt 2    2    1 {SR  A   XR} SR}
-    {XCASR   plvt 2    0.35 2 {XR  A   A}  SR}
+    {XCASR   plvt 1    0.35 2 {XR  A   A}  SR}
 }
 
 set comp_nrow {
@@ -322,12 +420,12 @@ set comp_nrow {
     {XALS    n    0.42 4    1 {AL  IB  VSS}}
     {XALI    n    0.42 4    1 {VSS IB  B}}
     {XBLK    nlvt 0.42 1    1 {B   ACB VSS}}
-    {XDUMN1  n    2    2    1 {VSS VSS VSS}}
-    {XSINKI  n    2    2    2 {VSS IB  B}}
-    {XSINKR  n    2    2    2 {VSS IB  A}}
-    {XBIAS   n    2    2    2 {VSS IB  IB}}
-    {XBDS    n    2    2    2 {VSS IB  ES}}
-    {XDUMN2  n    2    2    1 {VSS VSS VSS}}
+    {XDUMN1  n    1    2    1 {VSS VSS VSS}}
+    {XSINKI  n    1    2    2 {VSS IB  B}}
+    {XSINKR  n    1    2    2 {VSS IB  A}}
+    {XBIAS   n    1    2    2 {VSS IB  IB}}
+    {XBDS    n    1    2    2 {VSS IB  ES}}
+    {XDUMN2  n    1    2    1 {VSS VSS VSS}}
     {XKSINK  n    0.5  20   1 {K   IB  VSS}}
     {FEED    SI}
     {FEED    SR}
@@ -366,6 +464,7 @@ proc draw_comp {} {
     set ::comp_feeds {}
     set ::comp_dev [dict create]
     set ::comp_span [dict create]
+    set ::comp_vias [dict create]
 
     # supply tracks are 0.72 um wide and take one and a half pitches
     set last [tcl::mathfunc::max {*}[dict values $comp_tracks]]
@@ -441,16 +540,22 @@ proc draw_comp {} {
     comp_vstub $xv [comp_track_y VRECT] $yp1
     comp_via1 $xv [comp_track_y VRECT]
     comp_extend VRECT $xv
-    set xs [expr {$xn - 0.8}]
+    set xs [expr {$xn + 0.5}]
     comp_vstub $xs [comp_track_y VSS] $yn2
     comp_via1 $xs [comp_track_y VSS]
     comp_extend VSS $xs
-    rect metal1 [expr {$xs - 0.13}] $yn1 $xn $yn2
+    rect metal1 [expr {$xn - 0.5}] $yn1 [expr {$xs + 0.13}] $yn2
+
+    set ::comp_trimtop [expr {$yn1 - 2.5}]
+    set res [comp_resistors 90.0 [expr {$yn1 - 1.0}]]
+    lassign [dict get $::comp_span EN] enlo enhi
+    comp_capacitor $enlo
 
     # feeds through the rows, metal2 from the via to the block edge
     foreach feed $::comp_feeds {
         lassign $feed net x side
         set ty [comp_track_y $net]
+        comp_extend $net $x
         if {$side eq "top"} {
             set yv [expr {$yp1 - 0.45}]
             comp_vstub $x $ty $yv
@@ -462,7 +567,11 @@ proc draw_comp {} {
             comp_vstub $x $ty $yv
             comp_via1 $x $ty
             comp_via1 $x $yv
-            rect metal2 [expr {$x - 0.16}] $::comp_trimtop [expr {$x + 0.16}] $yv
+            if {$net eq "SV" || $net eq "SX"} {
+                comp_resistor_feed $net $x $yv $res
+            } else {
+                rect metal2 [expr {$x - 0.16}] $::comp_trimtop [expr {$x + 0.16}] $yv
+            }
         }
     }
 
@@ -513,8 +622,10 @@ proc comp_pins {} {
 }
 
 if {[file tail [info script]] eq [file tail [lindex $::argv end]]} {
+    # GDS before DRC: after drc style drc(full) Magic wrote the high-po
+    # resistors as n-poly resistors
     draw_comp
-    drc_report comp
     gds write comp
+    drc_report comp
     quit -noprompt
 }
