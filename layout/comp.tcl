@@ -8,6 +8,7 @@
 
 set comp_dir [file dirname [file normalize [info script]]]
 source [file join $comp_dir common.tcl]
+source [file join $comp_dir trim_dac.tcl]
 
 # ============================================================================
 # Grid
@@ -18,8 +19,7 @@ set comp_gap      0.30   ;# between guard rings in a row
 set comp_wellgap  1.75   ;# between guard rings of separate n-wells
 set comp_feedw    1.20   ;# feed slot in a row
 set comp_stub     0.26   ;# stub and via1 width
-set comp_with_trim 0
-set comp_trimtop  -12.0  ;# top edge of the trim_dac region
+set comp_band     0.55   ;# pitch of the metal1 jogs above trim_dac
 
 # ============================================================================
 # Device generators
@@ -253,8 +253,9 @@ proc comp_extend {net x} {
 # ============================================================================
 # Tail resistor and blanking capacitor
 # ============================================================================
-# XRS1 to XRS3 stand below the NMOS row, left of trim_dac. SV enters at the
-# top of XRS1 and SX leaves at the foot of XRS3.
+# XRS1 to XRS3 stand past the right-hand end of the NMOS row, heads level
+# with the NMOS rings, and hang down beside trim_dac. SV enters at the head
+# of XRS1, SX leaves at the foot of XRS3 up a metal1 column.
 proc comp_resistors {xleft ytop} {
     mkdev comp_rs sky130_fd_pr__res_high_po_0p35 {w 0.35 l 44 viagb 100}
     set geom [comp_geom comp_rs]
@@ -262,8 +263,6 @@ proc comp_resistors {xleft ytop} {
     set ends [lsort -real -index 1 [dict get $geom ends]]
     lassign [lindex $ends 0] ex1 bot1 ex2 bot2
     lassign [lindex $ends end] ex1 top1 ex2 top2
-    set ybot [expr {($bot1 + $bot2) / 2.0}]
-    set ytopend [expr {($top1 + $top2) / 2.0}]
     set oy [expr {$ytop - $ry2}]
     set pitch [expr {$rx2 - $rx1 + 0.4}]
     load comp
@@ -274,41 +273,100 @@ proc comp_resistors {xleft ytop} {
         lappend xs $ox
     }
     lassign $xs x1 x2 x3
-    set yt [expr {$oy + $ytopend}]
-    set yb [expr {$oy + $ybot}]
+    set yt [expr {$oy + ($top1 + $top2) / 2.0}]
+    set yb [expr {$oy + ($bot1 + $bot2) / 2.0}]
 
     # ST at the foot, SY at the head
     rect metal1 [expr {$x1 - 0.125}] [expr {$yb - 0.4}] [expr {$x2 + 0.125}] [expr {$yb + 0.4}]
     rect metal1 [expr {$x2 - 0.125}] [expr {$yt - 0.4}] [expr {$x3 + 0.125}] [expr {$yt + 0.4}]
 
-    # rings to VSS: foot bar and a strap up the left side
-    set yr [expr {$oy + $ry1}]
-    rect metal1 [expr {$x1 + $rx1 - 0.5}] [expr {$yr - 0.6}] [expr {$x3 + $rx2}] [expr {$yr + 0.1}]
-    rect metal1 [expr {$x1 + $rx1 - 0.5}] [expr {$yr - 0.6}] [expr {$x1 + $rx1 - 0.1}] [lindex $::comp_rail_n 1]
+    comp_stub SV $x1 $yt bottom
+    set xsx [expr {$x3 + $rx2 + 0.35}]
+    rect metal1 [expr {$x3 - 0.125}] [expr {$yb - 0.4}] [expr {$xsx + 0.13}] [expr {$yb + 0.4}]
+    comp_stub SX $xsx $yb bottom
 
-    return [dict create sv [list $x1 $yt] sx [list $x3 $yb] right [expr {$x3 + $rx2}] bottom [expr {$yr - 0.6}]]
+    # rings to VSS: foot bar and a column up to the VSS track
+    set yr [expr {$oy + $ry1}]
+    set xvss [expr {$xsx + 0.7}]
+    rect metal1 [expr {$x1 + $rx1}] [expr {$yr - 0.6}] [expr {$xvss + 0.13}] [expr {$yr + 0.1}]
+    comp_stub VSS $xvss [expr {$yr - 0.3}] bottom
+    return [expr {$xvss + 0.5}]
 }
 
-# SV drops onto the head of XRS1. SX turns left lower down and reaches the
-# foot of XRS3 on metal1 beside it, so the two never cross.
-proc comp_resistor_feed {net x yv res} {
-    if {$net eq "SV"} {
-        lassign [dict get $res sv] xr yr
-        set yj [expr {[lindex $::comp_rail_n 0] - 0.6}]
-        rect metal2 [expr {$x - 0.16}] [expr {$yj - 0.16}] [expr {$x + 0.16}] $yv
-        rect metal2 [expr {$xr - 0.16}] [expr {$yj - 0.16}] [expr {$x + 0.16}] [expr {$yj + 0.16}]
-        rect metal2 [expr {$xr - 0.16}] $yr [expr {$xr + 0.16}] [expr {$yj + 0.16}]
-        comp_via1 $xr $yr
-    } else {
-        lassign [dict get $res sx] xr yr
-        set xc [expr {[dict get $res right] + 0.5}]
-        set yj [expr {[lindex $::comp_rail_n 0] - 1.4}]
-        rect metal2 [expr {$x - 0.16}] [expr {$yj - 0.16}] [expr {$x + 0.16}] $yv
-        rect metal2 [expr {$xc - 0.16}] [expr {$yj - 0.16}] [expr {$x + 0.16}] [expr {$yj + 0.16}]
-        comp_via1 $xc $yj
-        comp_vstub $xc $yr $yj
-        rect metal1 [expr {$xr - 0.125}] [expr {$yr - 0.4}] [expr {$xc + 0.13}] [expr {$yr + 0.4}]
+# ============================================================================
+# trim_dac
+# ============================================================================
+# trim_dac is mirrored, so its top pins (VSS, ITR, VRECT, SREF, SIN, AC from
+# left to right) come under the feeds at the right-hand end of the NMOS row.
+# Each feed drops on metal2, crosses to its pin on a metal1 jog of its own
+# and drops again on metal2.
+proc comp_trim_pins {} {
+    set file [open trim_dac.mag]
+    set text [read $file]
+    close $file
+    set pins [dict create]
+    foreach line [split $text \n] {
+        if {[lindex $line 0] in {rlabel flabel} && [lindex $line 1] eq "metal2"} {
+            if {[lindex $line 0] eq "flabel"} {
+                lassign [lrange $line 2 5] x1 y1 x2 y2
+            } else {
+                lassign [lrange $line 2 5] x1 y1 x2 y2
+            }
+            set name [lindex $line end]
+            dict lappend pins $name [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] \
+                [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
+        }
     }
+    return $pins
+}
+
+proc comp_trim {xright ytop} {
+    draw_trim_dac
+    set pins [comp_trim_pins]
+    load trim_dac
+    select top cell
+    lassign [lmap v [box values] {expr {$v * 0.005}}] bx1 by1 bx2 by2
+    set width [expr {$bx2 - $bx1}]
+    set height [expr {$by2 - $by1}]
+    set ox [expr {$xright - $width}]
+    set oy [expr {$ytop - $height}]
+    load comp
+    place trim_dac XTRIM $ox $oy sideways
+    set ::comp_trimbox [list $ox $oy $xright $ytop]
+
+    # mirrored pin centre in comp coordinates: sideways flips the instance
+    # about the middle of its drawn box
+    set xpin [dict create]
+    set bottom {}
+    dict for {name boxes} $pins {
+        foreach box $boxes {
+            lassign $box x1 y1 x2 y2
+            set xc [expr {$ox + $bx1 + $bx2 - ($x1 + $x2) / 2.0}]
+            if {$y2 > $by2 - 0.01} {
+                dict set xpin $name $xc
+            } else {
+                lappend bottom [list $name $xc [expr {$oy + $y1 - $by1}] [expr {$oy + $y2 - $by1}]]
+            }
+        }
+    }
+    set ::comp_trim_bottom $bottom
+    return $xpin
+}
+
+# Feed at x to trim pin at xpin, jog at level y. The vias at the pins keep
+# their metal2 within 0.26 um across, as the pins are on a 0.42 um pitch.
+proc comp_trim_link {x xpin y ytop ybot} {
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] $ytop
+    comp_via1 $x $y
+    rect metal1 [expr {min($x, $xpin) - 0.16}] [expr {$y - 0.13}] [expr {max($x, $xpin) + 0.16}] [expr {$y + 0.13}]
+    comp_narrow_via $xpin $y
+    rect metal2 [expr {$xpin - 0.14}] $ybot [expr {$xpin + 0.14}] [expr {$y + 0.16}]
+}
+
+proc comp_narrow_via {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
 }
 
 # MIM capacitor over the channel. The bottom plate lands on the VSS track,
@@ -415,8 +473,7 @@ set comp_nrow {
     {XKN2    n    0.5  20   1 {KN  ITR VSS}}
     {XMD     n    1    1    1 {DR  DR  VSS}}
     {XLOAD   n    1    1    1 {VSS DR  C}}
-    {FEED    SV}
-    {FEED    SX}
+    {SPACE   3.0}
     {XALS    n    0.42 4    1 {AL  IB  VSS}}
     {XALI    n    0.42 4    1 {VSS IB  B}}
     {XBLK    nlvt 0.42 1    1 {B   ACB VSS}}
@@ -427,9 +484,11 @@ set comp_nrow {
     {XBDS    n    1    2    2 {VSS IB  ES}}
     {XDUMN2  n    1    2    1 {VSS VSS VSS}}
     {XKSINK  n    0.5  20   1 {K   IB  VSS}}
-    {FEED    SI}
-    {FEED    SR}
     {FEED    ITR}
+    {FEED    VRECT}
+    {FEED    SR}
+    {FEED    SI}
+    {FEED    AC}
 }
 
 # ============================================================================
@@ -443,16 +502,17 @@ set comp_tracks {
     E      2  DA     2  D2     2  CB     2  KN     2  CU     2  DR     2  SI     2
     D1     3  C      3  XI     3  SR     3
     KK     4  ITR    4
-    Z      5  KB     5  AC     5  AL     5  XR     5
-    D      6  EN     6  W      6  KP     6  SV     6  A      6
-    GT     7  ZN     7  EB     7  ES     7
-    ED     8  SX     8
-    ACB    9
-    WB    10  B     10
-    BLK   11  IB    11
-    CC    12
-    DZ    13
-    VSS   14
+    Z      5  KB     5  AC     5
+    D      6  EN     6  W      6  KP     6  AL     6  SX     6
+    GT     7  ZN     7  EB     7  SV     7
+    ED     8  A      8
+    ACB    9  XR     9
+    ES    10
+    WB    11  B     11
+    BLK   12  IB    12
+    CC    13
+    DZ    14
+    VSS   15
 }
 
 # ============================================================================
@@ -463,6 +523,7 @@ proc draw_comp {} {
     set ::comp_pins {}
     set ::comp_feeds {}
     set ::comp_dev [dict create]
+    set trimfeeds [dict create]
     set ::comp_span [dict create]
     set ::comp_vias [dict create]
 
@@ -478,9 +539,9 @@ proc draw_comp {} {
     load comp
     set xp [comp_row top $::comp_prow 1.5 $::comp_ytop]
     set xn [comp_row bottom $::comp_nrow 1.5 $::comp_ybot]
-    set xend [expr {max($xp, $xn) + 1.5}]
+    set xend [comp_resistors [expr {$xn + 1.2}] $::comp_ybot]
     set ::comp_xend $xend
-    puts "ROWS pmos_end $xp nmos_end $xn"
+    puts "ROWS pmos_end $xp nmos_end $xn block_end $xend"
 
     load comp
     dict for {name d} $comp_dev { comp_wire_device $name }
@@ -546,8 +607,6 @@ proc draw_comp {} {
     comp_extend VSS $xs
     rect metal1 [expr {$xn - 0.5}] $yn1 [expr {$xs + 0.13}] $yn2
 
-    set ::comp_trimtop [expr {$yn1 - 2.5}]
-    set res [comp_resistors 90.0 [expr {$yn1 - 1.0}]]
     lassign [dict get $::comp_span EN] enlo enhi
     comp_capacitor $enlo
 
@@ -567,13 +626,35 @@ proc draw_comp {} {
             comp_vstub $x $ty $yv
             comp_via1 $x $ty
             comp_via1 $x $yv
-            if {$net eq "SV" || $net eq "SX"} {
-                comp_resistor_feed $net $x $yv $res
-            } else {
-                rect metal2 [expr {$x - 0.16}] $::comp_trimtop [expr {$x + 0.16}] $yv
-            }
+            dict set trimfeeds $net $x
         }
     }
+
+    # trim_dac below the VSS rail, its AC pin under the AC feed
+    set nets {AC SI SR VRECT ITR}
+    set ytrim [expr {$yn1 - 0.4 - ([llength $nets] + 1) * $::comp_band}]
+    set mirrored [comp_trim 0 $ytrim]
+    set shift [expr {[dict get $trimfeeds AC] - [dict get $mirrored AC]}]
+    load comp
+    select cell XTRIM
+    move e ${shift}um
+    select clear
+    lassign $::comp_trimbox tx1 ty1 tx2 ty2
+    set ::comp_trimbox [list [expr {$tx1 + $shift}] $ty1 [expr {$tx2 + $shift}] $ty2]
+    set ::comp_trim_bottom [lmap pin $::comp_trim_bottom {
+        lassign $pin name x y1 y2
+        list $name [expr {$x + $shift}] $y1 $y2
+    }]
+    set level 0
+    foreach net $nets pinnet {AC SIN SREF VRECT ITR} {
+        set xpin [expr {[dict get $mirrored $pinnet] + $shift}]
+        set y [expr {$yn1 - 0.4 - $level * $::comp_band}]
+        comp_trim_link [dict get $trimfeeds $net] $xpin $y [expr {$yn2 + 0.45}] $ytrim
+        incr level
+    }
+    set xpin [expr {[dict get $mirrored VSS] + $shift}]
+    comp_narrow_via $xpin [expr {($yn1 + $yn2) / 2.0}]
+    rect metal2 [expr {$xpin - 0.14}] $ytrim [expr {$xpin + 0.14}] [expr {($yn1 + $yn2) / 2.0}]
 
     # tracks
     foreach net {IB ITR} { comp_extend $net $xend }
@@ -606,9 +687,12 @@ proc comp_pins {} {
         lassign $feed net x side
         if {$side eq "top"} {
             pin $net metal2 [expr {$x - 0.16}] [expr {$top - 0.4}] [expr {$x + 0.16}] $top
-        } elseif {$::comp_with_trim == 0} {
-            set y $::comp_trimtop
-            pin $net metal2 [expr {$x - 0.16}] $y [expr {$x + 0.16}] [expr {$y + 0.4}]
+        }
+    }
+    foreach pin $::comp_trim_bottom {
+        lassign $pin net x y1 y2
+        if {$net ne "VSS"} {
+            pin $net metal2 [expr {$x - 0.14}] $y1 [expr {$x + 0.14}] $y2
         }
     }
     foreach net {IB ITR} {
