@@ -429,7 +429,6 @@ set comp_prow {
     {XCUP1   p    0.42 15   1 {VRECT AC CU}}
     {XCUP2   p    0.42 15   1 {CU  AC  C}}
     {FEED    AC}
-    {SPACE   3.0}
     {XTAIL   p    1    0.35 1 {VRECT ACB SV}}
     {XCLR    plvt 1    0.35 1 {AL  AL  A}}
     {XCLA    plvt 0.84 0.5  1 {A   AL  VSS}}
@@ -470,19 +469,19 @@ set comp_nrow {
     {XKB1N   n    0.42 1    1 {KB  K   VSS}}
     {XKB2N   nlvt 0.42 0.15 1 {VSS KB  KK}}
     {XKN1    n    0.5  20   1 {KP  ITR KN}}
-    {XKN2    n    0.5  20   1 {KN  ITR VSS}}
     {XMD     n    1    1    1 {DR  DR  VSS}}
     {XLOAD   n    1    1    1 {VSS DR  C}}
-    {SPACE   3.0}
-    {XALS    n    0.42 4    1 {AL  IB  VSS}}
-    {XALI    n    0.42 4    1 {VSS IB  B}}
-    {XBLK    nlvt 0.42 1    1 {B   ACB VSS}}
+    {SPACE   6.2}
     {XDUMN1  n    1    2    1 {VSS VSS VSS}}
-    {XSINKI  n    1    2    2 {VSS IB  B}}
-    {XSINKR  n    1    2    2 {VSS IB  A}}
-    {XBIAS   n    1    2    2 {VSS IB  IB}}
     {XBDS    n    1    2    2 {VSS IB  ES}}
+    {XBIAS   n    1    2    2 {VSS IB  IB}}
+    {XSINKR  n    1    2    2 {VSS IB  A}}
+    {XSINKI  n    1    2    2 {VSS IB  B}}
     {XDUMN2  n    1    2    1 {VSS VSS VSS}}
+    {XBLK    nlvt 0.42 1    1 {B   ACB VSS}}
+    {XALI    n    0.42 4    1 {B   IB  VSS}}
+    {XALS    n    0.42 4    1 {VSS IB  AL}}
+    {XKN2    n    0.5  20   1 {KN  ITR VSS}}
     {XKSINK  n    0.5  20   1 {K   IB  VSS}}
     {FEED    ITR}
     {FEED    VRECT}
@@ -499,20 +498,19 @@ set comp_nrow {
 set comp_tracks {
     VRECT  0
     F      1  BS     1  K      1
-    E      2  DA     2  D2     2  CB     2  KN     2  CU     2  DR     2  SI     2
-    D1     3  C      3  XI     3  SR     3
-    KK     4  ITR    4
-    Z      5  KB     5  AC     5
-    D      6  EN     6  W      6  KP     6  AL     6  SX     6
-    GT     7  ZN     7  EB     7  SV     7
-    ED     8  A      8
-    ACB    9  XR     9
-    ES    10
-    WB    11  B     11
-    BLK   12  IB    12
-    CC    13
-    DZ    14
-    VSS   15
+    E      2  DA     2  D2     2  CB     2  ITR    2
+    D1     3  C      3  SI     3
+    KK     4  DR     4  XI     4  SR     4
+    Z      5  KB     5  KN     5  XR     5
+    D      6  EN     6  W      6  KP     6  CU     6  A      6
+    GT     7  ZN     7  EB     7  ES     7  IB     7
+    ED     8  AC     8
+    ACB    9
+    WB    10  SV    10
+    BLK   11  AL    11
+    CC    12  B     12
+    DZ    13  SX    13
+    VSS   14
 }
 
 # ============================================================================
