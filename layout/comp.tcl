@@ -1,10 +1,8 @@
 # ============================================================================
 # comp.tcl            Comparator cell comp with one trim_dac
 # ============================================================================
-# The comparator is one double row: PMOS above a routing channel, NMOS below
-# it. Every device terminal reaches the channel on a metal1 stub, and each
-# channel net runs on its own metal2 track. Supply rails run along the outer
-# edges of the rows. trim_dac sits below the NMOS row.
+# PMOS row above a routing channel, NMOS row below it. Every terminal drops a
+# metal1 stub into the channel and every channel net has a metal2 track.
 
 set comp_dir [file dirname [file normalize [info script]]]
 source [file join $comp_dir common.tcl]
@@ -306,16 +304,14 @@ proc comp_trim_pins {} {
     close $file
     set pins [dict create]
     foreach line [split $text \n] {
-        if {[lindex $line 0] in {rlabel flabel} && [lindex $line 1] eq "metal2"} {
-            if {[lindex $line 0] eq "flabel"} {
-                lassign [lrange $line 2 5] x1 y1 x2 y2
-            } else {
-                lassign [lrange $line 2 5] x1 y1 x2 y2
-            }
-            set name [lindex $line end]
-            dict lappend pins $name [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] \
+        if {[lindex $line 0] eq "rlabel" && [lindex $line 1] eq "metal2"} {
+            lassign [lrange $line 2 5] x1 y1 x2 y2
+            dict lappend pins [lindex $line end] [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] \
                 [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
         }
+    }
+    foreach name {AC SIN SREF VRECT ITR VSS T0 T1 T2 T3 T4} {
+        if {![dict exists $pins $name]} { error "trim_dac has no metal2 pin $name" }
     }
     return $pins
 }
@@ -378,8 +374,8 @@ proc comp_capacitor {xen} {
     set cx [expr {$xen + 4.3}]
     set cy [expr {$yvss + 1.45}]
     load comp
-    place comp_cap XBDC [expr {$cx}] [expr {$cy}]
-    set geom [comp_geom comp_cap]
+    place comp_cap XBDC $cx $cy
+
     # the island keeps 1.34 um from the capacitor and 0.4 um from the plate
     rect metal4 [expr {$cx - 4.6}] [expr {$cy - 0.3}] [expr {$cx - 1.9}] [expr {$cy + 0.3}]
     rect metal3 [expr {$cx - 4.6}] [expr {$cy - 0.4}] [expr {$cx - 3.6}] [expr {$yen + 0.3}]
@@ -543,6 +539,8 @@ proc draw_comp {} {
 
     load comp
     dict for {name d} $comp_dev { comp_wire_device $name }
+    # With comp_dump set, only the channel connections are written out, as the
+    # input from which the track table was drawn up.
     if {[info exists ::comp_dump]} {
         set file [open comp_pins.txt w]
         foreach pin $::comp_pins { puts $file $pin }
@@ -574,7 +572,7 @@ proc draw_comp {} {
     lassign $::comp_rail_p yp1 yp2
     lassign $::comp_rail_n yn1 yn2
     rect metal1 1.5 $yp1 $xend $yp2
-    rect metal1 1.5 $yn1 $xn $yn2
+    rect metal1 0.0 $yn1 $xn $yn2
     dict for {tie box} $wells {
         # one n-well for each body net
         lassign $box x1 y1 x2 y2
@@ -655,7 +653,7 @@ proc draw_comp {} {
     rect metal2 [expr {$xpin - 0.14}] $ytrim [expr {$xpin + 0.14}] [expr {($yn1 + $yn2) / 2.0}]
 
     # tracks
-    foreach net {IB ITR} { comp_extend $net $xend }
+    foreach net {IB ITR} { comp_extend $net [expr {$xend - 0.2}] }
     dict for {net span} $::comp_span {
         lassign $span lo hi
         set ty [comp_track_y $net]
@@ -670,10 +668,6 @@ proc draw_comp {} {
     rect metal2 0.0 [expr {$gtop - 0.6}] 1.0 $gtop
 
     comp_pins
-
-    set file [open comp_pins.txt w]
-    foreach pin $::comp_pins { puts $file $pin }
-    close $file
     save comp
 }
 
@@ -695,12 +689,12 @@ proc comp_pins {} {
     }
     foreach net {IB ITR} {
         set ty [comp_track_y $net]
-        pin $net metal2 [expr {$::comp_xend - 0.4}] [expr {$ty - 0.13}] [expr {$::comp_xend + 0.2}] [expr {$ty + 0.13}]
+        pin $net metal2 [expr {$::comp_xend - 0.4}] [expr {$ty - 0.13}] $::comp_xend [expr {$ty + 0.13}]
     }
     lassign $::comp_rail_p y1 y2
     pin VRECT metal1 [expr {$::comp_xend - 0.5}] $y1 $::comp_xend $y2
     lassign $::comp_rail_n y1 y2
-    pin VSS metal1 1.5 $y1 2.0 $y2
+    pin VSS metal1 0.0 $y1 0.5 $y2
 }
 
 if {[file tail [info script]] eq [file tail [lindex $::argv end]]} {
