@@ -1069,3 +1069,80 @@ comparators to +40 or -40 mV. Both comparators share the injection, so at
 022c763). The runs now bring the comparator farther out in the run's
 direction to exactly the total, so neither passes the range that the trim
 must cover, and they read at most 1.83% (commit ae11030).
+
+7. Layout
+=========
+
+7.20 Comparator supply tracks against their neighbours
+------------------------------------------------------
+
+The first comparator channel gave the VRECT and VSS tracks 0.5 um of metal2
+on the common 0.46 um track pitch, and Magic's full DRC reported metal2
+spacing (met2.2) along both. Each supply track is now 0.72 um wide and takes
+one and a half pitches, so the driver's source current has a low-resistance
+path and the next track keeps 0.2 um.
+
+7.21 Blanking capacitor island
+------------------------------
+
+The metal3 island that takes the top plate of XBDC down to the EN track
+first stood 0.32 um from the bottom plate. Magic's full DRC reported the
+spacing to a wide metal3 plate (met3.3d, 0.4 um) and the MIM spacing to
+unrelated metal3 (capm.11, 1.34 um), and the via2 on the 0.26 um EN track
+lacked its metal2 overlap (via2.4a). The island now stands 1.37 um from the
+capacitor and the via2 has its own metal2 pad.
+
+7.22 Same-net stubs from both sides of the channel
+--------------------------------------------------
+
+A PMOS stub and an NMOS stub of node B came to the B track 0.3 um apart,
+and each carried its own via1, which gave via1 and metal1 spacing errors.
+A stub that lands within 0.45 um of a via of its own net now shares that
+via over a metal1 bridge.
+
+7.23 Resistors extracted as generic poly
+----------------------------------------
+
+The tail resistors XRS1 to XRS3 were extracted as res_generic_po, two
+terminals each, so LVS found no res_high_po. The GDS was written after the
+full DRC had run. Read back from that GDS, the resistor body was n-type poly
+resistor, while the same cell written before the DRC read back as p-type
+high-resistance poly. The script now writes the GDS first and runs the DRC
+after it.
+
+7.24 Two-finger devices twice as wide
+-------------------------------------
+
+The generators take w per finger, while the schematic gives the total width
+of a multi-finger device. XBIAS, XSINKR, XSINKI, XBDS, XCASR and XCASI were
+drawn at w = 2 with two fingers and LVS reported W = 4. They are drawn with
+w = 1 per finger now.
+
+7.25 Second-stage pair in the supply well
+-----------------------------------------
+
+XAMP and XAMPR were first drawn in the VRECT well. Their bodies are on SX in
+the schematic, and LVS found two PMOS bodies too many on VRECT and two too
+few on SX. The pair now has an n-well of its own, tied to SX through the
+left-hand ring side.
+
+7.26 Feeds off their tracks
+---------------------------
+
+The columns that take GT, AC, SI and SR out through the rows were drawn
+after the tracks had been sized to the device stubs alone, so those tracks
+stopped short of the feed vias. LVS found AC without the gates of XCUP1 and
+XCUP2 and GT without the drain of XGT. Every feed now widens its track. In
+the same run the VSS column from the channel to the NMOS rail stood inside
+the last feed slot of the row and shorted ITR to VSS. It stands past the end
+of the row now.
+
+7.27 trim_dac pins 0.07 um off
+------------------------------
+
+trim_dac is placed mirrored below the comparator. Magic mirrors an instance
+about the middle of its drawn box, which starts 0.07 um left of the cell
+origin, and the pin positions were first mirrored about the origin. Every
+link to a top pin of trim_dac then met its pin 0.07 um to one side, and
+Magic's full DRC reported ten metal2 notches (met2.2). The pins are
+mirrored about the drawn box now.
