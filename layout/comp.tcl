@@ -251,9 +251,10 @@ proc comp_extend {net x} {
 # ============================================================================
 # Tail resistor and blanking capacitor
 # ============================================================================
-# XRS1 to XRS3 stand past the right-hand end of the NMOS row, heads level
-# with the NMOS rings, and hang down beside trim_dac. SV enters at the head
-# of XRS1, SX leaves at the foot of XRS3 up a metal1 column.
+# XRS3, XRS2 and XRS1 stand in that order past the right-hand end of the NMOS
+# row, heads level with the NMOS rings, and hang down beside trim_dac. SX
+# enters at the head of XRS3, so the pair's tail node stays short, and SV
+# comes down a metal1 column to the foot of XRS1.
 proc comp_resistors {xleft ytop} {
     mkdev comp_rs sky130_fd_pr__res_high_po_0p35 {w 0.35 l 44 viagb 100}
     set geom [comp_geom comp_rs]
@@ -265,7 +266,7 @@ proc comp_resistors {xleft ytop} {
     set pitch [expr {$rx2 - $rx1 + 0.4}]
     load comp
     set xs {}
-    foreach name {XRS1 XRS2 XRS3} index {0 1 2} {
+    foreach name {XRS3 XRS2 XRS1} index {0 1 2} {
         set ox [expr {$xleft - $rx1 + $index * $pitch}]
         place comp_rs $name $ox $oy
         lappend xs $ox
@@ -274,18 +275,18 @@ proc comp_resistors {xleft ytop} {
     set yt [expr {$oy + ($top1 + $top2) / 2.0}]
     set yb [expr {$oy + ($bot1 + $bot2) / 2.0}]
 
-    # ST at the foot, SY at the head
+    # SY at the foot, ST at the head
     rect metal1 [expr {$x1 - 0.125}] [expr {$yb - 0.4}] [expr {$x2 + 0.125}] [expr {$yb + 0.4}]
     rect metal1 [expr {$x2 - 0.125}] [expr {$yt - 0.4}] [expr {$x3 + 0.125}] [expr {$yt + 0.4}]
 
-    comp_stub SV $x1 $yt bottom
-    set xsx [expr {$x3 + $rx2 + 0.35}]
-    rect metal1 [expr {$x3 - 0.125}] [expr {$yb - 0.4}] [expr {$xsx + 0.13}] [expr {$yb + 0.4}]
-    comp_stub SX $xsx $yb bottom
+    comp_stub SX $x1 $yt bottom
+    set xsv [expr {$x3 + $rx2 + 0.35}]
+    rect metal1 [expr {$x3 - 0.125}] [expr {$yb - 0.4}] [expr {$xsv + 0.13}] [expr {$yb + 0.4}]
+    comp_stub SV $xsv $yb bottom
 
     # rings to VSS: foot bar and a column up to the VSS track
     set yr [expr {$oy + $ry1}]
-    set xvss [expr {$xsx + 0.7}]
+    set xvss [expr {$xsv + 0.7}]
     rect metal1 [expr {$x1 + $rx1}] [expr {$yr - 0.6}] [expr {$xvss + 0.13}] [expr {$yr + 0.1}]
     comp_stub VSS $xvss [expr {$yr - 0.3}] bottom
     return [expr {$xvss + 0.5}]
@@ -415,16 +416,17 @@ set comp_prow {
     {XWIP    plvt 0.42 0.35 1 {VRECT W WB}}
     {XBSET1  p    0.42 0.35 1 {VRECT WB BS}}
     {XBSET2  p    0.42 0.35 1 {BS  CB  BLK}}
-    {XSQ1P   p    0.42 0.35 1 {VRECT C CB}}
     {XSQ2P   plvt 1    0.35 1 {VRECT CB CC}}
     {XKB1P   plvt 0.42 0.35 1 {VRECT K KB}}
     {XKB2P   p    0.42 0.35 1 {VRECT KB KK}}
     {XKP1    plvt 0.42 4    1 {VRECT KP KP}}
     {XKP2    plvt 0.42 4    1 {VRECT KP K}}
     {FEED    ACB}
+    {FEED    AC}
+    {SPACE   21.7}
     {XCUP1   p    0.42 15   1 {VRECT AC CU}}
     {XCUP2   p    0.42 15   1 {CU  AC  C}}
-    {FEED    AC}
+    {XSQ1P   p    0.42 0.35 1 {VRECT C CB}}
     {XTAIL   p    1    0.35 1 {VRECT ACB SV}}
     {XCLR    plvt 1    0.35 1 {AL  AL  A}}
     {XCLA    plvt 0.84 0.5  1 {A   AL  VSS}}
@@ -460,25 +462,24 @@ set comp_nrow {
     {XWCLR   n    0.42 0.15 1 {W   ACB VSS}}
     {XWIN    n    0.42 1    1 {VSS W   WB}}
     {XBCLR   n    0.42 0.15 1 {BLK ACB VSS}}
-    {XSQ1N   nlvt 0.42 0.15 1 {CB  C   VSS}}
     {XSQ2N   nlvt 0.42 0.15 1 {VSS CB  CC}}
     {XKB1N   n    0.42 1    1 {KB  K   VSS}}
     {XKB2N   nlvt 0.42 0.15 1 {VSS KB  KK}}
-    {XKN1    n    0.5  20   1 {KP  ITR KN}}
-    {XMD     n    1    1    1 {DR  DR  VSS}}
-    {XLOAD   n    1    1    1 {VSS DR  C}}
-    {SPACE   6.2}
-    {XDUMN1  n    1    2    1 {VSS VSS VSS}}
-    {XBDS    n    1    2    2 {VSS IB  ES}}
-    {XBIAS   n    1    2    2 {VSS IB  IB}}
-    {XSINKR  n    1    2    2 {VSS IB  A}}
-    {XSINKI  n    1    2    2 {VSS IB  B}}
-    {XDUMN2  n    1    2    1 {VSS VSS VSS}}
-    {XBLK    nlvt 0.42 1    1 {B   ACB VSS}}
-    {XALI    n    0.42 4    1 {B   IB  VSS}}
-    {XALS    n    0.42 4    1 {VSS IB  AL}}
-    {XKN2    n    0.5  20   1 {KN  ITR VSS}}
     {XKSINK  n    0.5  20   1 {K   IB  VSS}}
+    {XKN1    n    0.5  20   1 {KP  ITR KN}}
+    {XKN2    n    0.5  20   1 {KN  ITR VSS}}
+    {XSQ1N   nlvt 0.42 0.15 1 {VSS C   CB}}
+    {XMD     n    1    1    1 {VSS DR  DR}}
+    {XLOAD   n    1    1    1 {VSS DR  C}}
+    {XALS    n    0.42 4    1 {AL  IB  VSS}}
+    {XALI    n    0.42 4    1 {VSS IB  B}}
+    {XBLK    nlvt 0.42 1    1 {B   ACB VSS}}
+    {XDUMN1  n    1    2    1 {VSS VSS VSS}}
+    {XSINKI  n    1    2    2 {VSS IB  B}}
+    {XSINKR  n    1    2    2 {VSS IB  A}}
+    {XBIAS   n    1    2    2 {VSS IB  IB}}
+    {XBDS    n    1    2    2 {VSS IB  ES}}
+    {XDUMN2  n    1    2    1 {VSS VSS VSS}}
     {FEED    ITR}
     {FEED    VRECT}
     {FEED    SR}
@@ -493,20 +494,22 @@ set comp_nrow {
 # bottom stub share a column, the top stub's net has the lower number.
 set comp_tracks {
     VRECT  0
-    F      1  BS     1  K      1
-    E      2  DA     2  D2     2  CB     2  ITR    2
-    D1     3  C      3  SI     3
-    KK     4  DR     4  XI     4  SR     4
-    Z      5  KB     5  KN     5  XR     5
-    D      6  EN     6  W      6  KP     6  CU     6  A      6
-    GT     7  ZN     7  EB     7  ES     7  IB     7
-    ED     8  AC     8
-    ACB    9
-    WB    10  SV    10
-    BLK   11  AL    11
-    CC    12  B     12
-    DZ    13  SX    13
-    VSS   14
+    F      1  BS     1  KP     1  KN     1  CU     1  C      1  SI     1
+    E      2  DA     2  D2     2  CB     2  SV     2
+    D1     3  AC     3
+    KK     4  ITR    4
+    Z      5  DR     5  XI     5  SR     5
+    D      6  EN     6  W      6  AL     6  SX     6
+    GT     7  ZN     7  EB     7  IB     7
+    ED     8  A      8
+    ACB    9  XR     9
+    ES    10
+    WB    11  B     11
+    CC    12
+    BLK   13
+    DZ    14  KB    14
+    K     15
+    VSS   16
 }
 
 # ============================================================================
