@@ -1146,3 +1146,23 @@ origin, and the pin positions were first mirrored about the origin. Every
 link to a top pin of trim_dac then met its pin 0.07 um to one side, and
 Magic's full DRC reported ten metal2 notches (met2.2). The pins are
 mirrored about the drawn box now.
+
+7.28 Comparator delay on the drawn wiring
+-----------------------------------------
+
+The comparator-delay testbench at ss_0C and 1.6 V read 19.50 ns on the
+schematic and 52.65 ns with comp replaced by the netlist extracted from the
+first full layout (capacitance only, limit 20 ns). Kept alone, the wiring
+capacitance of trim_dac and of SI and SR gave 21.32 ns, and the wiring of the
+comparator itself gave 47.91 ns. The squarer sat 70 um from the second
+stage, so C carried 20.8 fF against the 1 fF estimated, and SX carried
+28.2 fF on a 75 um track and a 46 um column down the resistors. The
+analog core now stands at the right-hand end of the rows beside the
+resistors and the trim_dac feeds, the squarer stands next to the second
+stage, and SX enters at the head of XRS3. C, SX, DR and AL fell to 11.5,
+16.7, 9.5 and 9.5 fF and the delay to 45.68 ns (41.21 ns with the
+comparator wiring alone). The row is still missed. Node B carries 9.0 fF,
+and B alone gave 28.43 ns, while A alone (23.8 fF) gave 17.65 ns. Every
+other comparator node together gave 28.38 ns. In this channel every B
+terminal crosses about 8 um of channel, so B cannot come near its 1 fF
+estimate without a local connection of its six devices outside the channel.
