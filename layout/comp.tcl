@@ -385,7 +385,7 @@ proc comp_capacitor {xen} {
     rect metal2 [expr {$cx - 4.4}] [expr {$yen - 0.18}] [expr {$cx - 3.8}] [expr {$yen + 0.18}]
     rect via2   [expr {$cx + 1.16}] [expr {$yvss - 0.14}] [expr {$cx + 1.44}] [expr {$yvss + 0.14}]
     comp_extend EN [expr {$cx - 4.1}]
-    set ::comp_keepout [list [expr {$cx - 4.6}] [expr {$cy - 1.7}] [expr {$cx + 2.43}] [expr {$cy + 1.7}]]
+    set ::comp_keepout [list [expr {$cx - 4.6}] [expr {$cy - 1.7}] [expr {$cx + 2.43}] [expr {max($cy + 1.7, $yen + 0.3)}]]
 }
 
 # ============================================================================
