@@ -1214,5 +1214,7 @@ The nodes between the groups grew, because they now run on lanes of 8 um to
 the nodes between sign and segment switches (P0 to PC) from 1.6 to 6.0 fF to
 6.6 to 11.9 fF, and the select nodes of the reference side (Q0 to QC) from 2.6
 to 6.4 fF to 6.2 to 11.9 fF. The charge on the P and X nodes feeds the units
-while a diode turns off, so the comparator delay must be run again with this
-netlist before the change is taken as a gain.
+while a diode turns off, so the comparator delay testbench was run with each
+extracted netlist in place of the trim_dac schematic (``signoff sim`` at
+ss_0C, 1.6 V, no mismatch). The worst delay over the four codes fell from
+20.47 ns to 19.57 ns, and every trip point moved by less than 0.01 mV.
