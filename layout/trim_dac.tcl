@@ -215,8 +215,8 @@ proc trim_rows {} {
 # ----------------------------------------------------------------------------
 # Metal2 lanes of each channel, lowest lane first. Channel N lies below row
 # N of the floorplan, and lane K sits K track pitches above the channel's
-# first lane. Nets that share a lane are apart along x. An empty lane ({})
-# keeps SIN and SREF away from their neighbours.
+# first lane. Nets that share a lane are apart along x. Empty lanes ({})
+# keep SIN, SREF and the segment drains away from their neighbours.
 set trim_channels {
     0   {VSS}
     1   {VSS ITR HD H DA DB}
