@@ -1216,5 +1216,6 @@ the nodes between sign and segment switches (P0 to PC) from 1.6 to 6.0 fF to
 to 6.4 fF to 6.2 to 11.9 fF. The charge on the P and X nodes feeds the units
 while a diode turns off, so the comparator delay testbench was run with each
 extracted netlist in place of the trim_dac schematic (``signoff sim`` at
-ss_0C, 1.6 V, no mismatch). The worst delay over the four codes fell from
-20.47 ns to 19.57 ns, and every trip point moved by less than 0.01 mV.
+ss_0C, no mismatch). The worst delay over the four codes fell from 20.47 ns
+to 19.57 ns at 1.6 V and from 19.63 ns to 18.73 ns at 1.9 V. Every trip point
+at 1.6 V moved by less than 0.01 mV.
