@@ -320,3 +320,9 @@ foreach side {-1 1} channel {1 2} {
 }
 
 save rect_core
+
+# GDS before the full DRC, which leaves the resistor implant out of a later
+# GDS written in the same session
+gds write rect_core
+drc_report rect_core
+quit -noprompt
