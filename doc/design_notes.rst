@@ -461,6 +461,31 @@ is near VSS through the pair whenever the own AC node is above VRECT, so
 the turn-on is not delayed. The same replay with the fourth input brings
 VRECT to 1.39 V at 10 us and 1.91 V at 20 us.
 
+1.32 Comparator delay against drawn wiring
+------------------------------------------
+
+The drawn comparator first read 45.7 ns in the delay testbench at ss_0C and
+1.6 V (section 7). To see what the circuit can carry, the schematic was run
+with its estimated wire loads raised to what a compact drawing can reach:
+B 3 fF, C, SX, DR and AL 4 fF each, A 10 fF, SIN and SREF 20 fF (comp_delay,
+ss_0C, 1.6 V, circuit of commit dc93018, one change at a time). The delay
+went from 19.5 ns to 24.42 ns. Putting A back to 2 fF left it at 24.42 ns,
+and SIN and SREF at 15 fF gave 24.25 ns. B back to 1 fF gave 22.19 ns, and
+C, SX, DR and AL back to 1 fF gave 21.83 ns, so the delay rises with the
+capacitance on B and on the second stage, roughly as its square root. A
+probe of the fast ramp showed why. B starts 36 mV above A when AC crosses
+the trip point, and C then climbs from 0.2 V to the squarer's threshold
+near 0.7 V over about 14 ns, because B approaches A only as fast as the
+ramp drives the input stage. Against the raised loads, a tail of two
+resistor units gave 23.15 ns, the clamp of B at 1.5 um 23.03 ns, AL at
+twice its current (L = 2 um) 22.64 ns, and the second-stage pair at twice
+its width 23.91 ns. The tail, clamp and AL changes together gave 20.23 ns
+and moved the trip point at code 0 by 5 mV. A squarer with a lower
+threshold (NMOS at 2 um, PMOS at L = 1 um) gave 26.77 ns, because its
+larger gate slows C. None of these meets 20 ns with margin for the drawn
+wiring, and the faster variants cost up to 1.6 uA of quiescent current
+against about 2 uA of room at tt and 1.9 V.
+
 2. LDO and OTA
 ==============
 
@@ -1069,6 +1094,49 @@ comparators to +40 or -40 mV. Both comparators share the injection, so at
 022c763). The runs now bring the comparator farther out in the run's
 direction to exactly the total, so neither passes the range that the trim
 must cover, and they read at most 1.83% (commit ae11030).
+
+6. Model
+========
+
+6.1 Reference current left out of the model
+-------------------------------------------
+
+The first model testbench run at tt and 1.6 V read a model efficiency of
+92.56% against 86.73% on the transistors, 5.83 points apart against the
+3-point limit. The transistor figure counts the whole current of the
+reference and the clamp (5.6 uA) as rectifier loss, because the
+comparators' bias comes through the reference, but the model drew only the
+load, the comparator bias and the gate charge from VRECT. The model now
+holds the reference current as a loss of its own, taken from the same
+block run as the comparator current. The model amplitude then rose from
+2.354 V to 2.405 V against 2.412 V on the transistors, and the error fell
+to 1.35 points at 1.6 V and 1.66 points at 1.9 V (commit 1ff2d66).
+
+6.2 LDO current read before the LDO had settled
+-----------------------------------------------
+
+The loop run that gives the switch resistances and the block currents
+first lasted 4.35 us. The LDO starts it from VOUT = 1.2 V with its inner
+nodes off their level, and its current was still rising by about 1 uA/us,
+so the model's load read 99.4 uA against 102.4 uA in operation. A run of
+the same deck with no loop current showed the LDO current within 0.1% of
+its final 103.55 uA only after 20 to 30 us, and the loop now starts after
+30 us.
+
+6.3 Bias-mirror fault not caught at tt
+--------------------------------------
+
+The planted fault that halves the comparator bias mirror was meant to push
+the model's predicted reverse charge past 3%. With both input-stage sinks
+at half width, the model testbench at tt and 1.6 V read a turn-off delay of
+16.91 ns against 15.81 ns and a predicted reverse charge of 1.23% against
+1.11%. A copy whose mirror diode is twice as wide, so that every mirror
+output carries half, read 19.77 ns and 1.88% at 1.6 V and 19.25 ns and
+2.37% at 1.9 V. The delay is set mostly by the second stage and by how far
+B moves from its clamp, not by the sink current, and the comparators then
+draw less, so the efficiency rises by about one point. No figure of the
+model testbench passes its limit at tt, and the fault has no entry in the
+sign-off configuration yet.
 
 7. Layout
 =========

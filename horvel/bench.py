@@ -1,20 +1,19 @@
 # ============================================================================
-# bench.py          Command testbenches: trim, rectifier, chain, iq
+# bench.py          Command testbenches: trim, rectifier, chain, iq, model
 # ============================================================================
 
 import argparse
+import json
 import os
 import sys
 import time
 
 import numpy as np
 
-from . import circuit, measure, trim
+from . import circuit, measure, model, trim
 from .circuit import PERIOD, Conditions
 from .spice import Session, SimulationError, read_table
 
-TRIM_TEMP = 27.0
-TRIM_VDD = 1.8
 STORE_LOAD_OHMS = 12e3
 MAX_AMPLITUDE_RUNS = 4
 # The amplitude search aims at the mean VRECT over the measured cycles plus
@@ -41,6 +40,9 @@ VARIANTS = {
     "offset_plus40": "rectifier whose comparators' untrimmed offset is brought to +40 mV at their VRECT sense",
     "offset_minus40": "rectifier whose comparators' untrimmed offset is brought to -40 mV at their VRECT sense",
     "passive": "chain start-up at the paper amplitude with no trim search, for a copy whose comparators are held passive",
+    "model_load10": "model with a 10 uA load (120 kOhm) in place of 100 uA",
+    "model_offset_plus10": "model whose comparators' trimmed trip points are brought 10 mV higher at their VRECT sense",
+    "model_offset_minus10": "model whose comparators' trimmed trip points are brought 10 mV lower at their VRECT sense",
 }
 POWER_GOOD_RISE = 14 / 6 * 0.6
 PASSIVE_STOP = 150e-6
@@ -138,150 +140,6 @@ class Bench:
         session.run(commands, data.stem)
         self.paused = (session, name, vectors) if pause_at is not None else None
         return read_table(data, vectors)
-
-
-# ----------------------------------------------------------------------------
-# Comparator tests on the tester
-# ----------------------------------------------------------------------------
-
-def tester_sources(bench, channel, codes, points, vdd, vref):
-    # AC1 comes first whichever pin is tested, so both channels share a session
-    ramps = {channel: points, 3 - channel: ARM_PULSE}
-    sources = circuit.tester_supply(vdd) + circuit.vref_fixed(vref) + circuit.tester_pull_up()
-    sources += circuit.trim_sources(codes)
-    for pin in (1, 2):
-        sources += circuit.tester_ac(pin, ramps[pin])
-    return sources
-
-
-# The other AC pin rises to 1.2 V and falls before the tested pin moves, as
-# in the opposite half-cycle, so that the one-pulse latch is armed.
-ARM_PULSE = [(0, 0), (0.03e-6, 0), (0.08e-6, 1.2), (0.16e-6, 1.2), (0.2e-6, 0)]
-TURN_ON_MV = 150.0
-FAST_MV_PER_US = 300.0
-APPROACH_MV = 10.0
-APPROACH_MV_PER_US = 30.0
-RESIDUAL_MV_PER_US = 4.0
-DECISION_APPROACH_MV = 2.5
-
-# The tester reads the test outputs against half its pull-up, and a run ends
-# once the output has passed 0.6 of it after the switch has closed.
-PAD_LEVEL = 0.5 * circuit.TESTER_PULL_UP_V
-PAD_STOP = 0.6 * circuit.TESTER_PULL_UP_V
-
-
-def opened(bench, channel, closed_by):
-    """Stop conditions for a tester run: the test output high again after closed_by."""
-    return [f"time > {closed_by:.6g}", f"{bench.circuit.pad(channel)} > {PAD_STOP:g}"]
-
-
-def ramp_points(vdd, high_mv, low_mv, rate_mv_per_us, hold_us=0.3):
-    """AC from ground to 150 mV above VRECT, held, then down to high_mv and slowly on to low_mv.
-
-    The comparator turns on with hysteresis, so the switch is closed well above
-    the trip point before the slow ramp starts. The fall from 150 mV slows down
-    over its last 10 mV, because a fast fall that stops a few mV above the trip
-    point makes the comparator open early.
-    """
-    start = 0.25e-6
-    top = max(TURN_ON_MV, high_mv)
-    points = [(0, 0), (start, 0), (start + 0.2e-6, vdd + top * 1e-3)]
-    hold_end = start + 0.2e-6 + hold_us * 1e-6
-    points.append((hold_end, vdd + top * 1e-3))
-    time = hold_end
-    knee = min(top, high_mv + APPROACH_MV)
-    if knee < top:
-        time += (top - knee) / FAST_MV_PER_US * 1e-6
-        points.append((time, vdd + knee * 1e-3))
-    if high_mv < knee:
-        time += (knee - high_mv) / APPROACH_MV_PER_US * 1e-6
-        points.append((time, vdd + high_mv * 1e-3))
-    slow_start = time
-    ramp_end = slow_start + (high_mv - low_mv) / rate_mv_per_us * 1e-6
-    points.append((ramp_end, vdd + low_mv * 1e-3))
-    return points, hold_end, slow_start, ramp_end
-
-
-def decision(bench, channel, codes, vdd, vref, temp):
-    """True when the switch has opened by the time AC has fallen to the tester offset.
-
-    AC ramps onto the offset at the same rate as the residual measurement, so
-    a decision agrees with the trip point that the trim bench then reads. The
-    run ends as soon as the test output shows the switch open.
-    """
-    offset = trim.TEST_OFFSET_MV
-    points, hold_end, _, ramp_end = ramp_points(vdd, offset + DECISION_APPROACH_MV, offset, RESIDUAL_MV_PER_US,
-                                                hold_us=0.2)
-    pad = bench.circuit.pad(channel)
-    table = bench.transient(f"decide{channel}", tester_sources(bench, channel, codes, points, vdd, vref),
-                            ramp_end, [pad], temp=temp, stop_when=opened(bench, channel, hold_end))
-    t, output = table["time"], table[pad]
-    if t[-1] < hold_end or np.interp(hold_end, t, output) >= PAD_LEVEL:
-        raise SimulationError(f"comparator {channel} did not turn its switch on at +150 mV")
-    return bool(output[-1] > PAD_LEVEL)
-
-
-def production_trim(bench, vref):
-    """Trim both comparators at 27 C and 1.8 V, one after the other."""
-    codes = [0, 0]
-    for channel in (1, 2):
-        def test(code, channel=channel):
-            trial = list(codes)
-            trial[channel - 1] = code
-            return decision(bench, channel, trial, TRIM_VDD, vref, TRIM_TEMP)
-        codes[channel - 1], _ = trim.search(test)
-    return codes
-
-
-def trip_mv(bench, channel, codes, vdd, vref, temp, high_mv, low_mv, rate_mv_per_us):
-    """Trip point with AC ramping slowly from high_mv to low_mv, read at the test output.
-
-    Returns (trip, where): where is "in" for a trip inside the slow ramp,
-    "above" when the switch opened before 1 mV of slow ramp had passed (the
-    comparator still settling from the fast fall), or "below" when it stayed
-    closed to the end. The run ends once the switch has opened.
-    """
-    points, hold_end, slow_start, ramp_end = ramp_points(vdd, high_mv, low_mv, rate_mv_per_us)
-    pad = bench.circuit.pad(channel)
-    after = hold_end - 0.1e-6
-    table = bench.transient(f"trip{channel}", tester_sources(bench, channel, codes, points, vdd, vref),
-                            ramp_end, [pad], temp=temp, stop_when=opened(bench, channel, after))
-    t = table["time"]
-    # The tester's setting, not the AC node: the gate edge kicks the AC node
-    # through the switch by about 0.6 mV just as the switch opens.
-    sense = np.interp(t, [point[0] for point in points], [point[1] for point in points]) - vdd
-    output = table[pad]
-    try:
-        trip = 1e3 * measure.trip_point(t, sense, output, PAD_LEVEL, after)
-    except measure.MeasurementError as error:
-        if "never turned off" in str(error) and t[-1] >= ramp_end * (1 - 1e-9):
-            return None, "below"
-        raise
-    closed = t[(t >= after) & (output < PAD_LEVEL)][0]
-    rises = measure.crossings(t, output, PAD_LEVEL, +1)
-    if rises[rises > closed][0] < slow_start or trip > high_mv - 1.0:
-        return None, "above"
-    return trip, "in"
-
-
-def trip_near(bench, channel, codes, vdd, vref, temp, centre_mv, half_mv=6.0, rate_mv_per_us=6.0, above_mv=None):
-    """Trip point in a window around an expected value, moved up to three times to find it.
-
-    The window reaches half_mv below the expected value and above_mv (half_mv
-    if not given) above it. A run ends at the trip, so only the part above
-    costs time.
-    """
-    above_mv = half_mv if above_mv is None else above_mv
-    for _ in range(4):
-        trip, where = trip_mv(bench, channel, codes, vdd, vref, temp, centre_mv + above_mv, centre_mv - half_mv,
-                              rate_mv_per_us)
-        if where == "in":
-            return trip
-        centre_mv += 1.5 * half_mv if where == "above" else -1.5 * half_mv
-        if centre_mv + above_mv > TURN_ON_MV - 10:
-            break
-    raise SimulationError(f"comparator {channel} trip point at codes {codes} not found near "
-                          f"{centre_mv:.1f} mV")
 
 
 # ----------------------------------------------------------------------------
@@ -414,8 +272,8 @@ def untrimmed_trips(bench, channel, codes, centre_mv):
         trial = list(codes)
         trial[channel - 1] = code
         expected = centre_mv + (code + 0.5) * trim.NOMINAL_STEP_MV
-        trips.append(trip_near(bench, channel, trial, TRIM_VDD, bench.conditions.vref, TRIM_TEMP, expected,
-                               half_mv=6.0, rate_mv_per_us=RESIDUAL_MV_PER_US))
+        trips.append(trim.trip_near(bench, channel, trial, trim.TRIM_VDD, bench.conditions.vref, trim.TRIM_TEMP,
+                                    expected, half_mv=6.0, rate_mv_per_us=trim.RESIDUAL_MV_PER_US))
     return trips
 
 
@@ -423,10 +281,10 @@ def bench_trim(conditions):
     # The trim and its readings run on the tester deck alone, so every deck of
     # a seed holds the same devices in the same order.
     with Bench(conditions, circuit.tester_instance()) as bench:
-        codes = production_trim(bench, conditions.vref)
+        codes = trim.production_trim(bench, conditions.vref)
         for channel in (1, 2):
-            residual = trip_near(bench, channel, codes, TRIM_VDD, conditions.vref, TRIM_TEMP, 0.0,
-                                 half_mv=6.0, rate_mv_per_us=RESIDUAL_MV_PER_US, above_mv=4.0)
+            residual = trim.trip_near(bench, channel, codes, trim.TRIM_VDD, conditions.vref, trim.TRIM_TEMP, 0.0,
+                                      half_mv=6.0, rate_mv_per_us=trim.RESIDUAL_MV_PER_US, above_mv=4.0)
             centre = residual - (codes[channel - 1] + 0.5) * trim.NOMINAL_STEP_MV
             trips = untrimmed_trips(bench, channel, codes, centre)
             untrimmed = 0.5 * sum(trips)
@@ -449,13 +307,13 @@ def bench_trim_sweep(conditions):
                     # first code: a coarse ramp finds the trip, a fine one reads it at the
                     # same rate as every other code
                     centre = (code + 0.5) * trim.NOMINAL_STEP_MV
-                    coarse = trip_near(bench, channel, codes, conditions.vdd, conditions.vref,
-                                       conditions.temp, centre, half_mv=50.0, rate_mv_per_us=40.0)
-                    trips[code] = trip_near(bench, channel, codes, conditions.vdd, conditions.vref,
-                                            conditions.temp, coarse)
+                    coarse = trim.trip_near(bench, channel, codes, conditions.vdd, conditions.vref,
+                                            conditions.temp, centre, half_mv=50.0, rate_mv_per_us=40.0)
+                    trips[code] = trim.trip_near(bench, channel, codes, conditions.vdd, conditions.vref,
+                                                 conditions.temp, coarse)
                 else:
-                    trips[code] = trip_near(bench, channel, codes, conditions.vdd, conditions.vref,
-                                            conditions.temp, expected, above_mv=4.0)
+                    trips[code] = trim.trip_near(bench, channel, codes, conditions.vdd, conditions.vref,
+                                                 conditions.temp, expected, above_mv=4.0)
                 expected = trips[code] + trim.NOMINAL_STEP_MV
             step, reach, monotonic = measure.step_and_range(trips)
             print(f"comparator {channel}: largest step {step:.3f} mV, reach {reach:.2f} mV, "
@@ -483,8 +341,8 @@ def untrimmed_offsets(bench):
     """
     offsets = []
     for channel in (1, 2):
-        coarse = trip_near(bench, channel, [0, 0], TRIM_VDD, bench.conditions.vref, TRIM_TEMP,
-                           0.5 * trim.NOMINAL_STEP_MV, half_mv=50.0, rate_mv_per_us=40.0)
+        coarse = trim.trip_near(bench, channel, [0, 0], trim.TRIM_VDD, bench.conditions.vref, trim.TRIM_TEMP,
+                                0.5 * trim.NOMINAL_STEP_MV, half_mv=50.0, rate_mv_per_us=40.0)
         trips = untrimmed_trips(bench, channel, [0, 0], coarse - 0.5 * trim.NOMINAL_STEP_MV)
         offsets.append(0.5 * sum(trips))
     return offsets
@@ -528,7 +386,7 @@ def bench_rectifier(conditions):
     with Bench(conditions, circuit.blocks_instance()) as bench:
         if total is not None:
             injected_offset(bench, total)
-        codes = production_trim(bench, conditions.vref)
+        codes = trim.production_trim(bench, conditions.vref)
         print(f"stored codes: {codes[0]} and {codes[1]}")
 
         amplitude, vrect, table, start, end = amplitude_search(bench, codes, conditions.vdd, conditions.vref, True)
@@ -557,8 +415,8 @@ def bench_rectifier(conditions):
             raise SimulationError("a switch does not close exactly once a half-cycle over the measured cycles")
 
         for channel in (1, 2):
-            trip = trip_near(bench, channel, codes, conditions.vdd, conditions.vref, conditions.temp, 0.0,
-                             half_mv=10.0, rate_mv_per_us=5.0)
+            trip = trim.trip_near(bench, channel, codes, conditions.vdd, conditions.vref, conditions.temp, 0.0,
+                                  half_mv=10.0, rate_mv_per_us=5.0)
             print(f"comparator {channel}: trip point at stored code {codes[channel - 1]}: {trip:.3f} mV "
                   f"at {conditions.temp:g} C and {conditions.vdd:g} V")
         print(f"eff_pct = {efficiency:.4f}")
@@ -585,7 +443,7 @@ def bench_iq(conditions):
     """
     vdd = conditions.vdd
     with Bench(conditions, circuit.blocks_instance()) as bench:
-        codes = production_trim(bench, conditions.vref)
+        codes = trim.production_trim(bench, conditions.vref)
         print(f"stored codes: {codes[0]} and {codes[1]}")
         amplitude, vrect, table, start, end = amplitude_search(bench, codes, vdd, conditions.vref, False)
         parts = quiescent_ua(table, start, end)
@@ -709,7 +567,7 @@ def bench_chain(conditions):
         if name == "passive":
             passive_startup(bench, conditions)
             return
-        codes = [0, 0] if name == "trim_low" else production_trim(bench, conditions.vref)
+        codes = [0, 0] if name == "trim_low" else trim.production_trim(bench, conditions.vref)
         print(f"stored codes: {codes[0]} and {codes[1]}")
         vdd = conditions.vdd
         amplitude = loaded_amplitude(bench, conditions, codes)
@@ -778,7 +636,7 @@ def unloaded_settled(table, end):
 def bench_unloaded(conditions):
     """Start-up from empty storage with no load, at the amplitude found for 100 uA."""
     with Bench(conditions, circuit.top_instance()) as bench:
-        codes = production_trim(bench, conditions.vref)
+        codes = trim.production_trim(bench, conditions.vref)
         print(f"stored codes: {codes[0]} and {codes[1]}")
         amplitude = loaded_amplitude(bench, conditions, codes)
 
@@ -796,6 +654,236 @@ def bench_unloaded(conditions):
         print(f"vrect_peak_v = {peak:.4f}")
 
 
+# ----------------------------------------------------------------------------
+# Loss model against the transistors
+# ----------------------------------------------------------------------------
+
+# The closed switches carry a steady loop current, first through P1 and N2,
+# then through P2 and N1, with VRECT held by the tester. 200 uA is about the
+# RMS current of a half-cycle at 100 uA of load. The loop starts after 30 us,
+# because the LDO starts from VOUT = 1.2 V with its inner nodes off their
+# level and its current settles within 0.1% only by then (tt, 1.6 V).
+LOOP_CURRENT = 200e-6
+LOOP_SETTLE = 30e-6
+LOOP_POINTS = [(0, 0), (LOOP_SETTLE, 0), (LOOP_SETTLE + 0.05e-6, 1), (LOOP_SETTLE + 2.05e-6, 1),
+               (LOOP_SETTLE + 2.25e-6, -1), (LOOP_SETTLE + 4.25e-6, -1)]
+LOOP_WINDOWS = ((LOOP_SETTLE + 1.05e-6, LOOP_SETTLE + 2.05e-6), (LOOP_SETTLE + 3.25e-6, LOOP_SETTLE + 4.25e-6))
+LOOP_VECTORS = ["v(ac1)", "v(ac2)", "v(vrect)", "i(vm_sw1)", "i(vm_sw2)", "i(vm_cmp)", "i(vm_bias)", "i(vm_ldo)"]
+
+# The delay run holds AC 150 mV above VRECT for 7 us, as the comparator-delay
+# testbench does, because the trim DAC's unit current settles for 3 to 5 us
+# after AC first rises. Its slow trip read holds as long.
+DELAY_HOLD_US = 7.0
+DELAY_LOW_MV = -60.0
+DELAY_WINDOW_MV = 6.0
+DELAY_SLOW_MV_PER_US = 8.0
+# The slow trip is looked for this delay's worth of fast ramp above the opening.
+DELAY_GUESS = 15e-9
+
+# Gate charge is the comparator supply charge over the turn-off edge above
+# the level just before it.
+EDGE_BEFORE = 20e-9
+EDGE_AFTER = 80e-9
+EDGE_BASELINE = 100e-9
+
+
+def loop_sources(codes, vdd, vref, load):
+    pwl = " ".join(f"{time:.6g} {LOOP_CURRENT * level:.6g}" for time, level in LOOP_POINTS)
+    sources = circuit.tester_supply(vdd) + circuit.vref_fixed(vref) + circuit.trim_sources(codes)
+    if load:
+        sources += circuit.load_resistor(STORE_LOAD_OHMS)
+    return sources + [f"Iloop ac2 ac1 PWL({pwl})"]
+
+
+def switch_figures(table, gates, vdd, loop_current, windows=LOOP_WINDOWS):
+    """Switch and pair resistances and block supply currents from the loop run.
+
+    In the first window the loop current enters AC1 through the source and
+    leaves AC2, so P1 and N2 conduct. Ron,p is the drop from AC to VRECT over
+    the switch's own metered current, and Ron,n the drop from VSS to the other
+    AC node over the loop current. Currents are means over both windows.
+    """
+    t = table["time"]
+    ron_p, ron_n = [], []
+    for channel, (start, end) in zip((1, 2), windows):
+        node, other = f"v(ac{channel})", f"v(ac{3 - channel})"
+        gate = table[gates[channel - 1]][(t >= start) & (t <= end)]
+        if gate.size == 0 or np.max(gate) > 0.5 * vdd:
+            raise SimulationError(f"switch {channel} is not closed throughout its loop window")
+        switch = measure.mean(t, table[f"i(vm_sw{channel})"], start, end)
+        if switch <= 0.5 * loop_current:
+            raise SimulationError(f"switch {channel} carries {switch * 1e6:.1f} uA of the "
+                                  f"{loop_current * 1e6:.0f} uA loop current")
+        ron_p.append(measure.mean(t, table[node] - table["v(vrect)"], start, end) / switch)
+        ron_n.append(-measure.mean(t, table[other], start, end) / loop_current)
+    if min(ron_p + ron_n) <= 0:
+        raise SimulationError("a switch drop has the wrong sign")
+
+    def both(vector):
+        return 0.5 * sum(measure.mean(t, table[vector], start, end) for start, end in windows)
+    return {"ron_p": ron_p, "ron_n": ron_n, "comparators": both("i(vm_cmp)"),
+            "reference": both("i(vm_bias)"), "ldo": both("i(vm_ldo)")}
+
+
+def ramp_crossing(points, level, after):
+    """First time after 'after' at which a PWL setting falls through level."""
+    times = np.array([point[0] for point in points])
+    volts = np.array([point[1] for point in points])
+    falls = measure.crossings(times, volts, level, -1)
+    falls = falls[falls > after]
+    if falls.size == 0:
+        raise measure.MeasurementError(f"the setting never falls through {level:.4f} V")
+    return float(falls[0])
+
+
+def gate_opening(t, gate, level, after):
+    """First rise of the gate through level after 'after', once it has been below level after 'after'."""
+    rises = measure.crossings(t, gate, level, +1)
+    t, gate = np.asarray(t, dtype=float), np.asarray(gate, dtype=float)
+    low = np.nonzero((t >= after) & (gate < level))[0]
+    if low.size == 0:
+        raise measure.MeasurementError("switch never turned on")
+    rises = rises[rises > t[low[0]]]
+    if rises.size == 0:
+        raise measure.MeasurementError("switch never turned off")
+    return float(rises[0])
+
+
+def edge_charge(t, current, edge, before=EDGE_BEFORE, after=EDGE_AFTER, baseline=EDGE_BASELINE):
+    """Charge of current over [edge - before, edge + after] above its mean over the baseline before that."""
+    start = edge - before
+    level = measure.mean(t, current, start - baseline, start)
+    return measure.integrate(t, current, start, edge + after) - level * (before + after)
+
+
+def delay_run(bench, channel, codes, conditions, rate_mv_per_us):
+    """Turn-off delay and gate charge of one comparator under a straight fall at rate_mv_per_us.
+
+    The delay runs from the time the setting passes the slow trip point to
+    the gate's rise through half of VRECT. The slow trip is read from a
+    window placed by the opening of the fast run, with the same hold.
+    """
+    vdd, vref, temp = conditions.vdd, conditions.vref, conditions.temp
+    points, hold_end, _, ramp_end = trim.ramp_points(vdd, trim.TURN_ON_MV, DELAY_LOW_MV, rate_mv_per_us,
+                                                     DELAY_HOLD_US)
+    gate = bench.circuit.gate(channel)
+    table = bench.transient(f"delay{channel}", trim.tester_sources(bench, channel, codes, points, vdd, vref),
+                            ramp_end, [gate, "i(vm_cmp)"], temp=temp, fine=True)
+    t = table["time"]
+    opening = gate_opening(t, table[gate], 0.5 * vdd, hold_end - 0.1e-6)
+    fast_mv = 1e3 * (np.interp(opening, [point[0] for point in points], [point[1] for point in points]) - vdd)
+    expected = fast_mv + rate_mv_per_us * DELAY_GUESS * 1e6
+    trip = trim.trip_near(bench, channel, codes, vdd, vref, temp, expected, half_mv=DELAY_WINDOW_MV,
+                          rate_mv_per_us=DELAY_SLOW_MV_PER_US, hold_us=DELAY_HOLD_US)
+    crossing = ramp_crossing(points, vdd + trip * 1e-3, hold_end)
+    charge = edge_charge(t, table["i(vm_cmp)"], opening)
+    return opening - crossing, trip, charge
+
+
+def model_parameters(figures, trips_mv, delays, charges, conditions):
+    return model.Parameters(
+        ron_p=float(np.mean(figures["ron_p"])),
+        ron_n=float(np.mean(figures["ron_n"])),
+        source_resistance=circuit.SOURCE_OHMS,
+        frequency=circuit.FREQUENCY,
+        offset=1e-3 * float(np.mean(trips_mv)),
+        delay=float(np.mean(delays)),
+        bias_current=0.5 * figures["comparators"],
+        reference_current=figures["reference"],
+        gate_charge=float(np.mean(charges)),
+        vrect=conditions.vdd,
+        load_current=figures["ldo"],
+    )
+
+
+def transistor_figures(bench, codes, vdd, vref, loaded):
+    """Efficiency and reverse charge of the rectifier in operation, as the rectifier testbench takes them."""
+    amplitude, vrect, table, start, end = amplitude_search(bench, codes, vdd, vref, loaded)
+    t = table["time"]
+    switches = table["i(vm_sw1)"] + table["i(vm_sw2)"]
+    delivered = switches - table["i(vm_cmp)"] - table["i(vm_bias)"]
+    efficiency = measure.efficiency_pct(t, table["v(ac1)"] - table["v(ac2)"], table["i(vm_in)"],
+                                        table["v(vrect)"], delivered, start, end)
+    reverse, _ = measure.reverse_charge_cross_checked(
+        t, [table["i(vm_sw1)"], table["i(vm_sw2)"]], start, end, PAIR_AVERAGE_POINTS)
+    currents = {name: measure.mean(t, table[f"i(vm_{name})"], start, end) for name in ("cmp", "bias", "ldo")}
+    print(f"transistors: source amplitude {amplitude:.4f} V, VRECT {vrect:.4f} V, efficiency {efficiency:.3f}%, "
+          f"reverse charge {reverse:.3f}%")
+    print(f"transistors: current from VRECT over the measured cycles: comparators {currents['cmp'] * 1e6:.3f} uA, "
+          f"reference {currents['bias'] * 1e6:.3f} uA, LDO {currents['ldo'] * 1e6:.3f} uA")
+    return {"amplitude": amplitude, "vrect": vrect, "efficiency_pct": efficiency, "reverse_charge_pct": reverse}
+
+
+# Variants of the model testbench for the sweeps: load in place of 12 kOhm,
+# and offset added to both comparators' trimmed trip points
+MODEL_LOADS = {"model_load10": 120e3}
+MODEL_OFFSETS_MV = {"model_offset_plus10": 10.0, "model_offset_minus10": -10.0}
+
+
+def bench_model(conditions):
+    """Model parameters from block runs, the model, then the transistor rectifier at the same point.
+
+    The parameters and both results go to model.json in the run folder, for
+    the model sweeps.
+    """
+    name = variant()
+    vdd, vref = conditions.vdd, conditions.vref
+    with Bench(conditions, circuit.blocks_instance()) as bench:
+        codes = trim.production_trim(bench, vref)
+        print(f"stored codes: {codes[0]} and {codes[1]}")
+        shift = MODEL_OFFSETS_MV.get(name, 0.0)
+        if shift:
+            inject(bench, -shift)
+        # A lighter load sits in the instance, so the operating runs take no load of their own.
+        loaded = name not in MODEL_LOADS
+        if not loaded:
+            bench.instance.append(f"Rlight vout 0 {MODEL_LOADS[name]:g}")
+        trips = [trim.trip_near(bench, channel, codes, vdd, vref, conditions.temp, shift, half_mv=10.0,
+                                rate_mv_per_us=5.0) for channel in (1, 2)]
+
+        gates = [bench.circuit.gate(channel) for channel in (1, 2)]
+        table = bench.transient("loop", loop_sources(codes, vdd, vref, loaded), LOOP_POINTS[-1][0],
+                                LOOP_VECTORS + gates, ic=operating_ic(bench, vdd))
+        figures = switch_figures(table, gates, vdd, LOOP_CURRENT)
+
+        # The sensed ramp at turn-off comes from the model at zero delay.
+        draft = model_parameters(figures, trips, [0.0, 0.0], [0.0, 0.0], conditions)
+        point = model.operating_point(draft)
+        rate = draft.ron_p * point.turn_off_slope * 1e-3
+        runs = [delay_run(bench, channel, codes, conditions, rate) for channel in (1, 2)]
+        delays = [run[0] for run in runs]
+        charges = [run[2] for run in runs]
+
+        params = model_parameters(figures, trips, delays, charges, conditions)
+        point = model.operating_point(params)
+        print(f"sensed ramp at turn-off {rate * 1e-3:.4f} mV/ns")
+        for channel in (1, 2):
+            delay, slow_trip, charge = runs[channel - 1]
+            print(f"comparator {channel}: trip point {trips[channel - 1]:.3f} mV, Ron,p "
+                  f"{figures['ron_p'][channel - 1]:.2f} Ohm, Ron,n {figures['ron_n'][channel - 1]:.2f} Ohm, "
+                  f"delay {delay * 1e9:.2f} ns from a slow trip of {slow_trip:.3f} mV, gate charge "
+                  f"{charge * 1e12:.4f} pC")
+        print(f"current from VRECT with the switches closed: comparators {figures['comparators'] * 1e6:.3f} uA, "
+              f"reference {figures['reference'] * 1e6:.3f} uA, LDO {figures['ldo'] * 1e6:.3f} uA")
+        print(f"model: source amplitude {point.amplitude:.4f} V, efficiency {point.efficiency_pct:.3f}%, "
+              f"reverse charge {point.reverse_charge_pct:.3f}%, conduction angle {point.conduction_angle_deg:.1f} deg")
+
+        transistors = transistor_figures(bench, codes, vdd, vref, loaded)
+        record = {"corner": conditions.corner, "variant": name, "codes": codes,
+                  "parameters": params.as_mapping(),
+                  "model": {"amplitude": point.amplitude, "efficiency_pct": point.efficiency_pct,
+                            "reverse_charge_pct": point.reverse_charge_pct},
+                  "transistors": transistors}
+        (conditions.workdir / "model.json").write_text(json.dumps(record, indent=2) + "\n")
+
+        print(f"model_eff_pct = {point.efficiency_pct:.4f}")
+        print(f"model_qrev_pct = {point.reverse_charge_pct:.4f}")
+        print(f"delay_ns = {max(delays) * 1e9:.4f}")
+        print(f"eff_pct = {transistors['efficiency_pct']:.4f}")
+        print(f"qrev_pct = {transistors['reverse_charge_pct']:.4f}")
+        print(f"error_pts = {abs(point.efficiency_pct - transistors['efficiency_pct']):.4f}")
+
+
 BENCHES = {
     "trim": bench_trim,
     "trim_sweep": bench_trim_sweep,
@@ -803,6 +891,7 @@ BENCHES = {
     "iq": bench_iq,
     "chain": bench_chain,
     "unloaded": bench_unloaded,
+    "model": bench_model,
 }
 
 
