@@ -1,8 +1,10 @@
 # ============================================================================
 # comp.tcl            Comparator cell comp with one trim_dac
 # ============================================================================
-# PMOS row above a routing channel, NMOS row below it. Every terminal drops a
-# metal1 stub into the channel and every channel net has a metal2 track.
+# PMOS row above a routing channel, NMOS row below it, and the fast path in a
+# cluster of two rows above the PMOS row line with a short channel of its own.
+# Every terminal drops a metal1 stub into its channel and every channel net
+# has a metal2 track.
 
 set comp_dir [file dirname [file normalize [info script]]]
 source [file join $comp_dir common.tcl]
@@ -22,10 +24,10 @@ set comp_band     0.55   ;# pitch of the metal1 jogs above trim_dac
 # ============================================================================
 # Device generators
 # ============================================================================
-# PMOS have the gate contact on top and the well tap metal on top, so the
-# drain and source strips run straight down into the channel. NMOS are the
-# mirror image. The gate leaves on a bar to the right-hand ring side and down
-# (or up) that side.
+# A device faces down (gate contact on top, drain and source strips running
+# down) in the PMOS row and in the upper cluster row, and faces up in the NMOS
+# row and in the lower cluster row. The gate leaves on a bar to one ring side
+# and runs along that side to its channel.
 proc comp_gen {type} {
     switch $type {
         n    { return sky130_fd_pr__nfet_01v8 }
@@ -35,15 +37,37 @@ proc comp_gen {type} {
     }
 }
 
-proc comp_mkmos {cell type w l nf tie} {
-    set params [list w $w l $l nf $nf]
-    if {[string index $type 0] eq "p"} {
+proc comp_faces_down {side} {
+    return [expr {$side eq "top" || $side eq "hi"}]
+}
+
+# Ring metal: a supply ring on the rail side of the main rows takes a strap to
+# its rail, every other ring a column on the side named by the tie option.
+proc comp_mkmos {cell type w l nf tie side opts} {
+    set params [list w $w l $l nf $nf viagb 0 viagt 0 viagl 0 viagr 0]
+    if {[comp_faces_down $side]} {
         lappend params topc 1 botc 0
-        if {$tie eq "VRECT"} { lappend params viagt 100 } else { lappend params viagl 100 }
     } else {
-        lappend params topc 0 botc 1 viagb 100
+        lappend params topc 0 botc 1
+    }
+    set pmos [expr {[string index $type 0] eq "p"}]
+    set tieside [comp_opt $opts tie l]
+    if {$pmos && $tie eq "VRECT" && [comp_faces_down $side]} {
+        lappend params viagt 100
+        if {[dict exists $opts tie]} { lappend params viag$tieside 50 }
+    } elseif {!$pmos && $side eq "bottom"} {
+        lappend params viagb 100
+    } elseif {$tieside eq "l"} {
+        lappend params viagl 100
+    } elseif {$tieside eq "r"} {
+        lappend params viagr 100
     }
     mkdev $cell [comp_gen $type] $params
+}
+
+proc comp_opt {opts key default} {
+    if {[dict exists $opts $key]} { return [dict get $opts $key] }
+    return $default
 }
 
 # Contact columns, gate contacts and ring of a device cell, read back from its
@@ -111,28 +135,39 @@ proc comp_vstub {x y1 y2} {
     rect metal1 [expr {$x - $h}] [expr {min($y1, $y2)}] [expr {$x + $h}] [expr {max($y1, $y2)}]
 }
 
-# Record a channel connection: net, x, side of the channel (top or bottom)
-proc comp_pin {net x side} {
-    lappend ::comp_pins [list $net [format %.3f $x] $side]
+# Record a channel connection: channel, net, x, side of the channel
+proc comp_pin {channel net x side} {
+    lappend ::comp_pins [list $channel $net [format %.3f $x] $side]
 }
 
 # ============================================================================
 # Rows
 # ============================================================================
-# Each entry: name type w l nf {nets} [body], w per finger as the generator
-# takes it (the schematic gives the total). nets are left strip, gate, right
-# strip for one finger, and outer strips, gate, middle strip for two. FEED
-# reserves a slot for a net that leaves the channel through the row, SPACE
-# leaves room, WELLGAP separates n-wells of different bodies.
+# Each entry: name type w l nf {nets} [body] [options], w per finger as the
+# generator takes it (the schematic gives the total). nets are left strip,
+# gate, right strip for one finger, and outer strips, gate, middle strip for
+# two. Options: gate l or r (ring side of the gate column, r by default) and
+# tie l, r or none (ring side of the ring column, l by default).
+# FEED reserves a slot for a net that leaves the channel through the row,
+# RISER a slot in the lower cluster row that joins a cluster track to the main
+# channel, SPACE leaves room, GAP sets the next ring gap, WELLGAP separates
+# n-wells of different bodies and starts a new well group.
 proc comp_row {side entries x0 yedge} {
     set x $x0
+    set group 0
     foreach entry $entries {
-        lassign $entry name type w l nf nets tie
+        lassign $entry name type w l nf nets tie opts
         switch $name {
             FEED {
                 set xc [expr {$x + $::comp_feedw / 2.0}]
                 lappend ::comp_feeds [list $type $xc $side]
-                comp_pin $type $xc $side
+                comp_pin main $type $xc $side
+                set x [expr {$x + $::comp_feedw + $::comp_gap}]
+                continue
+            }
+            RISER {
+                set xc [expr {$x + $::comp_feedw / 2.0}]
+                lappend ::comp_risers [list $type $xc]
                 set x [expr {$x + $::comp_feedw + $::comp_gap}]
                 continue
             }
@@ -140,28 +175,57 @@ proc comp_row {side entries x0 yedge} {
                 set x [expr {$x + $type}]
                 continue
             }
+            GAP {
+                set x [expr {$x + $type - $::comp_gap}]
+                incr group
+                continue
+            }
             WELLGAP {
                 set x [expr {$x + $::comp_wellgap - $::comp_gap}]
+                incr group
                 continue
             }
         }
-        if {$tie eq ""} { set tie [expr {$side eq "top" ? "VRECT" : "VSS"}] }
+        if {$tie eq ""} {
+            set pmos [expr {[string index $type 0] eq "p"}]
+            set tie [expr {$pmos ? "VRECT" : "VSS"}]
+        }
         set cell comp_[string tolower [string range $name 1 end]]
-        comp_mkmos $cell $type $w $l $nf $tie
+        comp_mkmos $cell $type $w $l $nf $tie $side $opts
         set geom [comp_geom $cell]
         lassign [dict get $geom ring] rx1 ry1 rx2 ry2
         set ox [expr {$x - $rx1}]
-        if {$side eq "top"} { set oy [expr {$yedge - $ry1}] } else { set oy [expr {$yedge - $ry2}] }
+        if {$side eq "top" || $side eq "lo"} {
+            set oy [expr {$yedge - $ry1}]
+        } else {
+            set oy [expr {$yedge - $ry2}]
+        }
         load comp
         place $cell $name $ox $oy
         dict set ::comp_dev $name [dict create geom $geom ox $ox oy $oy nets $nets \
-            side $side tie $tie]
+            side $side tie $tie type $type opts $opts well $side.$group.$tie]
         set x [expr {$ox + $rx2 + $::comp_gap}]
     }
     return $x
 }
 
-# Stubs of one placed device into the channel
+# Channel of a device terminal. Cluster devices wire to the cluster channel,
+# except gates from the main channel (comp_exits).
+proc comp_channel {side net gate} {
+    if {$side eq "top" || $side eq "bottom"} { return main }
+    if {$gate && $side eq "lo" && $net in $::comp_exits} { return main }
+    return local
+}
+
+# Side of the channel that a terminal comes from
+proc comp_role {side channel} {
+    if {$channel eq "main"} {
+        return [expr {$side eq "bottom" ? "bottom" : "top"}]
+    }
+    return [expr {$side eq "hi" ? "top" : "bottom"}]
+}
+
+# Stubs of one placed device into its channels
 proc comp_wire_device {name} {
     set d [dict get $::comp_dev $name]
     set geom [dict get $d geom]
@@ -169,6 +233,7 @@ proc comp_wire_device {name} {
     set oy [dict get $d oy]
     set side [dict get $d side]
     set tie [dict get $d tie]
+    set opts [dict get $d opts]
     lassign [dict get $d nets] left gatenet right
     lassign [dict get $geom ring] rx1 ry1 rx2 ry2
     set columns [dict get $geom columns]
@@ -186,36 +251,52 @@ proc comp_wire_device {name} {
             # driver output straight onto the wide G bus
             rect metal1 $::comp_gbus_x2 [expr {$oy + $ylo}] [expr {$x + 0.115}] [expr {$oy + $yhi}]
         } else {
-            comp_stub $net $x [expr {$oy + ($ylo + $yhi) / 2.0}] $side
+            set channel [comp_channel $side $net 0]
+            comp_stub $net $x [expr {$oy + ($ylo + $yhi) / 2.0}] $channel [comp_role $side $channel]
         }
         incr index
     }
 
-    # gate bar to the right-hand ring side
+    # gate bar to one ring side
     lassign [dict get $geom gate] gx1 gy1 gx2 gy2
-    set xcol [expr {$ox + $rx2 - 0.085}]
     set ybar1 [expr {$oy + $gy1 - 0.03}]
     set ybar2 [expr {$oy + $gy2 + 0.03}]
-    rect metal1 [expr {$ox + $gx1 - 0.03}] $ybar1 [expr {$xcol + 0.13}] $ybar2
-    comp_stub $gatenet $xcol [expr {($ybar1 + $ybar2) / 2.0}] $side
+    if {[comp_opt $opts gate r] eq "l"} {
+        set xcol [expr {$ox + $rx1 + 0.085}]
+        rect metal1 [expr {$xcol - 0.13}] $ybar1 [expr {$ox + $gx2 + 0.03}] $ybar2
+    } else {
+        set xcol [expr {$ox + $rx2 - 0.085}]
+        rect metal1 [expr {$ox + $gx1 - 0.03}] $ybar1 [expr {$xcol + 0.13}] $ybar2
+    }
+    set channel [comp_channel $side $gatenet 1]
+    comp_stub $gatenet $xcol [expr {($ybar1 + $ybar2) / 2.0}] $channel [comp_role $side $channel]
 
-    # well tap of the source-tied wells on the left-hand ring side
-    if {$side eq "top" && $tie ne "VRECT"} {
-        comp_stub $tie [expr {$ox + $rx1 + 0.085}] [expr {$oy + ($ry1 + $ry2) / 2.0}] $side
+    # ring column of every ring without a strap to its rail
+    set pmos [expr {[string index [dict get $d type] 0] eq "p"}]
+    set strap [expr {($pmos && $tie eq "VRECT" && [comp_faces_down $side]) || (!$pmos && $side eq "bottom")}]
+    set tieside [comp_opt $opts tie l]
+    if {(!$strap || [dict exists $opts tie]) && $tieside ne "none"} {
+        set x [expr {$tieside eq "l" ? $ox + $rx1 + 0.085 : $ox + $rx2 - 0.085}]
+        set channel [expr {$side eq "top" || $side eq "bottom" ? "main" : "local"}]
+        comp_stub $tie $x [expr {$oy + ($ry1 + $ry2) / 2.0}] $channel [comp_role $side $channel]
     }
 }
 
-# Metal1 from a device terminal at (x, y) to its channel track
-proc comp_stub {net x y side} {
-    comp_pin $net $x $side
-    if {[info exists ::comp_dump] && ![dict exists $::comp_tracks $net]} { return }
-    set ty [comp_track_y $net]
+# Metal1 from a terminal at (x, y) to its track in the channel
+proc comp_stub {net x y channel side} {
+    if {$channel eq "main" && [dict exists $::comp_aliases $net]} {
+        set net [dict get $::comp_aliases $net]
+    }
+    comp_pin $channel $net $x $side
+    if {[info exists ::comp_dump] && ![dict exists [comp_table $channel] $net]} { return }
+    set ty [comp_track_y $net $channel]
     comp_vstub $x $y $ty
-    comp_extend $net $x
+    comp_extend $net $x $channel
 
     # a stub of the same net from the other side lands close by: share its via
-    if {[dict exists $::comp_vias $net]} {
-        foreach xv [dict get $::comp_vias $net] {
+    set key $channel.$net
+    if {[dict exists $::comp_vias $key]} {
+        foreach xv [dict get $::comp_vias $key] {
             if {abs($x - $xv) < 0.45} {
                 rect metal1 [expr {min($x, $xv) - 0.13}] [expr {$ty - 0.16}] \
                             [expr {max($x, $xv) + 0.13}] [expr {$ty + 0.16}]
@@ -224,12 +305,20 @@ proc comp_stub {net x y side} {
         }
     }
     comp_via1 $x $ty
-    dict lappend ::comp_vias $net $x
+    dict lappend ::comp_vias $key $x
 }
 
-proc comp_track_y {net} {
-    if {![dict exists $::comp_tracks $net]} { error "net $net has no channel track" }
-    set index [dict get $::comp_tracks $net]
+proc comp_table {channel} {
+    return [expr {$channel eq "main" ? $::comp_tracks : $::comp_ltracks}]
+}
+
+proc comp_track_y {net channel} {
+    set table [comp_table $channel]
+    if {![dict exists $table $net]} { error "net $net has no $channel track" }
+    set index [dict get $table $net]
+    if {$channel eq "local"} {
+        return [expr {$::comp_lytop - $::comp_edge - $index * $::comp_pitch}]
+    }
     switch $net {
         VRECT   { set index 0.5 }
         VSS     { set index [expr {$index + 1.5}] }
@@ -239,12 +328,13 @@ proc comp_track_y {net} {
 }
 
 # Track extent, widened by every connection
-proc comp_extend {net x} {
-    if {[dict exists $::comp_span $net]} {
-        lassign [dict get $::comp_span $net] lo hi
-        dict set ::comp_span $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+proc comp_extend {net x channel} {
+    set key $channel.$net
+    if {[dict exists $::comp_span $key]} {
+        lassign [dict get $::comp_span $key] lo hi
+        dict set ::comp_span $key [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
     } else {
-        dict set ::comp_span $net [list $x $x]
+        dict set ::comp_span $key [list $x $x]
     }
 }
 
@@ -279,16 +369,16 @@ proc comp_resistors {xleft ytop} {
     rect metal1 [expr {$x1 - 0.125}] [expr {$yb - 0.4}] [expr {$x2 + 0.125}] [expr {$yb + 0.4}]
     rect metal1 [expr {$x2 - 0.125}] [expr {$yt - 0.4}] [expr {$x3 + 0.125}] [expr {$yt + 0.4}]
 
-    comp_stub SX $x1 $yt bottom
+    comp_stub SX $x1 $yt main bottom
     set xsv [expr {$x3 + $rx2 + 0.35}]
     rect metal1 [expr {$x3 - 0.125}] [expr {$yb - 0.4}] [expr {$xsv + 0.13}] [expr {$yb + 0.4}]
-    comp_stub SV $xsv $yb bottom
+    comp_stub SV $xsv $yb main bottom
 
     # rings to VSS: foot bar and a column up to the VSS track
     set yr [expr {$oy + $ry1}]
     set xvss [expr {$xsv + 0.7}]
     rect metal1 [expr {$x1 + $rx1}] [expr {$yr - 0.6}] [expr {$xvss + 0.13}] [expr {$yr + 0.1}]
-    comp_stub VSS $xvss [expr {$yr - 0.3}] bottom
+    comp_stub VSS $xvss [expr {$yr - 0.3}] main bottom
     return [expr {$xvss + 0.5}]
 }
 
@@ -370,8 +460,8 @@ proc comp_narrow_via {x y} {
 # the top plate reaches the EN track through a metal3 island on its left.
 proc comp_capacitor {xen} {
     mkdev comp_cap sky130_fd_pr__cap_mim_m3_1 {w 3 l 3}
-    set yvss [comp_track_y VSS]
-    set yen [comp_track_y EN]
+    set yvss [comp_track_y VSS main]
+    set yen [comp_track_y EN main]
     set cx [expr {$xen + 4.3}]
     set cy [expr {$yvss + 1.45}]
     load comp
@@ -384,19 +474,18 @@ proc comp_capacitor {xen} {
     rect via2   [expr {$cx - 4.24}] [expr {$yen - 0.14}] [expr {$cx - 3.96}] [expr {$yen + 0.14}]
     rect metal2 [expr {$cx - 4.4}] [expr {$yen - 0.18}] [expr {$cx - 3.8}] [expr {$yen + 0.18}]
     rect via2   [expr {$cx + 1.16}] [expr {$yvss - 0.14}] [expr {$cx + 1.44}] [expr {$yvss + 0.14}]
-    comp_extend EN [expr {$cx - 4.1}]
+    comp_extend EN [expr {$cx - 4.1}] main
     set ::comp_keepout [list [expr {$cx - 4.6}] [expr {$cy - 1.7}] [expr {$cx + 2.43}] [expr {max($cy + 1.7, $yen + 0.3)}]]
 }
 
 # ============================================================================
 # Device lists
 # ============================================================================
-# Matching: the input pair and its cascodes sit in two wells (bodies SI and
-# SR) mirrored about the gap between them. Each well holds a dummy on the gap
-# side, so both input devices see a dummy on one side and their own cascode
-# on the other. The second-stage pair has a well of its own on SX, between
-# XCL and XCASI, so that node B stays short.
-# The bias mirror devices share one row segment with a dummy at each end.
+# The logic and the driver stand in the PMOS and NMOS rows on both sides of
+# the main channel. The fast path (nodes B, A, AL, SX, DR and C) stands in a
+# cluster of two rows above the main channel, the lower one facing up and the
+# upper one facing down into a short channel of their own. Only nets that
+# leave the cluster reach the main channel, through gate columns or risers.
 set comp_prow {
     {XDR3P   plvt 10   0.35 1 {G   F   VRECT}}
     {XDR2P   p    3    0.35 1 {F   E   VRECT}}
@@ -423,27 +512,12 @@ set comp_prow {
     {XKP2    plvt 0.42 4    1 {VRECT KP K}}
     {FEED    ACB}
     {FEED    AC}
-    {SPACE   21.7}
-    {XCUP1   p    0.42 15   1 {VRECT AC CU}}
-    {XCUP2   p    0.42 15   1 {CU  AC  C}}
-    {XSQ1P   p    0.42 0.35 1 {VRECT C CB}}
     {XTAIL   p    1    0.35 1 {VRECT ACB SV}}
-    {XCLR    plvt 1    0.35 1 {AL  AL  A}}
-    {XCLA    plvt 0.84 0.5  1 {A   AL  VSS}}
-    {XCL     plvt 0.84 0.5  1 {VSS AL  B}}
-    {WELLGAP}
-    {XAMPR   plvt 0.84 0.35 1 {DR  A   SX} SX}
-    {XAMP    plvt 0.84 0.35 1 {SX  B   C}  SX}
-    {WELLGAP}
-    {XCASI   plvt 1    0.35 2 {XI  A   B}  SI}
-    {XINPUT  plvt 2    2    1 {XI  A   SI} SI}
-    {XDUMI   plvt 2    2    1 {SI  SI  SI} SI}
-    {WELLGAP}
-    {XDUMR   plvt 2    2    1 {SR  SR  SR} SR}
-    {XINREF  plvt 2    2    1 {SR  A   XR} SR}
-    {XCASR   plvt 1    0.35 2 {XR  A   A}  SR}
 }
 
+# The bias mirror shares one row segment with a dummy at each end. The
+# pull-up stack of C stands in a well of its own at the right-hand end, so
+# its drain rises straight into the cluster.
 set comp_nrow {
     {XDR3N   nlvt 4    0.15 1 {G   F   VSS}}
     {XDR2N   nlvt 1.5  0.15 1 {F   E   VSS}}
@@ -468,18 +542,13 @@ set comp_nrow {
     {XKSINK  n    0.5  20   1 {K   IB  VSS}}
     {XKN1    n    0.5  20   1 {KP  ITR KN}}
     {XKN2    n    0.5  20   1 {KN  ITR VSS}}
-    {XSQ1N   nlvt 0.42 0.15 1 {VSS C   CB}}
-    {XMD     n    1    1    1 {VSS DR  DR}}
-    {XLOAD   n    1    1    1 {VSS DR  C}}
-    {XALS    n    0.42 4    1 {AL  IB  VSS}}
-    {XALI    n    0.42 4    1 {VSS IB  B}}
-    {XBLK    nlvt 0.42 1    1 {B   ACB VSS}}
     {XDUMN1  n    1    2    1 {VSS VSS VSS}}
-    {XSINKI  n    1    2    2 {VSS IB  B}}
-    {XSINKR  n    1    2    2 {VSS IB  A}}
     {XBIAS   n    1    2    2 {VSS IB  IB}}
     {XBDS    n    1    2    2 {VSS IB  ES}}
     {XDUMN2  n    1    2    1 {VSS VSS VSS}}
+    {GAP     1.43}
+    {XCUP1   p    0.42 15   1 {VRECT AC CU}}
+    {XCUP2   p    0.42 15   1 {CU  AC  C}  VRECT {tie none}}
     {FEED    ITR}
     {FEED    VRECT}
     {FEED    SR}
@@ -487,29 +556,99 @@ set comp_nrow {
     {FEED    AC}
 }
 
+# Lower cluster row. The sinks stand side by side between two dummies, and
+# XALI beside XALS, so each matched pair shares its surroundings.
+set comp_lrow_x 136.2
+set comp_lrow {
+    {RISER   SR}
+    {RISER   SI}
+    {XDUMN3  n    1    2    1 {VSS VSS VSS}}
+    {XSINKR  n    1    2    2 {VSS IB  A}}
+    {XSINKI  n    1    2    2 {VSS IB  B}}
+    {XDUMN4  n    1    2    1 {VSS VSS VSS}}
+    {XBLK    nlvt 0.42 1    1 {B   ACB VSS}}
+    {XALI    n    0.42 4    1 {B   IB  VSS} VSS {gate l tie r}}
+    {XALS    n    0.42 4    1 {AL  IB  VSS}}
+    {RISER   VSS}
+    {RISER   VSSU}
+    {RISER   SX}
+    {RISER   CB}
+    {RISER   C}
+}
+
+# Upper cluster row. The input devices and their cascodes sit in two wells
+# (bodies SR and SI) drawn as translated copies, so each input device has a
+# dummy on its left and its own cascode on its right. One ring ties each well.
+# The second-stage pair has a well of its own on SX between the clamp and its
+# load.
+set comp_urow_x 131.4
+set comp_urow {
+    {XDUMR   plvt 2    2    1 {SR  SR  SR}  SR}
+    {XINREF  plvt 2    2    1 {SR  A   XR}  SR {tie none}}
+    {XCASR   plvt 1    0.35 2 {XR  A   A}   SR {tie none}}
+    {WELLGAP}
+    {XDUMI   plvt 2    2    1 {SI  SI  SI}  SI}
+    {XINPUT  plvt 2    2    1 {SI  A   XI}  SI {tie none}}
+    {XCASI   plvt 1    0.35 2 {XI  A   B}   SI {tie none}}
+    {WELLGAP}
+    {XCLR    plvt 1    0.35 1 {AL  AL  A}}
+    {XCLA    plvt 0.84 0.5  1 {A   AL  VSSU}}
+    {XCL     plvt 0.84 0.5  1 {VSSU AL B}}
+    {WELLGAP}
+    {XAMP    plvt 0.84 0.35 1 {SX  B   C}   SX {gate l tie none}}
+    {XAMPR   plvt 0.84 0.35 1 {DR  A   SX}  SX}
+    {WELLGAP}
+    {XLOAD   n    1    1    1 {C   DR  VSSU} VSSU {gate l tie r}}
+    {XMD     n    1    1    1 {DR  DR  VSSU} VSSU {tie none}}
+    {XSQ1N   nlvt 0.42 0.15 1 {VSSU C  CB}   VSSU}
+    {WELLGAP}
+    {XSQ1P   p    0.42 0.35 1 {CB  C   VRECT} VRECT {tie l}}
+}
+
+# Gate nets that the lower cluster row takes from the main channel
+set comp_exits {IB ACB AC}
+
+# VSSU is VSS for the upper cluster row, on a cluster track of its own and a
+# riser of its own to the main VSS track.
+set comp_aliases {VSSU VSS}
+
 # ============================================================================
 # Channel tracks
 # ============================================================================
-# Track numbers count down from the top of the channel. Where a top stub and a
-# bottom stub share a column, the top stub's net has the lower number.
+# Track numbers count down from the top of each channel. Where a top stub and
+# a bottom stub share a column, the top stub's net has the lower number.
 set comp_tracks {
     VRECT  0
-    F      1  BS     1  KP     1  KN     1  CU     1  C      1  SI     1
-    E      2  DA     2  D2     2  CB     2  SV     2
-    D1     3  AC     3
+    F      1  BS     1  KP     1  KN     1  SR     1  SX     1
+    E      2  DA     2  D2     2  CB     2
+    D1     3  CU     3  C      3
     KK     4  ITR    4
-    Z      5  DR     5  XI     5  SR     5
-    D      6  EN     6  W      6  AL     6  SX     6
+    Z      5
+    D      6  EN     6  W      6  SI     6
     GT     7  ZN     7  EB     7  IB     7
-    ED     8  A      8
-    ACB    9  XR     9
-    ES    10
-    WB    11  B     11
-    CC    12
-    BLK   13
-    DZ    14  KB    14
-    K     15
+    ED     8  SV     8
+    ACB    9
+    WB    10  AC    10
+    CC    11
+    BLK   12
+    DZ    13  KB    13
+    K     14
+    ES    15
     VSS   16
+}
+
+# B has empty tracks or no parallel run on both sides, so does DR. AL runs on
+# the top track clear of its neighbours.
+set comp_ltracks {
+    SR     0  XR     0  XI     0  AL     0  VRECT  0
+    SI     1  CB     1
+    C      2
+    B      3
+    DR     4
+    SX     6
+    A      7
+    VSSU   8
+    VSS    9
 }
 
 # ============================================================================
@@ -519,6 +658,7 @@ proc draw_comp {} {
     global comp_pitch comp_edge comp_tracks comp_dev
     set ::comp_pins {}
     set ::comp_feeds {}
+    set ::comp_risers {}
     set ::comp_dev [dict create]
     set trimfeeds [dict create]
     set ::comp_span [dict create]
@@ -532,41 +672,75 @@ proc draw_comp {} {
     set ::comp_gbus_x1 0.0
     set ::comp_gbus_x2 1.0
 
-    # rows
+    # main rows, then the cluster: lower row on the main channel, upper row
+    # level with the tallest ring of the PMOS row
     load comp
     set xp [comp_row top $::comp_prow 1.5 $::comp_ytop]
     set xn [comp_row bottom $::comp_nrow 1.5 $::comp_ybot]
+    set ptop -1e9
+    dict for {name d} $comp_dev {
+        lassign [dict get $d geom ring] rx1 ry1 rx2 ry2
+        set ptop [expr {max($ptop, [dict get $d oy] + $ry2)}]
+    }
+    set xl [comp_row lo $::comp_lrow $::comp_lrow_x $::comp_ytop]
+    set xu [comp_row hi $::comp_urow $::comp_urow_x $ptop]
     set xend [comp_resistors [expr {$xn + 1.2}] $::comp_ybot]
     set ::comp_xend $xend
-    puts "ROWS pmos_end $xp nmos_end $xn block_end $xend"
+
+    # cluster channel between the two rows
+    set ::comp_lytop 1e9
+    set lybot -1e9
+    dict for {name d} $comp_dev {
+        lassign [dict get $d geom ring] rx1 ry1 rx2 ry2
+        set oy [dict get $d oy]
+        switch [dict get $d side] {
+            hi { set ::comp_lytop [expr {min($::comp_lytop, $oy + $ry1)}] }
+            lo { set lybot [expr {max($lybot, $oy + $ry2)}] }
+        }
+    }
+    puts "ROWS pmos_end $xp nmos_end $xn lower_end $xl upper_end $xu block_end $xend"
+    puts "CLUSTER channel $lybot to $::comp_lytop"
 
     load comp
     dict for {name d} $comp_dev { comp_wire_device $name }
+    foreach riser $::comp_risers {
+        lassign $riser net x
+        comp_stub $net $x $::comp_ytop main top
+        comp_stub $net $x $::comp_ytop local bottom
+    }
     # With comp_dump set, only the channel connections are written out, as the
-    # input from which the track table was drawn up.
+    # input from which the track tables were drawn up.
     if {[info exists ::comp_dump]} {
-        set file [open comp_pins.txt w]
-        foreach pin $::comp_pins { puts $file $pin }
-        close $file
+        set main [open comp_pins.txt w]
+        set local [open comp_lpins.txt w]
+        foreach pin $::comp_pins {
+            lassign $pin channel net x side
+            puts [expr {$channel eq "main" ? $main : $local}] [list $net $x $side]
+        }
+        close $main
+        close $local
         return
+    }
+    if {$::comp_lytop - $comp_edge - [tcl::mathfunc::max {*}[dict values $::comp_ltracks]] * $comp_pitch \
+            < $lybot + $comp_edge} {
+        error "cluster channel holds too few tracks"
     }
 
     # rails, ring straps and merged wells
-    set ptop -1e9
     set nbot 1e9
     set wells [dict create]
     dict for {name d} $comp_dev {
         lassign [dict get $d geom ring] rx1 ry1 rx2 ry2
         set oy [dict get $d oy]
-        if {[dict get $d side] eq "top"} {
-            set ptop [expr {max($ptop, $oy + $ry2)}]
-            set tie [dict get $d tie]
+        if {[dict get $d side] eq "bottom"} {
+            set nbot [expr {min($nbot, $oy + $ry1)}]
+        }
+        if {[string index [dict get $d type] 0] eq "p"} {
+            set key [dict get $d well]
             lassign [dict get $d geom well] wx1 wy1 wx2 wy2
             set ox [dict get $d ox]
-            dict set wells $tie [comp_union [expr {[dict exists $wells $tie] ? [dict get $wells $tie] : ""}] \
+            dict set wells $key [comp_union [expr {[dict exists $wells $key] ? [dict get $wells $key] : ""}] \
                 [list [expr {$ox + $wx1}] [expr {$oy + $wy1}] [expr {$ox + $wx2}] [expr {$oy + $wy2}]]]
-        } else {
-            set nbot [expr {min($nbot, $oy + $ry1)}]
         }
     }
     set ::comp_rail_p [list [expr {$ptop + 0.5}] [expr {$ptop + 1.5}]]
@@ -576,8 +750,8 @@ proc draw_comp {} {
     lassign $::comp_rail_n yn1 yn2
     rect metal1 1.5 $yp1 $xend $yp2
     rect metal1 0.0 $yn1 $xn $yn2
-    dict for {tie box} $wells {
-        # one n-well for each body net
+    dict for {key box} $wells {
+        # one n-well for each body net in each row group
         lassign $box x1 y1 x2 y2
         rect nwell $x1 $y1 $x2 $y2
     }
@@ -586,34 +760,34 @@ proc draw_comp {} {
         set ox [dict get $d ox]
         set oy [dict get $d oy]
         set xc [expr {$ox + ($rx1 + $rx2) / 2.0}]
-        if {[dict get $d side] eq "top"} {
-            if {[dict get $d tie] eq "VRECT"} {
-                rect metal1 [expr {$xc - 0.25}] [expr {$oy + $ry2 - 0.1}] [expr {$xc + 0.25}] $yp1
-            }
-        } else {
+        set pmos [expr {[string index [dict get $d type] 0] eq "p"}]
+        set side [dict get $d side]
+        if {$pmos && [dict get $d tie] eq "VRECT" && [comp_faces_down $side]} {
+            rect metal1 [expr {$xc - 0.25}] [expr {$oy + $ry2 - 0.1}] [expr {$xc + 0.25}] $yp1
+        } elseif {!$pmos && $side eq "bottom"} {
             rect metal1 [expr {$xc - 0.25}] $yn2 [expr {$xc + 0.25}] [expr {$oy + $ry1 + 0.1}]
         }
     }
 
     # supply tracks to the rails past the row ends
     set xv [expr {$xp + 0.5}]
-    comp_vstub $xv [comp_track_y VRECT] $yp1
-    comp_via1 $xv [comp_track_y VRECT]
-    comp_extend VRECT $xv
+    comp_vstub $xv [comp_track_y VRECT main] $yp1
+    comp_via1 $xv [comp_track_y VRECT main]
+    comp_extend VRECT $xv main
     set xs [expr {$xn + 0.5}]
-    comp_vstub $xs [comp_track_y VSS] $yn2
-    comp_via1 $xs [comp_track_y VSS]
-    comp_extend VSS $xs
+    comp_vstub $xs [comp_track_y VSS main] $yn2
+    comp_via1 $xs [comp_track_y VSS main]
+    comp_extend VSS $xs main
     rect metal1 [expr {$xn - 0.5}] $yn1 [expr {$xs + 0.13}] $yn2
 
-    lassign [dict get $::comp_span EN] enlo enhi
+    lassign [dict get $::comp_span main.EN] enlo enhi
     comp_capacitor $enlo
 
     # feeds through the rows, metal2 from the via to the block edge
     foreach feed $::comp_feeds {
         lassign $feed net x side
-        set ty [comp_track_y $net]
-        comp_extend $net $x
+        set ty [comp_track_y $net main]
+        comp_extend $net $x main
         if {$side eq "top"} {
             set yv [expr {$yp1 - 0.45}]
             comp_vstub $x $ty $yv
@@ -655,12 +829,14 @@ proc draw_comp {} {
     comp_narrow_via $xpin [expr {($yn1 + $yn2) / 2.0}]
     rect metal2 [expr {$xpin - 0.14}] $ytrim [expr {$xpin + 0.14}] [expr {($yn1 + $yn2) / 2.0}]
 
-    # tracks
-    foreach net {IB ITR} { comp_extend $net [expr {$xend - 0.2}] }
-    dict for {net span} $::comp_span {
+    # tracks of both channels
+    foreach net {IB ITR} { comp_extend $net [expr {$xend - 0.2}] main }
+    dict for {key span} $::comp_span {
+        lassign [split $key .] channel net
         lassign $span lo hi
-        set ty [comp_track_y $net]
-        set w [expr {$net eq "VRECT" || $net eq "VSS" ? 0.36 : 0.13}]
+        set ty [comp_track_y $net $channel]
+        set w 0.13
+        if {$channel eq "main" && ($net eq "VRECT" || $net eq "VSS")} { set w 0.36 }
         rect metal2 [expr {$lo - 0.2}] [expr {$ty - $w}] [expr {$hi + 0.2}] [expr {$ty + $w}]
     }
 
@@ -691,7 +867,7 @@ proc comp_pins {} {
         }
     }
     foreach net {IB ITR} {
-        set ty [comp_track_y $net]
+        set ty [comp_track_y $net main]
         pin $net metal2 [expr {$::comp_xend - 0.4}] [expr {$ty - 0.13}] $::comp_xend [expr {$ty + 0.13}]
     }
     lassign $::comp_rail_p y1 y2
