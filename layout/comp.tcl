@@ -195,7 +195,7 @@ proc comp_row {side entries x0 yedge} {
         set geom [comp_geom $cell]
         lassign [dict get $geom ring] rx1 ry1 rx2 ry2
         set ox [expr {$x - $rx1}]
-        if {$side eq "top" || $side eq "lo"} {
+        if {$side eq "top" || $side eq "hi"} {
             set oy [expr {$yedge - $ry1}]
         } else {
             set oy [expr {$yedge - $ry2}]
@@ -559,6 +559,7 @@ set comp_nrow {
 # Lower cluster row. The sinks stand side by side between two dummies, and
 # XALI beside XALS, so each matched pair shares its surroundings.
 set comp_lrow_x 136.2
+set comp_lrow_h 2.43   ;# tallest ring of the lower cluster row
 set comp_lrow {
     {RISER   SR}
     {RISER   SI}
@@ -567,13 +568,13 @@ set comp_lrow {
     {XSINKI  n    1    2    2 {VSS IB  B}}
     {XDUMN4  n    1    2    1 {VSS VSS VSS}}
     {XBLK    nlvt 0.42 1    1 {B   ACB VSS}}
+    {RISER   C}
     {XALI    n    0.42 4    1 {B   IB  VSS} VSS {gate l tie r}}
-    {XALS    n    0.42 4    1 {AL  IB  VSS}}
+    {SPACE   0.5}
+    {XALS    n    0.42 4    1 {AL  IB  VSS} VSS {gate l tie r}}
     {RISER   VSS}
-    {RISER   VSSU}
     {RISER   SX}
     {RISER   CB}
-    {RISER   C}
 }
 
 # Upper cluster row. The input devices and their cascodes sit in two wells
@@ -592,15 +593,15 @@ set comp_urow {
     {XCASI   plvt 1    0.35 2 {XI  A   B}   SI {tie none}}
     {WELLGAP}
     {XCLR    plvt 1    0.35 1 {AL  AL  A}}
-    {XCLA    plvt 0.84 0.5  1 {A   AL  VSSU}}
-    {XCL     plvt 0.84 0.5  1 {VSSU AL B}}
+    {XCLA    plvt 0.84 0.5  1 {A   AL  VSS}}
+    {XCL     plvt 0.84 0.5  1 {VSS AL  B}}
     {WELLGAP}
     {XAMP    plvt 0.84 0.35 1 {SX  B   C}   SX {gate l tie none}}
     {XAMPR   plvt 0.84 0.35 1 {DR  A   SX}  SX}
     {WELLGAP}
-    {XLOAD   n    1    1    1 {C   DR  VSSU} VSSU {gate l tie r}}
-    {XMD     n    1    1    1 {DR  DR  VSSU} VSSU {tie none}}
-    {XSQ1N   nlvt 0.42 0.15 1 {VSSU C  CB}   VSSU}
+    {XLOAD   n    1    1    1 {C   DR  VSS} VSS {gate l tie r}}
+    {XMD     n    1    1    1 {DR  DR  VSS} VSS {tie none}}
+    {XSQ1N   nlvt 0.42 0.15 1 {VSS C   CB}}
     {WELLGAP}
     {XSQ1P   p    0.42 0.35 1 {CB  C   VRECT} VRECT {tie l}}
 }
@@ -608,9 +609,7 @@ set comp_urow {
 # Gate nets that the lower cluster row takes from the main channel
 set comp_exits {IB ACB AC}
 
-# VSSU is VSS for the upper cluster row, on a cluster track of its own and a
-# riser of its own to the main VSS track.
-set comp_aliases {VSSU VSS}
+set comp_aliases {}
 
 # ============================================================================
 # Channel tracks
@@ -637,17 +636,17 @@ set comp_tracks {
     VSS   16
 }
 
-# B has empty tracks or no parallel run on both sides, so does DR. AL runs on
-# the top track clear of its neighbours.
+# Empty tracks are kept on both sides of B over its whole run, and C, DR and
+# SX each have at least one quiet side.
 set comp_ltracks {
-    SR     0  XR     0  XI     0  AL     0  VRECT  0
-    SI     1  CB     1
-    C      2
-    B      3
-    DR     4
-    SX     6
-    A      7
-    VSSU   8
+    SR     0  XR     0  XI     0  C      0
+    SI     1  VRECT  1
+    DR     2
+    AL     3
+    SX     4
+    CB     5
+    B      6
+    A      8
     VSS    9
 }
 
@@ -672,8 +671,9 @@ proc draw_comp {} {
     set ::comp_gbus_x1 0.0
     set ::comp_gbus_x2 1.0
 
-    # main rows, then the cluster: lower row on the main channel, upper row
-    # level with the tallest ring of the PMOS row
+    # main rows, then the cluster. The lower row hangs from the bottom edge
+    # of the cluster channel and the upper row stands on its top edge, so
+    # every cluster stub is as short as the channel allows.
     load comp
     set xp [comp_row top $::comp_prow 1.5 $::comp_ytop]
     set xn [comp_row bottom $::comp_nrow 1.5 $::comp_ybot]
@@ -682,20 +682,21 @@ proc draw_comp {} {
         lassign [dict get $d geom ring] rx1 ry1 rx2 ry2
         set ptop [expr {max($ptop, [dict get $d oy] + $ry2)}]
     }
-    set xl [comp_row lo $::comp_lrow $::comp_lrow_x $::comp_ytop]
-    set xu [comp_row hi $::comp_urow $::comp_urow_x $ptop]
+    set lybot [expr {$::comp_ytop + $::comp_lrow_h}]
+    set ltracks [expr {[dict size $::comp_ltracks] ? [tcl::mathfunc::max {*}[dict values $::comp_ltracks]] : 9}]
+    set ::comp_lytop [expr {$lybot + 2 * $comp_edge + $ltracks * $comp_pitch}]
+    set xl [comp_row lo $::comp_lrow $::comp_lrow_x $lybot]
+    set xu [comp_row hi $::comp_urow $::comp_urow_x $::comp_lytop]
     set xend [comp_resistors [expr {$xn + 1.2}] $::comp_ybot]
     set ::comp_xend $xend
 
-    # cluster channel between the two rows
-    set ::comp_lytop 1e9
-    set lybot -1e9
+    # every cluster ring within its band
     dict for {name d} $comp_dev {
         lassign [dict get $d geom ring] rx1 ry1 rx2 ry2
         set oy [dict get $d oy]
-        switch [dict get $d side] {
-            hi { set ::comp_lytop [expr {min($::comp_lytop, $oy + $ry1)}] }
-            lo { set lybot [expr {max($lybot, $oy + $ry2)}] }
+        if {([dict get $d side] eq "lo" && $oy + $ry1 < $::comp_ytop - 0.001) ||
+            ([dict get $d side] eq "hi" && $oy + $ry2 > $ptop + 0.001)} {
+            error "cluster device $name leaves its band"
         }
     }
     puts "ROWS pmos_end $xp nmos_end $xn lower_end $xl upper_end $xu block_end $xend"
@@ -720,10 +721,6 @@ proc draw_comp {} {
         close $main
         close $local
         return
-    }
-    if {$::comp_lytop - $comp_edge - [tcl::mathfunc::max {*}[dict values $::comp_ltracks]] * $comp_pitch \
-            < $lybot + $comp_edge} {
-        error "cluster channel holds too few tracks"
     }
 
     # rails, ring straps and merged wells
