@@ -601,9 +601,9 @@ set comp_urow {
     {WELLGAP}
     {XLOAD   n    1    1    1 {C   DR  VSS} VSS {gate l tie r}}
     {XMD     n    1    1    1 {DR  DR  VSS} VSS {tie none}}
-    {XSQ1N   nlvt 0.42 0.15 1 {VSS C   CB}}
+    {XSQ1N   nlvt 0.42 0.15 1 {VSS C   CB}  VSS {gate l tie r}}
     {WELLGAP}
-    {XSQ1P   p    0.42 0.35 1 {CB  C   VRECT} VRECT {tie l}}
+    {XSQ1P   p    0.42 0.35 1 {CB  C   VRECT} VRECT {gate l tie r}}
 }
 
 # Gate nets that the lower cluster row takes from the main channel
@@ -636,17 +636,16 @@ set comp_tracks {
     VSS   16
 }
 
-# Empty tracks are kept on both sides of B over its whole run, and C, DR and
-# SX each have at least one quiet side.
+# Empty tracks are kept on both sides of B over its whole run and on both
+# sides of A, and C, DR and SX each have at least one quiet side.
 set comp_ltracks {
     SR     0  XR     0  XI     0  C      0
     SI     1  VRECT  1
-    DR     2
+    DR     2  CB     2
     AL     3
     SX     4
-    CB     5
-    B      6
-    A      8
+    B      5
+    A      7
     VSS    9
 }
 
