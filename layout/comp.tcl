@@ -41,8 +41,10 @@ proc comp_faces_down {side} {
     return [expr {$side eq "top" || $side eq "hi"}]
 }
 
-# Ring metal: a supply ring on the rail side of the main rows takes a strap to
-# its rail, every other ring a column on the side named by the tie option.
+# Ring metal: a supply ring beside its rail takes a strap to the rail, every
+# other ring a column on the side named by the tie option. A strapped ring
+# given a tie option gets a half-length column as well, because full-length
+# contacts on two sides meet at the ring corner (mcon spacing).
 proc comp_mkmos {cell type w l nf tie side opts} {
     set params [list w $w l $l nf $nf viagb 0 viagt 0 viagl 0 viagr 0]
     if {[comp_faces_down $side]} {
@@ -284,9 +286,6 @@ proc comp_wire_device {name} {
 
 # Metal1 from a terminal at (x, y) to its track in the channel
 proc comp_stub {net x y channel side} {
-    if {$channel eq "main" && [dict exists $::comp_aliases $net]} {
-        set net [dict get $::comp_aliases $net]
-    }
     comp_pin $channel $net $x $side
     if {[info exists ::comp_dump] && ![dict exists [comp_table $channel] $net]} { return }
     set ty [comp_track_y $net $channel]
@@ -517,7 +516,8 @@ set comp_prow {
 
 # The bias mirror shares one row segment with a dummy at each end. The
 # pull-up stack of C stands in a well of its own at the right-hand end, so
-# its drain rises straight into the cluster.
+# its drain rises straight into the cluster. The gap before it keeps the
+# feeds, trim_dac and its pins where they were.
 set comp_nrow {
     {XDR3N   nlvt 4    0.15 1 {G   F   VSS}}
     {XDR2N   nlvt 1.5  0.15 1 {F   E   VSS}}
@@ -557,7 +557,9 @@ set comp_nrow {
 }
 
 # Lower cluster row. The sinks stand side by side between two dummies, and
-# XALI beside XALS, so each matched pair shares its surroundings.
+# XALI beside XALS, so each matched pair shares its surroundings. The row
+# starts where the drain of XSINKI comes under the drain of XCASI. The space
+# before XALS keeps its gate column clear of the SR and SI feeds below.
 set comp_lrow_x 136.2
 set comp_lrow_h 2.43   ;# tallest ring of the lower cluster row
 set comp_lrow {
@@ -581,7 +583,7 @@ set comp_lrow {
 # (bodies SR and SI) drawn as translated copies, so each input device has a
 # dummy on its left and its own cascode on its right. One ring ties each well.
 # The second-stage pair has a well of its own on SX between the clamp and its
-# load.
+# load. The row ends at the block edge.
 set comp_urow_x 131.4
 set comp_urow {
     {XDUMR   plvt 2    2    1 {SR  SR  SR}  SR}
@@ -608,8 +610,6 @@ set comp_urow {
 
 # Gate nets that the lower cluster row takes from the main channel
 set comp_exits {IB ACB AC}
-
-set comp_aliases {}
 
 # ============================================================================
 # Channel tracks
