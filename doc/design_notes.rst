@@ -1166,3 +1166,107 @@ and B alone gave 28.43 ns, while A alone (23.8 fF) gave 17.65 ns. Every
 other comparator node together gave 28.38 ns. In this channel every B
 terminal crosses about 8 um of channel, so B cannot come near its 1 fF
 estimate without a local connection of its six devices outside the channel.
+
+7.29 Comparator fast path in a cluster
+--------------------------------------
+
+The devices on B, A, AL, SX, DR and C were moved out of the rows into a
+cluster of two rows above the main channel. The lower cluster row faces up
+and the upper one faces down into a cluster channel of its own, so these
+nets no longer reach the main channel. Only IB, ACB and AC (gates of the
+lower row) and the risers of SI, SR, VSS, SX, CB and C cross into it. The
+pull-up stack XCUP1 and XCUP2 stands in the NMOS row, in a well of its own,
+with the C riser beside its drain.
+
+The following table gives the wiring capacitance of each attempt, extracted
+by signoff extract (capacitance only, sum of the C elements on the net,
+coupling included), and the comparator-delay testbench at ss_0C and 1.6 V
+with the whole extracted comparator. The first row is the row-and-channel
+layout with the current trim_dac.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - B (fF)
+     - A (fF)
+     - C (fF)
+     - SX (fF)
+     - DR (fF)
+     - AL (fF)
+     - Delay (ns)
+   * - Rows and channel
+     - 9.04
+     - 23.81
+     - 11.52
+     - 16.71
+     - 9.51
+     - 9.54
+     - 43.38
+   * - Cluster rows placed by their outer ring edges
+     - 6.76
+     - 16.31
+     - 11.75
+     - 10.96
+     - 6.46
+     - 6.49
+     - not run
+   * - Rows on the edges of the cluster channel, C riser beside XCUP2
+     - 6.43
+     - 16.60
+     - 8.42
+     - 9.98
+     - 5.34
+     - 6.94
+     - 36.88
+   * - Quiet tracks on both sides of A, squarer gates turned toward C
+     - 6.58
+     - 15.03
+     - 8.26
+     - 9.93
+     - 5.28
+     - 7.05
+     - 37.01
+   * - Gate column of XCL turned away from its B strip
+     - 6.37
+     - 15.03
+     - 8.20
+     - 9.93
+     - 5.28
+     - 6.63
+     - 37.54
+
+The layout of the fourth row is kept. The fifth attempt lowered B and AL
+but raised the delay, so it was not kept. The delay does not follow small
+changes of these nets in one direction. With the wiring capacitance of B
+removed from the kept netlist the testbench gave 24.42 ns, and with that of
+B, A, C, SX, DR and AL removed it gave 29.66 ns, so the capacitance on A
+shortens the delay, and B remains the node that sets it.
+
+The targets (B at most 3 fF, C, SX, DR and AL at most 4 fF, A at most
+10 fF) are missed, and so is the 20 ns row. Every cluster terminal still
+drops about half of the 5.3 um cluster channel, and the gates of the upper
+row leave from the far side of their devices, so the XAMP gate column alone
+is about 5 um long. The sink pair with its dummies spreads the B terminals
+over 12 um. SX carries the n-well of XAMP and XAMPR and about 13 um of track
+to its riser beside XRS3. Going further needs devices that share diffusion
+on B, which the kit generators with one guard ring each do not draw.
+
+7.30 Gate column on the resistor head
+-------------------------------------
+
+The first cluster with XALS near the right-hand end of the lower row failed
+LVS with SX and IB merged. The gate column of XALS ran down to the IB track
+centred 0.17 um from the column that takes the head of XRS3 up to the SX
+track, and the two overlapped. The gate of XALS now leaves on its left-hand ring side
+behind a 0.5 um space, clear of the resistor head and of the SR and SI
+feeds.
+
+7.31 Ring contacts meeting at a corner
+--------------------------------------
+
+XSQ1P takes a strap from the top side of its ring to the rail and a column
+from the side of the ring down to its source track. With contacts on the
+full length of both sides, Magic's full DRC reported mcon spacing and width
+and metal1 width at the corner where the two rows of contacts met. The
+side column now carries contacts on half its length.
