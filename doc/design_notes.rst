@@ -1241,7 +1241,10 @@ but raised the delay, so it was not kept. The delay does not follow small
 changes of these nets in one direction. With the wiring capacitance of B
 removed from the kept netlist the testbench gave 24.42 ns, and with that of
 B, A, C, SX, DR and AL removed it gave 29.66 ns, so the capacitance on A
-shortens the delay, and B remains the node that sets it.
+shortens the delay, and B remains the node that sets it. The second squarer
+stage and XBSET2 still stand in the logic rows, so CB runs about 140 um and
+carries 26.3 fF. With the wiring of CB removed the testbench gave 34.64 ns,
+and with that of CC removed 36.33 ns.
 
 The targets (B at most 3 fF, C, SX, DR and AL at most 4 fF, A at most
 10 fF) are missed, and so is the 20 ns row. Every cluster terminal still
