@@ -1236,8 +1236,8 @@ layout with the current trim_dac.
      - 6.63
      - 37.54
 
-The layout of the fourth row is kept. The fifth attempt lowered B and AL
-but raised the delay, so it was not kept. The delay does not follow small
+The layout in the fourth row of the table is kept. The one in the fifth
+row lowered B and AL but raised the delay, so it was not kept. The delay does not follow small
 changes of these nets in one direction. With the wiring capacitance of B
 removed from the kept netlist the testbench gave 24.42 ns, and with that of
 B, A, C, SX, DR and AL removed it gave 29.66 ns, so the capacitance on A
