@@ -129,12 +129,12 @@ run-model-offset: $(MODEL_BASE)
 	$(SWEEP) offset --against $(RUNS)/model_plus10/spec/model/tt_vdd_1.6/model.json \
 		--against $(RUNS)/model_minus10/spec/model/tt_vdd_1.6/model.json | tee $(RUNS)/model_offset.txt
 
-# a copy whose comparators turn off several ns later
+# a copy whose comparators turn off later, drawn again from its script
 SLOW := build/slow_driver
 run-model-delay: $(MODEL_BASE)
 	rm -rf $(SLOW) && mkdir -p $(SLOW)
 	git ls-files | tar cf - -T - | tar xf - -C $(SLOW)
-	cd $(SLOW) && patch -p1 -i tests/cases/comparator_slow_driver.patch
+	cd $(SLOW) && patch -p1 -i tests/cases/comparator_slow_driver.patch && $(MAKE) layout
 	cd $(SLOW) && $(MODEL) --at vdd=1.6 --out $(CURDIR)/$(RUNS)/model_slow 2>&1 | tee $(CURDIR)/$(RUNS)/model_slow.log
 	$(SWEEP) delay --against $(RUNS)/model_slow/spec/model/tt_vdd_1.6/model.json | tee $(RUNS)/model_delay.txt
 

@@ -50,7 +50,7 @@ def main(argv):
         properties.source = f"{layer}/{datatype}@{index + 1}"
         properties.fill_color = colour
         properties.frame_color = colour
-        properties.dither_pattern = 1
+        properties.dither_pattern = 5
         view.insert_layer(view.end_layers(), properties)
     view.zoom_fit()
     box = top.dbbox()

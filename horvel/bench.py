@@ -879,6 +879,7 @@ def bench_model(conditions):
         print(f"model_eff_pct = {point.efficiency_pct:.4f}")
         print(f"model_qrev_pct = {point.reverse_charge_pct:.4f}")
         print(f"delay_ns = {max(delays) * 1e9:.4f}")
+        print(f"comparators_ua = {figures['comparators'] * 1e6:.4f}")
         print(f"eff_pct = {transistors['efficiency_pct']:.4f}")
         print(f"qrev_pct = {transistors['reverse_charge_pct']:.4f}")
         print(f"error_pts = {abs(point.efficiency_pct - transistors['efficiency_pct']):.4f}")
