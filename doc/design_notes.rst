@@ -1137,3 +1137,354 @@ B moves from its clamp, not by the sink current, and the comparators then
 draw less, so the efficiency rises by about one point. No figure of the
 model testbench passes its limit at tt, and the fault has no entry in the
 sign-off configuration yet.
+
+7. Layout
+=========
+
+7.1 Guard rings of unequal height in one row
+--------------------------------------------
+
+The trim DAC rows first placed every device so that its guard ring shared a
+side with its neighbour's. Where the two devices had different widths, the
+shorter ring covered only part of the taller ring's side, and Magic's full
+DRC reported 37 errors of the kind "This layer can't abut or partially
+overlap between subcells". A device whose ring differs in height from the
+one before it now starts a ring group of its own, 0.4 um away, with its own
+tie to the row's ground or supply. The layout script then reported no DRC
+error.
+
+7.2 Gate and drain legs meeting in a channel
+--------------------------------------------
+
+Gates leave a row upwards and sources and drains downwards, so a channel
+takes legs from both sides. The gate legs of the 20 um keepers sat at the
+same x as drain legs of the dummy units above, and would have joined T4 to
+VSS. The script checks the legs of every channel for such meetings and
+stops on any. Long gates (l of 4 um and more) now take their leg 1.5 um off
+centre. When tracks were later shared between nets, T4B and VRECT met in
+the same way and were kept apart by an empty lane. The lanes are now given
+in tables in the script, and the present floorplan needs no such empty
+lane.
+
+7.3 Trim resistors extracted as generic poly
+--------------------------------------------
+
+The first LVS run of trim_dac found the four high-resistance resistors as
+res_generic_po. The GDS had been written after the full DRC run in the same
+Magic session, and it held no resistor implant (RPM) in the resistor cells.
+The same cells written from a fresh session, or before the DRC run, held
+it. The script now writes the GDS before it runs DRC, and the resistors
+extract as res_high_po_0p69 with l = 187.01. A script that places trim_dac
+must also write its GDS before its own DRC run.
+
+7.4 Comparator input load of the drawn trim DAC
+-----------------------------------------------
+
+The first complete trim_dac layout had its switch row at the bottom edge and
+the resistors at the top, so SIN and SREF ran on trunks along the whole
+block. The extracted netlist (Magic, capacitance only) held 79 fF on SIN
+and 76 fF on SREF, against the 15 fF that the schematic estimates for each.
+With the switch row and the resistors next to the top edge, the extraction
+gave 68 fF on SIN and 59 fF on SREF, 14 fF of it between the two on
+adjacent tracks. SIN and SREF now keep an empty lane on either side in
+every channel, and the extraction gives 54 fF on SIN and 46 fF on SREF,
+with 0.4 fF between them. Both are still above the estimate, because the
+SIN ends of RIN1 and RIN2 lie 41 um apart in the interleaved row. The unit
+drains also carry more than estimated (DA 138 fF, DB 113 fF, DC 116 fF,
+D1 86 fF, D0 66 fF), because the units of a segment are spread over the
+array.
+
+7.5 Long shared lanes on SIN and SREF
+-------------------------------------
+
+The layout of note 7.4 still loaded SIN with 54 fF and SREF with 46 fF. Both
+nets came down the left margin on metal1 trunks between other trunks, and
+their lanes crossed most of the switch row, because the input diodes and the
+reference selects were spread along it, each beside its own segment switches.
+Most of the load was coupling to the neighbouring trunks and lanes.
+
+The reference selects and the input diodes now form two groups at the left
+of the switch row, under the resistor ends and near the pins. The cascodes of
+the reference side sit to their left, and the sign switches and segment
+switches to their right. Each diode has its drain strip joined to its gate
+pad inside the device, and the six gates meet on a metal1 bar with one leg to
+the SIN lane. The two SREF resistor ends share one leg in the same way. SIN
+and SREF have no trunks. Each has one lane in the channel under the resistor
+row with four or six empty lanes beside it, SREF has a short lane under its
+selects, and short risers join these lanes to each other and to the pins. The
+resistor row was moved 5.2 um into the margin, where only the pin trunks
+pass, and the channel clearance was cut from 0.4 um to 0.19 um to give the
+height for the empty lanes. The outline and every pin are unchanged.
+
+Each load is the sum of the capacitors on the net in the netlist that
+``signoff extract`` writes (Magic, capacitance only), with a coupling
+capacitor counted on both of its nets. The loads after each step are given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - SIN (fF)
+     - SREF (fF)
+   * - Layout of note 7.4
+     - 53.7
+     - 45.9
+   * - Groups under the resistor ends, local lanes and risers
+     - 23.2
+     - 19.1
+   * - Diode drains joined to their gates
+     - 20.2
+     - 19.1
+   * - Resistor row moved into the margin
+     - 19.7
+     - 19.7
+   * - Clearance of 0.19 um and empty lanes beside SIN and SREF
+     - 18.9
+     - 19.5
+   * - One leg for both SREF resistor ends
+     - 18.9
+     - 18.1
+
+SIN and SREF now share 0.2 fF. The other nets that the comparator depends on
+changed as given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Before (fF)
+     - After (fF)
+   * - ITR
+     - 283.1
+     - 283.5
+   * - D0
+     - 65.9
+     - 54.1
+   * - D1
+     - 85.8
+     - 69.2
+   * - DA
+     - 137.7
+     - 121.0
+   * - DB
+     - 112.9
+     - 94.0
+   * - DC
+     - 116.3
+     - 98.5
+   * - HD
+     - 69.2
+     - 58.4
+
+The nodes between the groups grew, because they now run on lanes of 8 um to
+24 um. The diode sources (XH to XC) rose from 2.8 to 3.7 fF to 4.0 to 7.4 fF,
+the nodes between sign and segment switches (P0 to PC) from 1.6 to 6.0 fF to
+6.6 to 11.9 fF, and the select nodes of the reference side (Q0 to QC) from 2.6
+to 6.4 fF to 6.2 to 11.9 fF. The charge on the P and X nodes feeds the units
+while a diode turns off, so the comparator delay testbench was run with each
+extracted netlist in place of the trim_dac schematic (``signoff sim`` at
+ss_0C, no mismatch). The worst delay over the four codes fell from 20.47 ns
+to 19.57 ns at 1.6 V and from 19.63 ns to 18.73 ns at 1.9 V. Every trip point
+at 1.6 V moved by less than 0.01 mV.
+
+7.20 Comparator supply tracks against their neighbours
+------------------------------------------------------
+
+The first comparator channel gave the VRECT and VSS tracks 0.5 um of metal2
+on the common 0.46 um track pitch, and Magic's full DRC reported metal2
+spacing (met2.2) along both. Each supply track is now 0.72 um wide and takes
+one and a half pitches, so the driver's source current has a low-resistance
+path and the next track keeps 0.2 um.
+
+7.21 Blanking capacitor island
+------------------------------
+
+The metal3 island that takes the top plate of XBDC down to the EN track
+first stood 0.32 um from the bottom plate. Magic's full DRC reported the
+spacing to a wide metal3 plate (met3.3d, 0.4 um) and the MIM spacing to
+unrelated metal3 (capm.11, 1.34 um), and the via2 on the 0.26 um EN track
+lacked its metal2 overlap (via2.4a). The island now stands 1.37 um from the
+capacitor and the via2 has its own metal2 pad.
+
+7.22 Same-net stubs from both sides of the channel
+--------------------------------------------------
+
+A PMOS stub and an NMOS stub of node B came to the B track 0.3 um apart,
+and each carried its own via1, which gave via1 and metal1 spacing errors.
+A stub that lands within 0.45 um of a via of its own net now shares that
+via over a metal1 bridge.
+
+7.23 Resistors extracted as generic poly
+----------------------------------------
+
+The tail resistors XRS1 to XRS3 were extracted as res_generic_po, two
+terminals each, so LVS found no res_high_po. The GDS was written after the
+full DRC had run. Read back from that GDS, the resistor body was n-type poly
+resistor, while the same cell written before the DRC read back as p-type
+high-resistance poly. The script now writes the GDS first and runs the DRC
+after it.
+
+7.24 Two-finger devices twice as wide
+-------------------------------------
+
+The generators take w per finger, while the schematic gives the total width
+of a multi-finger device. XBIAS, XSINKR, XSINKI, XBDS, XCASR and XCASI were
+drawn at w = 2 with two fingers and LVS reported W = 4. They are drawn with
+w = 1 per finger now.
+
+7.25 Second-stage pair in the supply well
+-----------------------------------------
+
+XAMP and XAMPR were first drawn in the VRECT well. Their bodies are on SX in
+the schematic, and LVS found two PMOS bodies too many on VRECT and two too
+few on SX. The pair now has an n-well of its own, tied to SX through the
+left-hand ring side.
+
+7.26 Feeds off their tracks
+---------------------------
+
+The columns that take GT, AC, SI and SR out through the rows were drawn
+after the tracks had been sized to the device stubs alone, so those tracks
+stopped short of the feed vias. LVS found AC without the gates of XCUP1 and
+XCUP2 and GT without the drain of XGT. Every feed now widens its track. In
+the same run the VSS column from the channel to the NMOS rail stood inside
+the last feed slot of the row and shorted ITR to VSS. It stands past the end
+of the row now.
+
+7.27 trim_dac pins 0.07 um off
+------------------------------
+
+trim_dac is placed mirrored below the comparator. Magic mirrors an instance
+about the middle of its drawn box, which starts 0.07 um left of the cell
+origin, and the pin positions were first mirrored about the origin. Every
+link to a top pin of trim_dac then met its pin 0.07 um to one side, and
+Magic's full DRC reported ten metal2 notches (met2.2). The pins are
+mirrored about the drawn box now.
+
+7.28 Comparator delay on the drawn wiring
+-----------------------------------------
+
+The comparator-delay testbench at ss_0C and 1.6 V read 19.50 ns on the
+schematic and 52.65 ns with comp replaced by the netlist extracted from the
+first full layout (capacitance only, limit 20 ns). Kept alone, the wiring
+capacitance of trim_dac and of SI and SR gave 21.32 ns, and the wiring of the
+comparator itself gave 47.91 ns. The squarer sat 70 um from the second
+stage, so C carried 20.8 fF against the 1 fF estimated, and SX carried
+28.2 fF on a 75 um track and a 46 um column down the resistors. The
+analog core now stands at the right-hand end of the rows beside the
+resistors and the trim_dac feeds, the squarer stands next to the second
+stage, and SX enters at the head of XRS3. C, SX, DR and AL fell to 11.5,
+16.7, 9.5 and 9.5 fF and the delay to 45.68 ns (41.21 ns with the
+comparator wiring alone). The row is still missed. Node B carries 9.0 fF,
+and B alone gave 28.43 ns, while A alone (23.8 fF) gave 17.65 ns. Every
+other comparator node together gave 28.38 ns. In this channel every B
+terminal crosses about 8 um of channel, so B cannot come near its 1 fF
+estimate without a local connection of its six devices outside the channel.
+
+7.29 Comparator fast path in a cluster
+--------------------------------------
+
+The devices on B, A, AL, SX, DR and C were moved out of the rows into a
+cluster of two rows above the main channel. The lower cluster row faces up
+and the upper one faces down into a cluster channel of its own, so these
+nets no longer reach the main channel. Only IB, ACB and AC (gates of the
+lower row) and the risers of SI, SR, VSS, SX, CB and C cross into it. The
+pull-up stack XCUP1 and XCUP2 stands in the NMOS row, in a well of its own,
+with the C riser beside its drain.
+
+The following table gives the wiring capacitance of each attempt, extracted
+by signoff extract (capacitance only, sum of the C elements on the net,
+coupling included), and the comparator-delay testbench at ss_0C and 1.6 V
+with the whole extracted comparator. The first row is the row-and-channel
+layout with the current trim_dac.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - B (fF)
+     - A (fF)
+     - C (fF)
+     - SX (fF)
+     - DR (fF)
+     - AL (fF)
+     - Delay (ns)
+   * - Rows and channel
+     - 9.04
+     - 23.81
+     - 11.52
+     - 16.71
+     - 9.51
+     - 9.54
+     - 43.38
+   * - Cluster rows placed by their outer ring edges
+     - 6.76
+     - 16.31
+     - 11.75
+     - 10.96
+     - 6.46
+     - 6.49
+     - not run
+   * - Rows on the edges of the cluster channel, C riser beside XCUP2
+     - 6.43
+     - 16.60
+     - 8.42
+     - 9.98
+     - 5.34
+     - 6.94
+     - 36.88
+   * - Quiet tracks on both sides of A, squarer gates turned toward C
+     - 6.58
+     - 15.03
+     - 8.26
+     - 9.93
+     - 5.28
+     - 7.05
+     - 37.01
+   * - Gate column of XCL turned away from its B strip
+     - 6.37
+     - 15.03
+     - 8.20
+     - 9.93
+     - 5.28
+     - 6.63
+     - 37.54
+
+The layout in the fourth row of the table is kept. The one in the fifth
+row lowered B and AL but raised the delay, so it was not kept. The delay does not follow small
+changes of these nets in one direction. With the wiring capacitance of B
+removed from the kept netlist the testbench gave 24.42 ns, and with that of
+B, A, C, SX, DR and AL removed it gave 29.66 ns, so the capacitance on A
+shortens the delay, and B remains the node that sets it. The second squarer
+stage and XBSET2 still stand in the logic rows, so CB runs about 140 um and
+carries 26.3 fF. With the wiring of CB removed the testbench gave 34.64 ns,
+and with that of CC removed 36.33 ns.
+
+The targets (B at most 3 fF, C, SX, DR and AL at most 4 fF, A at most
+10 fF) are missed, and so is the 20 ns row. Every cluster terminal still
+drops about half of the 5.3 um cluster channel, and the gates of the upper
+row leave from the far side of their devices, so the XAMP gate column alone
+is about 5 um long. The sink pair with its dummies spreads the B terminals
+over 12 um. SX carries the n-well of XAMP and XAMPR and about 13 um of track
+to its riser beside XRS3. Going further needs devices that share diffusion
+on B, which the kit generators with one guard ring each do not draw.
+
+7.30 Gate column on the resistor head
+-------------------------------------
+
+The first cluster with XALS near the right-hand end of the lower row failed
+LVS with SX and IB merged. The gate column of XALS ran down to the IB track
+centred 0.17 um from the column that takes the head of XRS3 up to the SX
+track, and the two overlapped. The gate of XALS now leaves on its left-hand ring side
+behind a 0.5 um space, clear of the resistor head and of the SR and SI
+feeds.
+
+7.31 Ring contacts meeting at a corner
+--------------------------------------
+
+XSQ1P takes a strap from the top side of its ring to the rail and a column
+from the side of the ring down to its source track. With contacts on the
+full length of both sides, Magic's full DRC reported mcon spacing and width
+and metal1 width at the corner where the two rows of contacts met. The
+side column now carries contacts on half its length.
