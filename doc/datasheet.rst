@@ -52,11 +52,12 @@ The block diagram is shown below.
 
 Horvel has no clocked logic. The trim pins are static, so the macro has no
 logic testbench and no digital flow. The rectifier core (rect_core, with
-both comparators and their trim) is being laid out, and the storage
-capacitor, the LDO, the reference and the clamp stay schematic in this
-release. Every figure in this datasheet comes from the schematic with
-estimated wire loads unless it is marked otherwise. No figure comes from an
-extracted layout yet.
+both comparators and their trim) is drawn by Magic scripts, and the
+storage capacitor, the LDO, the reference and the clamp stay schematic in
+this release. Every figure in the table of section 3 comes from the
+schematic with estimated wire loads unless it is marked otherwise. On the
+drawn core the comparator turns off late, and reverse charge, the trim
+step and the comparator delay miss their limits there (README, results).
 
 2. Pins
 =======
@@ -324,13 +325,13 @@ The electrical characteristics are given in the following table.
      - schematic
      - F
      - none
-   * - Residual offset and efficiency on the extracted core
-     - as above
-     - not run
+   * - Reverse charge on the extracted core
+     - at most 3%
+     - 3.565 to 6.672%
      - every corner
      - extracted layout
-     - none
-     - rect_core_layout (open)
+     - single runs on commit 5e17a0d (runs record)
+     - reverse_charge (missed)
 
 The runs named in the table are the following.
 
@@ -537,7 +538,12 @@ The slowed driver is a test case and not the design, and its model reverse
 charge passes the 3% limit. The model with the nominal block figures
 crosses 3% at a delay of 26.4 ns.
 
-The layout of the rectifier core will be plotted here once it is drawn.
+The drawn rectifier core is plotted below (doc/rect_core_layout.png, made
+by doc/layout_plot.py from build/layout/rect_core.gds of commit 5e17a0d).
+The power stage sits at the top in its guard ring, and the two comparators,
+each with its trim DAC below it, are mirror images.
+
+.. image:: rect_core_layout.png
 
 The runs that made the plots in this section are the following.
 

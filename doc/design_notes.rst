@@ -1488,3 +1488,41 @@ from the side of the ring down to its source track. With contacts on the
 full length of both sides, Magic's full DRC reported mcon spacing and width
 and metal1 width at the corner where the two rows of contacts met. The
 side column now carries contacts on half its length.
+
+7.40 Second instance refused on top of the first
+------------------------------------------------
+
+The core places the second half of the power stage, and the second
+comparator, as mirror images of the first. A second `getcell` of the same
+cell at the same origin left only one instance in the core, so LVS found one
+NMOS and three PMOS devices in place of two and six. The script now places
+the second instance 100 um aside, flips it with `sideways` about its own
+bounding box and moves it back by the bounding box's extent
+(place_mirrored in layout/rect_core.tcl).
+
+7.41 Vias on the generators' gate pads
+--------------------------------------
+
+The first power stage put a via1 on each gate pad that the kit's generator
+draws (0.31 um by 0.23 um on the well-bias devices and 0.30 um by 0.30 um
+at the ends of the switch's gate bars), and Magic reported 54 errors, most of
+them via.5a (metal1 less than 0.03 um past the via on two opposite sides)
+and met1.2 where a grown pad came within 0.14 um of a drain strip. The
+devices are now drawn with full_metal 0, so their rings carry metal1 on one
+side only, each gate leaves its device on a metal1 stub past the ring, and
+the via sits on a 0.30 um by 0.40 um pad there. Magic reported no error
+after that, and KLayout agreed.
+
+7.42 Trim step at the segment C carry on the drawn core
+-------------------------------------------------------
+
+On the extracted core the trim sweep reads a largest step of 3.024 mV at tt,
+3.069 mV at ff_70C and 2.996 mV at ss_0C, against 2.874 mV at tt on the
+schematic. Every step is 2.83 to 2.87 mV except the carry from code 11 to
+12, where segment C replaces segments 0 and 1 (trim_sweep, nominal,
+single runs on commit 5e17a0d). The extracted netlist holds only
+capacitance, so the difference comes from the wiring on the segment nodes
+(DC 98 fF, DCM 10 fF, D0 54 fF and D1 69 fF against 2 to 3 fF estimated)
+or from the drawn diffusion of the segment switches, and the sweep's slow
+ramp reads the trip point while those nodes follow SIN. Which one sets the
+0.15 mV is not isolated yet, and the row stands in signoff/pending.

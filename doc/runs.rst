@@ -24,6 +24,50 @@ The runs are listed in the following table.
      - Command
      - Date
      - Result
+   * - Drawn core: single runs on the extracted netlist
+     - ``signoff sim signoff/horvel.toml <bench> --corner <corner>`` with
+       the core drawn by layout/ (Magic extraction, capacitance only),
+       commit 5e17a0d; rectifier at tt 1.6 V, ss_0C 1.9 V, ff_70C 1.9 V and
+       tt 1.9 V with 5 seeds; model at tt 1.6 and 1.9 V; trim_sweep at tt,
+       ss_0C and ff_70C; trim at tt with 8 seeds; iq at tt 1.9 V; unloaded
+       at ff_70C; ``signoff sim signoff/rect_core.toml core_delay --corner
+       ss_0C``
+     - 2026-12-22
+     - Reverse charge 3.565% (tt, 1.6 V), 4.927% (ss_0C, 1.9 V), 6.672%
+       (ff_70C, 1.9 V), 4.273% (tt, 1.9 V) and 4.65 to 6.56% over seeds 1,
+       2, 4 and 5 at tt and 1.9 V (missed); seed 3 gave no figure, its fine
+       run ending with VRECT 1.849 V. Efficiency 86.09, 86.92, 81.71 and
+       85.43% nominal and 67.07 to 84.43% over the seeds (one seed missed
+       70%). Model testbench: delay 32.38 and 31.84 ns, comparators 4.874
+       and 5.305 uA, model against transistors 1.69 and 2.11 points (met),
+       model reverse charge 3.48 and 4.17% (missed). Trim sweep largest
+       step 3.024 mV (tt), 2.996 mV (ss_0C) and 3.069 mV (ff_70C), reach
+       at least 43.34 mV (the step missed at tt and ff_70C). Trim over 8
+       seeds: residual -1.31 to +1.40 mV, untrimmed -15.4 to +23.7 mV
+       (met). Quiescent 17.30 uA at the stored codes and 18.58 uA at the
+       worst code (met, against 15.88 and 17.69 uA on the schematic). VRECT
+       peak with no load 1.9422 V (met). Core-alone delay 36.76 ns
+       (missed).
+   * - Planted faults of the drawn core
+     - the model testbench at tt and 1.6 V on a copy with
+       tests/faults/comp_bias_halved.patch, and ``signoff extract
+       signoff/rect_core.toml rect_core`` on a copy with
+       tests/faults/trim_contact_dropped.patch, each after ``make layout``
+     - 2026-12-22
+     - Comparators 3.542 uA against 4.874 uA on the intact core, below the
+       4.2 uA floor of model_comparator_bias (caught). The dropped via gave
+       an LVS mismatch of 194 against 188 NMOS devices and 200 against 186
+       nets (caught).
+   * - Comparator delay against drawn loads (design note 1.32)
+     - ``signoff sim signoff/horvel.toml comp_delay --corner ss_0C --at
+       vdd=1.6`` on copies of commit dc93018 with raised wire loads and one
+       circuit change each
+     - 2026-12-22
+     - 24.42 ns with the raised loads, 19.5 ns with the estimates; 22.19 ns
+       with B back at 1 fF, 21.83 ns with C, SX, DR and AL back at 1 fF;
+       tail of two units 23.15 ns, clamp at 1.5 um 23.03 ns, AL current
+       doubled 22.64 ns, pair at twice the width 23.91 ns, the first three
+       together 20.23 ns, squarer with a lower threshold 26.77 ns (missed).
    * - Latch against the time step (R16), tolerances of the uncapped run
      - ``signoff sim runs/outside.toml comp_race --corner ss_0C --at
        vdd=1.9``, with the uncapped run repeated at trtol = 1 and at

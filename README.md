@@ -2,7 +2,7 @@
 
 Horvel is a trimmed power-recovery hard macro for a millimetre-scale implant powered by ultrasound, built on SKY130 with the 1.8 V MOS devices. A piezoelectric receiver (a 1 MHz sine behind 2.3 kOhm) drives AC1 and AC2. An active full-wave rectifier charges a 2 nF storage capacitor to VRECT (1.6 to 1.9 V, set by the source amplitude), and a PMOS-pass LDO regulates VOUT to 1.2 V for loads from 0 to 100 uA.
 
-The rectifier is a cross-coupled NMOS pair to ground and two PMOS switches to VRECT. Each switch is driven by its own common-gate comparator, which compares its AC node with VRECT and holds the switch on only while current flows forward. The comparator's offset is trimmed at production test by a 5-bit DAC whose step is VREF times a poly resistor ratio, so the step holds over temperature. A latch lets each switch close at most once per half-cycle, a blank of 23 to 44 ns after each closing keeps the kick at turn-on from opening the switch again, and the driver is held off while the opposite AC node is high. The DAC is sign-magnitude behind its two's-complement pins, so no code draws more than fifteen and a half units. Each comparator gives an open-drain test output for the production trim, and the switch gates stay inside the core. A self-biased reference biases the comparators and the LDO and holds the LDO off until VRECT passes about 1.45 V. A shunt clamp, referred to VREF, holds VRECT below its 1.95 V absolute maximum when the load drops faster than the source amplitude can follow.
+The rectifier is a cross-coupled NMOS pair to ground and two PMOS switches to VRECT. Each switch is driven by its own common-gate comparator, which compares its AC node with VRECT and holds the switch on only while current flows forward. The comparator's offset is trimmed at production test by a 5-bit DAC whose step is VREF times a poly resistor ratio, so the step holds over temperature. A latch lets each switch close at most once per half-cycle, a blank of 23 to 44 ns after each closing keeps the kick at turn-on from opening the switch again, and the driver is held off while the opposite AC node is high. The DAC is sign-magnitude behind its two's-complement pins, so no code draws more than fifteen and a half units. Each comparator gives an open-drain test output for the production trim, and the switch gates stay inside the core. A self-biased reference biases the comparators and the LDO and holds the LDO off until VRECT passes 1.400 V (it falls again at 1.300 V). A shunt clamp, referred to VREF, holds VRECT below its 1.95 V absolute maximum when the load drops faster than the source amplitude can follow.
 
 The datasheet, with the pins, the electrical characteristics, the production trim and typical curves, is [doc/datasheet.rst](doc/datasheet.rst).
 
@@ -104,7 +104,9 @@ The flow needs the tools below on PATH.
 |---|---|
 | ngspice 45 | every simulation, one thread a run: the decks in batch mode, the command testbenches in pipe mode with one session a netlist |
 | signoff | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means items of signoff/pending are still open |
-| SKY130 PDK (sky130A under `$PDK_ROOT`) | device models |
+| SKY130 PDK (sky130A under `$PDK_ROOT`) | device models, and the Magic technology and device generators |
+| Magic 8.3 | draws the core from layout/ in batch (`make layout`), and extracts it for signoff |
+| netgen, KLayout | LVS and DRC inside signoff |
 | Python 3 with venv | the horvel package (trim procedure, command testbenches, measurements), numpy and pytest |
 
 ## 5. Ports
@@ -125,10 +127,11 @@ The macro ports are listed in the following table. Logic inputs are 1.2 V CMOS l
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a block: trim_dac, comp, rect_core, bias_ref, ota, ldo, clamp, horvel |
+| spice/ | one subcircuit a block: trim_dac, comp, rect_core, bias_ref, ota, ldo, clamp, horvel; trim_dac, comp and rect_core are also the schematic that LVS compares with the drawn core |
+| layout/ | Magic Tcl scripts that draw the rectifier core from the kit's device generators: common.tcl (helpers), trim_dac.tcl, comp.tcl and rect_core.tcl; `make layout` writes build/layout/rect_core.gds |
 | benches/ | plain ngspice testbench decks: ldo, bias (with the converter loop), clamp_dc, clamp_loop (the clamp loop gain), comp_delay, bias_loss (outside CI) and comp_race (the latch against the time step, outside CI), with refload.spice, the reference and its loads for both clamp decks |
 | runs/ | configurations for runs outside CI: the crossing corners and the bias-loss testbench |
-| horvel/ | Python package: production trim, command testbenches (chain, unloaded, rectifier, trim, trim_sweep, iq), measurements, and the rectifier loss model (model.py, not yet fed by block simulations) |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| horvel/ | Python package: production trim (trim.py), command testbenches (chain, unloaded, rectifier, trim, trim_sweep, iq, model), measurements, and the rectifier loss model (model.py) |
+| signoff/ | sign-off configurations (horvel.toml for the macro's rows, rect_core.toml for the drawn core's DRC, LVS and its own row), the locked limits and the pending list |
 | tests/ | pytest, with own inputs in tests/cases (among them the passive start-up patch) and planted test bugs in tests/faults |
-| doc/ | design review record, design notes, the runs record and the datasheet plots (made by doc/plots.py with `make plots`) |
+| doc/ | datasheet, design review record, design notes, the runs record, the datasheet plots (made by doc/plots.py with `make plots`) and the layout plot (made by doc/layout_plot.py) |
