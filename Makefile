@@ -21,19 +21,24 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 # whole macro at typical
-sim: $(VENV)/ready layout
+sim: $(VENV)/ready
 	signoff sim $(CONFIG) chain --corner tt
 
 pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q -m "not slow" tests
 
-# drawn rectifier core, from the Magic script in a clean folder
+# drawn rectifier core, from the Magic script in a clean folder, and the
+# schematic that LVS compares it with: the blocks without their estimated
+# wire capacitors
 layout:
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/rect_core.tcl > rect_core.log 2>&1 \
 		|| { tail -n 40 rect_core.log; exit 1; }
 	@test -s build/layout/rect_core.gds || { tail -n 40 build/layout/rect_core.log; echo "layout: no GDS written" >&2; exit 1; }
 	@grep "^DRC_COUNT" build/layout/rect_core.log
+	mkdir -p build/layout/lvs
+	for block in rect_core comp trim_dac; do \
+		grep -v -E '^(Cw_|CWIRE)' spice/$$block.spice > build/layout/lvs/$$block.spice; done
 
 # every configuration, each run to its end so the log shows all verdicts
 signoff: $(VENV)/ready layout
@@ -62,46 +67,45 @@ runs: run-passive run-trim-low run-vref-late run-load-drop run-offset run-trim-s
 
 # a copy of the project whose comparators have no bias, run from empty storage
 PASSIVE := build/passive
-run-passive: $(VENV)/ready layout
+run-passive: $(VENV)/ready
 	mkdir -p $(RUNS)
 	rm -rf $(PASSIVE) && mkdir -p $(PASSIVE)
 	git ls-files | tar cf - -T - | tar xf - -C $(PASSIVE)
-	mkdir -p $(PASSIVE)/build && cp -r build/layout $(PASSIVE)/build/
 	cd $(PASSIVE) && patch -p1 -i tests/cases/comparators_passive.patch
 	cd $(PASSIVE) && HORVEL_VARIANT=passive $(SIM) chain --corner ss_0C --samples 0 --out $(CURDIR)/$(RUNS)/passive_ss_0C 2>&1 \
 		| tee $(CURDIR)/$(RUNS)/passive_ss_0C.log
 
-run-trim-low: $(VENV)/ready layout
+run-trim-low: $(VENV)/ready
 	mkdir -p $(RUNS)
 	HORVEL_VARIANT=trim_low $(SIM) chain --corner ss_0C --out $(RUNS)/trim_low_ss_0C 2>&1 | tee $(RUNS)/trim_low_ss_0C.log
 	HORVEL_VARIANT=trim_low $(SIM) chain --corner ff_70C --out $(RUNS)/trim_low_ff_70C 2>&1 | tee $(RUNS)/trim_low_ff_70C.log
 
-run-vref-late: $(VENV)/ready layout
+run-vref-late: $(VENV)/ready
 	mkdir -p $(RUNS)
 	HORVEL_VARIANT=vref_late $(SIM) chain --corner tt --out $(RUNS)/vref_late_tt 2>&1 | tee $(RUNS)/vref_late_tt.log
 
-run-load-drop: $(VENV)/ready layout
+run-load-drop: $(VENV)/ready
 	mkdir -p $(RUNS)
 	HORVEL_VARIANT=load_drop $(SIM) chain --corner ff_70C --out $(RUNS)/load_drop_ff_70C 2>&1 | tee $(RUNS)/load_drop_ff_70C.log
 
-run-offset: $(VENV)/ready layout
+run-offset: $(VENV)/ready
 	mkdir -p $(RUNS)
 	HORVEL_VARIANT=offset_plus40 $(SIM) rectifier --corner ss_0C --at vdd=1.9 --samples 5 -j 6 --out $(RUNS)/offset_plus40 2>&1 | tee $(RUNS)/offset_plus40.log
 	HORVEL_VARIANT=offset_minus40 $(SIM) rectifier --corner ss_0C --at vdd=1.9 --samples 5 -j 6 --out $(RUNS)/offset_minus40 2>&1 | tee $(RUNS)/offset_minus40.log
 
-run-trim-seeds: $(VENV)/ready layout
+run-trim-seeds: $(VENV)/ready
 	mkdir -p $(RUNS)
 	$(SIM) trim_sweep --corner tt --samples 40 -j 8 --out $(RUNS)/trim_sweep_seeds 2>&1 | tee $(RUNS)/trim_sweep_seeds.log
 
 # one comparator's IB cut at a steady VRECT, at tt and ss_0C
 OUTSIDE := runs/outside.toml
 
-run-bias-loss: $(VENV)/ready layout
+run-bias-loss: $(VENV)/ready
 	mkdir -p $(RUNS)
 	signoff sim $(OUTSIDE) bias_loss --corner tt,ss_0C --samples 0 -j 2 --out $(RUNS)/bias_loss 2>&1 | tee $(RUNS)/bias_loss.log
 
 # the rectifier with five seeds at the slow and fast corners, 1.9 V
-run-rectifier-seeds: $(VENV)/ready layout
+run-rectifier-seeds: $(VENV)/ready
 	mkdir -p $(RUNS)
 	$(SIM) rectifier --corner ss_0C,ff_70C --at vdd=1.9 --samples 5 -j 5 --out $(RUNS)/rectifier_seeds 2>&1 \
 		| tee $(RUNS)/rectifier_seeds.log
@@ -131,12 +135,12 @@ run-model-offset: $(MODEL_BASE)
 	$(SWEEP) offset --against $(RUNS)/model_plus10/spec/model/tt_vdd_1.6/model.json \
 		--against $(RUNS)/model_minus10/spec/model/tt_vdd_1.6/model.json | tee $(RUNS)/model_offset.txt
 
-# a copy whose comparators turn off later, drawn again from its script
+# a copy whose comparators turn off several ns later
 SLOW := build/slow_driver
 run-model-delay: $(MODEL_BASE)
 	rm -rf $(SLOW) && mkdir -p $(SLOW)
 	git ls-files | tar cf - -T - | tar xf - -C $(SLOW)
-	cd $(SLOW) && patch -p1 -i tests/cases/comparator_slow_driver.patch && $(MAKE) layout
+	cd $(SLOW) && patch -p1 -i tests/cases/comparator_slow_driver.patch
 	cd $(SLOW) && $(MODEL) --at vdd=1.6 --out $(CURDIR)/$(RUNS)/model_slow 2>&1 | tee $(CURDIR)/$(RUNS)/model_slow.log
 	$(SWEEP) delay --against $(RUNS)/model_slow/spec/model/tt_vdd_1.6/model.json | tee $(RUNS)/model_delay.txt
 
@@ -144,7 +148,7 @@ run-model-delay: $(MODEL_BASE)
 CROSS   := runs/crossings.toml
 CORNERS := ss_70C,ff_0C,ff_70C_1v6,ss_lowrc,ff_highrc
 
-crossings: $(VENV)/ready layout
+crossings: $(VENV)/ready
 	mkdir -p $(RUNS)
 	signoff sim $(CROSS) comp_delay bias ldo clamp clamp_loop --corner $(CORNERS) --samples 0 -j 2 --out build/signoff/crossings 2>&1 \
 		| tee $(RUNS)/crossings.log

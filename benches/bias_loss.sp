@@ -2,6 +2,7 @@ Horvel comparator bias-loss testbench
 * ============================================================================
 * bias_loss.sp        Switch held open after one comparator loses IB
 * ============================================================================
+.include ../spice/rect_core.spice
 
 * ----------------------------------------------------------------------------
 * Settings
@@ -73,7 +74,7 @@ Cw_pg   pg     0      30f
 set num_threads=1
 set noaskquit
 
-save v(vrect) v(xcore.gs1) v(xcore.gs2) v(xcore.xcmpa_k) v(ib1)
+save v(vrect) v(xcore.gs1) v(xcore.gs2) v(xcore.xcmpa.k) v(ib1)
 tran 2n $&tend 0 5n
 
 * ----------------------------------------------------------------------------
@@ -86,7 +87,7 @@ let before = (time gt 2e-6) * (time lt tcut)
 let after = time gt (tcut + settle)
 let closed1 = v(xcore.gs1) lt half
 let closed2 = v(xcore.gs2) lt half
-let khigh = v(xcore.xcmpa_k) gt half
+let khigh = v(xcore.xcmpa.k) gt half
 set failures = 0
 
 if vecmax(before * closed1) lt 0.5

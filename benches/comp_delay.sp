@@ -2,6 +2,7 @@ Horvel comparator turn-off delay testbench
 * ============================================================================
 * comp_delay.sp       Comparator turn-off delay under a 0.4 mV/ns ramp
 * ============================================================================
+.include ../spice/rect_core.spice
 .include ../spice/ldo.spice
 .include ../spice/horvel.spice
 

@@ -2,6 +2,7 @@ Horvel comparator latch time-step testbench
 * ============================================================================
 * comp_race.sp        Rectifier operation under two time-step controls
 * ============================================================================
+.include ../spice/rect_core.spice
 .include ../spice/ldo.spice
 .include ../spice/horvel.spice
 
@@ -47,7 +48,7 @@ Cpad1   g1     0      1p
 Cpad2   g2     0      1p
 
 .ic v(vrect)={vdd} v(vout)=1.2 v(xmacro.xcore.gs1)={vdd} v(xmacro.xcore.gs2)={vdd}
-+ v(xmacro.xcore.xcmpa_w)=0 v(xmacro.xcore.xcmpa_blk)=0 v(xmacro.xcore.xcmpb_w)=0 v(xmacro.xcore.xcmpb_blk)=0
++ v(xmacro.xcore.xcmpa.w)=0 v(xmacro.xcore.xcmpa.blk)=0 v(xmacro.xcore.xcmpb.w)=0 v(xmacro.xcore.xcmpb.blk)=0
 .option method=gear
 
 .control

@@ -11,7 +11,7 @@ from . import trim
 from .spice import SimulationError, project_root
 
 # Levels above the sign-off cells; the decks include them from the project.
-PROJECT_LEVELS = ("ldo", "horvel")
+PROJECT_LEVELS = ("rect_core", "ldo", "horvel")
 
 FREQUENCY = 1e6
 PERIOD = 1 / FREQUENCY
@@ -177,14 +177,10 @@ class Instance:
         return f"v({self.pads[channel - 1]})"
 
     def latches(self, channel):
-        """The one-pulse latch nodes W and BLK of the channel's comparator.
-
-        The core is simulated from its extracted netlist, which is flat and
-        names a node inside a comparator instance XCMPA as XCMPA_W.
-        """
+        """The one-pulse latch nodes W and BLK of the channel's comparator."""
         core = self.gates[channel - 1].rsplit(".", 1)[0]
         comparator = f"{core}.xcmp{'ab'[channel - 1]}"
-        return [f"v({comparator}_w)", f"v({comparator}_blk)"]
+        return [f"v({comparator}.w)", f"v({comparator}.blk)"]
 
 
 # Switch gates inside rect_core as each instance names them, channel 1 then 2

@@ -74,6 +74,16 @@ XCUP2   C   AC  CU    VRECT sky130_fd_pr__pfet_01v8     w=0.42 l=15   nf=1 ad=0.
 * carries no tail current and C sat low, which held the switch on.
 XBLK    B   ACB VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ lvt, on from ACB near 0.55 V at ss 0 C
 
+* Estimated wire load
+CWIREA  A   VSS 2f
+CWIREB  B   VSS 1f
+CWIREC  C   VSS 1f
+CWIREAL AL  VSS 1f
+CWIREDR DR  VSS 1f
+CWIRESX SX  VSS 1f
+CWIRESV SV  VSS 1f
+CWIRECU CU  VSS 1f
+
 * ----------------------------------------------------------------------------
 * Bias detect
 * ----------------------------------------------------------------------------
@@ -138,6 +148,13 @@ XBSET1  BS  WB  VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218
 XBSET2  BLK CB  BS  VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ regular Vt, low leakage while off
 XBCLR   BLK ACB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ regular Vt, low leakage while off
 
+* Estimated wire load on the latch nodes
+CWIREW   W    VSS 5f
+CWIREWB  WB   VSS 2f
+CWIREBK  BLK  VSS 5f
+CWIREDZ  DZ   VSS 1f
+CWIREDA  DA   VSS 1f
+
 * ----------------------------------------------------------------------------
 * Turn-on blank
 * ----------------------------------------------------------------------------
@@ -161,6 +178,12 @@ XZP2    Z   ED  VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218
 XZN1    Z   F   ZN  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ minimum, Z falls one gate after F rises
 XZN2    ZN  ED  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ minimum
 
+CWIREEN  EN   VSS 2f
+CWIREES  ES   VSS 1f
+CWIREEB  EB   VSS 2f
+CWIREED  ED   VSS 3f
+CWIREZ   Z    VSS 3f
+CWIREZN  ZN   VSS 1f
 
 * ----------------------------------------------------------------------------
 * Gate driver

@@ -36,4 +36,14 @@ XW2B    W2 AC2 VSW2 W2 sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 p
 XCMPA   AC1 AC2 VCMP GS1 G1 IB1 ITR1 T1_0 T1_1 T1_2 T1_3 T1_4 VSS comp
 XCMPB   AC2 AC1 VCMP GS2 G2 IB2 ITR2 T2_0 T2_1 T2_2 T2_3 T2_4 VSS comp
 
+* ----------------------------------------------------------------------------
+* Wire loads, estimated
+* ----------------------------------------------------------------------------
+Cw_gs1      GS1    VSS 20f
+Cw_gs2      GS2    VSS 20f
+Cw_g1       G1     VSS 10f
+Cw_g2       G2     VSS 10f
+Cw_w1       W1     VSS 10f
+Cw_w2       W2     VSS 10f
+
 .ends rect_core

@@ -175,4 +175,34 @@ XKGRC3   KRC1   T3B   KRCS   VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.5   nf=1 ad
 XKRC2    KRCS   T4    KRC    VSS  sky130_fd_pr__nfet_01v8 w=4    l=20    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ as XKC2
 XKRC3    KRC    T4    DC     VSS  sky130_fd_pr__nfet_01v8 w=4    l=20    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ as XKC3
 
+* ----------------------------------------------------------------------------
+* Wire loads, estimated
+* ----------------------------------------------------------------------------
+Cw_itr     ITR    VSS 40f
+Cw_sin     SIN    VSS 15f
+Cw_sref    SREF   VSS 15f
+Cw_d0      D0     VSS 2f
+Cw_d1      D1     VSS 2f
+Cw_da      DA     VSS 3f
+Cw_db      DB     VSS 3f
+Cw_dc      DC     VSS 3f
+Cw_dcm     DCM    VSS 2f
+Cw_hd      HD     VSS 2f
+Cw_h       H      VSS 2f
+Cw_xh      XH     VSS 2f
+Cw_x0      X0     VSS 2f
+Cw_x1      X1     VSS 2f
+Cw_xa      XA     VSS 3f
+Cw_xb      XB     VSS 3f
+Cw_xc      XC     VSS 3f
+Cw_p0      P0     VSS 2f
+Cw_p1      P1     VSS 2f
+Cw_pa      PA     VSS 3f
+Cw_pb      PB     VSS 3f
+Cw_pc      PC     VSS 3f
+Cw_qa      QA     VSS 3f
+Cw_qb      QB     VSS 3f
+Cw_qc      QC     VSS 3f
+Cw_inv     T4B    VSS 5f
+
 .ends trim_dac

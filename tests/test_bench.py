@@ -307,6 +307,6 @@ def test_fine_run_refuses_vrect_off_target(vrect):
 
 
 def test_latch_nodes_follow_the_instance():
-    assert circuit.blocks_instance().latches(1) == ["v(xmacro.xcore.xcmpa_w)", "v(xmacro.xcore.xcmpa_blk)"]
-    assert circuit.top_instance().latches(2) == ["v(xmacro.xblocks.xcore.xcmpb_w)",
-                                                 "v(xmacro.xblocks.xcore.xcmpb_blk)"]
+    assert circuit.blocks_instance().latches(1) == ["v(xmacro.xcore.xcmpa.w)", "v(xmacro.xcore.xcmpa.blk)"]
+    assert circuit.top_instance().latches(2) == ["v(xmacro.xblocks.xcore.xcmpb.w)",
+                                                 "v(xmacro.xblocks.xcore.xcmpb.blk)"]

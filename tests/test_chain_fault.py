@@ -21,7 +21,6 @@ def patched_chain(tmp_path, variant=""):
         target.parent.mkdir(parents=True, exist_ok=True)
         shutil.copy2(ROOT / name, target)
     subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=copy, check=True)
-    subprocess.run(["make", "layout"], cwd=copy, check=True, capture_output=True)
 
     environment = dict(os.environ, HORVEL_VARIANT=variant)
     result = subprocess.run(["signoff", "sim", "signoff/horvel.toml", "chain", "--corner", "tt"],
