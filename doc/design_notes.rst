@@ -1095,6 +1095,21 @@ comparators to +40 or -40 mV. Both comparators share the injection, so at
 direction to exactly the total, so neither passes the range that the trim
 must cover, and they read at most 1.83% (commit ae11030).
 
+5.20 Fine run off its VRECT on two seeds
+----------------------------------------
+
+The CI run of commit 4f6542d gave no rectifier figure for seeds 1 and 5 at
+tt and 1.9 V. The amplitude search, whose operating runs cap the step at
+5 ns, settled on VRECT heading for 1.900 V, and the 1 ns fine run at the
+same amplitude then read 1.8456 V and 1.8615 V over its measured cycles,
+more than its 2% check allows. On these seeds the coarse and the fine
+step disagree by 2 to 3% of VRECT. The fine run now corrects the amplitude
+from its own VRECT error over the amplitude slope, at most twice, and
+keeps the 2% check on its last run. Both seeds then took one correction
+(2.8640 and 2.8270 V) and read 88.32% and 87.32% efficiency and 1.69% and
+0.92% reverse charge (rectifier, tt, 1.9 V, seeds 1 to 5, commit 4f6542d
+with the correction).
+
 6. Model
 ========
 

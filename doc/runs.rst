@@ -24,6 +24,37 @@ The runs are listed in the following table.
      - Command
      - Date
      - Result
+   * - Rectifier seeds with the fine run's amplitude correction
+     - ``signoff sim signoff/horvel.toml rectifier --corner tt --at
+       vdd=1.9 --samples 5``, commit 4f6542d with the correction of design
+       note 5.20
+     - 2026-12-22
+     - Seeds 1 and 5, which gave no figure in the CI run of commit
+       4f6542d, each took one correction; efficiency 81.68 to 88.32%,
+       reverse charge 0.92 to 1.69% over the five seeds, 86.31% and 1.71%
+       nominal (met).
+   * - Sign-off with the extracted core in the macro's configuration
+     - fresh-clone ``bash .ci/run`` of commit d855abb, in which
+       signoff/horvel.toml simulated rect_core from its drawn layout
+       (Magic, capacitance only), beside other runs on the machine
+     - 2026-12-22
+     - SIGNOFF FAIL for horvel, SIGNOFF OPEN for rect_core, 45 min 7 s
+       wall and 309.8 testbench minutes (rectifier 97.2, trim 62.9, chain
+       33.2, iq 23.2, trim_sweep 21.3, unloaded 20.2, model 18.0, comp_delay
+       13.4, model fault 6.0), against 180. Missed on the extracted core:
+       reverse charge 3.56 to 6.67%, with mismatch 4.11 to 6.56%, efficiency
+       with mismatch 67.07% on one seed, trim step 3.069 mV (ff_70C) and
+       3.024 mV (tt), comparator delay 31.6 to 37.0 ns, model reverse charge
+       4.17%, core-alone delay 34.1 to 36.8 ns. Trim seed 11 failed its
+       first decision of comparator 2 (no initial transient solution, the
+       same in a rerun), and rectifier seeds 3 (1.9 V) and 4 (1.6 V) ended
+       more than 2% off their VRECT; these left offset_residual and the
+       mismatch rows without a figure. Met: residual -1.42 to +1.40 mV
+       over 39 seeds, untrimmed -25.9 to +23.7 mV, efficiency at least
+       81.7%, quiescent 17.30 and 18.58 uA, model agreement 2.11 points,
+       and every LDO, reference and clamp row. DRC, LVS and the dropped-via
+       fault passed in rect_core.toml, and the three faults of the macro's
+       configuration were caught.
    * - Drawn core: single runs on the extracted netlist
      - ``signoff sim signoff/horvel.toml <bench> --corner <corner>`` with
        the core drawn by layout/ (Magic extraction, capacitance only),

@@ -28,6 +28,7 @@ MEASURE_CYCLES = 10
 # cycles 6 to 15 at tt and ss_0C.
 FINE_SETTLE_CYCLES = 6
 FINE_CYCLES = 4
+FINE_CORRECTIONS = 2
 
 
 # Stimulus variants for runs outside CI, chosen by HORVEL_VARIANT; the circuit
@@ -226,11 +227,12 @@ def operating_run(bench, amplitude, codes, vdd, vref, load):
     return projected - vdd, None
 
 
-def fine_run(bench, amplitude, codes, vdd, vref, load, held=False):
+def fine_run(bench, amplitude, codes, vdd, vref, load, held=False, check=True):
     """Run at the 1 ns cap and trtol = 1 whose last FINE_CYCLES cycles are measured.
 
     With held, the tester's supply holds VRECT at vdd through 1 Ohm. Fails
-    when VRECT over the measured cycles is more than 2% off its target.
+    when VRECT over the measured cycles is more than 2% off its target,
+    unless check is False.
     """
     stop = (FINE_SETTLE_CYCLES + FINE_CYCLES) * PERIOD
     sources = operating_sources(amplitude, codes, vref, load)
@@ -241,9 +243,27 @@ def fine_run(bench, amplitude, codes, vdd, vref, load, held=False):
                             ic=operating_ic(bench, vdd), fine=True)
     start, end = measure.window(table["time"], stop, PERIOD, FINE_CYCLES)
     vrect = measure.mean(table["time"], table["v(vrect)"], start, end)
-    if abs(vrect - vdd) > 0.02 * vdd:
+    if check and abs(vrect - vdd) > 0.02 * vdd:
         raise SimulationError(f"VRECT {vrect:.4f} V over the measured cycles, more than 2% off {vdd:g} V")
     return vrect, table, start, end
+
+
+def fine_run_on_target(bench, amplitude, codes, vdd, vref, load):
+    """The fine run, with the amplitude corrected from its own VRECT when that is more than 2% off.
+
+    On some mismatch seeds the operating runs at the 5 ns cap settle a few per
+    cent away from the 1 ns run, so the amplitude they found misses in the
+    fine run. Each correction takes the fine run's VRECT error over the
+    amplitude slope, at most FINE_CORRECTIONS times, and the last run keeps
+    the 2% check.
+    """
+    for correction in range(FINE_CORRECTIONS + 1):
+        last = correction == FINE_CORRECTIONS
+        vrect, table, start, end = fine_run(bench, amplitude, codes, vdd, vref, load, check=last)
+        if abs(vrect - vdd) <= 0.02 * vdd:
+            return amplitude, vrect, table, start, end
+        amplitude -= (vrect - vdd) / amplitude_slope(load)
+        print(f"fine run: VRECT {vrect:.4f} V, amplitude corrected to {amplitude:.4f} V")
 
 
 def amplitude_search(bench, codes, vdd, vref, load):
@@ -257,8 +277,7 @@ def amplitude_search(bench, codes, vdd, vref, load):
     amplitude = min(history, key=lambda entry: abs(entry[1]))[0]
     for x, value, _ in history:
         print(f"amplitude {x:.4f} V: VRECT heading for {vdd + value:.4f} V")
-    vrect, table, start, end = fine_run(bench, amplitude, codes, vdd, vref, load)
-    return amplitude, vrect, table, start, end
+    return fine_run_on_target(bench, amplitude, codes, vdd, vref, load)
 
 
 # ----------------------------------------------------------------------------

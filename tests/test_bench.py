@@ -310,3 +310,41 @@ def test_latch_nodes_follow_the_instance():
     assert circuit.blocks_instance().latches(1) == ["v(xmacro.xcore.xcmpa.w)", "v(xmacro.xcore.xcmpa.blk)"]
     assert circuit.top_instance().latches(2) == ["v(xmacro.xblocks.xcore.xcmpb.w)",
                                                  "v(xmacro.xblocks.xcore.xcmpb.blk)"]
+
+
+def fake_fine_runs(monkeypatch, vrect_of):
+    """fine_run replaced by VRECT as a function of the amplitude; returns the amplitudes run."""
+    amplitudes = []
+
+    def fake(bench_, amplitude, codes, vdd, vref, load, held=False, check=True):
+        amplitudes.append(amplitude)
+        vrect = vrect_of(amplitude)
+        if check and abs(vrect - vdd) > 0.02 * vdd:
+            raise SimulationError("more than 2% off")
+        return vrect, {}, 0.0, 1.0
+
+    monkeypatch.setattr(bench, "fine_run", fake)
+    return amplitudes
+
+
+@pytest.mark.parametrize("offset", [-0.0544, +0.0544])
+def test_fine_run_corrects_the_amplitude_in_the_right_direction(monkeypatch, offset):
+    slope = bench.amplitude_slope(True)
+    amplitudes = fake_fine_runs(monkeypatch, lambda amplitude: 1.9 + offset + (amplitude - 2.8) * slope)
+    amplitude, vrect, *_ = bench.fine_run_on_target(None, 2.8, [0, 0], 1.9, 0.6, True)
+    assert len(amplitudes) == 2
+    assert amplitude == pytest.approx(2.8 - offset / slope)
+    assert vrect == pytest.approx(1.9)
+
+
+def test_fine_run_on_target_accepts_without_correction(monkeypatch):
+    amplitudes = fake_fine_runs(monkeypatch, lambda amplitude: 1.9 * 1.015)
+    bench.fine_run_on_target(None, 2.8, [0, 0], 1.9, 0.6, True)
+    assert amplitudes == [2.8]
+
+
+def test_fine_run_on_target_fails_when_the_amplitude_has_no_effect(monkeypatch):
+    amplitudes = fake_fine_runs(monkeypatch, lambda amplitude: 1.8)
+    with pytest.raises(SimulationError, match="more than 2% off"):
+        bench.fine_run_on_target(None, 2.8, [0, 0], 1.9, 0.6, True)
+    assert len(amplitudes) == bench.FINE_CORRECTIONS + 1

@@ -70,7 +70,15 @@ The trip point of both comparators over the 32 trim codes at tt, from the trim_s
 
 ![Trim sweep at tt](doc/trim_sweep_tt.png)
 
-## 3. Use
+## 3. Layout
+
+The rectifier core (rect_core, with both comparators and their trim DACs) is drawn by Magic Tcl scripts in layout/ from the kit's device generators, with every wire at explicit coordinates: `make layout` writes build/layout/rect_core.gds. The power stage (the two switches with their well-bias devices and the cross-coupled pair, all multi-finger) sits at the top in a p-tap guard ring of its own, and the two comparators below it are mirror images, each with its trim DAC under it. The core measures 377.9 um by 171.1 um, 64,651 um² (signoff's LVS figure in the CI run of commit d855abb on 2026-12-22), and carries 3,869 fF of extracted wiring. It is plotted below (doc/rect_core_layout.png, made by doc/layout_plot.py from the GDS of commit 5e17a0d, which draws the same core).
+
+![Rectifier core layout](doc/rect_core_layout.png)
+
+signoff/rect_core.toml checks the drawn core in CI: Magic and KLayout DRC, LVS against the three blocks' schematics without their estimated wire capacitors, a planted fault that drops one via on a trim DAC leg (which LVS must catch), and one row on the core alone, the comparator delay with ideal bias currents (benches/core_delay.sp). The macro's rows in signoff/horvel.toml still run on the schematic with estimated wire loads. A CI run that simulated the extracted core in their place (the Extracted column above) missed reverse charge, the trim step and the comparator delay, and summed 309.8 testbench minutes against the budget of 180, so that configuration is not the sign-off yet (signoff/pending, rect_core_extracted_rows). The drawn comparator turns off about 17 ns later than the schematic, because node B and the second stage carry several fF each where the schematic estimated one (design notes 1.32, 7.28 and 7.29).
+
+## 4. Use
 
 Two commands set up a fresh machine and run the work. Each installs the Python packages it needs into `.venv`.
 
@@ -96,7 +104,7 @@ Runs outside CI are make targets, and their results go into doc/runs.rst. They a
 | `make crossings` | the short testbenches at the crossings of the specification's ranges (runs/crossings.toml) |
 | `make slow` | the chain against a copy with one comparator unbiased |
 
-## 4. Tools
+## 5. Tools
 
 The flow needs the tools below on PATH.
 
@@ -109,7 +117,7 @@ The flow needs the tools below on PATH.
 | netgen, KLayout | LVS and DRC inside signoff |
 | Python 3 with venv | the horvel package (trim procedure, command testbenches, measurements), numpy and pytest |
 
-## 5. Ports
+## 6. Ports
 
 The macro ports are listed in the following table. Logic inputs are 1.2 V CMOS levels driven by the host from VOUT. VREF must come from a reference powered from VRECT.
 
@@ -123,7 +131,7 @@ The macro ports are listed in the following table. Logic inputs are 1.2 V CMOS l
 | G1, G2 | open-drain out | pulled up by the tester, at most VRECT | comparator test outputs, low while the switch is on, for trim and test |
 | VSS | ground | | substrate and ground |
 
-## 6. Repository
+## 7. Repository
 
 | Folder | Contents |
 |---|---|
