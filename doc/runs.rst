@@ -86,7 +86,11 @@ The runs are listed in the following table.
        tests/faults/trim_contact_dropped.patch, each after ``make layout``
      - 2026-12-22
      - Comparators 3.542 uA against 4.874 uA on the intact core, below the
-       4.2 uA floor of model_comparator_bias (caught). The dropped via gave
+       4.2 uA floor of model_comparator_bias (caught). The fault as it stands
+       now patches the schematic, because the macro's configuration
+       simulates the schematic; its copy reads 3.566 uA against 4.894 uA
+       (model testbench at tt and 1.6 V, and the fault rerun of the CI run
+       of commit 070c1fa) (caught). The dropped via gave
        an LVS mismatch of 194 against 188 NMOS devices and 200 against 186
        nets (caught).
    * - Comparator delay against drawn loads (design note 1.32)

@@ -27,38 +27,39 @@ The datasheet, with the pins, the electrical characteristics, the production tri
 
 ## 2. Results
 
-The table below gives every row of the sign-off with its worst figure over the corners, supplies and seeds that the row names. Every figure comes from the schematic with estimated wire loads (no layout is extracted yet) and from the `.ci/run` of commit 022c763 on 2026-12-22 on a fresh clone (16.9 minutes on 8 cores), except where the row says otherwise. Rows that are not met stand in signoff/pending with their reasons, and the model row waits for the model testbench.
+The table below gives every row of the sign-off with its worst figure over the corners, supplies and seeds that the row names. The Schematic column is the sign-off of record: the `.ci/run` of commit 070c1fa on 2026-12-22 on a fresh clone (21.2 minutes on 8 cores, 139.2 testbench minutes, SIGNOFF PASS for signoff/horvel.toml), on the schematic with estimated wire loads. The Extracted column comes from the `.ci/run` of commit d855abb on 2026-12-22, in which signoff/horvel.toml simulated the drawn rectifier core (section 3) in place of its schematic; the other blocks stay schematic there. Rows that miss on the extracted core stand in signoff/pending under rect_core_extracted_rows.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| function_typical (chain.vout_v) | 1.164 to 1.236 V | 1.1981 V | tt | met |
-| function (chain.vout_v) | 1.164 to 1.236 V | 1.1939 V | ff_70C | met |
-| startup (chain.tstart_us) | at most 200 us | 60.3 us | ss_0C | met |
-| vrect_peak_loaded (chain.vrect_peak_v, own row) | at most 1.95 V | 1.9226 V | ff_70C | met |
-| vrect_peak_unloaded (unloaded.vrect_peak_v, own row) | at most 1.95 V | 1.9413 V | ff_70C | met |
-| efficiency (rectifier.eff_pct) | at least 70% | 82.7% (87.9% at best) | ff_70C, 1.9 V | met |
-| efficiency_mismatch, 5 seeds | at least 70% | 83.9% | tt, 1.9 V | met |
-| efficiency_stretch | at least 80% at tt | 86.3% | tt, 1.9 V | met (stretch) |
-| reverse_charge (rectifier.qrev_pct) | at most 3% | 1.87% (from 1.09%) | ss_0C, 1.9 V | met |
-| reverse_charge_mismatch, 5 seeds | at most 3% | 1.93% (from 0.79%) | tt, 1.9 V | met |
-| offset_residual (trim.residual_mv), 40 seeds | within 2 mV | -1.50 to +1.37 mV (80 comparators) | tt | met |
-| offset_untrimmed (reported) | within 40 mV | -21.3 to +28.8 mV | tt | met (stretch) |
-| trim_step (trim_sweep.step_mv) | at most 3 mV | 2.90 mV | ff_70C | met |
-| trim_range (trim_sweep.range_mv) | at least 40 mV | 42.8 mV | ss_0C | met |
-| comparator_delay (comp_delay.delay_ns, own row) | at most 20 ns | 19.51 ns (from 15.58 ns), CI run of commit ff53786 | ss_0C, 1.6 V | met |
-| ldo_vout_low and high, with the 20-seed rows | 1.164 to 1.236 V | 1.1854 and 1.2172 V | tt seeds | met |
-| ldo_phase_margin | at least 45 deg | 52.6 deg | tt, 1.9 V | met |
-| bias_startup | at most 30 us | 6.97 us | tt | met |
-| converter_phase_margin (own row) | at least 45 deg | 53.2 deg | ff_70C | met |
-| quiescent (iq.iq_ua), at the stored codes | at most 20 uA | 15.88 uA (14.67 uA at 1.6 V) | tt, 1.9 V | met |
-| quiescent_worst_code (iq.iq_worst_ua, own row), codes -16 and 15 | at most 20 uA | 17.69 uA (16.58 uA at 1.6 V) | tt, 1.9 V | met |
-| clamp_surplus_peak and _large (own rows) | at most 1.95 V | 1.9351 and 1.9391 V | ss_0C | met |
-| clamp_phase_margin (own row) | at least 45 deg | 51.3 deg | tt | met |
-| model_agreement | within 3 points | none | | open, model testbench not written yet |
+| Row | Limit | Schematic | Extracted | Where (schematic) | Status |
+|---|---|---|---|---|---|
+| function_typical (chain.vout_v) | 1.164 to 1.236 V | 1.1981 V | 1.1982 V | tt | met |
+| function (chain.vout_v) | 1.164 to 1.236 V | 1.1941 V | 1.1941 V | ff_70C | met |
+| startup (chain.tstart_us) | at most 200 us | 57.8 us | 57.8 us | ss_0C | met |
+| vrect_peak_loaded (own row) | at most 1.95 V | 1.9172 V | 1.9125 V | ff_70C | met |
+| vrect_peak_unloaded (own row) | at most 1.95 V | 1.9414 V | 1.9422 V | ff_70C | met |
+| efficiency (rectifier.eff_pct) | at least 70% | 82.4% | 81.7% | ff_70C, 1.9 V | met |
+| efficiency_mismatch, 5 seeds | at least 70% | 81.7% | 67.07%, two seeds without a figure | tt, 1.9 V | met; missed extracted |
+| efficiency_stretch | at least 80% at tt | 86.3% | 85.4% | tt, 1.9 V | met (stretch) |
+| reverse_charge (rectifier.qrev_pct) | at most 3% | 1.87% | 6.67% | ss_0C, 1.9 V | met; missed extracted |
+| reverse_charge_mismatch, 5 seeds | at most 3% | 1.69% | 4.11 to 6.56%, two seeds without a figure | tt, 1.9 V | met; missed extracted |
+| offset_residual (trim.residual_mv), 40 seeds | within 2 mV | -1.37 mV (80 comparators) | -1.42 to +1.40 mV, seed 11 without a figure | tt | met; open extracted |
+| offset_untrimmed (reported) | within 40 mV | 28.5 mV | -25.9 to +23.7 mV | tt | met (stretch) |
+| trim_step (trim_sweep.step_mv) | at most 3 mV | 2.90 mV | 3.069 mV | ff_70C | met; missed extracted |
+| trim_range (trim_sweep.range_mv) | at least 40 mV | 42.8 mV | 43.3 mV | ss_0C | met |
+| comparator_delay (own row) | at most 20 ns | 19.51 ns | 37.01 ns | ss_0C, 1.6 V | met; missed extracted |
+| core_comparator_delay (signoff/rect_core.toml, core alone) | at most 20 ns | | 36.76 ns, also in the CI run of commit 070c1fa | ss_0C | missed |
+| ldo_vout_low and high, with the 20-seed rows | 1.164 to 1.236 V | 1.1793 and 1.2204 V | the same | tt seeds | met |
+| ldo_phase_margin | at least 45 deg | 52.6 deg | 52.6 deg | tt, 1.9 V | met |
+| bias_startup | at most 30 us | 6.97 us | 6.97 us | tt | met |
+| converter_phase_margin (own row) | at least 45 deg | 53.2 deg | 53.2 deg | ff_70C | met |
+| quiescent (iq.iq_ua), at the stored codes | at most 20 uA | 15.93 uA | 17.30 uA | tt, 1.9 V | met |
+| quiescent_worst_code (own row) | at most 20 uA | 17.75 uA | 18.58 uA | tt, 1.9 V | met |
+| clamp_surplus_peak and _large (own rows) | at most 1.95 V | 1.9351 and 1.9391 V | the same | ss_0C | met |
+| clamp_phase_margin (own row) | at least 45 deg | 51.3 deg | 51.3 deg | tt | met |
+| model_agreement (model.error_pts) | at most 3 points | 1.66 points | 2.11 points | tt, 1.9 V | met |
+| model_reverse_charge (own row) | at most 3% | 1.53% | 4.17% | tt, 1.9 V | met; missed extracted |
+| model_comparator_bias (own row) | 4.2 to 7 uA | 4.89 uA | 4.87 uA | tt, 1.6 V | met |
 
-In that CI run the comparator-delay testbench gave no figure at ff_70C and 1.6 V, because one step of its slow ramp reached 3.03 ns against its own 3 ns check (design note 5.18). With the ramp paced at 2.8 ns, the `.ci/run` of commit ff53786 on 2026-12-22 (15.8 minutes, SIGNOFF OPEN with only model_agreement open) reads 15.58 to 19.51 ns over all six points, and repeats the other rows of the table. The delay leaves about 0.5 ns for the wiring of node B when the core is drawn.
-
-Both planted faults are caught in the same run: the LDO Miller capacitor moved to VSS and the reference without its start-up injector. The production trim stored codes -1 and -1 for the nominal part at every corner. With 100 uA of load the two comparators drew 6.07 and 7.00 uA together at tt (1.6 and 1.9 V), within their budget of 3.5 uA each, and 10.16 uA at ff_70C and 1.9 V.
+The planted faults are caught in the run of commit 070c1fa: the LDO Miller capacitor moved to VSS, the reference without its start-up injector, the comparators' bias sinks at half width (model_comparator_bias reads 3.57 uA) and, in signoff/rect_core.toml, a dropped via on a trim DAC leg (LVS). In the same run the rectifier testbench corrected the fine run's amplitude once for two seeds at tt and 1.9 V (design note 5.20). The model testbench at tt reads 88.1% and 1.11% (model) against 86.7% and 1.25% (transistors) at 1.6 V, and 88.0% and 1.53% against 86.3% and 1.71% at 1.9 V.
 
 The quiescent figure is taken with the source on and no load, at the amplitude that gives the corner's VRECT, at the codes that the production trim stores, and counts the comparators, the reference with the clamp, and the LDO over the measured cycles. The own row at the end codes holds VRECT at its level with the tester's supply, because the trip point then moves by up to 45 mV. Efficiency counts the whole reference current as rectifier loss, because the comparators' bias comes through it.
 
@@ -87,12 +88,13 @@ Two commands set up a fresh machine and run the work. Each installs the Python p
 | `make sim` | the whole macro at typical: production trim, amplitude search and a 150 us start-up from empty storage (chain testbench) |
 | `make test` | pytest on the trim search, the measurements and the loss model, then `signoff run` on every configuration in signoff/ |
 
-`bash .ci/run` does the same from a fresh clone, then prints each testbench's run minutes with their sum, the open items of signoff/pending and its own wall time. A command testbench's minutes are its own printed run time, and a plain deck's are the span of its run folder. The CI run of commit b277921 (2026-12-22, a fresh clone, SIGNOFF OPEN with only model_agreement open) took 17.2 minutes on 8 cores and summed 122.7 testbench minutes against a budget of 180, with rectifier 46.4 and trim 23.7 the largest. The CI run of commit ff53786 took 15.8 minutes and summed 113.3: rectifier 40.6, trim 21.6, chain 12.6, iq 9.6, unloaded 7.9, trim_sweep 7.1, comp_delay 5.6, ldo 3.1, bias 1.4, clamp 1.4, clamp_loop 0.6, and 1.6 for the fault reruns.
+`bash .ci/run` does the same from a fresh clone, then prints each testbench's run minutes with their sum, the open items of signoff/pending and its own wall time. A command testbench's minutes are its own printed run time, and a plain deck's are the span of its run folder. The CI run of commit 070c1fa (2026-12-22, a fresh clone, SIGNOFF PASS for horvel and SIGNOFF OPEN for rect_core) took 21.2 minutes on 8 cores and summed 139.2 testbench minutes against a budget of 180: rectifier 47.3, trim 22.9, chain 15.3, iq 10.2, unloaded 8.8, model 8.8, trim_sweep 7.1, comp_delay 6.3, ldo 3.1, clamp 1.5, bias 1.4, clamp_loop 1.1, core_delay 0.7, and 4.8 for the fault reruns. The run of commit d855abb with the extracted core summed 309.8 minutes in 45.1 minutes, with other runs on the machine.
 
 Runs outside CI are make targets, and their results go into doc/runs.rst. They are listed in the following table.
 
 | Target | Run |
 |---|---|
+| `make layout` | draws the rectifier core from layout/ into build/layout/rect_core.gds (also run by `make test` before sign-off) |
 | `make run-passive` | start-up at ss_0C of a copy whose comparators have no bias, which must still reach the power-good release |
 | `make run-trim-low` | chain with every trim pin low at ss_0C and ff_70C |
 | `make run-vref-late` | chain with VREF 50 us late |
@@ -101,6 +103,7 @@ Runs outside CI are make targets, and their results go into doc/runs.rst. They a
 | `make run-trim-seeds` | trim sweep over 40 mismatch seeds |
 | `make run-rectifier-seeds` | rectifier at ss_0C and ff_70C, 1.9 V, nominal and five seeds |
 | `make run-bias-loss` | one comparator's bias cut at a steady VRECT at tt and ss_0C, whose switch must stay open |
+| `make run-model-sweeps` | the loss model from one block run against the transistors at two points each: efficiency against load and VRECT, reverse charge against offset and delay |
 | `make crossings` | the short testbenches at the crossings of the specification's ranges (runs/crossings.toml) |
 | `make slow` | the chain against a copy with one comparator unbiased |
 
