@@ -486,6 +486,106 @@ larger gate slows C. None of these meets 20 ns with margin for the drawn
 wiring, and the faster variants cost up to 1.6 uA of quiescent current
 against about 2 uA of room at tt and 1.9 V.
 
+1.33 Comparator delay with the extracted wire loads
+---------------------------------------------------
+
+These runs are on copies of the comparator, and none of their changes is in
+spice/comp.spice yet, because the drawn comparator would have to follow. The
+schematic was run with every estimated wire load replaced by the total
+that Magic extracted for the same net from the drawn comparator and its
+trim DAC (capacitance only, a coupling capacitor counted on both of its
+nets), for example B 6.6 fF, A 15.0 fF, C 8.3 fF, SX 9.9 fF, DR 5.3 fF, AL
+7.1 fF, CB 26.3 fF, SI 38.3 fF and SR 37.6 fF. The comparator testbench
+then read 34.6 to 36.1 ns at ss_0C and 1.6 V (codes -16, -1, 0 and +15,
+circuit of commit 5ebce90). Each node of the fast run was compared with
+the slow run at the same AC level. At code 0, B reached its value at the
+slow trip point 18.8 ns after AC crossed that point, C followed 10.5 ns
+later, CB 4.4 ns after C, and the driver took 1.3 ns. An AC analysis at
+the trip point gave 2.05 MOhm and 10.4 fF at B (21 ns) and 0.98 MOhm and
+10.9 fF at C (10.6 ns). Each stage lags a ramp by about its own time
+constant, so the delay is close to their sum. The time constant of B is
+its gain divided by the input transconductance and multiplied by its
+capacitance. RIN sets both the input transconductance and the trim step,
+so at a given wire load only the gain at B is left to trade.
+
+A second-stage pair that decides at a set offset above A, made by a mirror
+diode XMD 1.25, 1.5 and 3 times as wide as XLOAD (with XCLA three times as
+wide in the last case), read 35.9, 36.8 and 48.6 ns and moved the trip
+point at code 0 by +2.8, +5.9 and +23 mV. Moving the decision level does
+not shorten the lag, and higher above A the clamp lowers the gain at B, so
+C rises more slowly.
+
+1.34 Second stage and squarer at turn-off
+-----------------------------------------
+
+Two changes after B helped, each read at ss_0C and 1.6 V against the
+extracted loads. Two more tail units from VRECT, switched in by E while
+the switch is closed, gave 31.0 to 32.5 ns over the four codes. Two
+minimum inverters between C and the squarer, so that the first stage to
+switch on C drives a short wire and not the 26 fF of CB, gave 34.1 ns
+alone and 30.0 ns with the boosted tail (first NMOS at W = 0.84 um). A
+boost of three units in series in place of two was 0.8 ns slower. Positive
+feedback did not pay. A capacitor from the first buffer output to B (0.5
+and 1 fF) or from the second to C (2 fF), and a 0.1 uA sink on B switched
+in by the buffer while the switch is closed, changed the delay by -0.4 to
++1.2 ns. A pull-up on C with its gate on CB either held C high, so the
+switch never closed (L = 2 and 4 um), or loaded CB and was 1.5 to 2.5 ns
+slower (L = 8 and 15 um).
+
+1.35 Shunt of B under mismatch
+------------------------------
+
+A 1 MOhm resistor from B to A lowers the resistance at B and gave 33.6 ns,
+and 23.6 ns with the boosted tail and the buffer. A resistor would draw
+about 0.8 uA from A whenever B is low, before every turn-on, so the shunt
+is a PMOS (XSH) with its gate on AL, which passes a few tens of nA with B
+below A, in series with XSHE, which is on only while E is low. At W = 1.26
+um it read 22.4 ns at ss_0C and 1.6 V, 17.8 ns at tt and 1.8 V, 19.8 ns at
+ss_0C and 1.9 V and 16.3 and 15.8 ns at ff_70C (1.6 and 1.9 V). The trim
+testbench at tt over 10 seeds then read untrimmed trip points from -20.9
+to +67.5 mV (sigma 23.4 mV, three of 20 comparators beyond 40 mV), against
+-14.4 to +22.3 mV (sigma 9.7 mV) for the circuit of note 1.33. A DC sweep
+at tt and 1.8 V shows the cause. 10 mV in series with the gate of XAMP moved
+the trip point by 7.8 mV, against 1.4 mV without the shunt, because the
+shunt lowers the gain at B and lets the offset of the pair and its mirror
+reach the input.
+
+A minimum shunt passes 4.3 mV of the same 10 mV. With it, the pair was
+taken to W = 1.68 um and the mirror to W = 2 um, each as two fingers of the
+old device. The pair alone gave 23.1 ns and untrimmed trip
+points up to +40.0 mV (one of 20 beyond 40 mV), and with the mirror as
+well the trim testbench reads -10.8 to +36.3 mV (sigma 13.0 mV) and a
+residual within 1.3 mV. The shunt at L = 0.5 and 0.7 um passes 1.9 and 1.7
+mV but reads 28.8 and 29.7 ns, and without it the wider pair reads 29.0
+ns.
+
+1.36 Quiescent current of the boosted tail
+------------------------------------------
+
+With the circuit of note 1.35 and a boost of two units, the quiescent
+current testbench at tt and 1.9 V read 18.37 uA at the stored codes and
+20.82 uA at codes -16, against 16.48 and 18.27 uA for the circuit of note
+1.33 (both with the extracted wire loads). The comparators drew 9.68 uA,
+8.47 uA with the boost removed and 9.37 uA with the buffer removed, so the
+boost took most of the rise. At no load the switch still stays closed for
+long enough in each half-cycle, and longer at code -16, whose trip point
+lies 45 mV lower. Four units in series read 17.70 and 20.02 uA and
+24.88 ns at ss_0C and 1.6 V, against 23.66 ns with two. A boost of
+six units in series, half the tail current, reads 17.56 and 19.60 uA.
+With the extracted loads the comparator testbench then read 25.5 ns at
+ss_0C and 1.6 V, 24.2 ns at ss_0C and 1.9 V, 20.1 ns at tt and 1.8 V and
+17.1 and 17.0 ns at ff_70C (1.6 and 1.9 V), against 36.1 ns at ss_0C and
+1.6 V for the circuit of note 1.33. The 20 ns row is missed at ss_0C and
+at tt, so the copy is not taken into the product. The fastest version tried, 22.4 ns at ss_0C and 1.6 V (note 1.35),
+took the untrimmed offset beyond the trim reach.
+
+The weaker boost is not clean either. In the rectifier at ss_0C and 1.9 V,
+mismatch seed 1 (codes 9 and -3) ended at VRECT 1.847 V, more than 2%
+short of 1.9 V, and the trim testbench gave no figure for seed 5, whose
+decision transient for comparator 2 stopped with too many iterations
+without convergence. With two units both ran through (reverse charge 1.70%
+on seed 1). The cause of either failure is not isolated yet.
+
 2. LDO and OTA
 ==============
 

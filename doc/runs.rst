@@ -24,6 +24,34 @@ The runs are listed in the following table.
      - Command
      - Date
      - Result
+   * - Comparator with the extracted wire loads (design notes 1.33 to
+       1.36)
+     - ``signoff sim signoff/horvel.toml`` with comp_delay (ss_0C at 1.6
+       and 1.9 V, tt at 1.8 V, ff_70C at 1.6 and 1.9 V), trim (tt,
+       ``--samples 10``), trim_sweep (tt), iq (tt, 1.9 V) and rectifier
+       (ss_0C, 1.9 V, ``--samples 3``), each on a copy of the project
+       whose estimated wire loads in comp and trim_dac are replaced by the
+       per-net totals extracted from the drawn comparator, new nodes at
+       1.5 to 3 fF, with the circuit of design note 1.36 on that copy
+       only (not in spice/comp.spice)
+     - 2026-12-22
+     - Delay 25.51 ns at ss_0C and 1.6 V, 24.21 ns at ss_0C and 1.9 V,
+       20.11 ns at tt (missed), 17.06 and 16.96 ns at ff_70C (met),
+       against 36.11 ns at ss_0C and 1.6 V before the change. Trim: seed 5
+       gave no figure, because a transient of comparator 2 stopped with
+       too many iterations without convergence (missed). The other nine
+       seeds read untrimmed trip points from -31.2 to +37.4 mV and a
+       residual from -1.42 to +1.31 mV. Trim sweep: largest step
+       2.870 mV, reach 43.19 mV (met). Quiescent current 17.56 uA at the
+       stored codes and 19.60 uA at the end codes, against 16.48 and
+       18.27 uA before the change (met). Rectifier: nominal and seeds 2
+       and 3 close once a half-cycle, reverse charge 2.75, 2.04 and 2.61%
+       (met), efficiency 86.40, 86.98 and 85.98%. Seed 1 (codes 9 and -3)
+       gave no figure, because VRECT ended at 1.847 V, more than 2% below
+       1.9 V (missed). With a boost of two units (design note 1.36) the
+       rectifier read 2.14, 1.70, 1.95 and 2.23% on all four runs and the
+       trim all ten seeds, but the quiescent current read 18.37 and
+       20.82 uA.
    * - Rectifier seeds with the fine run's amplitude correction
      - ``signoff sim signoff/horvel.toml rectifier --corner tt --at
        vdd=1.9 --samples 5``, commit 4f6542d with the correction of design
