@@ -400,6 +400,22 @@ def injected_offset(bench, total_mv):
 # Rectifier and quiescent current
 # ----------------------------------------------------------------------------
 
+def rectifier_figures(table, start, end):
+    """Efficiency, reverse charge and its pair-averaged check over the measured cycles of a fine run.
+
+    The comparators' bias comes through the reference, which cannot be split
+    from it, so the whole reference and clamp current counts as rectifier loss.
+    """
+    t = table["time"]
+    switches = table["i(vm_sw1)"] + table["i(vm_sw2)"]
+    delivered = switches - table["i(vm_cmp)"] - table["i(vm_bias)"]
+    efficiency = measure.efficiency_pct(t, table["v(ac1)"] - table["v(ac2)"], table["i(vm_in)"],
+                                        table["v(vrect)"], delivered, start, end)
+    reverse, reverse_averaged = measure.reverse_charge_cross_checked(
+        t, [table["i(vm_sw1)"], table["i(vm_sw2)"]], start, end, PAIR_AVERAGE_POINTS)
+    return efficiency, reverse, reverse_averaged
+
+
 def bench_rectifier(conditions):
     total = INJECTED_TOTAL_MV.get(variant())
     with Bench(conditions, circuit.blocks_instance()) as bench:
@@ -410,14 +426,7 @@ def bench_rectifier(conditions):
 
         amplitude, vrect, table, start, end = amplitude_search(bench, codes, conditions.vdd, conditions.vref, True)
         t = table["time"]
-        # The comparators' bias comes through the reference, which cannot be split
-        # from it, so the whole reference and clamp current counts as rectifier loss.
-        switches = table["i(vm_sw1)"] + table["i(vm_sw2)"]
-        delivered = switches - table["i(vm_cmp)"] - table["i(vm_bias)"]
-        efficiency = measure.efficiency_pct(t, table["v(ac1)"] - table["v(ac2)"], table["i(vm_in)"],
-                                            table["v(vrect)"], delivered, start, end)
-        reverse, reverse_averaged = measure.reverse_charge_cross_checked(
-            t, [table["i(vm_sw1)"], table["i(vm_sw2)"]], start, end, PAIR_AVERAGE_POINTS)
+        efficiency, reverse, reverse_averaged = rectifier_figures(table, start, end)
         print(f"source amplitude {amplitude:.4f} V, VRECT {vrect:.4f} V over {FINE_CYCLES} measured cycles")
         print(f"reverse charge {reverse:.3f}%, on pair-averaged samples {reverse_averaged:.3f}%")
         print(f"VRECT peak over the operating run: {np.max(table['v(vrect)']):.4f} V")
@@ -819,12 +828,7 @@ def transistor_figures(bench, codes, vdd, vref, loaded):
     """Efficiency and reverse charge of the rectifier in operation, as the rectifier testbench takes them."""
     amplitude, vrect, table, start, end = amplitude_search(bench, codes, vdd, vref, loaded)
     t = table["time"]
-    switches = table["i(vm_sw1)"] + table["i(vm_sw2)"]
-    delivered = switches - table["i(vm_cmp)"] - table["i(vm_bias)"]
-    efficiency = measure.efficiency_pct(t, table["v(ac1)"] - table["v(ac2)"], table["i(vm_in)"],
-                                        table["v(vrect)"], delivered, start, end)
-    reverse, _ = measure.reverse_charge_cross_checked(
-        t, [table["i(vm_sw1)"], table["i(vm_sw2)"]], start, end, PAIR_AVERAGE_POINTS)
+    efficiency, reverse, _ = rectifier_figures(table, start, end)
     currents = {name: measure.mean(t, table[f"i(vm_{name})"], start, end) for name in ("cmp", "bias", "ldo")}
     print(f"transistors: source amplitude {amplitude:.4f} V, VRECT {vrect:.4f} V, efficiency {efficiency:.3f}%, "
           f"reverse charge {reverse:.3f}%")
