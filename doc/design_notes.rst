@@ -1210,6 +1210,19 @@ keeps the 2% check on its last run. Both seeds then took one correction
 0.92% reverse charge (rectifier, tt, 1.9 V, seeds 1 to 5, commit 4f6542d
 with the correction).
 
+5.21 Trim decision without an initial solution on the extracted core
+--------------------------------------------------------------------
+
+In the CI run of commit d855abb, with the extracted core in the macro's
+configuration, the trim testbench gave no figure for seed 11 at tt. The
+first decision of comparator 2 ended with "too many iterations without
+convergence" before its first time step, so the waveform file held only
+the time-zero row and the testbench failed, as it must. A rerun of the
+same seed on the same commit failed the same way, so it is not a load or
+timing effect. The decisions before it in the same session ran through.
+The cause is not isolated, and the seed stands in signoff/pending with the
+other extracted rows. The schematic runs the same seed without the error.
+
 6. Model
 ========
 
