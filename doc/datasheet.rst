@@ -105,11 +105,13 @@ Logic levels are referred to VSS.
      - substrate and ground
 
 Every device is a SKY130 1.8 V device, and their limit of 1.95 V sets the
-absolute maximum of VRECT and of every other pin against VSS. The AC pins
-stay within the drop of a conducting switch of VRECT and VSS while the
-source current flows through its 2.3 kOhm. No other absolute maximum
-(current into a pin, ESD, temperature beyond 0 to 70 C) has been
-characterised.
+absolute maximum of VRECT, VOUT, VREF, the trim pins and G1, G2 against
+VSS. At each switch turn-on the rising AC pin follows the source above
+VRECT until its comparator closes the switch, so at the upper VRECT points
+the AC pins, and the devices on them, exceed the 1.95 V device limit for
+part of every cycle. This stress has not been characterised. No other
+absolute maximum (current into a pin, ESD, temperature beyond 0 to 70 C)
+has been characterised.
 
 3. Electrical characteristics
 =============================

@@ -122,7 +122,7 @@ pushed the trim sweep past its time-out. Single W = 2 um, L = 20 um units
 
 With the switches at the unit sources, the comparator read steps of 2.9 to
 4.1 mV where the DAC alone gave 2.65 mV, and the trip at code 4 was lost.
-The units took the 0 to 1.95 V swing of the AC node on their drains, and
+The units took the whole swing of the AC node on their drains, and
 their channel charge moved ITR (about 12 pF of gates, settling over
 microseconds). The switches now sit at the unit drains, where each closed
 switch is also the cascode of its units, with a blocking device on each

@@ -309,3 +309,9 @@ following table.
        comment said weak inversion at 0.5 uA.
      - Both comments give the simulated operating point. XDP carries 0.47 uA at gm/Id 15.4 at tt (moderate inversion), and XINT 0.62 uA at gm/Id 15.2 from a 1.24 uA tail.
      - An operating-point run of each block at tt and ss_0C (and ff_70C for the OTA), not kept as a testbench.
+   * - R33
+     - low
+     - Datasheet held the AC pins within a switch drop of VRECT; at
+       high VRECT they pass 1.95 V until the switch closes.
+     - Datasheet section 2 states this uncharacterised stress.
+     - Not run yet: no testbench records the AC peak.
