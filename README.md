@@ -88,7 +88,7 @@ Two commands set up a fresh machine and run the work. Each installs the Python p
 | `make sim` | the whole macro at typical: production trim, amplitude search and a 150 us start-up from empty storage (chain testbench) |
 | `make test` | pytest on the trim search, the measurements and the loss model, then `signoff run` on every configuration in signoff/ |
 
-`bash .ci/run` does the same from a fresh clone, then prints each testbench's run minutes with their sum, the open items of signoff/pending and its own wall time. A command testbench's minutes are its own printed run time, and a plain deck's are the span of its run folder. The CI run of commit 070c1fa (2026-12-22, a fresh clone, SIGNOFF PASS for horvel and SIGNOFF OPEN for rect_core) took 21.2 minutes on 8 cores and summed 139.2 testbench minutes against a budget of 180: rectifier 47.3, trim 22.9, chain 15.3, iq 10.2, unloaded 8.8, model 8.8, trim_sweep 7.1, comp_delay 6.3, ldo 3.1, clamp 1.5, bias 1.4, clamp_loop 1.1, core_delay 0.7, and 4.8 for the fault reruns. The CI run of commit eaa0459 (2026-12-22, a fresh clone, the same verdicts and the same worst figures after a change that only shares code between two testbenches) took 23.0 minutes and summed 150.8 testbench minutes: rectifier 48.5, trim 26.1, chain 15.6, iq 11.7, model 10.1, unloaded 9.6, trim_sweep 7.8, comp_delay 7.0, ldo 3.8, clamp 1.8, bias 1.5, clamp_loop 1.1, core_delay 0.9, and 5.4 for the fault reruns. The run of commit d855abb with the extracted core summed 309.8 minutes in 45.1 minutes, with other runs on the machine.
+`bash .ci/run` does the same from a fresh clone, then prints each testbench's run minutes with their sum, the open items of signoff/pending and its own wall time. A command testbench's minutes are its own printed run time, and a plain deck's are the span of its run folder. The CI run of commit 070c1fa (2026-12-22, a fresh clone, SIGNOFF PASS for horvel and SIGNOFF OPEN for rect_core) took 21.2 minutes on 8 cores and summed 139.2 testbench minutes against a budget of 180: rectifier 47.3, trim 22.9, chain 15.3, iq 10.2, unloaded 8.8, model 8.8, trim_sweep 7.1, comp_delay 6.3, ldo 3.1, clamp 1.5, bias 1.4, clamp_loop 1.1, core_delay 0.7, and 4.8 for the fault reruns. The CI run of commit eaa0459 (2026-12-22, a fresh clone, the same verdicts and the same worst figures after a change that only shares code between two testbenches) took 23.0 minutes and summed 150.8 testbench minutes: rectifier 48.5, trim 26.1, chain 15.6, iq 11.7, model 10.1, unloaded 9.6, trim_sweep 7.8, comp_delay 7.0, ldo 3.8, clamp 1.8, bias 1.5, clamp_loop 1.1, core_delay 0.9, and 5.4 for the fault reruns. The run of commit d855abb with the extracted core summed 309.8 minutes in 45.1 minutes, with other runs on the machine. The CI run of commit 6c74ab7 (2026-12-22, a fresh clone, a change to documents only, so the circuits and testbenches of eaa0459; the same verdicts) took 49.1 minutes on 8 cores of another machine, with no other run of the project beside it, and summed 328.5 testbench minutes: rectifier 118.5, trim 57.4, chain 38.3, iq 23.4, model 19.7, unloaded 18.2, trim_sweep 16.8, comp_delay 10.9, ldo 5.7, clamp 3.0, bias 3.0, clamp_loop 2.1, core_delay 1.9, and 9.6 for the fault reruns. Each testbench took 1.5 to 2.5 times its minutes of the eaa0459 run (2.2 times in sum), so on a machine of that speed the sum is past the budget of 180 and a two-core run would pass 120 minutes; this is not yet mended.
 
 Runs outside CI are make targets, and their results go into doc/runs.rst. They are listed in the following table.
 
